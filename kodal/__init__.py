@@ -1,0 +1,1 @@
+"""kodal: dynamic current mode logic cells for SKY130."""

@@ -1,0 +1,198 @@
+"""Cell device lists"""
+
+import dataclasses
+import os
+import tempfile
+from pathlib import Path
+
+from . import rules
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+MODELS = {NFET: "nfet", PFET: "pfet"}
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class NetlistError(Exception):
+    """A device list that the kit or the rule table refuses."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    length: float = 0.15
+
+    @property
+    def kind(self):
+        return MODELS.get(self.model)
+
+    @property
+    def body(self):
+        return "VNB" if self.kind == "nfet" else "VPB"
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source)
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    devices: list
+    about: str = ""
+
+    @property
+    def ports(self):
+        return [*self.inputs, "CLK", *SUPPLIES, *self.outputs]
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise NetlistError(f"{self.name} has no device {name}")
+
+    def nets(self):
+        found = dict.fromkeys(self.ports)
+        for device in self.devices:
+            found |= dict.fromkeys(device.nets)
+        return list(found)
+
+
+def check(cell):
+    """Refuse unknown models, sizes under the rule table and floating nets."""
+    problems = []
+    for device in cell.devices:
+        if device.kind is None:
+            problems.append(f"{device.name} uses {device.model}, which is no device of the sky130 kit that kodal draws")
+            continue
+        least = rules.value(f"{device.kind}_width")
+        if device.width < least - 1e-9:
+            problems.append(f"{device.name} is {device.width:g} um wide, under the rule table's {least:g} um ({rules.RULES[device.kind + '_width'].kit_rule})")
+        if device.length < rules.value("gate_length") - 1e-9:
+            problems.append(f"{device.name} is {device.length:g} um long, under the rule table's {rules.value('gate_length'):g} um")
+    names = [device.name for device in cell.devices]
+    problems += [f"the device name {name} is used twice" for name in sorted({name for name in names if names.count(name) > 1})]
+    touched = {net for device in cell.devices for net in device.nets}
+    problems += [f"the port {port} reaches no device" for port in cell.ports if port not in touched and port not in ("VNB", "VPB")]
+    if problems:
+        raise NetlistError(f"{cell.name}: " + "; ".join(problems))
+    return cell
+
+
+def cdl(cell):
+    """The schematic as a CDL subcircuit, in the port order of every view."""
+    check(cell)
+    lines = [f"* {cell.name}: written by kodal.netlist from its device list", f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} {device.model} "
+                     f"w={device.width:.3f} l={device.length:.3f}")
+    lines += [f".ends {cell.name}", ""]
+    return "\n".join(lines)
+
+
+def write_text(path, text):
+    """Write through a temporary file, so that a failure leaves no half-written view."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def write_cdl(cell, path):
+    write_text(path, cdl(cell))
+
+
+# Sizes in um
+
+SIZES = {
+    "precharge": 0.42,
+    "latch": 0.42,
+    "node_precharge": 0.42,
+    "tree": 0.42,
+    "foot": 0.74,
+    "reset": 0.42,
+    "current_source_width": 1.24,
+    "current_source_length": 1.2,
+    "clock_n": 0.42,
+    "clock_p": 0.42,
+    "delay_n": 0.42,
+    "delay_p": 0.84,
+    "reset_n": 0.42,
+    "reset_p": 0.84,
+    "output_n": 0.42,
+    "output_n_length": 0.8,
+    "output_p": 1.26,
+}
+
+
+def dycml_core(sizes):
+    """Precharge, latch, foot, current source and clock buffer shared by every gate."""
+    n, p = NFET, PFET
+    return [
+        Device("P1", p, "TA", "CLKD", "VPWR", sizes["precharge"]),
+        Device("P2", p, "TB", "CLKD", "VPWR", sizes["precharge"]),
+        Device("P3", p, "TA", "TB", "VPWR", sizes["latch"]),
+        Device("P4", p, "TB", "TA", "VPWR", sizes["latch"]),
+        Device("N1", n, "TS", "CLKD", "TX", sizes["foot"]),
+        Device("C1", n, "TX", "VPWR", "TX", sizes["current_source_width"], sizes["current_source_length"]),
+        Device("N2", n, "TX", "CLKR", "VGND", sizes["reset"]),
+        Device("NCB", n, "CLKB", "CLK", "VGND", sizes["clock_n"]),
+        Device("PCB", p, "CLKB", "CLK", "VPWR", sizes["clock_p"]),
+        Device("NCD", n, "CLKD", "CLKB", "VGND", sizes["delay_n"]),
+        Device("PCD", p, "CLKD", "CLKB", "VPWR", sizes["delay_p"]),
+        Device("NR1", n, "CLKR", "CLK", "VGND", sizes["reset_n"]),
+        Device("NR2", n, "CLKR", "CLKD", "VGND", sizes["reset_n"]),
+        Device("PR1", p, "RM", "CLK", "VPWR", sizes["reset_p"]),
+        Device("PR2", p, "CLKR", "CLKD", "RM", sizes["reset_p"]),
+        Device("NY", n, "Y", "TA", "VGND", sizes["output_n"], sizes["output_n_length"]),
+        Device("PY", p, "Y", "TA", "VPWR", sizes["output_p"]),
+        Device("NYN", n, "Y_N", "TB", "VGND", sizes["output_n"], sizes["output_n_length"]),
+        Device("PYN", p, "Y_N", "TB", "VPWR", sizes["output_p"]),
+    ]
+
+
+def nand2_1(sizes=None):
+    """kodal_nand2_1: Y = !(A & B) on TA, Y_N = A & B on TB.
+
+    The tree has one shared node TM and its mirror TD. Whatever the inputs, one of the two joins the
+    discharging rail and the other the rail that stays high, and both are precharged with the rails,
+    so every vector discharges a rail, one node of equal size and TS.
+    """
+    sizes = SIZES | (sizes or {})
+    n, p, w = NFET, PFET, sizes["tree"]
+    tree = [
+        Device("MA", n, "TB", "A", "TM", w),
+        Device("MAN", n, "TA", "A_N", "TM", w),
+        Device("MB", n, "TM", "B", "TS", w),
+        Device("MBN", n, "TA", "B_N", "TS", w),
+        Device("MDA", n, "TA", "A", "TD", w),
+        Device("MDAN", n, "TB", "A_N", "TD", w),
+        Device("MDB", n, "TD", "VGND", "TS", w),
+        Device("MDBN", n, "TB", "VGND", "TS", w),
+        Device("PM", p, "TM", "CLKD", "VPWR", sizes["node_precharge"]),
+        Device("PD", p, "TD", "CLKD", "VPWR", sizes["node_precharge"]),
+    ]
+    about = "dual-rail NAND2 and AND2 in dynamic current mode logic"
+    return Cell("kodal_nand2_1", ["A", "A_N", "B", "B_N"], ["Y", "Y_N"], dycml_core(sizes) + tree, about)
+
+
+CELLS = {"kodal_nand2_1": nand2_1}
+
+
+def cell(name, sizes=None):
+    if name not in CELLS:
+        raise NetlistError(f"kodal has no cell {name}; it has {', '.join(CELLS)}")
+    return check(CELLS[name](sizes))

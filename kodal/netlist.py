@@ -130,8 +130,6 @@ SIZES = {
     "clock_p": 0.42,
     "delay_n": 0.42,
     "delay_p": 0.84,
-    "reset_n": 0.42,
-    "reset_p": 0.84,
     "output_n": 0.42,
     "output_n_length": 0.8,
     "output_p": 1.26,
@@ -148,15 +146,11 @@ def dycml_core(sizes):
         Device("P4", p, "TB", "TA", "VPWR", sizes["latch"]),
         Device("N1", n, "TS", "CLKD", "TX", sizes["foot"]),
         Device("C1", n, "TX", "VPWR", "TX", sizes["current_source_width"], sizes["current_source_length"]),
-        Device("N2", n, "TX", "CLKR", "VGND", sizes["reset"]),
+        Device("N2", n, "TX", "CLKB", "VGND", sizes["reset"]),
         Device("NCB", n, "CLKB", "CLK", "VGND", sizes["clock_n"]),
         Device("PCB", p, "CLKB", "CLK", "VPWR", sizes["clock_p"]),
         Device("NCD", n, "CLKD", "CLKB", "VGND", sizes["delay_n"]),
         Device("PCD", p, "CLKD", "CLKB", "VPWR", sizes["delay_p"]),
-        Device("NR1", n, "CLKR", "CLK", "VGND", sizes["reset_n"]),
-        Device("NR2", n, "CLKR", "CLKD", "VGND", sizes["reset_n"]),
-        Device("PR1", p, "RM", "CLK", "VPWR", sizes["reset_p"]),
-        Device("PR2", p, "CLKR", "CLKD", "RM", sizes["reset_p"]),
         Device("NY", n, "Y", "TA", "VGND", sizes["output_n"], sizes["output_n_length"]),
         Device("PY", p, "Y", "TA", "VPWR", sizes["output_p"]),
         Device("NYN", n, "Y_N", "TB", "VGND", sizes["output_n"], sizes["output_n_length"]),
@@ -196,3 +190,26 @@ def cell(name, sizes=None):
     if name not in CELLS:
         raise NetlistError(f"kodal has no cell {name}; it has {', '.join(CELLS)}")
     return check(CELLS[name](sizes))
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="Write the CDL schematic of kodal cells.")
+    parser.add_argument("--out", default="build/cdl", help="folder for CELL.cdl")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    try:
+        for name in args.cells:
+            path = Path(args.out) / f"{name}.cdl"
+            write_cdl(cell(name), path)
+            print(f"netlist: wrote {path}")
+    except NetlistError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,61 @@
+# kodal library build
+
+PYTHON ?= python3
+CELLS := kodal_nand2_1
+CORNERS := tt ss ff
+JOBS ?= $(shell nproc)
+SIGNOFF ?= signoff
+CONFIG := signoff/kodal.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+CDL := $(CELLS:%=build/cdl/%.cdl)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/kodal_dbl.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/kodal_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+SOURCES := $(wildcard kodal/*.py kodal/cells/*.py)
+
+.PHONY: all check test signoff views clean
+
+all: $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG)
+
+# Schematic and layout
+build/cdl/%.cdl: $(SOURCES)
+	$(PYTHON) -m kodal.netlist --out build/cdl $*
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m kodal.layout --out build/gds $*
+
+build/lef/%.lef: $(GDS) $(SOURCES)
+	$(PYTHON) -m kodal.lef --gds build/gds --out build/lef $(CELLS)
+
+# Extraction, after LVS against the committed schematic
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	$(SIGNOFF) extract $(CONFIG) $*
+
+# Characterisation, one corner at a time with the whole pool
+build/lib/kodal_%.lib: $(EXTRACTED) $(LEF) $(SOURCES)
+	$(PYTHON) -m kodal.characterise --corner $* --jobs $(JOBS) --out build/lib $(CELLS)
+
+build/verilog/%.v: build/lib/kodal_tt.lib $(SOURCES)
+	$(PYTHON) -m kodal.verilog --lib build/lib/kodal_tt.lib --out build/verilog $*
+
+# Committed views, refreshed from build/
+views: all
+	cp $(CDL) cdl/
+	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,130 @@
+Design review
+=============
+
+This table follows every finding of the design review of the kodal plan through to the test or run that covers
+it. A finding whose part is not built yet names the build step that adds it, and its rows stand on
+``signoff/pending`` until then.
+
+Findings R1 to R12
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sky130hd power grid lays VPWR rails where kodal_dbl rows and tap cells have VGND.
+     - Blocks the mission
+     - A PRE_PDN hook removes the kodal_dbl rows and a POST_PDN hook restores them.
+     - Build step 5, the routed block. The ``routed`` check (LVS of the routed block) and a flow test of each row's
+       rail nets. Pending as ``kodal:routed``.
+   * - R2
+     - The floorplan step removes unused instances, so the routed check misses row cells.
+     - Blocks the mission
+     - Every extra instance drives a top-level output port.
+     - Build step 5, the ``routed`` check, which must show every row cell in use.
+   * - R3
+     - Side-by-side state tracks of unequal span differ by 6% to 23% in rail capacitance.
+     - Breaks a requirement
+     - Full-height shielded met2 tracks in the slice. In every cell the li1 and met1 stubs of X and X_N are mirror
+       images.
+     - The mirrored stubs are drawn in kodal_nand2_1 now. The slice rows and their unit test come with build
+       step 8 (``kodal:spec:slice_*``).
+   * - R4
+     - Full constraint tables need 3 to 5 core-hours per run of three corners.
+     - Breaks a requirement
+     - Two-slew constraint tables from a six-step bisection, sessions split by arc group, characterisation beside
+       the OpenROAD runs.
+     - The CI stage times in doc/characterisation.rst, recorded by each step that adds cells, and CI's time limit.
+   * - R5
+     - A rising-edge RTL mapped onto a falling-edge flip-flop puts inverters on CLK.
+     - Blocks the kodal twin
+     - The single-rail view shows the kodal flip-flops as rising-edge flip-flops, with a free inverter and buffer.
+     - Build step 9, the expansion test with an inverter on CLK and the twin's gate-level simulation.
+   * - R6
+     - C1 sized at ss leaves the output stage short of 0.9 VDD at ff.
+     - Breaks a requirement
+     - kodal_nand2_1 is sized at tt, ss and ff. The output nfet is long (L = 0.8 um) and the pfet wide, so that the
+       stage switches on a smaller swing and C1 stays small.
+     - The locked row ``nand2_1_swing_margin`` at every corner, printed by ``benches/balance.sp``, and the
+       ``logic`` check at ff.
+   * - R7
+     - Layout faults break LVS, so ``signoff extract`` fails in the fault's build.
+     - Breaks a requirement
+     - A layout fault's build regenerates only the patched cell's GDS.
+     - The ``faults`` check, once the CLKB, A1 rail and contact faults exist (build steps 3, 4 and 6).
+   * - R8
+     - The round register powers up null and stays null.
+     - Breaks a requirement
+     - kodal_dffs_1 with a synchronous set, and a power-up bench without initial conditions.
+     - Build steps 3 and 8, the rows ``powerup``, ``slice_null_cycles`` and ``twin_null_cycles``.
+   * - R9
+     - The handoff race would be judged at tt only, and a bare error count is refused.
+     - Breaks a requirement
+     - An errors row at every corner and a margin row with 30 mismatch samples at each corner.
+     - Build step 3, the rows ``handoff_errors`` and ``handoff_margin``.
+   * - R10
+     - On its own site, ``signoff`` lays no kit tap and no kit neighbour.
+     - Breaks a requirement
+     - ``library.tap`` and ``library.abuts`` name the kit's tap, nand2_1, dfxtp_1 and fill_1 in
+       ``signoff/kodal.toml``.
+     - The ``abutment`` and ``drc`` checks, whose rows hold the kit's cells beside kodal_nand2_1.
+   * - R11
+     - The output stage at ss is slow at heavy loads.
+     - Degrades a figure
+     - The load index ends where the output still meets the clock phase at ss, and Liberty states it as
+       ``max_capacitance``.
+     - The ``arcs`` check at the tables' grid points, and the datasheets of build step 7.
+   * - R12
+     - A larger swing makes the energy follow the discharged capacitance.
+     - Breaks a requirement
+     - The tree of kodal_nand2_1 has a shared node TM and its mirror TD. In every vector one of them joins the
+       discharging rail and the other the rail that stays high, and both are precharged with the rails. C1 stays
+       small and the output stage is skewed.
+     - The swing margin row now. The rows ``nand2_1_ned`` and ``nand2_1_nsd`` with the balance study, pending
+       until then.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan gave six cases. Each line says what was run and what became of the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Case
+     - Outcome
+   * - 1
+     - A flip-flop that drives another flip-flop directly precharges its outputs before the second one samples.
+     - Not built yet. The flip-flop must keep its outputs until the next flip-flop's stage 1 has latched, and the
+       handoff bench must include a direct flip-flop to flip-flop path. Pending as ``review:case1:dff_to_dff``.
+   * - 2
+     - With only CLK arcs in Liberty, static timing restarts the delay at every gate of a domino chain.
+     - Fixed in kodal_nand2_1. Its Liberty function includes CLK, and every input has an arc to the output it
+       raises, so timing propagates through a chain (see doc/characterisation.rst).
+   * - 3
+     - The round register alternates between 1111 and 0000 whatever the key.
+     - Not built yet. The slice and RTL must compute next[i] = !(rot[i] & K[i+1]). Pending as
+       ``review:case3:round_function``.
+   * - 4
+     - N2 turns on one inverter delay before N1 turns off, while the inputs may still be valid.
+     - Wrong for kodal_nand2_1 as sized. A schematic run with inputs released 0.25 ns after CLK falls showed the
+       overlap moves the discharged rail by at most 10 mV and the cycle energy by at most 0.1 fJ of about 50 fJ at
+       tt, ss and ff. Driving N2 from a NOR of CLK and CLKD removed the overlap but cost about 10 fJ a cycle, so
+       N2 stays on CLKB. The balance bench releases its inputs 0.25 ns after CLK falls.
+   * - 5
+     - Unequal pin capacitance of X and X_N lets the driving cell's energy reveal the data.
+     - Handled in the cell and not yet in the bench. Each pin of a pair drives the same number of equal gates in
+       kodal_nand2_1 (A and A_N two each, B and B_N one each), and Liberty states each pin's capacitance. The balance bench must add the input charge to each cycle's energy. Pending as
+       ``review:case5:input_energy``.
+   * - 6
+     - No row checks that the register runs at 200 MHz at ss.
+     - Not built yet. The power-up bench and the handoff bench's register path must use a 5 ns clock period with
+       50% duty at every corner. Pending as ``review:case6:ss_speed``.

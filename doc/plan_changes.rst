@@ -1,0 +1,85 @@
+Changes to the plan
+===================
+
+The architecture plan is kept outside this repository and is read only here. This page records each place where
+the library differs from it, with the reason. Read it beside the plan's section of the same name.
+
+Generic gate
+------------
+
+The tree of kodal_nand2_1 is a fully connected tree with one shared node TM, a mirror node TD and two gate-on-VGND
+dummies, and two small pfets (PM and PD, gate CLKD) precharge TM and TD with the rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Purpose
+   * - MA
+     - TB
+     - A
+     - TM
+     - function
+   * - MAN
+     - TA
+     - A_N
+     - TM
+     - function
+   * - MB
+     - TM
+     - B
+     - TS
+     - function
+   * - MBN
+     - TA
+     - B_N
+     - TS
+     - function
+   * - MDA
+     - TA
+     - A
+     - TD
+     - mirror of MA
+   * - MDAN
+     - TB
+     - A_N
+     - TD
+     - mirror of MAN
+   * - MDB
+     - TD
+     - VGND
+     - TS
+     - matches the junctions of TM
+   * - MDBN
+     - TB
+     - VGND
+     - TS
+     - matches the junctions of TA
+   * - PM, PD
+     - TM, TD
+     - CLKD
+     - VPWR
+     - precharge of the tree nodes
+
+In every vector one rail, one of TM and TD, and TS discharge, and the other node stays with the rail that is held
+high. Without PM and PD the two nodes float through precharge and start the next evaluation at the level of the
+previous vector, so the energy would depend on the transition and not only on the vector.
+
+N2 stays on CLKB as the plan draws it. A NOR of CLK and CLKD on N2 was tried and dropped, for the reason given under
+case 4 in doc/design_review.rst.
+
+Timing model
+------------
+
+The gate's Liberty function includes CLK, and each input has an arc to the output that it raises, besides the
+evaluation and precharge arcs from CLK and the setup and hold of each input to CLK rising. Without the input arcs,
+static timing restarts the delay at every gate of a chain that evaluates in one phase. doc/characterisation.rst
+describes the model.
+
+Build and CI
+------------
+
+The plan's budget table is corrected by the stage times that CI measured, recorded in doc/characterisation.rst.

@@ -1,0 +1,735 @@
+"""Cell characterisation in ngspice"""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import liberty, netlist
+
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+CELL_HEIGHT = 5.44
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: float
+
+    @property
+    def conditions(self):
+        return f"{self.process}_{self.vdd:.2f}v_{self.temperature:g}c".replace(".", "p").replace("-", "n")
+
+
+CORNERS = {corner.name: corner for corner in (
+    Corner("tt", "tt", 1.80, 25),
+    Corner("ss", "ss", 1.60, 100),
+    Corner("ff", "ff", 1.95, -40),
+)}
+
+# Table indices, ns and pF
+SLEWS = (0.02, 0.05, 0.12, 0.28, 0.65)
+LOADS = (0.001, 0.0025, 0.006, 0.012, 0.025)
+CONSTRAINT_SLEWS = (0.05, 0.28)
+
+# Run settings, ns
+QUICK_SLEW = 0.05
+MAX_STEP = 0.01
+CLOCK_WAIT = 2.0
+BISECTION_STEPS = 6
+BRACKET = 0.5
+WIDER_BRACKET = 1.5
+
+# Thresholds, share of the swing
+DELAY_THRESHOLD = 0.5
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
+
+FUNCTIONS = {
+    "kodal_nand2_1": {
+        "Y": "CLK & (B_N | (A_N & B))",
+        "Y_N": "CLK & A & B",
+    },
+}
+
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+EDGES = ("fall", "rise")
+
+
+class CharacteriseError(Exception):
+    """A characterisation that cannot give a trustworthy figure."""
+
+
+# Logic of the cell
+
+def evaluate(expression, levels):
+    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(python, {"__builtins__": {}}, dict(levels))))
+
+
+@dataclasses.dataclass
+class Logic:
+    name: str
+    inputs: list
+    outputs: list
+    functions: dict
+
+    @property
+    def pairs(self):
+        return [(pin, f"{pin}_N") for pin in self.inputs if not pin.endswith("_N")]
+
+    def complement(self, pin):
+        return pin.removesuffix("_N") if pin.endswith("_N") else f"{pin}_N"
+
+    def vectors(self, null=False):
+        """Input levels in which every pair is valid, or also null where asked."""
+        choices = [(1, 0), (0, 1), (0, 0)] if null else [(1, 0), (0, 1)]
+        for levels in itertools.product(choices, repeat=len(self.pairs)):
+            yield {pin: level for pair, pair_levels in zip(self.pairs, levels) for pin, level in zip(pair, pair_levels)}
+
+    def value(self, output, levels, clock=1):
+        return evaluate(self.functions[output], levels | {"CLK": clock})
+
+    def clock_states(self, output):
+        """Valid inputs under which the clock's rise makes the output rise."""
+        return [levels for levels in self.vectors() if self.value(output, levels)]
+
+    def input_states(self, pin, output):
+        """Inputs, during evaluation, under which the pin's rise makes the output rise."""
+        found = []
+        for levels in self.vectors(null=True):
+            if levels[pin] or levels[self.complement(pin)]:
+                continue
+            if not self.value(output, levels) and self.value(output, levels | {pin: 1}):
+                found.append(levels)
+        return found
+
+    def race_states(self, pin):
+        """Valid inputs with the pin low under which swapping its pair changes the evaluated outputs."""
+        found = []
+        for levels in self.vectors():
+            if levels[pin]:
+                continue
+            swapped = levels | {pin: 1, self.complement(pin): 0}
+            if any(self.value(output, levels) != self.value(output, swapped) for output in self.outputs):
+                found.append(levels)
+        return found
+
+    def leakage_states(self):
+        return list(self.vectors())
+
+
+def cell_logic(cell):
+    return Logic(cell.name, [pin for pin in cell.inputs], list(cell.outputs), FUNCTIONS[cell.name])
+
+
+def when(levels, clock=None):
+    parts = ([] if clock is None else ["CLK" if clock else "!CLK"]) + [pin if level else f"!{pin}" for pin, level in levels.items()]
+    return " & ".join(parts)
+
+
+# Netlist checks
+
+def subcircuit_ports(path, name):
+    """The ports of the cell's subcircuit, after checking that every device is of a known model."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"the netlist {path} does not exist; run signoff extract, or give the schematic with --netlist")
+    lines = re.sub(r"\n\+", " ", path.read_text()).splitlines()
+    ports, unknown = None, []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+        elif words[0][0] in "XxMm":
+            model = [word for word in words[1:] if "=" not in word][-1]
+            if model not in netlist.MODELS:
+                unknown.append(f"{words[0]} ({model})")
+    if ports is None:
+        raise CharacteriseError(f"{path} has no subcircuit {name}")
+    if unknown:
+        raise CharacteriseError(f"{path}: devices of unknown model: {', '.join(unknown)}")
+    return ports
+
+
+# ngspice output
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)|meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!)", re.I)
+TROUBLE = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted|no such command|^\s*error", re.I)
+
+
+def measured(text, names):
+    """{name: value} of the named figures in ngspice's output, all of which must be there and finite."""
+    failed = {(match[1] or match[2]).lower() for match in map(FAILED.match, text.splitlines()) if match}
+    found = {}
+    for line in text.splitlines():
+        if FAILED.match(line):
+            continue
+        if TROUBLE.search(line):
+            raise CharacteriseError(f"ngspice: {line.strip()}")
+        if match := VALUE.match(line):
+            found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        if name.lower() in failed:
+            raise CharacteriseError(f"the measure {name} failed")
+        if name.lower() not in found:
+            raise CharacteriseError(f"ngspice printed no value for {name}")
+        try:
+            value = float(found[name.lower()])
+        except ValueError:
+            raise CharacteriseError(f"ngspice printed {found[name.lower()]!r} for {name}") from None
+        if not math.isfinite(value):
+            raise CharacteriseError(f"ngspice printed {value} for {name}")
+        values[name] = value
+    return values
+
+
+# Picking among side states
+
+def slowest(states):
+    """(delay, slew) of the side state with the longest delay."""
+    return max(states, key=lambda state: state[0])
+
+
+def worst(limits):
+    """The most demanding of several setup or hold limits."""
+    return max(limits)
+
+
+def mean(values):
+    values = list(values)
+    return sum(values) / len(values)
+
+
+def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wider=WIDER_BRACKET):
+    """The passing end of a bracket about the clock edge, halved steps times.
+
+    passes(offset) tells whether the cell works when the event comes offset ns after the clock edge. A setup
+    passes early and fails late; a hold the reverse.
+    """
+    for width in (half_width, wider):
+        low, high = -width, width
+        if passes(low) == passing_early and passes(high) != passing_early:
+            break
+    else:
+        raise CharacteriseError(f"no bracket within {wider:g} ns of the clock edge holds the limit")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle) == passing_early:
+            low = middle
+        else:
+            high = middle
+    return low if passing_early else high
+
+
+# Stimuli
+
+def ramp(slew):
+    """How long a straight edge lasts whose 20 to 80% time is slew."""
+    return slew / (SLEW_UPPER - SLEW_LOWER)
+
+
+@dataclasses.dataclass
+class Wave:
+    """A piecewise linear input: a starting level and edges (time of the 50% crossing, slew), in ns."""
+
+    level: int
+    edges: list = dataclasses.field(default_factory=list)
+
+    def points(self, vdd):
+        level, points = self.level, [(0.0, self.level * vdd)]
+        for middle, slew in sorted(self.edges):
+            half = ramp(slew) / 2
+            points += [(middle - half, level * vdd), (middle + half, (1 - level) * vdd)]
+            level = 1 - level
+        return points
+
+
+@dataclasses.dataclass
+class Trial:
+    waves: dict
+    load: float
+    stop: float
+    measures: list
+
+
+def crossing(output, volts, edge, after):
+    return f"v({output}) val={volts:.6g} td={after:.6g}n {EDGES[edge]}=1"
+
+
+def delay_measures(name, trigger, output, edge, after, vdd):
+    lower, upper = (SLEW_LOWER, SLEW_UPPER) if edge else (SLEW_UPPER, SLEW_LOWER)
+    return [
+        f"{name}_delay trig at={trigger:.6g}n targ {crossing(output, DELAY_THRESHOLD * vdd, edge, after)}",
+        f"{name}_slew trig {crossing(output, lower * vdd, edge, after)} targ {crossing(output, upper * vdd, edge, after)}",
+    ]
+
+
+def charge_measures(name, source, start, end):
+    return [f"{name}_charge integ i({source}) from={start:.6g}n to={end:.6g}n", f"{name}_standing find i({source}) at={end:.6g}n"]
+
+
+def drawn_charge(values, name, start, end):
+    """Charge from a source over a window, less its standing current, in coulombs."""
+    return -(values[f"{name}_charge"] - values[f"{name}_standing"] * (end - start) * 1e-9)
+
+
+def settle(slew, load):
+    return 1.5 + 2 * ramp(slew) + 160 * load
+
+
+# ngspice session
+
+class Session:
+    """One ngspice process in pipe mode, with the models and the cell loaded once."""
+
+    MARKER = "kodal-step-done"
+
+    def __init__(self, folder, corner, netlist_path, logic, ports):
+        self.folder, self.corner, self.logic = Path(folder), corner, logic
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        self.sources = [*logic.inputs, "CLK"]
+        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODEL_LIBRARY
+        nodes = [SUPPLY_NODES.get(port, port.lower()) for port in ports]
+        strangers = [port for port in ports if port not in SUPPLY_NODES and port not in self.sources + logic.outputs]
+        if strangers:
+            raise CharacteriseError(f"{logic.name}: the netlist has ports {', '.join(strangers)} that the cell does not list")
+        lines = [
+            f"* {logic.name} at {corner.name}",
+            f'.lib "{models}" {corner.process}',
+            f'.include "{Path(netlist_path).resolve()}"',
+            f".temp {corner.temperature}",
+            ".option method=gear reltol=1e-4 chgtol=1e-16",
+            f"vvpwr vpwr 0 {corner.vdd}",
+            "vvgnd vgnd 0 0",
+            *(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.sources),
+            *(f"c{pin.lower()} {pin.lower()} 0 1f" for pin in logic.outputs),
+            f"xcell {' '.join(nodes)} {logic.name}",
+            ".end",
+        ]
+        (self.folder / "cell.sp").write_text("\n".join(lines) + "\n")
+        self.log = open(self.folder / "session.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "cell.sp"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command([])
+
+    def command(self, lines):
+        self.process.stdin.write("\n".join([*lines, f"echo {self.MARKER}", ""]))
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARKER:
+                break
+            output.append(line)
+        else:
+            raise CharacteriseError(f"ngspice stopped; see {self.folder / 'session.log'}")
+        text = "".join(output)
+        self.log.write(text)
+        return text
+
+    def run(self, trial):
+        """{measure: value} of one transient."""
+        vdd = self.corner.vdd
+        lines = []
+        for pin in self.sources:
+            points = trial.waves[pin].points(vdd) + [(trial.stop + 1, None)]
+            points[-1] = (points[-1][0], points[-2][1])
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ " + " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in points) + " ]")
+        lines += [f"alter c{pin.lower()} = {trial.load * 1e-12:.6g}" for pin in self.logic.outputs]
+        # Run a little past the stop, where the last measures end
+        lines.append(f"tran {MAX_STEP / 10:g}n {trial.stop + 0.1:.6g}n 0 {MAX_STEP:g}n")
+        lines += [f"meas tran {text}" for text in trial.measures]
+        lines.append("destroy all")
+        text = self.command(lines)
+        names = [text.split()[0] for text in trial.measures]
+        try:
+            return measured(text, names)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{self.logic.name} at {self.corner.name}: {error}; see {self.folder / 'session.log'}") from None
+
+    def operating_power(self, levels):
+        """Power drawn from every source at the DC operating point of these levels, in watts."""
+        vdd = self.corner.vdd
+        lines = [f"alter @v{pin.lower()}[pwl] = [ 0 {levels[pin] * vdd:.6g} 1 {levels[pin] * vdd:.6g} ]" for pin in self.sources]
+        high = [pin for pin in self.sources if levels[pin]]
+        total = " + ".join([f"i(vvpwr) * {vdd}"] + [f"i(v{pin.lower()}) * {vdd}" for pin in high])
+        lines += ["op", f"let standing_power = -({total})", "print standing_power", "destroy all"]
+        return measured(self.command(lines), ["standing_power"])["standing_power"]
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
+# Arc groups
+
+def waves_at(logic, levels, clock=0):
+    return {pin: Wave(level) for pin, level in levels.items()} | {"CLK": Wave(clock)}
+
+
+def clock_group(session, logic, corner):
+    """Evaluation and precharge delays, slews and energy from CLK."""
+    vdd, results = corner.vdd, {"timing": {}, "energy": {}}
+    for output in logic.outputs:
+        states = logic.clock_states(output)
+        tables = {key: [[None] * len(LOADS) for _ in SLEWS] for key in ("rise", "fall", "rise_power", "fall_power")}
+        for (row, slew), (column, load) in itertools.product(enumerate(SLEWS), enumerate(LOADS)):
+            found = {"rise": [], "fall": [], "rise_power": [], "fall_power": []}
+            for levels in states:
+                edge_time, wait = 0.2 + ramp(slew), settle(slew, load)
+                fall_time = edge_time + wait + ramp(slew)
+                rise_window = (edge_time - ramp(slew), fall_time - ramp(slew))
+                fall_window = (fall_time - ramp(slew), fall_time + wait)
+                waves = waves_at(logic, levels)
+                waves["CLK"].edges = [(edge_time, slew), (fall_time, slew)]
+                measures = delay_measures("rise", edge_time, output, 1, rise_window[0], vdd)
+                measures += delay_measures("fall", fall_time, output, 0, fall_window[0], vdd)
+                measures += charge_measures("rise", "vvpwr", *rise_window) + charge_measures("fall", "vvpwr", *fall_window)
+                values = session.run(Trial(waves, load, fall_window[1], measures))
+                for edge, window in (("rise", rise_window), ("fall", fall_window)):
+                    found[edge].append((values[f"{edge}_delay"] * 1e9, values[f"{edge}_slew"] * 1e9))
+                    energy = vdd * drawn_charge(values, edge, *window) - load * 1e-12 * vdd ** 2 / 2
+                    found[f"{edge}_power"].append(energy * 1e12)
+            for key in ("rise", "fall"):
+                tables[key][row][column] = slowest(found[key])
+                tables[f"{key}_power"][row][column] = mean(found[f"{key}_power"])
+        for edge in ("rise", "fall"):
+            results["timing"][output, "CLK", edge] = split(tables[edge])
+            results["energy"][output, edge] = tables[f"{edge}_power"]
+    return results
+
+
+def input_group(session, logic, corner, pin):
+    """Delays and slews from one data input, which can only make an output rise."""
+    vdd, results = corner.vdd, {"timing": {}}
+    for output in logic.outputs:
+        states = logic.input_states(pin, output)
+        if not states:
+            continue
+        table = [[None] * len(LOADS) for _ in SLEWS]
+        for (row, slew), (column, load) in itertools.product(enumerate(SLEWS), enumerate(LOADS)):
+            found = []
+            for levels in states:
+                clock_time = 0.2 + ramp(QUICK_SLEW)
+                edge_time = clock_time + CLOCK_WAIT + ramp(slew)
+                waves = waves_at(logic, levels)
+                waves["CLK"].edges = [(clock_time, QUICK_SLEW)]
+                waves[pin].edges = [(edge_time, slew)]
+                start = edge_time - ramp(slew)
+                values = session.run(Trial(waves, load, edge_time + settle(slew, load), delay_measures("rise", edge_time, output, 1, start, vdd)))
+                found.append((values["rise_delay"] * 1e9, values["rise_slew"] * 1e9))
+            table[row][column] = slowest(found)
+        results["timing"][output, pin, "rise"] = split(table)
+    return results
+
+
+def split(table):
+    return {"delay": [[cell[0] for cell in row] for row in table], "slew": [[cell[1] for cell in row] for row in table]}
+
+
+def works(values, right, wrong, vdd):
+    """Whether the right output ends high and the wrong one never passes half the supply."""
+    return values[f"{right}_end"] > 0.9 * vdd and values[f"{wrong}_most"] < 0.5 * vdd
+
+
+def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset):
+    """Whether the outputs show the swapped value, when the pair swaps offset ns after the clock edge: (new, old)."""
+    vdd, load = corner.vdd, LOADS[0]
+    old = levels | {pin: 0, logic.complement(pin): 1} if rising else levels | {pin: 1, logic.complement(pin): 0}
+    new = old | {pin: old[logic.complement(pin)], logic.complement(pin): old[pin]}
+    clock_time = 0.3 + WIDER_BRACKET + ramp(max(clock_slew, pin_slew))
+    swap_time = clock_time + offset
+    stop = max(clock_time, swap_time) + ramp(max(clock_slew, pin_slew)) + settle(0, load)
+    waves = waves_at(logic, old)
+    waves["CLK"].edges = [(clock_time, clock_slew)]
+    for name in (pin, logic.complement(pin)):
+        waves[name].edges = [(swap_time, pin_slew)]
+    measures = []
+    for output in logic.outputs:
+        measures += [f"{output}_end find v({output}) at={stop - 0.05:.6g}n", f"{output}_most max v({output}) from=0 to={stop:.6g}n"]
+    values = session.run(Trial(waves, load, stop, measures))
+    showing = {}
+    for state, levels_now in (("new", new), ("old", old)):
+        right = [output for output in logic.outputs if logic.value(output, levels_now)]
+        wrong = [output for output in logic.outputs if not logic.value(output, levels_now)]
+        showing[state] = all(works(values, good, bad, vdd) for good in right for bad in wrong)
+    return showing["new"], showing["old"]
+
+
+def constraint_group(session, logic, corner, pin, kind):
+    """Setup or hold of a pair to the clock's rise, for each swap: {(pin, kind, edge): 2 by 2 table}."""
+    results = {"constraint": {}}
+    for rising in (1, 0):
+        states = logic.race_states(pin)
+        table = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
+        for (row, clock_slew), (column, pin_slew) in itertools.product(enumerate(CONSTRAINT_SLEWS), repeat=2):
+            limits = []
+            for levels in states:
+                def passes(offset):
+                    new, old = race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)
+                    return new if kind == "setup" else old
+                try:
+                    offset = bisect(passes, passing_early=kind == "setup")
+                except CharacteriseError as error:
+                    raise CharacteriseError(f"{logic.name} {kind} of {pin} at {corner.name}: {error}") from None
+                limits.append(-offset if kind == "setup" else offset)
+            table[row][column] = worst(limits)
+        results["constraint"][pin, kind, EDGES[rising]] = table
+        results["constraint"][logic.complement(pin), kind, EDGES[1 - rising]] = table
+    return results
+
+
+def pin_group(session, logic, corner):
+    """Pin capacitances and leakage."""
+    vdd, load = corner.vdd, LOADS[0]
+    results = {"capacitance": {}, "leakage": {}}
+    rest = next(iter(logic.vectors()))
+    for pin in logic.inputs:
+        complement = logic.complement(pin)
+        evaluation = [levels for output in logic.outputs for levels in logic.input_states(pin, output)]
+        cases = [("rise", rest | {pin: 0, complement: 0}, False), ("fall", rest | {pin: 1, complement: 0}, False)]
+        cases += [("rise", levels, True) for levels in evaluation[:1]]
+        found = {"rise": [], "fall": []}
+        for edge, levels, evaluating in cases:
+            clock_time = 0.2 + ramp(QUICK_SLEW)
+            edge_time = clock_time + (CLOCK_WAIT if evaluating else 0.5)
+            waves = waves_at(logic, levels)
+            if evaluating:
+                waves["CLK"].edges = [(clock_time, QUICK_SLEW)]
+            waves[pin].edges = [(edge_time, QUICK_SLEW)]
+            window = (edge_time - ramp(QUICK_SLEW), edge_time + settle(QUICK_SLEW, load))
+            values = session.run(Trial(waves, load, window[1], charge_measures("pin", f"v{pin.lower()}", *window)))
+            found[edge].append(abs(drawn_charge(values, "pin", *window)) / vdd * 1e12)
+        results["capacitance"][pin] = (mean(found["rise"]), mean(found["fall"]))
+    levels = next(iter(logic.clock_states(logic.outputs[0])))
+    edge_time, wait = 0.2 + ramp(QUICK_SLEW), settle(QUICK_SLEW, load)
+    fall_time = edge_time + wait
+    waves = waves_at(logic, levels)
+    waves["CLK"].edges = [(edge_time, QUICK_SLEW), (fall_time, QUICK_SLEW)]
+    windows = {"rise": (edge_time - ramp(QUICK_SLEW), fall_time - ramp(QUICK_SLEW)), "fall": (fall_time - ramp(QUICK_SLEW), fall_time + wait)}
+    measures = [line for edge, window in windows.items() for line in charge_measures(edge, "vclk", *window)]
+    values = session.run(Trial(waves, load, fall_time + wait, measures))
+    results["capacitance"]["CLK"] = tuple(abs(drawn_charge(values, edge, *windows[edge])) / vdd * 1e12 for edge in ("rise", "fall"))
+    for levels in logic.leakage_states():
+        results["leakage"][when(levels, clock=0)] = session.operating_power(levels | {"CLK": 0}) * 1e9
+    return results
+
+
+# Work plan and pool
+
+@dataclasses.dataclass(frozen=True)
+class Task:
+    cell: str
+    corner: str
+    group: str
+    pin: str
+    netlist: str
+    folder: str
+
+    @property
+    def title(self):
+        return f"{self.cell} {self.group}{' ' + self.pin if self.pin else ''} at {self.corner}"
+
+
+def tasks(cells, corner, netlists, build):
+    found = []
+    for name in cells:
+        cell = cell_logic(netlist.cell(name))
+        folder = Path(build) / corner / name
+
+        def task(group, pin=""):
+            return Task(name, corner, group, pin, str(netlists[name]), str(folder / f"{group}{'_' + pin if pin else ''}"))
+
+        found.append(task("clock"))
+        found += [task("input", pin) for pin in cell.inputs if any(cell.input_states(pin, output) for output in cell.outputs)]
+        found += [task(kind, pin) for pin, _ in cell.pairs for kind in ("setup", "hold")]
+        found.append(task("pins"))
+    return found
+
+
+def run_task(task):
+    started = time.monotonic()
+    corner, cell = CORNERS[task.corner], cell_logic(netlist.cell(task.cell))
+    ports = subcircuit_ports(task.netlist, task.cell)
+    session = Session(task.folder, corner, task.netlist, cell, ports)
+    try:
+        if task.group == "clock":
+            results = clock_group(session, cell, corner)
+        elif task.group == "input":
+            results = input_group(session, cell, corner, task.pin)
+        elif task.group in ("setup", "hold"):
+            results = constraint_group(session, cell, corner, task.pin, task.group)
+        else:
+            results = pin_group(session, cell, corner)
+    finally:
+        session.close()
+    return task, results, time.monotonic() - started
+
+
+def characterise(cells, corner, netlists, build, jobs):
+    """{cell: results} from a pool of ngspice sessions, one for each group of arcs."""
+    for name in cells:
+        subcircuit_ports(netlists[name], name)
+    work = tasks(cells, corner, netlists, build)
+    gathered = {name: {} for name in cells}
+    print(f"characterise: {len(work)} groups of {', '.join(cells)} at {corner} on {jobs} workers", flush=True)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_task, task) for task in work]
+        for future in concurrent.futures.as_completed(futures):
+            task, results, seconds = future.result()
+            for key, values in results.items():
+                gathered[task.cell].setdefault(key, {}).update(values)
+            print(f"characterise: {task.title} done in {seconds:.0f} s", flush=True)
+    return gathered
+
+
+# Liberty
+
+def cell_width(name, lef_pattern, widths):
+    path = Path(lef_pattern.format(cell=name))
+    if path.is_file():
+        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
+        if not size:
+            raise CharacteriseError(f"{path} has no SIZE")
+        return float(size[1])
+    if name in widths:
+        return widths[name]
+    raise CharacteriseError(f"{path} does not exist; give the width of {name} with --width {name}=UM")
+
+
+def library_group(corner, cells, results, widths):
+    library = liberty.Group("library", [f"kodal_{corner.name}"])
+    for key, value in (("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'), ("current_unit", '"1mA"'),
+                       ("leakage_power_unit", '"1nW"'), ("pulling_resistance_unit", '"1kohm"')):
+        library.add(key, value)
+    library.add_complex("capacitive_load_unit", 1, "pf")
+    for edge in EDGES:
+        library.add(f"input_threshold_pct_{edge}", f"{DELAY_THRESHOLD * 100:g}")
+        library.add(f"output_threshold_pct_{edge}", f"{DELAY_THRESHOLD * 100:g}")
+        library.add(f"slew_lower_threshold_pct_{edge}", f"{SLEW_LOWER * 100:g}")
+        library.add(f"slew_upper_threshold_pct_{edge}", f"{SLEW_UPPER * 100:g}")
+    library.add("slew_derate_from_library", "1")
+    library.add("nom_process", "1").add("nom_voltage", f"{corner.vdd:g}").add("nom_temperature", f"{corner.temperature:g}")
+    conditions = library.group("operating_conditions", corner.conditions)
+    conditions.add("process", "1").add("voltage", f"{corner.vdd:g}").add("temperature", f"{corner.temperature:g}")
+    library.add("default_operating_conditions", corner.conditions)
+    for supply, volts in (("VPWR", corner.vdd), ("VGND", 0), ("VPB", corner.vdd), ("VNB", 0)):
+        library.add_complex("voltage_map", supply, f"{volts:g}")
+    for kind, name, variables, first, second in (
+            ("lu_table_template", "delay_5x5", ("input_net_transition", "total_output_net_capacitance"), SLEWS, LOADS),
+            ("power_lut_template", "energy_5x5", ("input_transition_time", "total_output_net_capacitance"), SLEWS, LOADS),
+            ("lu_table_template", "constraint_2x2", ("related_pin_transition", "constrained_pin_transition"), CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)):
+        template = library.group(kind, name)
+        template.add("variable_1", variables[0]).add("variable_2", variables[1])
+        template.add_complex("index_1", liberty.quote(", ".join(liberty.number(value) for value in first)))
+        template.add_complex("index_2", liberty.quote(", ".join(liberty.number(value) for value in second)))
+    for name in cells:
+        cell_group(library, corner, cell_logic(netlist.cell(name)), results[name], widths[name])
+    return library
+
+
+def cell_group(library, corner, logic, results, width):
+    cell = library.group("cell", logic.name)
+    cell.add("area", liberty.number(width * CELL_HEIGHT))
+    leakage = results["leakage"]
+    cell.add("cell_leakage_power", liberty.number(mean(leakage.values())))
+    for condition, watts in leakage.items():
+        group = cell.group("leakage_power")
+        group.add("when", liberty.quote(condition)).add("value", liberty.number(watts))
+    for supply, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
+        pg = cell.group("pg_pin", supply)
+        pg.add("pg_type", kind).add("voltage_name", supply)
+        if kind.endswith("well"):
+            pg.add("physical_connection", "device_layer")
+    for pin in [*logic.inputs, "CLK"]:
+        group = cell.group("pin", pin)
+        group.add("direction", "input")
+        if pin == "CLK":
+            group.add("clock", "true")
+        rise, fall = results["capacitance"][pin]
+        group.add("capacitance", liberty.number((rise + fall) / 2))
+        group.add("rise_capacitance", liberty.number(rise)).add("fall_capacitance", liberty.number(fall))
+        group.add("related_power_pin", "VPWR").add("related_ground_pin", "VGND")
+        for kind in ("setup", "hold") if pin != "CLK" else ():
+            timing = group.group("timing")
+            timing.add("related_pin", "CLK").add("timing_type", f"{kind}_rising")
+            for edge in ("rise", "fall"):
+                liberty.table(timing, f"{edge}_constraint", "constraint_2x2", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, results["constraint"][pin, kind, edge])
+    for output in logic.outputs:
+        group = cell.group("pin", output)
+        group.add("direction", "output").add("function", liberty.quote(logic.functions[output]))
+        group.add("max_capacitance", liberty.number(LOADS[-1]))
+        group.add("related_power_pin", "VPWR").add("related_ground_pin", "VGND")
+        for related in ["CLK", *logic.inputs]:
+            edges = [edge for edge in ("rise", "fall") if (output, related, edge) in results["timing"]]
+            if not edges:
+                continue
+            timing = group.group("timing")
+            timing.add("related_pin", related).add("timing_sense", "positive_unate").add("timing_type", "combinational")
+            for edge in edges:
+                tables = results["timing"][output, related, edge]
+                liberty.table(timing, f"cell_{edge}", "delay_5x5", SLEWS, LOADS, tables["delay"])
+                liberty.table(timing, f"{edge}_transition", "delay_5x5", SLEWS, LOADS, tables["slew"])
+        power = group.group("internal_power")
+        power.add("related_pin", "CLK")
+        for edge in ("rise", "fall"):
+            liberty.table(power, f"{edge}_power", "energy_5x5", SLEWS, LOADS, results["energy"][output, edge])
+    return cell
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise kodal cells in ngspice and write one Liberty file for a corner.")
+    parser.add_argument("--corner", required=True, choices=list(CORNERS))
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice", help="netlist of each cell; {cell} stands for its name")
+    parser.add_argument("--out", default="build/lib", help="folder for kodal_CORNER.lib")
+    parser.add_argument("--build", default="build/characterise", help="folder for the run folders")
+    parser.add_argument("--lef", default="lef/{cell}.lef", help="LEF from which the width is read")
+    parser.add_argument("--width", action="append", default=[], metavar="CELL=UM", help="width of a cell that has no LEF yet")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice sessions at a time")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        given = {}
+        for text in args.width:
+            name, _, value = text.partition("=")
+            given[name] = float(value)
+        for name in args.cells:
+            netlist.cell(name)
+            if name not in FUNCTIONS:
+                raise CharacteriseError(f"{name} has no function here")
+        widths = {name: cell_width(name, args.lef, given) for name in args.cells}
+        netlists = {name: Path(args.netlist.format(cell=name)) for name in args.cells}
+        corner = CORNERS[args.corner]
+        results = characterise(args.cells, args.corner, netlists, Path(args.build), max(1, args.jobs))
+        path = Path(args.out) / f"kodal_{corner.name}.lib"
+        text = liberty.text(library_group(corner, args.cells, results, widths), "Generated by kodal.characterise; do not edit.")
+        netlist.write_text(path, text)
+    except (CharacteriseError, netlist.NetlistError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"characterise: wrote {path} in {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -100,8 +100,8 @@ class Logic:
         return evaluate(self.functions[output], levels | {"CLK": clock})
 
     def clock_states(self, output):
-        """Valid inputs under which the clock's rise makes the output rise."""
-        return [levels for levels in self.vectors() if self.value(output, levels)]
+        """Inputs, null pairs among them, under which the clock's rise makes the output rise."""
+        return [levels for levels in self.vectors(null=True) if self.value(output, levels)]
 
     def input_states(self, pin, output):
         """Inputs, during evaluation, under which the pin's rise makes the output rise."""

@@ -1,0 +1,255 @@
+Characterisation
+================
+
+This guide tells you how the kodal cells are characterised, how the clocked gates are written in Liberty, and how
+you run the characteriser and the Verilog generator.
+
+What you get
+------------
+
+``kodal.characterise`` simulates each cell in ngspice and writes one Liberty file for each corner, holding every
+cell that you list. ``kodal.verilog`` then writes one Verilog model for each cell from the tt Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - written by
+     - contents
+   * - ``build/lib/kodal_tt.lib``
+     - ``kodal.characterise --corner tt``
+     - library ``kodal_tt``, process tt, 1.80 V, 25 C
+   * - ``build/lib/kodal_ss.lib``
+     - ``kodal.characterise --corner ss``
+     - library ``kodal_ss``, process ss, 1.60 V, 100 C
+   * - ``build/lib/kodal_ff.lib``
+     - ``kodal.characterise --corner ff``
+     - library ``kodal_ff``, process ff, 1.95 V, -40 C
+   * - ``build/verilog/CELL.v``
+     - ``kodal.verilog``
+     - functional model with a specify block copied from the tt Liberty
+
+The committed views in ``lib/`` and ``verilog/`` are copies of these files, made by ``make views``.
+
+The simulated netlist is the one that ``signoff extract`` writes to ``build/extracted/CELL.spice``, so the tables
+carry the wiring capacitance that ``signoff`` simulates. The device models are sections tt, ss and ff of
+``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, the same ones that ``signoff`` loads.
+
+How a clocked gate is written in Liberty
+----------------------------------------
+
+A kodal gate is a combinational cell whose output functions include CLK. While CLK is low both outputs are low, and
+while CLK is high the outputs follow the function tree. For kodal_nand2_1 the functions are the ones that its tree
+draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - A, A_N, B, B_N
+     - input
+     -
+   * - CLK
+     - input, ``clock : true``
+     -
+   * - Y
+     - output
+     - ``CLK & (B_N | (A_N & B))``
+   * - Y_N
+     - output
+     - ``CLK & A & B``
+   * - VPWR, VGND, VPB, VNB
+     - pg_pin
+     - primary_power, primary_ground, nwell, pwell
+
+With both pairs valid, Y is !(A & B) and Y_N is A & B. The tree of Y is not strict, though. MBN joins TA to TS, so
+with B_N high Y rises during evaluation whatever A holds. The function says so, because the ``signoff`` logic check
+also walks states in which a pair is still null.
+
+Each cell has the following groups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - timing_type and sense
+     - tables
+     - meaning
+   * - CLK to each output
+     - combinational, positive_unate
+     - cell_rise, rise_transition, cell_fall, fall_transition
+     - the rise is the evaluation, with valid inputs already there, and the fall is the precharge
+   * - each input to each output it can raise
+     - combinational, positive_unate
+     - cell_rise, rise_transition
+     - an input that arrives during evaluation, in a domino chain that evaluates in one phase
+   * - each input to CLK
+     - setup_rising and hold_rising
+     - rise_constraint, fall_constraint
+     - the window around the clock edge in which a pair must not swap
+   * - each output
+     - internal_power related to CLK
+     - rise_power, fall_power
+     - energy of the evaluation and of the precharge
+   * - the cell
+     - cell_leakage_power and leakage_power
+     - one value for each state
+     - leakage with CLK low and both pairs valid
+
+An input never makes an output fall, so the input arcs have no fall tables.
+
+OpenSTA reads the gate as an ordinary combinational cell with a clock pin and timing checks on its inputs, so static
+timing propagates through a chain of gates from the clock to the last output. Yosys reads the functions and treats
+the cell as logic. ``signoff`` evaluates the functions against the transistors through every legal input sequence,
+using the configured ``legal`` and ``precharge`` expressions. It cannot reach the setup and hold arcs of a
+combinational function, so it notes them as not simulated, and the unit tests compare one setup figure with a
+separate ngspice run.
+
+Tables and indices
+------------------
+
+Delays are taken at 50% of the supply on both pins. Slews are taken between 20% and 80% and the input ramps are
+straight, so a slew of 0.12 ns is a ramp of 0.2 ns from rail to rail. The header of each library states these
+thresholds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - template
+     - index_1
+     - index_2
+   * - ``delay_5x5``
+     - input slew: 0.02, 0.05, 0.12, 0.28, 0.65 ns
+     - output load: 0.001, 0.0025, 0.006, 0.012, 0.025 pF
+   * - ``energy_5x5``
+     - input slew, as above
+     - output load, as above
+   * - ``constraint_2x2``
+     - CLK slew: 0.05, 0.28 ns
+     - input slew: 0.05, 0.28 ns
+
+Both outputs carry the load of the table point. The last load is the ``max_capacitance`` of Y and Y_N. At ss the
+evaluation from CLK still ends within 2 ns there, which keeps the gate inside a clock phase at 200 MHz.
+
+How each figure is measured
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - delay
+     - in every side state that makes the edge, the longest one is written, because a delay must hold for the
+       slowest state that the arc allows
+   * - slew
+     - the slew of that same slowest state
+   * - rise_power, fall_power
+     - supply energy over the evaluation or the precharge, less the standing current over the same window and less
+       half the load's C V\ :sup:`2`, as a mean over the side states
+   * - capacitance
+     - charge delivered by the pin's source over a 0.05 ns ramp, over the swing; rise_capacitance is the mean of a
+       rise in precharge and a rise during evaluation, fall_capacitance of a fall in precharge
+   * - leakage_power
+     - DC power from all sources with CLK low, for each valid input vector; cell_leakage_power is their mean
+   * - setup
+     - latest time before the CLK rise at which a pair can swap, with the gate still evaluating to the new value;
+       a negative setup means after the edge
+   * - hold
+     - earliest time after the CLK rise at which the pair can swap with the gate keeping the old value
+
+For setup and hold, the gate works when the right output ends above 90% of the supply and the other one stays under
+half the supply throughout. Each limit is a bisection of six steps inside a bracket from -0.5 to +0.5 ns about the
+clock edge. Where that does not bracket the limit, the bracket widens once to -1.5 to +1.5 ns, and where that fails
+too, the run stops with an error. The rise_constraint of a pin is the swap in which that pin rises, so the
+rise_constraint of A and the fall_constraint of A_N come from the same runs. Of the side states in which the swap
+changes the outputs, the most demanding limit is written.
+
+Running it
+----------
+
+You run one corner at a time. The pool of ngspice sessions takes its size from ``--jobs``, which defaults to the
+core count, so give a smaller number when CI shares the machine.
+
+.. code-block:: sh
+
+   python3 -m kodal.characterise --corner tt --netlist build/extracted/kodal_nand2_1.spice --out build/lib --jobs 4 kodal_nand2_1
+   python3 -m kodal.verilog --lib build/lib/kodal_tt.lib --out build/verilog kodal_nand2_1
+
+``--netlist`` may hold ``{cell}``, and defaults to ``build/extracted/{cell}.spice``. The area is the width read from
+``lef/{cell}.lef`` times the cell height of 5.44 um. Before the LEF exists, you give the width yourself with
+``--width kodal_nand2_1=UM``. To develop on the schematic before the layout exists, you pass
+``--netlist cdl/{cell}.cdl``.
+
+Each run prints the group, the corner and the time it took. The work is split into one ngspice session for each
+group of arcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - session folder
+     - figures
+   * - clock
+     - ``build/characterise/CORNER/CELL/clock``
+     - delays and slews from CLK, and the energy tables
+   * - input
+     - ``.../input_PIN``
+     - delays and slews from one input
+   * - setup, hold
+     - ``.../setup_PIN``, ``.../hold_PIN``
+     - the limits of one pair
+   * - pins
+     - ``.../pins``
+     - pin capacitances and leakage
+
+Each session loads the models once, which takes about 7 s, and then runs its transients by altering the PWL
+sources and load capacitors. A session runs ngspice in pipe mode, so that the bisection can choose each next run
+from the last one. Every run folder holds a ``.spiceinit`` with ``set num_threads=1``, the deck ``cell.sp`` and the
+session log ``session.log``. The maximum time step is 10 ps.
+
+When something is wrong
+-----------------------
+
+The characteriser stops with a message and a non-zero exit code when the netlist is missing, when a device has a
+model that the kit does not provide, when a measure fails or prints nan, when ngspice aborts a run, or when a
+bisection finds no bracket. The message names the session log to read. The library is written to a temporary file
+and renamed only when every group has finished, so a failed run leaves no partial file in ``--out``.
+
+Verilog model
+-------------
+
+The model has its ports in the order of every view, with the supplies inside ``ifdef USE_POWER_PINS``. Two
+continuous assigns carry the Liberty functions, so the model gives 00 during precharge as Liberty does. The
+specify block copies these entries from the tt Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - specify entry
+     - copied from
+   * - ``(CLK => Y) = (rise, fall)``
+     - the middle entry of cell_rise and of cell_fall
+   * - ``(A_N => Y) = delay``
+     - the middle entry of cell_rise
+   * - ``$setuphold(posedge CLK, posedge A, setup, hold)``
+     - the greatest entry of the rise_constraint tables of setup_rising and hold_rising
+   * - ``$setuphold(posedge CLK, negedge A, setup, hold)``
+     - the greatest entry of the fall_constraint tables
+
+``tests/test_verilog.py`` checks that each of these equals its entry.
+
+Tests
+-----
+
+``tests/test_characterise.py`` checks the reading of ngspice output, the choice of the slowest side state and the
+bisection with a stub simulator. Two tests marked ``slow`` run ngspice on decks of their own. One compares CLK to Y
+at a middle table point with the Liberty value within 10%. The other checks that the gate works with A swapping
+just before its stated setup and fails just after it.
+
+CI stage times
+--------------
+
+The lead engineer records the measured characterisation times of the CI runs here.

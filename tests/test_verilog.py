@@ -1,0 +1,65 @@
+"""Verilog model tests"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from kodal import liberty, netlist, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "lib" / "kodal_tt.lib"
+MODEL = ROOT / "verilog" / "kodal_nand2_1.v"
+
+pytestmark = pytest.mark.skipif(not (LIBRARY.is_file() and MODEL.is_file()), reason="the committed tt Liberty and Verilog are not built yet")
+
+
+def cell():
+    return liberty.read(LIBRARY).first("cell", "kodal_nand2_1")
+
+
+def timing(pin, related, timing_type):
+    for group in cell().first("pin", pin).all("timing"):
+        if group.get("related_pin") == related and group.get("timing_type") == timing_type:
+            return group
+    raise AssertionError(f"the tt Liberty has no {timing_type} arc from {related} to {pin}")
+
+
+def specify():
+    return re.search(r"specify(.*?)endspecify", MODEL.read_text(), re.S)[1]
+
+
+def test_each_path_delay_is_the_middle_entry():
+    paths = re.findall(r"\((\w+) => (\w+)\) = \(?([-\d.]+)(?:, ([-\d.]+))?\)?;", specify())
+    assert paths
+    for related, output, first, second in paths:
+        group = timing(output, related, "combinational")
+        stated = [float(first), float(second or first)]
+        for value, kind in zip(stated, ("cell_rise", "cell_fall")):
+            table = group.first(kind) or group.first("cell_rise")
+            rows = liberty.read_table(table)[2]
+            print(f"({related} => {output}) {kind}: Verilog {value}, Liberty {rows[2][2]}")
+            assert value == pytest.approx(rows[2][2], abs=0.0005)
+
+
+def test_each_limit_is_the_greatest_entry():
+    limits = re.findall(r"\$setuphold\(posedge (\w+), (posedge|negedge) (\w+), ([-\d.]+), ([-\d.]+)\);", specify())
+    pins = [pin for pin in netlist.cell("kodal_nand2_1").inputs]
+    assert sorted({pin for *_, pin, _, _ in limits}) == sorted(pins)
+    for clock, edge, pin, setup, hold in limits:
+        kind = "rise_constraint" if edge == "posedge" else "fall_constraint"
+        for value, timing_type in ((setup, "setup_rising"), (hold, "hold_rising")):
+            rows = liberty.read_table(timing(pin, clock, timing_type).first(kind))[2]
+            greatest = max(max(row) for row in rows)
+            print(f"{timing_type} of {pin} {edge}: Verilog {value}, Liberty {greatest}")
+            assert float(value) == pytest.approx(greatest, abs=0.0005)
+
+
+def test_model_is_rebuilt_from_the_library():
+    text = verilog.model(cell(), netlist.cell("kodal_nand2_1").ports, LIBRARY.name)
+    assert text == MODEL.read_text()
+
+
+def test_ports_follow_the_view_order():
+    declared = re.findall(r"^\s+(?:input|output|inout)\s+(\w+)", MODEL.read_text(), re.M)
+    assert declared == netlist.cell("kodal_nand2_1").ports

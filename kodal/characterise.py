@@ -129,7 +129,7 @@ class Logic:
 
 
 def cell_logic(cell):
-    return Logic(cell.name, [pin for pin in cell.inputs], list(cell.outputs), FUNCTIONS[cell.name])
+    return Logic(cell.name, list(cell.inputs), list(cell.outputs), FUNCTIONS[cell.name])
 
 
 def when(levels, clock=None):
@@ -348,7 +348,7 @@ class Session:
         for pin in self.sources:
             points = trial.waves[pin].points(vdd) + [(trial.stop + 1, None)]
             points[-1] = (points[-1][0], points[-2][1])
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ " + " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in points) + " ]")
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ " + " ".join(f"{moment * 1e-9:.9g} {volts:.6g}" for moment, volts in points) + " ]")
         lines += [f"alter c{pin.lower()} = {trial.load * 1e-12:.6g}" for pin in self.logic.outputs]
         # Run a little past the stop, where the last measures end
         lines.append(f"tran {MAX_STEP / 10:g}n {trial.stop + 0.1:.6g}n 0 {MAX_STEP:g}n")
@@ -592,11 +592,16 @@ def characterise(cells, corner, netlists, build, jobs):
     print(f"characterise: {len(work)} groups of {', '.join(cells)} at {corner} on {jobs} workers", flush=True)
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_task, task) for task in work]
-        for future in concurrent.futures.as_completed(futures):
-            task, results, seconds = future.result()
-            for key, values in results.items():
-                gathered[task.cell].setdefault(key, {}).update(values)
-            print(f"characterise: {task.title} done in {seconds:.0f} s", flush=True)
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                task, results, seconds = future.result()
+                for key, values in results.items():
+                    gathered[task.cell].setdefault(key, {}).update(values)
+                print(f"characterise: {task.title} done in {seconds:.0f} s", flush=True)
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
     return gathered
 
 
@@ -654,10 +659,10 @@ def cell_group(library, corner, logic, results, width):
         group = cell.group("leakage_power")
         group.add("when", liberty.quote(condition)).add("value", liberty.number(watts))
     for supply, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
-        pg = cell.group("pg_pin", supply)
-        pg.add("pg_type", kind).add("voltage_name", supply)
+        supply_pin = cell.group("pg_pin", supply)
+        supply_pin.add("pg_type", kind).add("voltage_name", supply)
         if kind.endswith("well"):
-            pg.add("physical_connection", "device_layer")
+            supply_pin.add("physical_connection", "device_layer")
     for pin in [*logic.inputs, "CLK"]:
         group = cell.group("pin", pin)
         group.add("direction", "input")

@@ -156,11 +156,11 @@ def test_clock_to_y_delay_matches_a_second_run(tmp_path):
     slew, load = characterise.SLEWS[2], characterise.LOADS[2]
     full = slew / 0.6
     clock = f"0 0 1n 0 {1 + full:.6g}n 1.8 20n 1.8"
-    states = {"p": "A=0 B=0", "q": "A=0 B=1", "r": "A=1 B=0"}
+    # Raise Y from each state, the one with A null among them
+    states = {"p": (1, 0, 0, 1), "q": (0, 1, 1, 0), "r": (0, 1, 0, 1), "s": (0, 0, 0, 1)}
     lines = ["vvdd vdd 0 1.8"]
-    for name, text in states.items():
-        bits = dict(word.split("=") for word in text.split())
-        levels = {"A": 1.8 * int(bits["A"]), "A_N": 1.8 * (1 - int(bits["A"])), "B": 1.8 * int(bits["B"]), "B_N": 1.8 * (1 - int(bits["B"]))}
+    for name, bits in states.items():
+        levels = {pin: 1.8 * bit for pin, bit in zip(("A", "A_N", "B", "B_N"), bits)}
         lines += instance(name, levels, clock, f"{load}p")
     lines += [".control", "tran 1p 6n 0 5p"]
     lines += [f"meas tran delay_{name} trig v(clk_{name}) val=0.9 rise=1 targ v(y_{name}) val=0.9 rise=1" for name in states]

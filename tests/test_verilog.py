@@ -34,10 +34,9 @@ def test_each_path_delay_is_the_middle_entry():
     assert paths
     for related, output, first, second in paths:
         group = timing(output, related, "combinational")
-        stated = [float(first), float(second or first)]
+        stated = [float(first), float(second)] if second else [float(first)]
         for value, kind in zip(stated, ("cell_rise", "cell_fall")):
-            table = group.first(kind) or group.first("cell_rise")
-            rows = liberty.read_table(table)[2]
+            rows = liberty.read_table(group.first(kind))[2]
             print(f"({related} => {output}) {kind}: Verilog {value}, Liberty {rows[2][2]}")
             assert value == pytest.approx(rows[2][2], abs=0.0005)
 

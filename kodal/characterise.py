@@ -54,6 +54,7 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 
+# Y follows the tree as drawn: MBN joins TA to TS, so B_N raises Y whatever A holds.
 FUNCTIONS = {
     "kodal_nand2_1": {
         "Y": "CLK & (B_N | (A_N & B))",
@@ -473,24 +474,26 @@ def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offs
     return showing["new"], showing["old"]
 
 
+def limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind):
+    """The setup or hold of one swap from one side state, in ns."""
+    def passes(offset):
+        new, old = race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)
+        return new if kind == "setup" else old
+
+    try:
+        offset = bisect(passes, passing_early=kind == "setup")
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{logic.name} {kind} of {pin} at {corner.name}: {error}") from None
+    return -offset if kind == "setup" else offset
+
+
 def constraint_group(session, logic, corner, pin, kind):
     """Setup or hold of a pair to the clock's rise, for each swap: {(pin, kind, edge): 2 by 2 table}."""
-    results = {"constraint": {}}
+    results, states = {"constraint": {}}, logic.race_states(pin)
     for rising in (1, 0):
-        states = logic.race_states(pin)
         table = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
         for (row, clock_slew), (column, pin_slew) in itertools.product(enumerate(CONSTRAINT_SLEWS), repeat=2):
-            limits = []
-            for levels in states:
-                def passes(offset):
-                    new, old = race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)
-                    return new if kind == "setup" else old
-                try:
-                    offset = bisect(passes, passing_early=kind == "setup")
-                except CharacteriseError as error:
-                    raise CharacteriseError(f"{logic.name} {kind} of {pin} at {corner.name}: {error}") from None
-                limits.append(-offset if kind == "setup" else offset)
-            table[row][column] = worst(limits)
+            table[row][column] = worst(limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind) for levels in states)
         results["constraint"][pin, kind, EDGES[rising]] = table
         results["constraint"][logic.complement(pin), kind, EDGES[1 - rising]] = table
     return results

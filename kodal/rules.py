@@ -19,23 +19,28 @@ RULES = {
     "gate_length": Rule(0.15, 0.15, "poly.1a", "gate length"),
 
     # Diffusion and poly
+    "diff_width": Rule(0.15, 0.15, "difftap.1", "diffusion width"),
     "diff_space": Rule(0.27, 0.27, "difftap.3", "diffusion to diffusion"),
     "poly_width": Rule(0.15, 0.15, "poly.1a", "poly wire width"),
     "poly_space": Rule(0.21, 0.21, "poly.2", "poly to poly"),
     "poly_diff_space": Rule(0.075, 0.075, "poly.4", "field poly to diffusion"),
-    "poly_endcap": Rule(0.14, 0.13, "poly.8", "gate poly past diffusion"),
+    "poly_endcap": Rule(0.13, 0.13, "poly.8", "gate poly past diffusion"),
     "diff_past_poly": Rule(0.25, 0.25, "poly.7", "diffusion past gate poly"),
 
     # Contacts
     "licon_size": Rule(0.17, 0.17, "licon.1", "contact edge"),
     "licon_space": Rule(0.19, 0.17, "licon.2", "contact to contact"),
-    "licon_diff_enclosure": Rule(0.06, 0.04, "licon.5a", "diffusion around a contact, all sides"),
-    "licon_gate_space": Rule(0.055, 0.055, "licon.11", "diffusion contact to gate"),
+    "licon_diff_enclosure": Rule(0.04, 0.04, "licon.5a", "diffusion around a contact, along the gate"),
+    "licon_diff_enclosure_end": Rule(0.06, 0.06, "licon.5c", "diffusion around a contact, across the gate"),
+    "licon_gate_space": Rule(0.055, 0.055, "licon.11", "diffusion contact to gate, also where areaid.standardc allows 0.05"),
     "licon_poly_enclosure": Rule(0.08, 0.08, "licon.8a", "poly around a poly contact, two opposite sides"),
     "licon_poly_enclosure_side": Rule(0.05, 0.05, "licon.8", "poly around a poly contact, other sides"),
     "poly_licon_diff_space": Rule(0.19, 0.19, "licon.14", "poly contact to diffusion"),
+    "poly_licon_pdiff_space": Rule(0.235, 0.235, "licon.9", "poly contact to p diffusion, as Magic codes licon.9 with psd.5a"),
+    "poly_licon_psdm_space": Rule(0.11, 0.11, "licon.9", "poly contact to psdm"),
     "npc_enclosure": Rule(0.10, 0.10, "licon.15", "npc around a poly contact"),
     "npc_gate_space": Rule(0.09, 0.09, "npc.4", "npc to gate"),
+    "npc_space": Rule(0.27, 0.27, "npc.2", "npc to npc, closer shapes are merged"),
 
     # Local interconnect
     "li_width": Rule(0.17, 0.17, "li.1", "li1 width"),
@@ -65,7 +70,9 @@ RULES = {
     "nwell_pdiff_enclosure": Rule(0.18, 0.18, "difftap.8", "nwell around p diffusion"),
     "nwell_ndiff_space": Rule(0.34, 0.34, "difftap.9", "n diffusion to nwell"),
     "implant_diff_enclosure": Rule(0.125, 0.125, "nsd.5a", "nsdm or psdm around diffusion"),
+    "implant_width": Rule(0.38, 0.38, "nsd.1", "nsdm or psdm width"),
     "hvtp_pfet_enclosure": Rule(0.18, 0.18, "hvtp.4", "hvtp around a pfet gate"),
+    "tap_licon_enclosure": Rule(0.12, 0.12, "licon.7", "isolated tap around a contact"),
 }
 
 

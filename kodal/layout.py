@@ -1,0 +1,173 @@
+"""Layout drawing engine"""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template
+from .pcells import LAYERS, Shapes, mcon_pad, units, via_pad
+from .rules import value
+
+LABEL_LAYERS = {"li1": (67, 5), "met1": (68, 5)}
+PIN_LAYERS = {"li1": (67, 16), "met1": (68, 16)}
+TRACK_HEIGHT = value("mcon_size") + 2 * value("met1_mcon_enclosure")
+
+
+class LayoutError(Exception):
+    """A cell that cannot be drawn as asked."""
+
+
+class Canvas:
+    """A double-height cell drawn row by row in row-local coordinates."""
+
+    def __init__(self, name, width):
+        self.name = name
+        self.width = width
+        self.rows = (Shapes(), Shapes())
+        self.cell = Shapes()
+        self.labels = []
+        self.holes = []
+
+    def add(self, row, shapes):
+        self.rows[row].add(shapes)
+        return shapes
+
+    # Local interconnect
+    def strip(self, row, x, bottom, top):
+        """Vertical li1 strip of minimum width."""
+        half = value("li_width") / 2
+        self.rows[row].box("li1", x - half, bottom, x + half, top)
+
+    def li1(self, row, left, bottom, right, top):
+        self.rows[row].box("li1", left, bottom, right, top)
+
+    def poly(self, row, left, bottom, right, top):
+        self.rows[row].box("poly", left, bottom, right, top)
+
+    # Metal tracks
+    def track(self, row, index, left, right):
+        """met1 on a track from the mcon at left to the mcon at right."""
+        y = template.TRACKS[index]
+        reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
+        self.rows[row].box("met1", left - reach, y - TRACK_HEIGHT / 2, right + reach, y + TRACK_HEIGHT / 2)
+
+    def mcon(self, row, x, index):
+        self.rows[row].add(mcon_pad(x, template.TRACKS[index]))
+
+    def via(self, row, x, index):
+        self.rows[row].add(via_pad(x, template.TRACKS[index], vertical=True))
+
+    def jumper(self, row, x, start, stop):
+        """met2 between two tracks of one row."""
+        self.via(row, x, start)
+        self.via(row, x, stop)
+        self.met2(row, x, template.TRACKS[start], template.TRACKS[stop])
+
+    def bridge(self, row, x, start, stop):
+        """met1 across two neighbouring tracks of one net."""
+        reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
+        low, high = sorted((template.TRACKS[start], template.TRACKS[stop]))
+        self.rows[row].box("met1", x - reach, low - TRACK_HEIGHT / 2, x + reach, high + TRACK_HEIGHT / 2)
+
+    def met2(self, row, x, start, stop):
+        half = value("met2_width") / 2
+        low, high = sorted((start, stop))
+        self.rows[row].box("met2", x - half, low, x + half, high)
+
+    def cross(self, x, lower_track, upper_track):
+        """met2 from a track of row 0 to a track of row 1 at one x."""
+        self.via(0, x, lower_track)
+        self.via(1, x, upper_track)
+        half = value("met2_width") / 2
+        bottom = template.TRACKS[lower_track]
+        top = template.local_y(1, template.TRACKS[upper_track])
+        self.cell.box("met2", x - half, bottom, x + half, top)
+
+    def met2_cell(self, left, bottom, right, top):
+        self.cell.box("met2", left, bottom, right, top)
+
+    # Pins
+    def pin(self, text, row, x, y, layer="li1"):
+        """Pin label at row-local (x, y), which must lie on the kit's pin grid in cell coordinates."""
+        self.labels.append((text, layer, x, template.local_y(row, y)))
+
+    def supply(self, text, x, y):
+        self.labels.append((text, "met1", x, y))
+
+    # Output
+    def shapes(self):
+        shapes = template.frame(self.width)
+        for row, local in enumerate(self.rows):
+            shapes.add(local.transformed(template.mirror(row)))
+        shapes.add(self.cell)
+        for row, left, bottom, right, top in self.holes:
+            hole = Shapes().box("psdm", left, bottom, right, top).transformed(template.mirror(row))
+            shapes.regions["psdm"] -= hole.regions["psdm"]
+        return shapes.merged()
+
+    def layout(self):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(self.name)
+        shapes = self.shapes()
+        for name, region in shapes.regions.items():
+            top.shapes(layout.layer(*LAYERS[name])).insert(region)
+        li1 = shapes.region("li1")
+        met1 = shapes.region("met1")
+        for text, layer, x, y in self.labels:
+            point = db.Point(units(x), units(y))
+            metal = li1 if layer == "li1" else met1
+            half = units(value("licon_size") / 2)
+            box = db.Box(point.x - half, point.y - half, point.x + half, point.y + half)
+            if not (db.Region(box) - metal).is_empty():
+                raise LayoutError(f"{self.name}: the pin box of {text} at ({x:g}, {y:g}) is not inside {layer}")
+            size = 0.1 if layer == "met1" else 0.125
+            label = db.Text(text, db.Trans(point))
+            label.size = units(size)
+            top.shapes(layout.layer(*LABEL_LAYERS[layer])).insert(label)
+            top.shapes(layout.layer(*PIN_LAYERS[layer])).insert(box)
+        return layout
+
+
+def write_gds(layout, path):
+    """Write through a temporary file, so that a failure leaves no half-written GDS."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".gds")
+    os.close(handle)
+    try:
+        layout.write(temporary)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def main(argv=None):
+    from .cells import CELLS
+    from .netlist import NetlistError
+
+    parser = argparse.ArgumentParser(description="Draw kodal cells as GDS.")
+    parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    try:
+        for name in args.cells:
+            if name not in CELLS:
+                raise LayoutError(f"kodal draws no cell {name}; it draws {', '.join(CELLS)}")
+            path = Path(args.out) / f"{name}.gds"
+            canvas = CELLS[name]()
+            write_gds(canvas.layout(), path)
+            print(f"layout: wrote {path} ({canvas.width:g} x {template.HEIGHT:g} um)")
+    except (LayoutError, NetlistError, ValueError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -140,9 +140,11 @@ def fet_chain(first_contact, lengths, widths, bottom, pitch=0.0, li1_floor=None)
         step = max(pitch, length + 2 * contact_gate)
         gates.append((contacts[-1] + step / 2, length))
         contacts.append(contacts[-1] + step)
-    for index, width in enumerate(widths):
-        left = contacts[index] - (end if index == 0 else 0)
-        right = contacts[index + 1] + (end if index == len(widths) - 1 else 0)
+    # Each gate keeps diff_past_poly of its own width on both sides, also where a wider gate meets a narrower one
+    past = value("diff_past_poly")
+    for index, ((centre, length), width) in enumerate(zip(gates, widths)):
+        left = min(contacts[index] - (end if index == 0 else 0), centre - length / 2 - past)
+        right = max(contacts[index + 1] + (end if index == len(widths) - 1 else 0), centre + length / 2 + past)
         shapes.box("diff", left, bottom, right, bottom + width)
     for (centre, length), width in zip(gates, widths):
         shapes.box("poly", centre - length / 2, bottom - value("poly_endcap"), centre + length / 2, bottom + width + value("poly_endcap"))

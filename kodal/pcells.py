@@ -156,7 +156,7 @@ def fet_chain(first_contact, lengths, widths, bottom, pitch=0.0, li1_floor=None)
 
 
 def fingers(width, most):
-    """Fewest equal fingers of at most the given width; refuses fingers under the rule table."""
+    """Fewest equal fingers of at most the given width, as (count, finger width)."""
     count = max(1, math.ceil(width / most - 1e-9))
     return count, width / count
 

@@ -80,7 +80,7 @@ def draw():
     draw_outputs(canvas, cell, n_most, p_most)
     draw_clock(canvas, cell, n_most, p_most)
     source_end = draw_source(canvas, cell, n_most)
-    draw_latch(canvas, cell, p_most)
+    draw_latch(canvas, cell)
     draw_foot(canvas, cell, source_end)
     draw_crossings(canvas)
     canvas.supply("VGND", 0.23, 0.0)
@@ -281,7 +281,7 @@ def draw_source(canvas, cell, most):
     return tx[-1]
 
 
-def draw_latch(canvas, cell, most):
+def draw_latch(canvas, cell):
     """Precharge and latch pfets in row 1 above C1: TM PM VPWR P1 TA P3 VPWR P4 TB P2 VPWR PD TD."""
     row = 1
     names = ["PM", "P1", "P3", "P4", "P2", "PD"]

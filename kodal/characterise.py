@@ -133,6 +133,10 @@ def cell_logic(cell):
     return Logic(cell.name, list(cell.inputs), list(cell.outputs), FUNCTIONS[cell.name])
 
 
+def state_text(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
 def when(levels, clock=None):
     parts = ([] if clock is None else ["CLK" if clock else "!CLK"]) + [pin if level else f"!{pin}" for pin, level in levels.items()]
     return " & ".join(parts)
@@ -265,6 +269,7 @@ class Trial:
     load: float
     stop: float
     measures: list
+    label: str = ""
 
 
 def crossing(output, volts, edge, after):
@@ -360,7 +365,7 @@ class Session:
         try:
             return measured(text, names)
         except CharacteriseError as error:
-            raise CharacteriseError(f"{self.logic.name} at {self.corner.name}: {error}; see {self.folder / 'session.log'}") from None
+            raise CharacteriseError(f"{self.logic.name} at {self.corner.name}, {trial.label}: {error}; see {self.folder / 'session.log'}") from None
 
     def operating_power(self, levels):
         """Power drawn from every source at the DC operating point of these levels, in watts."""
@@ -403,7 +408,8 @@ def clock_group(session, logic, corner):
                 measures = delay_measures("rise", edge_time, output, 1, rise_window[0], vdd)
                 measures += delay_measures("fall", fall_time, output, 0, fall_window[0], vdd)
                 measures += charge_measures("rise", "vvpwr", *rise_window) + charge_measures("fall", "vvpwr", *fall_window)
-                values = session.run(Trial(waves, load, fall_window[1], measures))
+                label = f"CLK to {output} from {state_text(levels)} at slew {slew:g} ns, load {load:g} pF"
+                values = session.run(Trial(waves, load, fall_window[1], measures, label))
                 for edge, window in (("rise", rise_window), ("fall", fall_window)):
                     found[edge].append((values[f"{edge}_delay"] * 1e9, values[f"{edge}_slew"] * 1e9))
                     energy = vdd * drawn_charge(values, edge, *window) - load * 1e-12 * vdd ** 2 / 2
@@ -434,7 +440,9 @@ def input_group(session, logic, corner, pin):
                 waves["CLK"].edges = [(clock_time, QUICK_SLEW)]
                 waves[pin].edges = [(edge_time, slew)]
                 start = edge_time - ramp(slew)
-                values = session.run(Trial(waves, load, edge_time + settle(slew, load), delay_measures("rise", edge_time, output, 1, start, vdd)))
+                label = f"{pin} to {output} from {state_text(levels)} CLK=1 at slew {slew:g} ns, load {load:g} pF"
+                measures = delay_measures("rise", edge_time, output, 1, start, vdd)
+                values = session.run(Trial(waves, load, edge_time + settle(slew, load), measures, label))
                 found.append((values["rise_delay"] * 1e9, values["rise_slew"] * 1e9))
             table[row][column] = slowest(found)
         results["timing"][output, pin, "rise"] = split(table)
@@ -465,7 +473,7 @@ def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offs
     measures = []
     for output in logic.outputs:
         measures += [f"{output}_end find v({output}) at={stop - 0.05:.6g}n", f"{output}_most max v({output}) from=0 to={stop:.6g}n"]
-    values = session.run(Trial(waves, load, stop, measures))
+    values = session.run(Trial(waves, load, stop, measures, f"{pin} swapping {offset:g} ns after CLK from {state_text(old)}"))
     showing = {}
     for state, levels_now in (("new", new), ("old", old)):
         right = [output for output in logic.outputs if logic.value(output, levels_now)]
@@ -518,7 +526,8 @@ def pin_group(session, logic, corner):
                 waves["CLK"].edges = [(clock_time, QUICK_SLEW)]
             waves[pin].edges = [(edge_time, QUICK_SLEW)]
             window = (edge_time - ramp(QUICK_SLEW), edge_time + settle(QUICK_SLEW, load))
-            values = session.run(Trial(waves, load, window[1], charge_measures("pin", f"v{pin.lower()}", *window)))
+            label = f"capacitance of {pin} from {state_text(levels)}"
+            values = session.run(Trial(waves, load, window[1], charge_measures("pin", f"v{pin.lower()}", *window), label))
             found[edge].append(abs(drawn_charge(values, "pin", *window)) / vdd * 1e12)
         results["capacitance"][pin] = (mean(found["rise"]), mean(found["fall"]))
     levels = next(iter(logic.clock_states(logic.outputs[0])))
@@ -528,7 +537,7 @@ def pin_group(session, logic, corner):
     waves["CLK"].edges = [(edge_time, QUICK_SLEW), (fall_time, QUICK_SLEW)]
     windows = {"rise": (edge_time - ramp(QUICK_SLEW), fall_time - ramp(QUICK_SLEW)), "fall": (fall_time - ramp(QUICK_SLEW), fall_time + wait)}
     measures = [line for edge, window in windows.items() for line in charge_measures(edge, "vclk", *window)]
-    values = session.run(Trial(waves, load, fall_time + wait, measures))
+    values = session.run(Trial(waves, load, fall_time + wait, measures, "capacitance of CLK"))
     results["capacitance"]["CLK"] = tuple(abs(drawn_charge(values, edge, *windows[edge])) / vdd * 1e12 for edge in ("rise", "fall"))
     for levels in logic.leakage_states():
         results["leakage"][when(levels, clock=0)] = session.operating_power(levels | {"CLK": 0}) * 1e9

@@ -294,6 +294,7 @@ def drawn_charge(values, name, start, end):
 
 
 def settle(slew, load):
+    """Time for an output to come to rest after an edge, in ns, enough for ss at the last load."""
     return 1.5 + 2 * ramp(slew) + 160 * load
 
 

@@ -19,7 +19,7 @@ CYN y_n 0 3f
 
 * Output stage as drawn, for its transfer curve
 * Keep these sizes equal to NY and PY of kodal.netlist; a unit test compares them.
-XSTAGE_N stage_out stage_in vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.8
+XSTAGE_N stage_out stage_in vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
 XSTAGE_P stage_out stage_in vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15
 VSTAGE stage_in 0 0
 

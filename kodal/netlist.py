@@ -125,13 +125,13 @@ SIZES = {
     "foot": 0.74,
     "reset": 0.42,
     "current_source_width": 1.24,
-    "current_source_length": 1.2,
+    "current_source_length": 2.0,
     "clock_n": 0.42,
     "clock_p": 0.42,
     "delay_n": 0.42,
     "delay_p": 0.84,
     "output_n": 0.42,
-    "output_n_length": 0.8,
+    "output_n_length": 0.6,
     "output_p": 1.26,
 }
 

@@ -26,7 +26,8 @@ def test_cdl_lines_carry_kit_models_and_sizes():
     text = netlist.cdl(nand2())
     assert text.startswith("* kodal_nand2_1: written by kodal.netlist")
     line = next(line for line in text.split("\n") if line.startswith("XC1 "))
-    assert line == "XC1 TX VPWR TX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=1.200"
+    source = nand2().device("C1")
+    assert line == f"XC1 TX VPWR TX VNB sky130_fd_pr__nfet_01v8 w={source.width:.3f} l={source.length:.3f}"
     assert len(re.findall(r"(?m)^X", text)) == len(nand2().devices)
 
 

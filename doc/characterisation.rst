@@ -198,9 +198,9 @@ group of arcs.
    * - input
      - ``.../input_PIN``
      - delays and slews from one input
-   * - setup, hold
-     - ``.../setup_PIN``, ``.../hold_PIN``
-     - the limits of one pair
+   * - constraints
+     - ``.../constraints_PIN``
+     - setup and hold of one pair
    * - pins
      - ``.../pins``
      - pin capacitances and leakage

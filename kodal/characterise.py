@@ -572,7 +572,7 @@ def tasks(cells, corner, netlists, build):
 
         found.append(task("clock"))
         found += [task("input", pin) for pin in cell.inputs if any(cell.input_states(pin, output) for output in cell.outputs)]
-        found += [task(kind, pin) for pin, _ in cell.pairs for kind in ("setup", "hold")]
+        found += [task("constraints", pin) for pin, _ in cell.pairs]
         found.append(task("pins"))
     return found
 
@@ -587,8 +587,10 @@ def run_task(task):
             results = clock_group(session, cell, corner)
         elif task.group == "input":
             results = input_group(session, cell, corner, task.pin)
-        elif task.group in ("setup", "hold"):
-            results = constraint_group(session, cell, corner, task.pin, task.group)
+        elif task.group == "constraints":
+            results = {"constraint": {}}
+            for kind in ("setup", "hold"):
+                results["constraint"] |= constraint_group(session, cell, corner, task.pin, kind)["constraint"]
         else:
             results = pin_group(session, cell, corner)
     finally:

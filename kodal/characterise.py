@@ -227,10 +227,12 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
     """
     for width in (half_width, wider):
         low, high = -width, width
-        if passes(low) == passing_early and passes(high) != passing_early:
+        ends = passes(low), passes(high)
+        if ends == (passing_early, not passing_early):
             break
     else:
-        raise CharacteriseError(f"no bracket within {wider:g} ns of the clock edge holds the limit")
+        seen = " and ".join(f"{'works' if works else 'fails'} at {offset:+g} ns" for works, offset in zip(ends, (low, high)))
+        raise CharacteriseError(f"no bracket within {wider:g} ns of the clock edge holds the limit: the cell {seen}")
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle) == passing_early:

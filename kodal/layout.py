@@ -1,6 +1,7 @@
 """Layout drawing engine"""
 
 import argparse
+import math
 import os
 import sys
 import tempfile
@@ -9,22 +10,28 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template
-from .pcells import LAYERS, Shapes, mcon_pad, units, via_pad
+from .pcells import LAYERS, LayoutError, Shapes, mcon_pad, units, via_pad
 from .rules import value
 
 LABEL_LAYERS = {"li1": (67, 5), "met1": (68, 5)}
 PIN_LAYERS = {"li1": (67, 16), "met1": (68, 16)}
 TRACK_HEIGHT = value("mcon_size") + 2 * value("met1_mcon_enclosure")
 
-
-class LayoutError(Exception):
-    """A cell that cannot be drawn as asked."""
+# Half the spacing rule of each layer, kept between a drawn shape and the cell's sides
+SIDE_CLEARANCE = {
+    "diff": value("diff_space") / 2,
+    "poly": value("poly_space") / 2,
+    "npc": value("npc_space") / 2,
+    "li1": value("li_space") / 2,
+    "met1": value("met1_space") / 2,
+    "met2": value("met2_space") / 2,
+}
 
 
 class Canvas:
     """A double-height cell drawn row by row in row-local coordinates."""
 
-    def __init__(self, name, width):
+    def __init__(self, name, width=None):
         self.name = name
         self.width = width
         self.rows = (Shapes(), Shapes())
@@ -80,12 +87,35 @@ class Canvas:
 
     def cross(self, x, lower_track, upper_track):
         """met2 from a track of row 0 to a track of row 1 at one x."""
-        self.via(0, x, lower_track)
-        self.via(1, x, upper_track)
+        self.cell.add(self.crossing_shapes(x, lower_track, upper_track))
+
+    def crossing_shapes(self, x, lower_track, upper_track):
+        shapes = via_pad(x, template.TRACKS[lower_track], vertical=True)
+        shapes.add(via_pad(x, template.TRACKS[upper_track], vertical=True).transformed(template.mirror(1)))
         half = value("met2_width") / 2
-        bottom = template.TRACKS[lower_track]
-        top = template.local_y(1, template.TRACKS[upper_track])
-        self.cell.box("met2", x - half, bottom, x + half, top)
+        shapes.box("met2", x - half, template.TRACKS[lower_track], x + half, template.local_y(1, template.TRACKS[upper_track]))
+        return shapes
+
+    def clear_of_met2(self, shapes):
+        """Whether new met2 keeps the spacing rule to all met2 drawn so far."""
+        grown = shapes.region("met2").sized(units(value("met2_space")) - 1)
+        return (grown & self.drawn().region("met2")).is_empty()
+
+    def free_place(self, name, build, low, high, start=None):
+        """The x nearest start in [low, high] where the met2 of build(x) clears the met2 drawn so far."""
+        start = low if start is None else start
+        steps = int(round((high - low) / 0.005))
+        places = sorted((low + step * 0.005 for step in range(steps + 1)), key=lambda x: abs(x - start))
+        for x in places:
+            if self.clear_of_met2(build(x)):
+                return x
+        raise LayoutError(f"{self.name}: no room for {name} between x = {low:g} and {high:g}")
+
+    def free_crossing(self, name, lower_track, upper_track, low, high, start=None):
+        """Place a crossing at the free x nearest start and return that x."""
+        x = self.free_place(f"the {name} crossing", lambda x: self.crossing_shapes(x, lower_track, upper_track), low, high, start)
+        self.cross(x, lower_track, upper_track)
+        return x
 
     def met2_cell(self, left, bottom, right, top):
         self.cell.box("met2", left, bottom, right, top)
@@ -99,11 +129,33 @@ class Canvas:
         self.labels.append((text, "met1", x, y))
 
     # Output
-    def shapes(self):
-        shapes = template.frame(self.width)
+    def drawn(self):
+        """Everything drawn so far, without the frame, in cell coordinates."""
+        shapes = Shapes()
         for row, local in enumerate(self.rows):
             shapes.add(local.transformed(template.mirror(row)))
-        shapes.add(self.cell)
+        return shapes.add(self.cell)
+
+    def fit(self):
+        """Make the cell the fewest sites wide that keep every drawn shape clear of both sides."""
+        drawn = self.drawn()
+        right = 0.0
+        for layer, clearance in SIDE_CLEARANCE.items():
+            region = drawn.regions.get(layer)
+            if region is None or region.is_empty():
+                continue
+            box = region.bbox()
+            if box.left / 1000 < clearance - 1e-9:
+                raise LayoutError(f"{self.name}: {layer} reaches {box.left / 1000:g} um, closer than {clearance:g} um to the left side")
+            right = max(right, box.right / 1000 + clearance)
+        self.width = math.ceil(right / template.SITE_WIDTH - 1e-6) * template.SITE_WIDTH
+        return self.width
+
+    def shapes(self):
+        if self.width is None:
+            self.fit()
+        shapes = template.frame(self.width)
+        shapes.add(self.drawn())
         for row, left, bottom, right, top in self.holes:
             hole = Shapes().box("psdm", left, bottom, right, top).transformed(template.mirror(row))
             shapes.regions["psdm"] -= hole.regions["psdm"]

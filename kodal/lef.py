@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import netlist, template
 from .netlist import write_text
-from .pcells import LAYERS
+from .pcells import LAYERS, LayoutError
 
 HEADER = ["VERSION 5.7 ;", "NOWIREEXTENSIONATPIN ON ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;']
 METALS = {"li1": "li1", "met1": "met1", "met2": "met2"}
@@ -155,7 +155,7 @@ def main(argv=None):
         path = Path(args.out) / f"{template.SITE_NAME}.lef"
         write_text(path, document(site()))
         print(f"lef: wrote {path}")
-    except (LefError, netlist.NetlistError, ValueError) as error:
+    except (LefError, LayoutError, netlist.NetlistError, ValueError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     return 0

@@ -30,6 +30,10 @@ LAYERS = {
 GRID = 0.005
 
 
+class LayoutError(Exception):
+    """A cell that cannot be drawn as asked."""
+
+
 def units(length):
     """Database units (1 nm) of a length in um, on the 5 nm manufacturing grid."""
     return int(round(length / GRID)) * 5

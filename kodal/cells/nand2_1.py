@@ -1,38 +1,26 @@
 """kodal_nand2_1 placement and wiring"""
 
+import functools
+import math
+
 from .. import netlist, template
 from ..layout import Canvas, LayoutError
-from ..pcells import cut_row, fet_chain, fingers, poly_contact, via_stack
+from ..pcells import Shapes, cut_row, fet_chain, fingers, poly_contact, via_pad, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
 
 NAME = "kodal_nand2_1"
-WIDTH = 24 * template.SITE_WIDTH
 
 # Contacted gate pitch that leaves room for li1 between every pad and contact column
 PITCH = 0.69
 COLUMN = PITCH / 2
 
-# Column origins
-TREE = 0.28
-CLOCK = 0.28
-LATCH = 3.09
+# First contact column of each row, clear of the cell's left side
+MARGIN = 0.28
 
 # Latch pads sit above the current source's poly, so the latch diffusion starts higher
 LATCH_CONTACT_Y = 1.69
 LATCH_BOTTOM = 2.01
-
-# met2 columns between the rows, and N1's gate pad
-TM_CROSSING = 2.8
-TA_CROSSING = 4.95
-TB_CROSSING = 5.55
-TD_CROSSING = 6.05
-TS_CROSSING = 6.445
-FOOT_PAD = 7.43
-
-# TA and TB pads of the output inverters
-OUTPUTS_TA = 7.87
-OUTPUTS_TB = 9.34
 
 PAD_LOW = GATE_CONTACT_Y - 0.165
 PAD_HIGH = TRACKS[2] + 0.085
@@ -71,18 +59,28 @@ def gap_pad(canvas, row, x, down=None, up=None):
     canvas.strip(row, x, down if down is not None else PAD_LOW, up if up is not None else PAD_HIGH)
 
 
-def draw():
-    cell = netlist.cell(NAME)
-    canvas = Canvas(NAME, WIDTH)
+def draw(sizes=None):
+    """The cell drawn at the netlist's sizes, or at sizes changed from them."""
+    cell = netlist.cell(NAME, sizes)
+    canvas = Canvas(NAME)
     n_most = NDIFF_TOP - NDIFF_BOTTOM
     p_most = PDIFF_TOP - PDIFF_BOTTOM
-    draw_tree(canvas, cell, n_most)
-    draw_outputs(canvas, cell, n_most, p_most)
-    draw_clock(canvas, cell, n_most, p_most)
-    source_end = draw_source(canvas, cell, n_most)
-    draw_latch(canvas, cell)
-    draw_foot(canvas, cell, source_end)
-    draw_crossings(canvas)
+
+    # Row 0: decision tree, then the output inverters
+    tree = draw_tree(canvas, cell, n_most)
+    outputs = draw_outputs(canvas, cell, tree(18) + COLUMN, n_most, p_most)
+    route_tree(canvas, tree, outputs)
+
+    # Row 1: clock buffer, current source and foot, with the latch above the source
+    clock = draw_clock(canvas, cell, n_most, p_most)
+    source = draw_source(canvas, cell, clock(4) + separation(), n_most)
+    latch = draw_latch(canvas, cell, source.contacts[1])
+    tie_source(canvas, source, latch)
+    foot = draw_foot(canvas, cell, source.contacts[-1])
+    canvas.track(1, 3, clock(0), foot.pad)
+
+    draw_crossings(canvas, tree, clock, latch, outputs, foot)
+    canvas.fit()
     canvas.supply("VGND", 0.23, 0.0)
     canvas.supply("VGND", 0.23, template.HEIGHT)
     canvas.supply("VPWR", 0.23, template.ROW)
@@ -93,15 +91,29 @@ def column(origin, index):
     return origin + index * COLUMN
 
 
+def separation():
+    """Least distance between the end contacts of two chains in one band, on the column grid."""
+    least = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
+    return math.ceil(least / COLUMN - 1e-9) * COLUMN
+
+
+def track_clearance():
+    """Least distance from the last mcon of a met1 track to a via on the same track of another net."""
+    reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
+    return reach + value("met1_space") + value("via_size") / 2 + value("met1_via_enclosure_end")
+
+
 def draw_tree(canvas, cell, most):
     """Decision tree in row 0: chains TB A TM B TS VGND TD A TA and TM A_N TA B_N TS VGND TB A_N TD."""
     row = 0
     left = ["MA", "MB", "MDB", "MDA"]
     right = ["MAN", "MBN", "MDBN", "MDAN"]
-    x = lambda index: column(TREE, index)
+    x = functools.partial(column, MARGIN)
     for start, names in ((0, left), (10, right)):
         sizes = single_band(cell, names, most)
         chain = fet_chain(x(start), [cell.device(name).length for name in names], sizes, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+        if abs(chain.contacts[-1] - x(start + 8)) > 1e-6:
+            raise LayoutError(f"{NAME}: the tree is drawn for gates on the contacted pitch, and a tree device is longer")
         canvas.add(row, chain.shapes)
         for centre, length in chain.gates:
             gate_poly(canvas, row, centre, length, chain.top, PAD_LOW + 0.05)
@@ -127,14 +139,10 @@ def draw_tree(canvas, cell, most):
         pin_x, pin_y = template.on_pin_grid(centre + toward * 0.1, PIN_HIGH)
         canvas.pin(text, row, pin_x, pin_y)
 
-    # Diffusion nets on tracks: TM 0, TB 1, TD 3, TA 4
+    # Diffusion nets up to their tracks: TM 0, TB 1, TD 3, TA 4
     for index, track in ((0, 1), (2, 0), (6, 3), (8, 4), (10, 0), (12, 4), (16, 1), (18, 3)):
         canvas.strip(row, x(index), 0.28, TRACKS[track] + 0.085)
         canvas.mcon(row, x(index), track)
-    canvas.track(row, 0, x(2), x(10))
-    canvas.track(row, 1, x(0), OUTPUTS_TB)
-    canvas.track(row, 3, x(6), x(18))
-    canvas.track(row, 4, x(8), OUTPUTS_TA)
 
     # TS leaves on met2 from both chains
     canvas.strip(row, x(4), 0.28, TRACKS[3] + 0.085)
@@ -144,21 +152,43 @@ def draw_tree(canvas, cell, most):
     canvas.via(row, x(14), 0)
     canvas.met2(row, x(4), 0.03, TRACKS[3])
     canvas.met2(row, x(14), 0.03, TRACKS[0])
-    canvas.met2_cell(x(4) - 0.07, 0.03, TS_CROSSING + 0.07, 0.17)
+    return x
 
 
-def draw_outputs(canvas, cell, n_most, p_most):
+def route_tree(canvas, tree, outputs):
+    """Tree nets along row 0: TM on track 0, TB on 1 and TD on 3 within the tree, TA on 4 to its output pad."""
+    row = 0
+    canvas.track(row, 0, tree(2), tree(10))
+    canvas.track(row, 1, tree(0), outputs.tb)
+    canvas.track(row, 3, tree(6), tree(18))
+    canvas.track(row, 4, tree(8), outputs.ta)
+
+
+class Outputs:
+    def __init__(self, ta, tb):
+        self.ta = ta
+        self.tb = tb
+
+
+def draw_outputs(canvas, cell, origin, n_most, p_most):
     """Output inverters in row 0: NY and NYN under two-finger PY and PYN."""
     row = 0
-    origin = column(TREE, 18) + COLUMN
     finger = two_fingers(cell, "PY", p_most)
     if abs(two_fingers(cell, "PYN", p_most) - finger) > 1e-9:
         raise LayoutError(f"{NAME}: PY and PYN differ in size, and the cell draws them alike")
     sizes = single_band(cell, ["NY", "NYN"], n_most)
     lengths = [cell.device("NY").length, cell.device("NYN").length]
-    pfets = [fet_chain(origin + shift, [cell.device(name).length] * 2, finger, PDIFF_BOTTOM, PITCH)
-             for shift, name in ((0.0, "PY"), (2.16, "PYN"))]
-    nfets = fet_chain(origin + PITCH, lengths, sizes, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+
+    # PYN's drain sits over NYN's drain and PY's over NY's, as far apart as the longer of the two needs
+    py = fet_chain(origin, [cell.device("PY").length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    gap = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
+    contact_gate = value("licon_gate_space") + value("licon_size") / 2
+    shift = max(py.contacts[-1] - origin + gap, 2 * (max(lengths) + 2 * contact_gate), PITCH * 2)
+    pyn = fet_chain(origin + shift, [cell.device("PYN").length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    nfets = fet_chain(py.contacts[1], lengths, sizes, NDIFF_BOTTOM, shift / 2, LI1_FLOOR)
+    if abs(nfets.contacts[2] - pyn.contacts[1]) > 1e-6:
+        raise LayoutError(f"{NAME}: NYN's drain at {nfets.contacts[2]:g} misses PYN's at {pyn.contacts[1]:g}")
+    pfets = (py, pyn)
     canvas.add(row, nfets.shapes)
     for chain in pfets:
         canvas.add(row, chain.shapes)
@@ -166,6 +196,7 @@ def draw_outputs(canvas, cell, n_most, p_most):
     # Shared gate poly and pads, TA on the left and TB on the right
     pad_bottom = GATE_CONTACT_Y - 0.165
     pad_top = GATE_CONTACT_Y + 0.165
+    pads = []
     for (centre, length), chain, pad in zip(nfets.gates, pfets, (1, 0)):
         gate_poly(canvas, row, centre, length, nfets.top, pad_top)
         for finger_x, finger_length in chain.gates:
@@ -176,41 +207,42 @@ def draw_outputs(canvas, cell, n_most, p_most):
         pad_x = chain.gates[pad][0]
         gap_pad(canvas, row, pad_x)
         canvas.mcon(row, pad_x, 2)
+        pads.append(pad_x)
 
     # TA and TB jump to their tracks
-    ta_x = pfets[0].gates[1][0]
-    tb_x = pfets[1].gates[0][0]
-    if abs(ta_x - OUTPUTS_TA) > 1e-6 or abs(tb_x - OUTPUTS_TB) > 1e-6:
-        raise LayoutError(f"{NAME}: the output pads moved to {ta_x:g} and {tb_x:g}; the tracks expect {OUTPUTS_TA:g} and {OUTPUTS_TB:g}")
+    ta_x, tb_x = pads
     canvas.jumper(row, ta_x, 2, 4)
     canvas.bridge(row, tb_x, 1, 2)
 
     # Outputs join n and p drains; supplies go to the rails
     y_x, vgnd_x, yn_x = nfets.contacts
     for x in (y_x, yn_x):
-        canvas.strip(row, x, 0.28, pfets[0].top - 0.05)
+        canvas.strip(row, x, 0.28, py.top - 0.05)
     canvas.strip(row, vgnd_x, 0.0, 0.5)
     for chain in pfets:
         for x in (chain.contacts[0], chain.contacts[2]):
             canvas.strip(row, x, 1.5, template.ROW)
 
-    # Output pins on the kit grid
+    # Output pins on the nearest point of the kit grid
     half = value("li_width") / 2
-    for x, text, toward in ((y_x, "Y", 1), (yn_x, "Y_N", 1)):
-        pin_x, pin_y = template.on_pin_grid(x + toward * 0.15, 0.51)
-        canvas.li1(row, x - half, pin_y - half, pin_x + half, pin_y + half)
+    for x, text in ((y_x, "Y"), (yn_x, "Y_N")):
+        pin_x, pin_y = template.on_pin_grid(x, 0.51)
+        canvas.li1(row, min(x, pin_x) - half, pin_y - half, max(x, pin_x) + half, pin_y + half)
         canvas.pin(text, row, pin_x, pin_y)
+    return Outputs(ta_x, tb_x)
 
 
 def draw_clock(canvas, cell, n_most, p_most):
     """Clock buffer in row 1: CLKD NCD VGND NCB CLKB, with PCD and PCB on the same poly."""
     row = 1
-    x = lambda index: column(CLOCK, index)
+    x = functools.partial(column, MARGIN)
     n_names, p_names = ["NCD", "NCB"], ["PCD", "PCB"]
     n_chain = fet_chain(x(0), [cell.device(name).length for name in n_names],
                         single_band(cell, n_names, n_most), NDIFF_BOTTOM, PITCH, LI1_FLOOR)
     p_chain = fet_chain(x(0), [cell.device(name).length for name in p_names],
                         single_band(cell, p_names, p_most), PDIFF_BOTTOM, PITCH)
+    if abs(n_chain.contacts[-1] - x(4)) > 1e-6 or abs(p_chain.contacts[-1] - x(4)) > 1e-6:
+        raise LayoutError(f"{NAME}: the clock buffer is drawn for gates on the contacted pitch, and a clock device is longer")
     canvas.add(row, n_chain.shapes)
     canvas.add(row, p_chain.shapes)
     for centre, length in n_chain.gates:
@@ -231,7 +263,6 @@ def draw_clock(canvas, cell, n_most, p_most):
     canvas.mcon(row, x(1), 2)
     canvas.mcon(row, x(4), 2)
     canvas.mcon(row, x(4), 0)
-    canvas.track(row, 3, x(0), FOOT_PAD)
     canvas.mcon(row, x(0), 3)
 
     # Clock pin
@@ -239,12 +270,20 @@ def draw_clock(canvas, cell, n_most, p_most):
     canvas.li1(row, x(3) - 0.25, GATE_CONTACT_Y - 0.085, x(3) + half, GATE_CONTACT_Y + 0.115)
     pin_x, pin_y = template.on_pin_grid(x(3) - 0.1, template.local_y(1, 1.19))
     canvas.pin("CLK", row, pin_x, template.local_y(1, pin_y))
+    return x
 
 
-def draw_source(canvas, cell, most):
+class Source:
+    def __init__(self, contacts, left, right, bottom):
+        self.contacts = contacts
+        self.left = left
+        self.right = right
+        self.bottom = bottom
+
+
+def draw_source(canvas, cell, start, most):
     """N2 and the two fingers of C1 in row 1: VGND N2 TX C1 TX C1 TX."""
     row = 1
-    start = column(CLOCK, 6)
     finger = two_fingers(cell, "C1", most)
     n2 = cell.device("N2")
     source = cell.device("C1")
@@ -258,7 +297,7 @@ def draw_source(canvas, cell, most):
     gate_poly(canvas, row, n2_x, n2_length, NDIFF_BOTTOM, PAD_LOW + 0.05)
     gap_pad(canvas, row, n2_x, down=TRACKS[0] - 0.085)
     canvas.mcon(row, n2_x, 0)
-    canvas.track(row, 0, column(CLOCK, 4), n2_x)
+    canvas.track(row, 0, start - separation(), n2_x)
     canvas.strip(row, vgnd_x, 0.0, 0.5)
 
     # TX on track 1
@@ -267,28 +306,41 @@ def draw_source(canvas, cell, most):
         canvas.mcon(row, x, 1)
     canvas.track(row, 1, tx[0], tx[-1])
 
-    # Gate bar over the middle contact, tied up to VPWR through the latch's VPWR columns
+    # Gate bar over the middle contact
     top = chain.bottom + finger + value("poly_endcap")
-    bar_bottom = chain.bottom + finger + value("poly_diff_space")
+    bottom = chain.bottom + finger + value("poly_diff_space")
     left = fingers_at[0][0] - source.length / 2
     right = fingers_at[1][0] + source.length / 2
-    canvas.poly(row, left, bar_bottom, right, max(top, bar_bottom + value("poly_width")))
-    for index in (2, 6):
-        x = column(LATCH, index)
+    canvas.poly(row, left, bottom, right, max(top, bottom + value("poly_width")))
+    return Source(chain.contacts, left, right, bottom)
+
+
+def tie_source(canvas, source, latch):
+    """Tie C1's gate bar up to VPWR through every latch VPWR column that lands on the bar clear of TX."""
+    row = 1
+    half_pad = value("licon_size") / 2 + value("licon_poly_enclosure_side")
+    clearance = value("li_width") + value("li_space")
+    ties = [latch(index) for index in (2, 6, 10)
+            if source.left + half_pad <= latch(index) <= source.right - half_pad
+            and all(abs(latch(index) - x) >= clearance - 1e-9 for x in source.contacts[1:])]
+    if not ties:
+        raise LayoutError(f"{NAME}: no VPWR column of the latch lands on C1's gate between {source.left:g} and {source.right:g}")
+    for x in ties:
         canvas.add(row, poly_contact(x, GATE_CONTACT_Y))
-        canvas.poly(row, x - 0.135, bar_bottom, x + 0.135, GATE_CONTACT_Y)
+        canvas.poly(row, x - half_pad, source.bottom, x + half_pad, GATE_CONTACT_Y)
         canvas.strip(row, x, PAD_LOW, template.ROW)
-    return tx[-1]
 
 
-def draw_latch(canvas, cell):
+def draw_latch(canvas, cell, origin):
     """Precharge and latch pfets in row 1 above C1: TM PM VPWR P1 TA P3 VPWR P4 TB P2 VPWR PD TD."""
     row = 1
     names = ["PM", "P1", "P3", "P4", "P2", "PD"]
     sizes = single_band(cell, names, PDIFF_TOP - LATCH_BOTTOM)
-    chain = fet_chain(LATCH, [cell.device(name).length for name in names], sizes, LATCH_BOTTOM, PITCH)
+    chain = fet_chain(origin, [cell.device(name).length for name in names], sizes, LATCH_BOTTOM, PITCH)
+    x = functools.partial(column, origin)
+    if abs(chain.contacts[-1] - x(12)) > 1e-6:
+        raise LayoutError(f"{NAME}: the latch is drawn for gates on the contacted pitch, and a latch device is longer")
     canvas.add(row, chain.shapes)
-    x = lambda index: column(LATCH, index)
 
     # Raised gate pads; psdm and npc reshaped around them
     size = value("licon_size")
@@ -322,17 +374,24 @@ def draw_latch(canvas, cell):
     canvas.mcon(row, x(8), 2)
     canvas.track(row, 2, x(5), x(8))
 
-    # TM on track 2 to its crossing, TD on track 4
+    # TM on track 2 and TD on track 4, joined at their crossings
     canvas.strip(row, x(0), TRACKS[2] - 0.085, LATCH_BOTTOM + 0.1)
     canvas.mcon(row, x(0), 2)
-    canvas.track(row, 2, TM_CROSSING, x(0))
     canvas.strip(row, x(12), TRACKS[4] - 0.085, LATCH_BOTTOM + 0.1)
     canvas.mcon(row, x(12), 4)
-    canvas.track(row, 4, TD_CROSSING, x(12))
 
     # VPWR columns to the rail
     for index in (2, 6, 10):
         canvas.strip(row, x(index), LATCH_BOTTOM + 0.04, template.ROW)
+    return x
+
+
+class Foot:
+    def __init__(self, pad, left, right, drain_y):
+        self.pad = pad
+        self.left = left
+        self.right = right
+        self.drain_y = drain_y
 
 
 def draw_foot(canvas, cell, source_end):
@@ -351,18 +410,16 @@ def draw_foot(canvas, cell, source_end):
     shapes = canvas.rows[row]
     shapes.box("diff", left, bottom, right, top)
 
-    # Contact rows: TX below the gate joins C1's last contact, TS above reaches its via
+    # Contact rows: TX below the gate joins C1's last contact, TS above carries its via
     reach = value("li_licon_enclosure")
     for y in (source_y, drain_y):
         places = cut_row(shapes, "licon", y, left, right, size, value("licon_space"), value("licon_diff_enclosure_end"), vertical=False)
-        low = source_end - value("li_width") / 2 if y == source_y else TS_CROSSING - size / 2
+        low = source_end - value("li_width") / 2 if y == source_y else places[0] - size / 2 - reach
         high = places[-1] + size / 2 + reach
         shapes.box("li1", low, y - size / 2, high, y + size / 2)
 
     # Gate along x to a pad on the right, then CLKD through met2
     pad_x = right + value("poly_licon_diff_space") + size / 2
-    if abs(pad_x - FOOT_PAD) > 1e-6:
-        raise LayoutError(f"{NAME}: N1's gate pad moved to {pad_x:g}; CLKD's track ends at {FOOT_PAD:g}")
     canvas.poly(row, left - value("poly_endcap"), gate_bottom, pad_x, gate_top)
     gate_y = (gate_bottom + gate_top) / 2
     canvas.add(row, poly_contact(pad_x, gate_y))
@@ -371,16 +428,32 @@ def draw_foot(canvas, cell, source_end):
     canvas.strip(row, pad_x, TRACKS[0] - 0.085, gate_y + size / 2 + reach)
     canvas.mcon(row, pad_x, 0)
     canvas.jumper(row, pad_x, 0, 3)
-
-    # TS rises on met2
-    shapes.add(via_stack(TS_CROSSING, drain_y))
+    return Foot(pad_x, left, right, drain_y)
 
 
-def draw_crossings(canvas):
-    """met2 between the rows for TM, TA, TB, TD and TS."""
-    canvas.cross(TM_CROSSING, 0, 2)
-    canvas.cross(TA_CROSSING, 4, 4)
-    canvas.cross(TB_CROSSING, 1, 2)
-    canvas.cross(TD_CROSSING, 3, 4)
+def draw_crossings(canvas, tree, clock, latch, outputs, foot):
+    """met2 between the rows for TS, TA, TB, TD and TM, each at the free x nearest its devices."""
     half = value("met2_width") / 2
-    canvas.met2_cell(TS_CROSSING - half, 0.03, TS_CROSSING + half, template.HEIGHT - 0.77)
+    clearance = track_clearance()
+
+    # TS from both tree chains along the bottom to N1's drain
+    def ts_shapes(x):
+        shapes = Shapes().box("met2", x - half, 0.03, x + half, template.local_y(1, foot.drain_y))
+        return shapes.add(via_pad(x, foot.drain_y, vertical=True).transformed(template.mirror(1)))
+    reach = value("mcon_size") / 2
+    ts_x = canvas.free_place("the TS crossing", ts_shapes, foot.left + reach, foot.right - reach, (foot.left + foot.right) / 2)
+    canvas.cell.add(ts_shapes(ts_x))
+    canvas.met2_cell(tree(4) - half, 0.03, ts_x + half, 0.17)
+    canvas.add(1, via_stack(ts_x, foot.drain_y))
+
+    # TA and TB within the latch's cross-coupling tracks
+    canvas.free_crossing("TA", 4, 4, latch(4), latch(7), (latch(4) + latch(7)) / 2)
+    canvas.free_crossing("TB", 1, 2, latch(5), latch(8), (latch(5) + latch(8)) / 2)
+
+    # TD right of the TA track, TM left of the latch
+    td_x = canvas.free_crossing("TD", 3, 4, latch(7) + clearance, latch(12))
+    canvas.track(1, 4, td_x, latch(12))
+    if td_x > tree(18):
+        canvas.track(0, 3, tree(18), td_x)
+    tm_x = canvas.free_crossing("TM", 0, 2, max(tree(2), clock(4) + clearance), min(tree(10), latch(0)), latch(0) - COLUMN)
+    canvas.track(1, 2, tm_x, latch(0))

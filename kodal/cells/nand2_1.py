@@ -171,29 +171,29 @@ class Outputs:
 
 
 def draw_outputs(canvas, cell, origin, n_most, p_most):
-    """Output inverters in row 0: NY and NYN under two-finger PY and PYN."""
+    """Output inverters in row 0: NYN under PYN on the left, NY under PY on the right, each p two fingers."""
     row = 0
-    finger = two_fingers(cell, "PY", p_most)
-    if abs(two_fingers(cell, "PYN", p_most) - finger) > 1e-9:
+    finger = two_fingers(cell, "PYN", p_most)
+    if abs(two_fingers(cell, "PY", p_most) - finger) > 1e-9:
         raise LayoutError(f"{NAME}: PY and PYN differ in size, and the cell draws them alike")
-    sizes = single_band(cell, ["NY", "NYN"], n_most)
-    lengths = [cell.device("NY").length, cell.device("NYN").length]
+    sizes = single_band(cell, ["NYN", "NY"], n_most)
+    lengths = [cell.device("NYN").length, cell.device("NY").length]
 
-    # PYN's drain sits over NYN's drain and PY's over NY's, as far apart as the longer of the two needs
-    py = fet_chain(origin, [cell.device("PY").length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    # PY's drain sits over NY's drain and PYN's over NYN's, as far apart as the longer gate needs
+    pyn = fet_chain(origin, [cell.device("PYN").length] * 2, finger, PDIFF_BOTTOM, PITCH)
     gap = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
     contact_gate = value("licon_gate_space") + value("licon_size") / 2
-    shift = max(py.contacts[-1] - origin + gap, 2 * (max(lengths) + 2 * contact_gate), PITCH * 2)
-    pyn = fet_chain(origin + shift, [cell.device("PYN").length] * 2, finger, PDIFF_BOTTOM, PITCH)
-    nfets = fet_chain(py.contacts[1], lengths, sizes, NDIFF_BOTTOM, shift / 2, LI1_FLOOR)
-    if abs(nfets.contacts[2] - pyn.contacts[1]) > 1e-6:
-        raise LayoutError(f"{NAME}: NYN's drain at {nfets.contacts[2]:g} misses PYN's at {pyn.contacts[1]:g}")
-    pfets = (py, pyn)
+    shift = max(pyn.contacts[-1] - origin + gap, 2 * (max(lengths) + 2 * contact_gate), PITCH * 2)
+    py = fet_chain(origin + shift, [cell.device("PY").length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    nfets = fet_chain(pyn.contacts[1], lengths, sizes, NDIFF_BOTTOM, shift / 2, LI1_FLOOR)
+    if abs(nfets.contacts[2] - py.contacts[1]) > 1e-6:
+        raise LayoutError(f"{NAME}: NY's drain at {nfets.contacts[2]:g} misses PY's at {py.contacts[1]:g}")
+    pfets = (pyn, py)
     canvas.add(row, nfets.shapes)
     for chain in pfets:
         canvas.add(row, chain.shapes)
 
-    # Shared gate poly and pads, TA on the left and TB on the right
+    # Shared gate poly and pads, TB on the left and TA on the right
     pad_bottom = GATE_CONTACT_Y - 0.165
     pad_top = GATE_CONTACT_Y + 0.165
     pads = []
@@ -209,14 +209,14 @@ def draw_outputs(canvas, cell, origin, n_most, p_most):
         canvas.mcon(row, pad_x, 2)
         pads.append(pad_x)
 
-    # TA and TB jump to their tracks
-    ta_x, tb_x = pads
-    canvas.jumper(row, ta_x, 2, 4)
+    # TB and TA reach their tracks
+    tb_x, ta_x = pads
     canvas.bridge(row, tb_x, 1, 2)
+    canvas.jumper(row, ta_x, 2, 4)
 
     # Outputs join n and p drains; supplies go to the rails
-    y_x, vgnd_x, yn_x = nfets.contacts
-    for x in (y_x, yn_x):
+    yn_x, vgnd_x, y_x = nfets.contacts
+    for x in (yn_x, y_x):
         canvas.strip(row, x, 0.28, py.top - 0.05)
     canvas.strip(row, vgnd_x, 0.0, 0.5)
     for chain in pfets:
@@ -225,7 +225,7 @@ def draw_outputs(canvas, cell, origin, n_most, p_most):
 
     # Output pins on the nearest point of the kit grid
     half = value("li_width") / 2
-    for x, text in ((y_x, "Y"), (yn_x, "Y_N")):
+    for x, text in ((yn_x, "Y_N"), (y_x, "Y")):
         pin_x, pin_y = template.on_pin_grid(x, 0.51)
         canvas.li1(row, min(x, pin_x) - half, pin_y - half, max(x, pin_x) + half, pin_y + half)
         canvas.pin(text, row, pin_x, pin_y)
@@ -451,7 +451,7 @@ def draw_crossings(canvas, tree, clock, latch, outputs, foot):
     canvas.free_crossing("TB", 1, 2, latch(5), latch(8), (latch(5) + latch(8)) / 2)
 
     # TD right of the TA track, TM left of the latch
-    td_x = canvas.free_crossing("TD", 3, 4, latch(7) + clearance, latch(12))
+    td_x = canvas.free_crossing("TD", 3, 4, latch(7) + clearance, latch(12), tree(18))
     canvas.track(1, 4, td_x, latch(12))
     if td_x > tree(18):
         canvas.track(0, 3, tree(18), td_x)

@@ -14,7 +14,7 @@ JUNCTION = {
 }
 
 # Largest difference of each pair, as a share of the larger
-BOUNDS = {("TA", "TB"): 0.07, ("TM", "TD"): 0.11, ("A", "A_N"): 0.10, ("B", "B_N"): 0.10}
+BOUNDS = {("TA", "TB"): 0.02, ("TM", "TD"): 0.055, ("A", "A_N"): 0.10, ("B", "B_N"): 0.10}
 
 
 def node_capacitance(path):

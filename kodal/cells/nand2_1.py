@@ -332,7 +332,10 @@ def tie_source(canvas, source, latch):
 
 
 def draw_latch(canvas, cell, origin):
-    """Precharge and latch pfets in row 1 above C1: TM PM VPWR P1 TA P3 VPWR P4 TB P2 VPWR PD TD."""
+    """Precharge and latch pfets in row 1 above C1: TM PM VPWR P1 TA P3 VPWR P4 TB P2 VPWR PD TD.
+
+    TA takes track 2 and TB track 4, so that TB's crossing from row 0 is no longer than TA's.
+    """
     row = 1
     names = ["PM", "P1", "P3", "P4", "P2", "PD"]
     sizes = single_band(cell, names, PDIFF_TOP - LATCH_BOTTOM)
@@ -360,19 +363,19 @@ def draw_latch(canvas, cell, origin):
     for index in (1, 3, 9, 11):
         canvas.mcon(row, x(index), 3)
 
-    # TA: contact 4 and P4 gate 7 on track 4
-    canvas.strip(row, x(4), TRACKS[4] - 0.085, LATCH_BOTTOM + 0.1)
-    canvas.strip(row, x(7), pad_low, TRACKS[4] + 0.085)
-    canvas.mcon(row, x(4), 4)
-    canvas.mcon(row, x(7), 4)
-    canvas.track(row, 4, x(4), x(7))
+    # TA: contact 4 and P4 gate 7 on track 2
+    canvas.strip(row, x(4), TRACKS[2] - 0.085, LATCH_BOTTOM + 0.1)
+    canvas.strip(row, x(7), TRACKS[2] - 0.085, pad_high)
+    canvas.mcon(row, x(4), 2)
+    canvas.mcon(row, x(7), 2)
+    canvas.track(row, 2, x(4), x(7))
 
-    # TB: P3 gate 5 and contact 8 on track 2
-    canvas.strip(row, x(5), TRACKS[2] - 0.085, pad_high)
-    canvas.strip(row, x(8), TRACKS[2] - 0.085, LATCH_BOTTOM + 0.1)
-    canvas.mcon(row, x(5), 2)
-    canvas.mcon(row, x(8), 2)
-    canvas.track(row, 2, x(5), x(8))
+    # TB: P3 gate 5 and contact 8 on track 4
+    canvas.strip(row, x(5), pad_low, TRACKS[4] + 0.085)
+    canvas.strip(row, x(8), TRACKS[4] - 0.085, LATCH_BOTTOM + 0.1)
+    canvas.mcon(row, x(5), 4)
+    canvas.mcon(row, x(8), 4)
+    canvas.track(row, 4, x(5), x(8))
 
     # TM on track 2 and TD on track 4, joined at their crossings
     canvas.strip(row, x(0), TRACKS[2] - 0.085, LATCH_BOTTOM + 0.1)
@@ -447,13 +450,13 @@ def draw_crossings(canvas, tree, clock, latch, outputs, foot):
     canvas.add(1, via_stack(ts_x, foot.drain_y))
 
     # TA and TB within the latch's cross-coupling tracks
-    canvas.free_crossing("TA", 4, 4, latch(4), latch(7), (latch(4) + latch(7)) / 2)
-    canvas.free_crossing("TB", 1, 2, latch(5), latch(8), (latch(5) + latch(8)) / 2)
+    canvas.free_crossing("TA", 4, 2, latch(4), latch(7), (latch(4) + latch(7)) / 2)
+    canvas.free_crossing("TB", 1, 4, latch(5), latch(8), (latch(5) + latch(8)) / 2)
 
-    # TD right of the TA track, TM left of the latch
-    td_x = canvas.free_crossing("TD", 3, 4, latch(7) + clearance, latch(12), tree(18))
+    # TD right of the TB track; TM as far left as CLKB allows, which gives it the met1 that TD has on its longer tree track
+    td_x = canvas.free_crossing("TD", 3, 4, latch(8) + clearance, latch(12), tree(18))
     canvas.track(1, 4, td_x, latch(12))
     if td_x > tree(18):
         canvas.track(0, 3, tree(18), td_x)
-    tm_x = canvas.free_crossing("TM", 0, 2, max(tree(2), clock(4) + clearance), min(tree(10), latch(0)), latch(0) - COLUMN)
+    tm_x = canvas.free_crossing("TM", 0, 2, max(tree(2), clock(4) + clearance), min(tree(10), latch(0)), max(tree(2), clock(4) + clearance))
     canvas.track(1, 2, tm_x, latch(0))

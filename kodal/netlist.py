@@ -125,7 +125,7 @@ SIZES = {
     "foot": 0.74,
     "reset": 0.42,
     "current_source_width": 1.24,
-    "current_source_length": 2.0,
+    "current_source_length": 1.9,
     "clock_n": 0.42,
     "clock_p": 0.42,
     "delay_n": 0.42,

@@ -468,7 +468,8 @@ def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offs
     new = old | {pin: old[logic.complement(pin)], logic.complement(pin): old[pin]}
     clock_time = 0.3 + WIDER_BRACKET + ramp(max(clock_slew, pin_slew))
     swap_time = clock_time + offset
-    stop = max(clock_time, swap_time) + ramp(max(clock_slew, pin_slew)) + settle(0, load)
+    # Wait as long as for the heaviest load, since a late swap can undo a result slowly
+    stop = max(clock_time, swap_time) + ramp(max(clock_slew, pin_slew)) + settle(clock_slew, LOADS[-1])
     waves = waves_at(logic, old)
     waves["CLK"].edges = [(clock_time, clock_slew)]
     for name in (pin, logic.complement(pin)):

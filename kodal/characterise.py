@@ -297,7 +297,7 @@ def drawn_charge(values, name, start, end):
 
 def settle(slew, load):
     """Time for an output to come to rest after an edge, in ns, enough for ss at the last load."""
-    return 1.5 + 2 * ramp(slew) + 160 * load
+    return 3.0 + 2 * ramp(slew) + 300 * load
 
 
 # ngspice session
@@ -468,8 +468,8 @@ def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offs
     new = old | {pin: old[logic.complement(pin)], logic.complement(pin): old[pin]}
     clock_time = 0.3 + WIDER_BRACKET + ramp(max(clock_slew, pin_slew))
     swap_time = clock_time + offset
-    # Wait as long as for the heaviest load, since a late swap can undo a result slowly
-    stop = max(clock_time, swap_time) + ramp(max(clock_slew, pin_slew)) + settle(clock_slew, LOADS[-1])
+    # Wait twice the settling time, since a late swap can undo a result slowly
+    stop = max(clock_time, swap_time) + ramp(max(clock_slew, pin_slew)) + 2 * settle(clock_slew, load)
     waves = waves_at(logic, old)
     waves["CLK"].edges = [(clock_time, clock_slew)]
     for name in (pin, logic.complement(pin)):

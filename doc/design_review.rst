@@ -49,8 +49,10 @@ Findings R1 to R12
    * - R6
      - C1 sized at ss leaves the output stage short of 0.9 VDD at ff.
      - Breaks a requirement
-     - kodal_nand2_1 is sized at tt, ss and ff. The output nfet is long (L = 0.8 um) and the pfet wide, so that the
-       stage switches on a smaller swing and C1 stays small.
+     - kodal_nand2_1 is sized on its extracted netlist at tt, ss and ff. C1 is two fingers of 0.62 um at
+       L = 1.9 um, the shortest on a 0.1 um grid that keeps the margin at every corner (L = 1.8 um gave 99 mV at
+       ff). The output pfet is wide and the output nfet long (L = 0.6 um), so the stage switches on a smaller
+       swing. The margins are 160, 182 and 121 mV at tt, ss and ff (``signoff sim signoff/kodal.toml balance``).
      - The locked row ``nand2_1_swing_margin`` at every corner, printed by ``benches/balance.sp``, and the
        ``logic`` check at ff.
    * - R7

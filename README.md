@@ -10,13 +10,16 @@ and characterises them with ngspice on the netlist that sign-off extracts.
 
 | cell | Y | Y_N | area | nearest kit cell |
 | --- | --- | --- | --- | --- |
-| kodal_nand2_1 | !(A & B) | A & B | see doc/characterisation.rst | sky130_fd_sc_hd__nand2_1, 3.75 um2 |
+| kodal_nand2_1 | !(A & B) | A & B | 57.56 um2 (10.58 by 5.44 um) | sky130_fd_sc_hd__nand2_1, 3.75 um2 |
 
 Every input X comes with its complement X_N. Ports are listed in the same order in every view: inputs with their
 complements, CLK, VGND, VNB, VPB, VPWR, then outputs. The cells are double height (5.44 um) on their own site,
 `kodal_dbl`, and abut sky130_fd_sc_hd cells and the kit's tap and fill cells in either row.
 
-The cells and benches still missing are listed in `signoff/pending`.
+kodal_nand2_1 is 15 times the area of the kit's nand2_1. It carries both rails of its function, its own clock
+buffer, a latch and a current source, and its tree has a mirrored node and dummy devices so that every input
+vector discharges the same capacitance. The area is the LEF size that `signoff` reports as
+`kodal_nand2_1.area_um2`. The cells and benches still missing are listed in `signoff/pending`.
 
 ## Building
 

@@ -86,9 +86,13 @@ Each cell has the following groups.
      - cell_rise, rise_transition
      - an input that arrives during evaluation, in a domino chain that evaluates in one phase
    * - each input to CLK
-     - setup_rising and hold_rising
+     - setup_rising
      - rise_constraint, fall_constraint
-     - the window around the clock edge in which a pair must not swap
+     - how late before (or after) the CLK rise a pair may still swap
+   * - each input to CLK
+     - hold_falling
+     - rise_constraint, fall_constraint
+     - how long after the CLK fall a pair must still stand
    * - each output
      - internal_power related to CLK
      - rise_power, fall_power
@@ -104,8 +108,14 @@ OpenSTA reads the gate as an ordinary combinational cell with a clock pin and ti
 timing propagates through a chain of gates from the clock to the last output. Yosys reads the functions and treats
 the cell as logic. ``signoff`` evaluates the functions against the transistors through every legal input sequence,
 using the configured ``legal`` and ``precharge`` expressions. It cannot reach the setup and hold arcs of a
-combinational function, so it notes them as not simulated, and the unit tests compare one setup figure with a
-separate ngspice run.
+combinational function, so it notes them as not simulated, and the unit tests compare one setup figure and one hold
+figure with separate ngspice runs.
+
+The hold is stated against the CLK fall, not the rise. Once the gate has evaluated, a pair that swaps at any time
+before the gate precharges can flip its latch, because the tree then joins the held rail to the shared node and
+TS, and the node precharged on the other side lifts the discharged rail. A hold to the CLK rise would therefore
+span the whole high phase and depend on the clock period. Against the CLK fall it is a property of the cell. In a
+chain the inputs only fall to 00 after their driving gates precharge, which comes later than this hold.
 
 Tables and indices
 ------------------
@@ -122,7 +132,7 @@ thresholds.
      - index_2
    * - ``delay_5x5``
      - input slew: 0.02, 0.05, 0.12, 0.28, 0.65 ns
-     - output load: 0.001, 0.0025, 0.006, 0.012, 0.025 pF
+     - output load: 0.0005, 0.0015, 0.003, 0.005, 0.008 pF
    * - ``energy_5x5``
      - input slew, as above
      - output load, as above
@@ -130,8 +140,10 @@ thresholds.
      - CLK slew: 0.05, 0.28 ns
      - input slew: 0.05, 0.28 ns
 
-Both outputs carry the load of the table point. The last load is the ``max_capacitance`` of Y and Y_N. At ss the
-evaluation from CLK still ends within 2 ns there, which keeps the gate inside a clock phase at 200 MHz.
+Both outputs carry the load of the table point. The last load is the ``max_capacitance`` of Y and Y_N. It ends
+where the evaluation from CLK at ss, with the sharpest clock edge, still stays inside the 2.5 ns phase of a 200 MHz
+clock. The gate is slow at ss even at light loads, about 1.8 ns from CLK to Y, so heavier loads need the _2 and _4
+drives.
 
 How each figure is measured
 ---------------------------
@@ -158,12 +170,17 @@ How each figure is measured
      - latest time before the CLK rise at which a pair can swap, with the gate still evaluating to the new value;
        a negative setup means after the edge
    * - hold
-     - earliest time after the CLK rise at which the pair can swap with the gate keeping the old value
+     - earliest time after the CLK fall at which the pair can swap with the gate keeping the old value until it
+       precharges
 
-For setup and hold, the gate works when the right output ends above 90% of the supply and the other one stays under
-half the supply throughout. Each limit is a bisection of six steps inside a bracket from -0.5 to +0.5 ns about the
-clock edge. Where that does not bracket the limit, the bracket widens once to -1.5 to +1.5 ns, and where that fails
-too, the run stops with an error. The rise_constraint of a pin is the swap in which that pin rises, so the
+For a setup, the gate works when the right output ends above 90% of the supply and the other one stays under half
+the supply throughout. For a hold, the gate has evaluated the old value before the CLK fall, and it works when its
+high output falls through half the supply no earlier than it does with no swap, less 5 ps or 5% of that precharge
+delay, and the other output stays under half the supply. Each limit is a bisection of six steps inside a bracket
+from -0.5 to +0.5 ns about the clock edge. Where that does not bracket the limit, the bracket widens once to -1.5 to
++1.5 ns. Where the gate works at both ends of the wider bracket, the limit lies beyond it and the demanding end,
+-1.5 ns, is written; B and B_N have such holds, since a swap of B after evaluation cannot overcome the latch. Where
+the gate fails at both ends, or works only on the wrong side, the run stops with an error. The rise_constraint of a pin is the swap in which that pin rises, so the
 rise_constraint of A and the fall_constraint of A_N come from the same runs. Of the side states in which the swap
 changes the outputs, the most demanding limit is written.
 
@@ -234,10 +251,14 @@ specify block copies these entries from the tt Liberty.
      - the middle entry of cell_rise and of cell_fall
    * - ``(A_N => Y) = delay``
      - the middle entry of cell_rise
-   * - ``$setuphold(posedge CLK, posedge A, setup, hold)``
-     - the greatest entry of the rise_constraint tables of setup_rising and hold_rising
-   * - ``$setuphold(posedge CLK, negedge A, setup, hold)``
-     - the greatest entry of the fall_constraint tables
+   * - ``$setup(posedge A, posedge CLK, limit)``
+     - the greatest entry of the rise_constraint table of setup_rising
+   * - ``$setup(negedge A, posedge CLK, limit)``
+     - the greatest entry of the fall_constraint table of setup_rising
+   * - ``$hold(negedge CLK, posedge A, limit)``
+     - the greatest entry of the rise_constraint table of hold_falling
+   * - ``$hold(negedge CLK, negedge A, limit)``
+     - the greatest entry of the fall_constraint table of hold_falling
 
 ``tests/test_verilog.py`` checks that each of these equals its entry.
 
@@ -246,8 +267,9 @@ Tests
 
 ``tests/test_characterise.py`` checks the reading of ngspice output, the choice of the slowest side state and the
 bisection with a stub simulator. Two tests marked ``slow`` run ngspice on decks of their own. One compares CLK to Y
-at a middle table point with the Liberty value within 10%. The other checks that the gate works with A swapping
-just before its stated setup and fails just after it.
+at a middle table point with the Liberty value within 10%. The others check that the gate works with A swapping
+just before its stated setup and fails just after it, and that it keeps its value with A swapping just after its
+stated hold and loses it just before.
 
 CI stage times
 --------------

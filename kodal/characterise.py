@@ -38,7 +38,7 @@ CORNERS = {corner.name: corner for corner in (
 
 # Table indices, ns and pF
 SLEWS = (0.02, 0.05, 0.12, 0.28, 0.65)
-LOADS = (0.001, 0.0025, 0.006, 0.012, 0.025)
+LOADS = (0.0005, 0.0015, 0.003, 0.005, 0.008)
 CONSTRAINT_SLEWS = (0.05, 0.28)
 
 # Run settings, ns
@@ -48,6 +48,13 @@ CLOCK_WAIT = 2.0
 BISECTION_STEPS = 6
 BRACKET = 0.5
 WIDER_BRACKET = 1.5
+
+# An evaluated gate loses its value to any swap before it precharges, so the hold is taken to CLK falling. A swap
+# passes that lets the high output fall no earlier than the precharge would, less this much.
+HOLD_PUSH_OUT = 0.005
+HOLD_SHARE = 0.05
+
+CONSTRAINT_TYPES = {"setup": "setup_rising", "hold": "hold_falling"}
 
 # Thresholds, share of the swing
 DELAY_THRESHOLD = 0.5
@@ -223,7 +230,8 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
     """The passing end of a bracket about the clock edge, halved steps times.
 
     passes(offset) tells whether the cell works when the event comes offset ns after the clock edge. A setup
-    passes early and fails late; a hold the reverse.
+    passes early and fails late; a hold the reverse. Where the cell works at both ends of the wider bracket, the
+    limit lies beyond it, and the demanding end, at which the cell was seen to work, is returned.
     """
     for width in (half_width, wider):
         low, high = -width, width
@@ -231,6 +239,8 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
         if ends == (passing_early, not passing_early):
             break
     else:
+        if ends == (True, True):
+            return high if passing_early else low
         seen = " and ".join(f"{'works' if works else 'fails'} at {offset:+g} ns" for works, offset in zip(ends, (low, high)))
         raise CharacteriseError(f"no bracket within {wider:g} ns of the clock edge holds the limit: the cell {seen}")
     for _ in range(steps):
@@ -461,11 +471,16 @@ def works(values, right, wrong, vdd):
     return values[f"{right}_end"] > 0.9 * vdd and values[f"{wrong}_most"] < 0.5 * vdd
 
 
-def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset):
-    """Whether the outputs show the swapped value, when the pair swaps offset ns after the clock edge: (new, old)."""
-    vdd, load = corner.vdd, LOADS[0]
+def swapped(logic, pin, levels, rising):
+    """(old, new) levels of a swap in which the pin rises or falls."""
     old = levels | {pin: 0, logic.complement(pin): 1} if rising else levels | {pin: 1, logic.complement(pin): 0}
-    new = old | {pin: old[logic.complement(pin)], logic.complement(pin): old[pin]}
+    return old, old | {pin: old[logic.complement(pin)], logic.complement(pin): old[pin]}
+
+
+def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset):
+    """Whether the outputs show the swapped value, when the pair swaps offset ns after the clock's rise: (new, old)."""
+    vdd, load = corner.vdd, LOADS[0]
+    old, new = swapped(logic, pin, levels, rising)
     clock_time = 0.3 + WIDER_BRACKET + ramp(max(clock_slew, pin_slew))
     swap_time = clock_time + offset
     # Wait twice the settling time, since a late swap can undo a result slowly
@@ -477,7 +492,7 @@ def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offs
     measures = []
     for output in logic.outputs:
         measures += [f"{output}_end find v({output}) at={stop - 0.05:.6g}n", f"{output}_most max v({output}) from=0 to={stop:.6g}n"]
-    values = session.run(Trial(waves, load, stop, measures, f"{pin} swapping {offset:g} ns after CLK from {state_text(old)}"))
+    values = session.run(Trial(waves, load, stop, measures, f"{pin} swapping {offset:g} ns after CLK rises from {state_text(old)}"))
     showing = {}
     for state, levels_now in (("new", new), ("old", old)):
         right = [output for output in logic.outputs if logic.value(output, levels_now)]
@@ -486,11 +501,43 @@ def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offs
     return showing["new"], showing["old"]
 
 
+def precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset):
+    """When the high output falls through half the supply, and whether the low one stayed under it, for a swap
+    offset ns after the clock's fall; offset None swaps nothing."""
+    vdd, load = corner.vdd, LOADS[0]
+    old, _ = swapped(logic, pin, levels, rising)
+    rise_time = 0.3 + ramp(QUICK_SLEW)
+    clock_time = rise_time + settle(QUICK_SLEW, load) + WIDER_BRACKET + ramp(max(clock_slew, pin_slew))
+    stop = clock_time + WIDER_BRACKET + ramp(max(clock_slew, pin_slew)) + settle(clock_slew, load)
+    waves = waves_at(logic, old)
+    waves["CLK"].edges = [(rise_time, QUICK_SLEW), (clock_time, clock_slew)]
+    if offset is not None:
+        for name in (pin, logic.complement(pin)):
+            waves[name].edges = [(clock_time + offset, pin_slew)]
+    high = [output for output in logic.outputs if logic.value(output, old)]
+    low = [output for output in logic.outputs if not logic.value(output, old)]
+    after = rise_time + settle(QUICK_SLEW, load)
+    measures = [f"{output}_fall when v({output})={DELAY_THRESHOLD * vdd:.6g} td={after:.6g}n fall=1" for output in high]
+    measures += [f"{output}_most max v({output}) from={after:.6g}n to={stop:.6g}n" for output in low]
+    label = f"{pin} swapping {offset} ns after CLK falls from {state_text(old)}"
+    values = session.run(Trial(waves, load, stop, measures, label))
+    falls = [values[f"{output}_fall"] * 1e9 - clock_time for output in high]
+    return min(falls), all(values[f"{output}_most"] < 0.5 * vdd for output in low)
+
+
 def limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind):
-    """The setup or hold of one swap from one side state, in ns."""
-    def passes(offset):
-        new, old = race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)
-        return new if kind == "setup" else old
+    """The setup of one swap to the clock's rise, or its hold to the clock's fall, from one side state, in ns."""
+    if kind == "setup":
+        def passes(offset):
+            return race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)[0]
+    else:
+        undisturbed, _ = precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, None)
+        slack = max(HOLD_PUSH_OUT, HOLD_SHARE * undisturbed)
+
+        # A swap passes when the high output falls no earlier than its precharge would take it down
+        def passes(offset):
+            falls, quiet = precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)
+            return quiet and falls >= undisturbed - slack
 
     try:
         offset = bisect(passes, passing_early=kind == "setup")
@@ -500,7 +547,7 @@ def limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kin
 
 
 def constraint_group(session, logic, corner, pin, kind):
-    """Setup or hold of a pair to the clock's rise, for each swap: {(pin, kind, edge): 2 by 2 table}."""
+    """Setup of a pair to the clock's rise, or its hold to the fall, for each swap: {(pin, kind, edge): 2 by 2 table}."""
     results, states = {"constraint": {}}, logic.race_states(pin)
     for rising in (1, 0):
         table = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
@@ -692,7 +739,7 @@ def cell_group(library, corner, logic, results, width):
         group.add("related_power_pin", "VPWR").add("related_ground_pin", "VGND")
         for kind in ("setup", "hold") if pin != "CLK" else ():
             timing = group.group("timing")
-            timing.add("related_pin", "CLK").add("timing_type", f"{kind}_rising")
+            timing.add("related_pin", "CLK").add("timing_type", CONSTRAINT_TYPES[kind])
             for edge in ("rise", "fall"):
                 liberty.table(timing, f"{edge}_constraint", "constraint_2x2", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, results["constraint"][pin, kind, edge])
     for output in logic.outputs:

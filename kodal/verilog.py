@@ -55,21 +55,22 @@ def delays(cell):
 
 
 def limits(cell):
-    """[(clock, data pin, data edge, setup, hold)] from the setup and hold arcs to a rising clock."""
+    """[(check, clock edge, clock, data pin, data edge, limit)] from the setup to CLK rising and the hold to CLK falling."""
     found = []
     for pin in cell.all("pin"):
         arcs = {timing.get("timing_type"): timing for timing in pin.all("timing")}
-        if "setup_rising" not in arcs or "hold_rising" not in arcs:
-            continue
-        clock = arcs["setup_rising"].get("related_pin")
-        for edge, word in (("rise", "posedge"), ("fall", "negedge")):
-            setup, hold = (greatest(liberty.read_table(arcs[kind].first(f"{edge}_constraint"))[2]) for kind in ("setup_rising", "hold_rising"))
-            found.append((clock, pin.name, word, setup, hold))
+        for check, timing_type, clock_edge in (("setup", "setup_rising", "posedge"), ("hold", "hold_falling", "negedge")):
+            if timing_type not in arcs:
+                continue
+            clock = arcs[timing_type].get("related_pin")
+            for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+                value = greatest(liberty.read_table(arcs[timing_type].first(f"{edge}_constraint"))[2])
+                found.append((check, clock_edge, clock, pin.name, word, value))
     return found
 
 
 def delay_text(value):
-    return f"{value:.3f}"
+    return f"{value:.4f}"
 
 
 def model(cell, ports, source):
@@ -100,8 +101,11 @@ def model(cell, ports, source):
             lines.append(f"        ({related} => {output}) = ({delay_text(rise)}, {delay_text(fall)});")
         else:
             lines.append(f"        ({related} => {output}) = {delay_text(rise if rise is not None else fall)};")
-    for clock, pin, word, setup, hold in limits(cell):
-        lines.append(f"        $setuphold(posedge {clock}, {word} {pin}, {delay_text(setup)}, {delay_text(hold)});")
+    for check, clock_edge, clock, pin, word, value in limits(cell):
+        if check == "setup":
+            lines.append(f"        $setup({word} {pin}, {clock_edge} {clock}, {delay_text(value)});")
+        else:
+            lines.append(f"        $hold({clock_edge} {clock}, {word} {pin}, {delay_text(value)});")
     lines += ["    endspecify", "", "endmodule", ""]
     return "\n".join(lines)
 

@@ -87,13 +87,25 @@ def test_bisection_takes_six_steps_after_its_bracket():
     assert len(offsets) == 2 + characterise.BISECTION_STEPS
 
 
-@pytest.mark.parametrize("always", [True, False])
-def test_bracket_that_never_closes_fails(always):
+@pytest.mark.parametrize("passing_early", [True, False])
+def test_bracket_that_never_passes_fails(passing_early):
     with pytest.raises(characterise.CharacteriseError, match="no bracket"):
-        characterise.bisect(lambda offset: always, passing_early=True)
+        characterise.bisect(lambda offset: False, passing_early=passing_early)
 
 
-# Cell logic
+@pytest.mark.parametrize("passing_early", [True, False])
+def test_limit_in_the_wrong_sense_fails(passing_early):
+    def passes(offset):
+        return (offset > 0.2) == passing_early
+
+    with pytest.raises(characterise.CharacteriseError, match="works at"):
+        characterise.bisect(passes, passing_early=passing_early)
+
+
+@pytest.mark.parametrize("passing_early, end", [(True, characterise.WIDER_BRACKET), (False, -characterise.WIDER_BRACKET)])
+def test_limit_beyond_the_bracket_gives_its_demanding_end(passing_early, end):
+    assert characterise.bisect(lambda offset: True, passing_early=passing_early) == end
+
 
 def test_side_states_follow_the_function():
     cell = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
@@ -150,7 +162,6 @@ def instance(name, levels, clock, loads):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(not LIBRARY.is_file(), reason="lib/kodal_tt.lib is not built yet")
 def test_clock_to_y_delay_matches_a_second_run(tmp_path):
     stated = table_entry("Y", "CLK", "combinational", "cell_rise", 2, 2)
     slew, load = characterise.SLEWS[2], characterise.LOADS[2]
@@ -172,7 +183,6 @@ def test_clock_to_y_delay_matches_a_second_run(tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(not LIBRARY.is_file(), reason="lib/kodal_tt.lib is not built yet")
 def test_setup_of_a_matches_a_second_run(tmp_path):
     setup = table_entry("A", "CLK", "setup_rising", "rise_constraint", 0, 0)
     slew = characterise.CONSTRAINT_SLEWS[0]
@@ -194,3 +204,34 @@ def test_setup_of_a_matches_a_second_run(tmp_path):
     print(f"setup of A rising: Liberty {setup:.4f} ns; second run {values}")
     assert values["right_early"] > 0.9 * 1.8 and values["wrong_early"] < 0.5 * 1.8
     assert not (values["right_late"] > 0.9 * 1.8 and values["wrong_late"] < 0.5 * 1.8)
+
+
+@pytest.mark.slow
+def test_hold_of_a_matches_a_second_run(tmp_path):
+    hold = table_entry("A", "CLK", "hold_falling", "rise_constraint", 0, 0)
+    slew = characterise.CONSTRAINT_SLEWS[0]
+    full = slew / 0.6
+    fall = 4.0
+    clock = f"0 0 {0.5 - full / 2:.6g}n 0 {0.5 + full / 2:.6g}n 1.8 {fall - full / 2:.6g}n 1.8 {fall + full / 2:.6g}n 0 20n 0"
+    # Evaluate Y from A_N and B, then swap A in after the CLK fall, or not at all
+    offsets = {"none": 15.0, "late": hold + 0.03, "early": hold / 2 if hold > 0.06 else hold - 0.1}
+    lines = ["vvdd vdd 0 1.8"]
+    for name, offset in offsets.items():
+        swap = fall + offset
+        rising = f"pwl(0 0 {swap - full / 2:.6g}n 0 {swap + full / 2:.6g}n 1.8 20n 1.8)"
+        falling = f"pwl(0 1.8 {swap - full / 2:.6g}n 1.8 {swap + full / 2:.6g}n 0 20n 0)"
+        lines += instance(name, {"A": rising, "A_N": falling, "B": 1.8, "B_N": 0}, clock, f"{characterise.LOADS[0]}p")
+    lines += [".control", "tran 1p 7n 0 5p"]
+    for name in offsets:
+        lines += [f"meas tran fall_{name} when v(y_{name})=0.9 td=3n fall=1", f"meas tran other_{name} max v(y_n_{name}) from=0 to=7n"]
+    lines += ["quit", ".endc"]
+    values = simulate(tmp_path, "\n".join(lines))
+    undisturbed = values["fall_none"]
+    slack = max(5e-12, 0.05 * (undisturbed - fall * 1e-9))
+    print(f"hold of A rising to CLK falling: Liberty {hold:.4f} ns; second run {values}")
+
+    def keeps(name):
+        return values[f"fall_{name}"] >= undisturbed - slack and values[f"other_{name}"] < 0.9
+
+    assert keeps("late")
+    assert not keeps("early")

@@ -11,10 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "lib" / "kodal_tt.lib"
 MODEL = ROOT / "verilog" / "kodal_nand2_1.v"
 
-pytestmark = pytest.mark.skipif(not (LIBRARY.is_file() and MODEL.is_file()), reason="the committed tt Liberty and Verilog are not built yet")
-
-
 def cell():
+    assert LIBRARY.is_file(), f"{LIBRARY} is missing; run make views"
     return liberty.read(LIBRARY).first("cell", "kodal_nand2_1")
 
 
@@ -26,6 +24,7 @@ def timing(pin, related, timing_type):
 
 
 def specify():
+    assert MODEL.is_file(), f"{MODEL} is missing; run make views"
     return re.search(r"specify(.*?)endspecify", MODEL.read_text(), re.S)[1]
 
 
@@ -38,20 +37,23 @@ def test_each_path_delay_is_the_middle_entry():
         for value, kind in zip(stated, ("cell_rise", "cell_fall")):
             rows = liberty.read_table(group.first(kind))[2]
             print(f"({related} => {output}) {kind}: Verilog {value}, Liberty {rows[2][2]}")
-            assert value == pytest.approx(rows[2][2], abs=0.0005)
+            assert value == pytest.approx(rows[2][2], abs=0.00006)
 
 
 def test_each_limit_is_the_greatest_entry():
-    limits = re.findall(r"\$setuphold\(posedge (\w+), (posedge|negedge) (\w+), ([-\d.]+), ([-\d.]+)\);", specify())
-    pins = [pin for pin in netlist.cell("kodal_nand2_1").inputs]
-    assert sorted({pin for *_, pin, _, _ in limits}) == sorted(pins)
-    for clock, edge, pin, setup, hold in limits:
+    setups = re.findall(r"\$setup\((posedge|negedge) (\w+), posedge (\w+), ([-\d.]+)\);", specify())
+    holds = re.findall(r"\$hold\(negedge (\w+), (posedge|negedge) (\w+), ([-\d.]+)\);", specify())
+    limits = [(edge, pin, clock, value, "setup_rising") for edge, pin, clock, value in setups]
+    limits += [(edge, pin, clock, value, "hold_falling") for clock, edge, pin, value in holds]
+    pins = netlist.cell("kodal_nand2_1").inputs
+    assert sorted({pin for _, pin, *_ in setups}) == sorted(pins)
+    assert sorted({pin for _, _, pin, _ in holds}) == sorted(pins)
+    for edge, pin, clock, value, timing_type in limits:
         kind = "rise_constraint" if edge == "posedge" else "fall_constraint"
-        for value, timing_type in ((setup, "setup_rising"), (hold, "hold_rising")):
-            rows = liberty.read_table(timing(pin, clock, timing_type).first(kind))[2]
-            greatest = max(max(row) for row in rows)
-            print(f"{timing_type} of {pin} {edge}: Verilog {value}, Liberty {greatest}")
-            assert float(value) == pytest.approx(greatest, abs=0.0005)
+        rows = liberty.read_table(timing(pin, clock, timing_type).first(kind))[2]
+        greatest = max(max(row) for row in rows)
+        print(f"{timing_type} of {pin} {edge}: Verilog {value}, Liberty {greatest}")
+        assert float(value) == pytest.approx(greatest, abs=0.00006)
 
 
 def test_model_is_rebuilt_from_the_library():

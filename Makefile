@@ -7,6 +7,9 @@ JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 CONFIG := signoff/kodal.toml
 
+# Report wall and processor time of each heavy step, children included
+TIMED = /usr/bin/time -f "time: $@ took %e s wall, %U s user, %S s system"
+
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/kodal_dbl.lef
@@ -24,18 +27,18 @@ build/cdl/%.cdl: $(SOURCES)
 	$(PYTHON) -m kodal.netlist --out build/cdl $*
 
 build/gds/%.gds: $(SOURCES)
-	$(PYTHON) -m kodal.layout --out build/gds $*
+	$(TIMED) $(PYTHON) -m kodal.layout --out build/gds $*
 
 build/lef/%.lef: $(GDS) $(SOURCES)
 	$(PYTHON) -m kodal.lef --gds build/gds --out build/lef $(CELLS)
 
 # Extraction, after LVS against the committed schematic
-build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
-	$(SIGNOFF) extract $(CONFIG) $*
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(LEF)
+	$(TIMED) $(SIGNOFF) extract $(CONFIG) $*
 
 # Characterisation, one corner at a time with the whole pool
 build/lib/kodal_%.lib: $(EXTRACTED) $(LEF) $(SOURCES)
-	$(PYTHON) -m kodal.characterise --corner $* --jobs $(JOBS) --out build/lib $(CELLS)
+	$(TIMED) $(PYTHON) -m kodal.characterise --corner $* --jobs $(JOBS) --out build/lib $(CELLS)
 
 build/verilog/%.v: build/lib/kodal_tt.lib $(SOURCES)
 	$(PYTHON) -m kodal.verilog --lib build/lib/kodal_tt.lib --out build/verilog $*
@@ -48,10 +51,10 @@ views: all
 	cp $(VERILOG) verilog/
 
 test:
-	$(PYTHON) -m pytest -q
+	$(TIMED) $(PYTHON) -m pytest -q
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	$(TIMED) $(SIGNOFF) run $(CONFIG)
 
 check: all
 	$(MAKE) test

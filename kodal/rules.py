@@ -1,6 +1,7 @@
 """Drawing rule table"""
 
 import dataclasses
+import re
 
 
 @dataclasses.dataclass(frozen=True)
@@ -74,6 +75,20 @@ RULES = {
     "hvtp_pfet_enclosure": Rule(0.18, 0.18, "hvtp.4", "hvtp around a pfet gate"),
     "tap_licon_enclosure": Rule(0.12, 0.12, "licon.7", "isolated tap around a contact"),
 }
+
+
+KIT_RULE = re.compile(r"^[a-z0-9]+\.[0-9]+[a-z]?$")
+
+
+def problems(table):
+    """Entries that draw under the kit's minimum or name no kit rule."""
+    found = []
+    for name, rule in table.items():
+        if rule.drawn < rule.kit - 1e-9:
+            found.append(f"{name} draws {rule.drawn:g} um, under the kit's {rule.kit:g} um of {rule.kit_rule}")
+        if not KIT_RULE.match(rule.kit_rule):
+            found.append(f"{name} names {rule.kit_rule!r}, which is no kit rule")
+    return found
 
 
 def value(name):

@@ -274,4 +274,37 @@ stated hold and loses it just before.
 CI stage times
 --------------
 
-The lead engineer records the measured characterisation times of the CI runs here.
+These times come from ``bash .ci/run`` on a clean clone, on a machine with 8 cores, with one cell in the library.
+The Makefile wraps each heavy step in ``/usr/bin/time``, whose user and system times include every ngspice child.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall time
+     - core-minutes
+   * - Python package install
+     - 10 s
+     - 0.2
+   * - schematic, layout, LEF and extraction
+     - 4 s
+     - 0.1
+   * - characterisation at tt, ss and ff
+     - 167 s (56, 59 and 52 s)
+     - 11.5 (3.9, 3.8 and 3.7)
+   * - unit tests
+     - 21 s
+     - 0.3
+   * - ``signoff run``, checks
+     - 15 s
+     - 1.1
+   * - whole CI run
+     - 217 s
+     - 13.2
+
+Characterisation costs about 3.8 core-minutes for each cell and corner, against the 1.2 that the plan's budget
+allowed. Of each session, about 7 s goes on loading the models. The constraint groups are the longest, about 45 to
+60 s each, since each of their 16 limits takes eight runs of the bisection. Taken alone, eleven cells at three
+corners would need about 125 core-minutes, which on a 2-core machine is an hour. The cuts that the budget needs
+therefore fall on the constraint groups, for example by bisecting only the side state that limits, and on the
+clock group's side states.

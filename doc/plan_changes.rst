@@ -82,4 +82,33 @@ describes the model.
 Build and CI
 ------------
 
-The plan's budget table is corrected by the stage times that CI measured, recorded in doc/characterisation.rst.
+The plan's budget table is corrected with the stage times that CI measured for kodal_nand2_1, recorded in
+doc/characterisation.rst. The measured rows are for one cell. The rows for eleven cells scale the measured cost per
+cell and corner, and are estimates until those cells exist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - plan, core-minutes
+     - measured for one cell, core-minutes
+     - eleven cells, scaled, core-minutes
+   * - build and extraction
+     - 4
+     - 0.1
+     - about 1
+   * - characterisation at three corners
+     - 40
+     - 11.5
+     - about 125
+   * - ``signoff run``, checks
+     - 70
+     - 1.1
+     - not scaled, since the slice, twins and benches are not built
+   * - whole CI run
+     - about 150
+     - 13.2
+     -
+
+Characterisation alone would overrun the plan's total on a 2-core machine, so it is the first place to cut, as
+finding R4 of the review foresaw.

@@ -88,8 +88,8 @@ Findings R1 to R12
      - The tree of kodal_nand2_1 has a shared node TM and its mirror TD. In every vector one of them joins the
        discharging rail and the other the rail that stays high, and both are precharged with the rails. C1 stays
        small and the output stage is skewed.
-     - The swing margin row now. The rows ``nand2_1_ned`` and ``nand2_1_nsd`` with the balance study, pending
-       until then.
+     - The locked rows ``nand2_1_ned``, ``nand2_1_nsd`` and ``nand2_1_swing_margin`` at tt, ss and ff, from the
+       balance bench (doc/balance.rst), and the planted doubled-load fault, which must fail ``nand2_1_ned``.
 
 Cases of the second review
 --------------------------
@@ -120,12 +120,14 @@ A second reading of the plan gave six cases. Each line says what was run and wha
      - Wrong for kodal_nand2_1 as sized. A schematic run with inputs released 0.25 ns after CLK falls showed the
        overlap moves the discharged rail by at most 10 mV and the cycle energy by at most 0.1 fJ of about 50 fJ at
        tt, ss and ff. Driving N2 from a NOR of CLK and CLKD removed the overlap but cost about 10 fJ a cycle, so
-       N2 stays on CLKB. The balance bench releases its inputs 0.25 ns after CLK falls.
+       N2 stays on CLKB. The balance bench releases its inputs 0.25 ns after CLK falls, so the overlap is part of
+       every cycle that it measures.
    * - 5
      - Unequal pin capacitance of X and X_N lets the driving cell's energy reveal the data.
-     - Handled in the cell and not yet in the bench. Each pin of a pair drives the same number of equal gates in
-       kodal_nand2_1 (A and A_N two each, B and B_N one each), and Liberty states each pin's capacitance. The balance bench must add the input charge to each cycle's energy. Pending as
-       ``review:case5:input_energy``.
+     - Fixed. The balance bench adds VDD times the charge that each rising input source delivers to its cycle's
+       energy, and the NED and NSD rows pass with it. Each pin of a pair drives the same number of equal gates in
+       kodal_nand2_1 (A and A_N two each, B and B_N one each), and the tt Liberty gives them 1.85 and 1.91 fF, 0.68
+       and 0.71 fF.
    * - 6
      - No row checks that the register runs at 200 MHz at ss.
      - Not built yet. The power-up bench and the handoff bench's register path must use a 5 ns clock period with

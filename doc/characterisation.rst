@@ -284,27 +284,30 @@ The Makefile wraps each heavy step in ``/usr/bin/time``, whose user and system t
      - wall time
      - core-minutes
    * - Python package install
-     - 10 s
-     - 0.2
-   * - schematic, layout, LEF and extraction
-     - 4 s
+     - 6 s
      - 0.1
+   * - schematic, layout, LEF and extraction
+     - 2 s
+     - 0.05
    * - characterisation at tt, ss and ff
-     - 167 s (56, 59 and 52 s)
-     - 11.5 (3.9, 3.8 and 3.7)
+     - 140 s (44, 46 and 50 s)
+     - 9.4 (2.9, 3.1 and 3.4)
    * - unit tests
-     - 21 s
-     - 0.3
-   * - ``signoff run``, checks
-     - 15 s
-     - 1.1
+     - 31 s
+     - 0.5
+   * - ``signoff run``, checks, the balance bench and the fault
+     - 25 s
+     - 1.5
    * - whole CI run
-     - 217 s
-     - 13.2
+     - 205 s
+     - 11.6
 
-Characterisation costs about 3.8 core-minutes for each cell and corner, against the 1.2 that the plan's budget
+An earlier clean-clone run on the same machine took 52 to 59 s and 3.7 to 3.9 core-minutes a corner, so the
+characterisation figures move by about a quarter from run to run.
+
+Characterisation costs about 3 to 4 core-minutes for each cell and corner, against the 1.2 that the plan's budget
 allowed. Of each session, about 7 s goes on loading the models. The constraint groups are the longest, about 45 to
 60 s each, since each of their 16 limits takes eight runs of the bisection. Taken alone, eleven cells at three
-corners would need about 125 core-minutes, which on a 2-core machine is an hour. The cuts that the budget needs
-therefore fall on the constraint groups, for example by bisecting only the side state that limits, and on the
+corners would need 100 to 130 core-minutes, which on a 2-core machine is about an hour. The cuts that the budget
+needs therefore fall on the constraint groups, for example by bisecting only the side state that limits, and on the
 clock group's side states.

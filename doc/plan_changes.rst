@@ -95,19 +95,19 @@ cell and corner, and are estimates until those cells exist.
      - eleven cells, scaled, core-minutes
    * - build and extraction
      - 4
-     - 0.1
+     - 0.05
      - about 1
    * - characterisation at three corners
      - 40
-     - 11.5
-     - about 125
-   * - ``signoff run``, checks
-     - 70
-     - 1.1
-     - not scaled, since the slice, twins and benches are not built
+     - 9.4 to 11.5
+     - 100 to 130
+   * - ``signoff run``, checks and faults
+     - 90
+     - 1.5
+     - not scaled, since the slice, twins and most benches are not built
    * - whole CI run
      - about 150
-     - 13.2
+     - 11.6 to 13.2
      -
 
 Characterisation alone would overrun the plan's total on a 2-core machine, so it is the first place to cut, as

@@ -134,6 +134,7 @@ SIZES = {
     "output_n": 0.42,
     "output_n_length": 0.6,
     "output_p": 1.26,
+    "delayed_precharge": 0.84,
 }
 
 
@@ -184,7 +185,88 @@ def nand2_1(sizes=None):
     return Cell("kodal_nand2_1", ["A", "A_N", "B", "B_N"], ["Y", "Y_N"], dycml_core(sizes) + tree, about)
 
 
-CELLS = {"kodal_nand2_1": nand2_1}
+def flip_flop_stages(sizes, tree_one, tree_two_inputs):
+    """Clock buffer and the two DyCML stages of the flip-flops.
+
+    Stage 1 (rails RA, RB) evaluates while CLK is low and drives QC and QD, which are low while CLK is high. Stage 2
+    (rails TA, TB) evaluates from the CLK rise on QC and QD. Its precharge goes through two series pfets on CLK and
+    CLKD, so that Q and Q_N fall two inverter delays after CLK, as a gate's outputs do, and a flip-flop that drives
+    another one directly keeps its data until the second one's stage 1 has latched.
+    """
+    n, p = NFET, PFET
+    clock = [
+        Device("NCB", n, "CLKB", "CLK", "VGND", sizes["clock_n"]),
+        Device("PCB", p, "CLKB", "CLK", "VPWR", sizes["clock_p"]),
+        Device("NCD", n, "CLKD", "CLKB", "VGND", sizes["delay_n"]),
+        Device("PCD", p, "CLKD", "CLKB", "VPWR", sizes["delay_p"]),
+    ]
+    one = [
+        Device("P1A", p, "RA", "CLKB", "VPWR", sizes["precharge"]),
+        Device("P2A", p, "RB", "CLKB", "VPWR", sizes["precharge"]),
+        Device("P3A", p, "RA", "RB", "VPWR", sizes["latch"]),
+        Device("P4A", p, "RB", "RA", "VPWR", sizes["latch"]),
+        *tree_one,
+        Device("N1A", n, "RS", "CLKB", "RX", sizes["foot"]),
+        Device("C1A", n, "RX", "VPWR", "RX", sizes["current_source_width"], sizes["current_source_length"]),
+        Device("N2A", n, "RX", "CLK", "VGND", sizes["reset"]),
+        Device("NQC", n, "QC", "RA", "VGND", sizes["output_n"], sizes["output_n_length"]),
+        Device("PQC", p, "QC", "RA", "VPWR", sizes["output_p"]),
+        Device("NQD", n, "QD", "RB", "VGND", sizes["output_n"], sizes["output_n_length"]),
+        Device("PQD", p, "QD", "RB", "VPWR", sizes["output_p"]),
+    ]
+    two = [
+        Device("P1", p, "HA", "CLK", "VPWR", sizes["delayed_precharge"]),
+        Device("P5", p, "TA", "CLKD", "HA", sizes["delayed_precharge"]),
+        Device("P2", p, "HB", "CLK", "VPWR", sizes["delayed_precharge"]),
+        Device("P6", p, "TB", "CLKD", "HB", sizes["delayed_precharge"]),
+        Device("P3", p, "TA", "TB", "VPWR", sizes["latch"]),
+        Device("P4", p, "TB", "TA", "VPWR", sizes["latch"]),
+        Device("MQC", n, "TA", "QC", "TS", tree_two_inputs),
+        Device("MQD", n, "TB", "QD", "TS", tree_two_inputs),
+        Device("N1", n, "TS", "CLK", "TX", sizes["foot"]),
+        Device("C1", n, "TX", "VPWR", "TX", sizes["current_source_width"], sizes["current_source_length"]),
+        Device("N2", n, "TX", "CLKB", "VGND", sizes["reset"]),
+        Device("NY", n, "Q", "TA", "VGND", sizes["output_n"], sizes["output_n_length"]),
+        Device("PY", p, "Q", "TA", "VPWR", sizes["output_p"]),
+        Device("NYN", n, "Q_N", "TB", "VGND", sizes["output_n"], sizes["output_n_length"]),
+        Device("PYN", p, "Q_N", "TB", "VPWR", sizes["output_p"]),
+    ]
+    return clock + one + two
+
+
+def dff_1(sizes=None):
+    """kodal_dff_1: Q = D sampled at the CLK fall, shown while CLK is high."""
+    sizes = SIZES | (sizes or {})
+    tree = [
+        Device("MD", NFET, "RA", "D", "RS", sizes["tree"]),
+        Device("MDN", NFET, "RB", "D_N", "RS", sizes["tree"]),
+    ]
+    about = "dual-rail flip-flop in dynamic current mode logic"
+    return Cell("kodal_dff_1", ["D", "D_N"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)
+
+
+def dffs_1(sizes=None):
+    """kodal_dffs_1: kodal_dff_1 with an active-low synchronous set.
+
+    The data devices share the node NS above MS, which SET_B opens. While SET_B is low, MSET discharges RA in place
+    of D, and MSETD mirrors its junctions on RB.
+    """
+    sizes = SIZES | (sizes or {})
+    n, p, w = NFET, PFET, sizes["tree"]
+    tree = [
+        Device("MD", n, "RA", "D", "NS", w),
+        Device("MDN", n, "RB", "D_N", "NS", w),
+        Device("MS", n, "NS", "SET_B", "RS", sizes["foot"]),
+        Device("MSET", n, "RA", "SET", "RS", w),
+        Device("MSETD", n, "RB", "VGND", "RS", w),
+        Device("NSET", n, "SET", "SET_B", "VGND", sizes["clock_n"]),
+        Device("PSET", p, "SET", "SET_B", "VPWR", sizes["clock_p"]),
+    ]
+    about = "dual-rail flip-flop with synchronous set in dynamic current mode logic"
+    return Cell("kodal_dffs_1", ["D", "D_N", "SET_B"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)
+
+
+CELLS = {"kodal_nand2_1": nand2_1, "kodal_dff_1": dff_1, "kodal_dffs_1": dffs_1}
 
 
 def cell(name, sizes=None):

@@ -1,0 +1,40 @@
+* kodal_dffs_1: written by kodal.netlist from its device list
+.subckt kodal_dffs_1 D D_N SET_B CLK VGND VNB VPB VPWR Q Q_N
+XNCB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPCB CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNCD CLKD CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPCD CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
+XP1A RA CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XP2A RB CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XP3A RA RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XP4A RB RA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XMD RA D NS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XMDN RB D_N NS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XMS NS SET_B RS VNB sky130_fd_pr__nfet_01v8 w=0.740 l=0.150
+XMSET RA SET RS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XMSETD RB VGND RS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNSET SET SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPSET SET SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XN1A RS CLKB RX VNB sky130_fd_pr__nfet_01v8 w=0.740 l=0.150
+XC1A RX VPWR RX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=1.900
+XN2A RX CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNQC QC RA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
+XPQC QC RA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
+XNQD QD RB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
+XPQD QD RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
+XP1 HA CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
+XP5 TA CLKD HA VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
+XP2 HB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
+XP6 TB CLKD HB VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
+XP3 TA TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XP4 TB TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XMQC TA QC TS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XMQD TB QD TS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XN1 TS CLK TX VNB sky130_fd_pr__nfet_01v8 w=0.740 l=0.150
+XC1 TX VPWR TX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=1.900
+XN2 TX CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNY Q TA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
+XPY Q TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
+XNYN Q_N TB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
+XPYN Q_N TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
+.ends kodal_dffs_1

@@ -134,7 +134,7 @@ SIZES = {
     "output_n": 0.42,
     "output_n_length": 0.6,
     "output_p": 1.26,
-    "delayed_precharge": 0.84,
+    "delayed_precharge": 0.42,
 }
 
 

@@ -27,7 +27,7 @@ def test_every_transition_has_one_cycle():
 
 
 def test_committed_deck_is_the_generated_one():
-    assert (ROOT / "benches/balance.sp").read_text() == balance.deck("kodal_nand2_1")
+    assert (ROOT / "benches/balance.sp").read_text() == balance.deck()
 
 
 def test_inputs_return_to_zero_while_clk_is_low():
@@ -55,10 +55,10 @@ def test_ned_and_nsd_of_known_energies(energies):
 def run_text(found, charges, inputs=1e-15, evaluation=-4e-7):
     lines = []
     for number in range(len(found.transitions)):
-        lines.append(f"supply{number}              = {-charges[number]:.6e} from= 1e-09 to= 6e-09")
-        lines.append(f"input{number}_a             = {-inputs:.6e} from= 1e-09 to= 3e-09")
-        lines.append(f"evaluation{number}          = {evaluation:.6e} from= 1e-09 to= 3e-09")
-        lines.append(f"rail{number}                = 6.000000e-01")
+        lines.append(f"nand2_1_supply{number}              = {-charges[number]:.6e} from= 1e-09 to= 6e-09")
+        lines.append(f"nand2_1_input{number}_a             = {-inputs:.6e} from= 1e-09 to= 3e-09")
+        lines.append(f"nand2_1_evaluation{number}          = {evaluation:.6e} from= 1e-09 to= 3e-09")
+        lines.append(f"nand2_1_rail{number}_0              = 6.000000e-01")
     return "\n".join(lines) + "\n"
 
 
@@ -70,10 +70,10 @@ def test_cycle_energy_adds_the_input_charge():
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda text: text.replace("supply3              = -5.000000e-14", "supply3              = nan"), "supply3 printed nan"),
-    (lambda text: text + "meas tran supply3 integ i(vpwr) from=16n to=21n failed!\n", "supply3 failed"),
-    (lambda text: re.sub(r"(?m)^supply15 .*\n", "", text), "15 cycle energies"),
-    (lambda text: text.replace("supply3              = -5.000000e-14", "supply3              = 5.000000e-14"), "energy of"),
+    (lambda text: text.replace("nand2_1_supply3              = -5.000000e-14", "nand2_1_supply3              = nan"), "nand2_1_supply3 printed nan"),
+    (lambda text: text + "meas tran nand2_1_supply3 integ i(vnand2_1) from=16n to=21n failed!\n", "nand2_1_supply3 failed"),
+    (lambda text: re.sub(r"(?m)^nand2_1_supply15 .*\n", "", text), "15 cycle energies"),
+    (lambda text: text.replace("nand2_1_supply3              = -5.000000e-14", "nand2_1_supply3              = 5.000000e-14"), "energy of"),
 ])
 def test_bad_run_fails(change, words):
     found = plan()
@@ -84,7 +84,7 @@ def test_bad_run_fails(change, words):
 
 def write_raw(path, time, current):
     lines = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 2", f"No. Points: {len(time)}",
-             "Variables:", "\t0\ttime\ttime", "\t1\ti(vpwr)\tcurrent", "Values:"]
+             "Variables:", "\t0\ttime\ttime", "\t1\ti(vnand2_1)\tcurrent", "Values:"]
     for index, (when, amperes) in enumerate(zip(time, current)):
         lines += [f" {index}\t{when:.15e}", f"\t{amperes:.15e}", ""]
     path.write_text("\n".join(lines))
@@ -92,7 +92,7 @@ def write_raw(path, time, current):
 
 def test_post_prints_nothing_without_its_raw_file(tmp_path, capsys):
     (tmp_path / "run.log").write_text(run_text(plan(), [50e-15] * 16))
-    assert balance.main(["post", "kodal_nand2_1", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert balance.main(["post", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
     captured = capsys.readouterr()
     assert "balance.raw does not exist" in captured.err
     assert captured.out == ""
@@ -101,7 +101,7 @@ def test_post_prints_nothing_without_its_raw_file(tmp_path, capsys):
 def test_post_prints_nothing_on_a_garbled_raw_file(tmp_path, capsys):
     (tmp_path / "run.log").write_text(run_text(plan(), [50e-15] * 16))
     (tmp_path / "balance.raw").write_text("Title: synthetic\nNo. Variables: 2\nValues:\n 0 0.0\n")
-    assert balance.main(["post", "kodal_nand2_1", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert balance.main(["post", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
     captured = capsys.readouterr()
     assert "not an ASCII ngspice raw file" in captured.err
     assert captured.out == ""
@@ -109,10 +109,10 @@ def test_post_prints_nothing_on_a_garbled_raw_file(tmp_path, capsys):
 
 def test_post_prints_nothing_when_a_measure_is_nan(tmp_path, capsys):
     found = plan()
-    text = run_text(found, [50e-15] * 16).replace("supply3              = -5.000000e-14", "supply3              = nan")
+    text = run_text(found, [50e-15] * 16).replace("nand2_1_supply3              = -5.000000e-14", "nand2_1_supply3              = nan")
     (tmp_path / "run.log").write_text(text)
     write_raw(tmp_path / "balance.raw", [0.0, 1e-7], [-1e-5, -1e-5])
-    assert balance.main(["post", "kodal_nand2_1", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
+    assert balance.main(["post", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -147,7 +147,7 @@ def test_bench_energy_of_a_plain_capacitor_is_c_v_squared(tmp_path):
         "rtb tb vgnd 1k", "ry y vgnd 1k", "ry_n y_n vgnd 1k",
         ".model closed_high sw vt=0.9 vh=0.01 ron=100 roff=1e12", ".model closed_low sw vt=-0.9 vh=0.01 ron=100 roff=1e12",
         ".ends kodal_nand2_1"])
-    deck = balance.deck("kodal_nand2_1").replace(".control", f".lib \"{MODELS}\" tt\n.param vdd={vdd}\n{standin}\n.control", 1)
+    deck = balance.deck(["kodal_nand2_1"]).replace(".control", f".lib \"{MODELS}\" tt\n.param vdd={vdd}\n{standin}\n.control", 1)
     log = simulate(tmp_path, deck)
     found = plan()
     values = balance.measures(log, found)

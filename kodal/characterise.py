@@ -49,12 +49,19 @@ BISECTION_STEPS = 6
 BRACKET = 0.5
 WIDER_BRACKET = 1.5
 
-# An evaluated gate loses its value to any swap before it precharges, so the hold is taken to CLK falling. A swap
-# passes that lets the high output fall no earlier than the precharge would, less this much.
-HOLD_PUSH_OUT = 0.005
-HOLD_SHARE = 0.05
+# An evaluated gate loses its value to any swap before it precharges, so its hold is taken to CLK falling. A swap
+# passes that moves the output's edge by no more than this much, or this share of its undisturbed delay.
+PUSH_OUT = 0.005
+PUSH_OUT_SHARE = 0.05
 
-CONSTRAINT_TYPES = {"setup": "setup_rising", "hold": "hold_falling"}
+# Constraint types of a gate and of a flip-flop, whose data is sampled at the CLK fall
+CONSTRAINT_TYPES = {
+    False: {"setup": "setup_rising", "hold": "hold_falling"},
+    True: {"setup": "setup_falling", "hold": "hold_falling"},
+}
+
+# How far a CLK edge may lie from where it was due, ns
+CLOCK_TOLERANCE = 0.002
 
 # Thresholds, share of the swing
 DELAY_THRESHOLD = 0.5
@@ -67,7 +74,23 @@ FUNCTIONS = {
         "Y": "CLK & (B_N | (A_N & B))",
         "Y_N": "CLK & A & B",
     },
+    "kodal_dff_1": {
+        "Q": "CLK & IQ",
+        "Q_N": "CLK & IQN",
+    },
+    "kodal_dffs_1": {
+        "Q": "CLK & IQ",
+        "Q_N": "CLK & IQN",
+    },
 }
+
+# Flip-flops: what stage 1 samples at the CLK fall, which stage 2 shows while CLK is high
+NEXT_STATES = {
+    "kodal_dff_1": "D",
+    "kodal_dffs_1": "D | !SET_B",
+}
+STATE_NODES = ("IQ", "IQN")
+SAMPLING_CLOCK = "!CLK"
 
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 EDGES = ("fall", "rise")
@@ -90,30 +113,59 @@ class Logic:
     inputs: list
     outputs: list
     functions: dict
+    next_state: str = None
+
+    @property
+    def sequential(self):
+        return self.next_state is not None
 
     @property
     def pairs(self):
-        return [(pin, f"{pin}_N") for pin in self.inputs if not pin.endswith("_N")]
+        return [(pin, f"{pin}_N") for pin in self.inputs if f"{pin}_N" in self.inputs]
+
+    @property
+    def singles(self):
+        """Inputs with no complement, such as SET_B."""
+        paired = {pin for pair in self.pairs for pin in pair}
+        return [pin for pin in self.inputs if pin not in paired]
 
     def complement(self, pin):
         return pin.removesuffix("_N") if pin.endswith("_N") else f"{pin}_N"
+
+    def moving(self, pin):
+        """The pins that switch together with this one: its pair, or the pin alone."""
+        return next((list(pair) for pair in self.pairs if pin in pair), [pin])
 
     def vectors(self, null=False):
         """Input levels in which every pair is valid, or also null where asked."""
         choices = [(1, 0), (0, 1), (0, 0)] if null else [(1, 0), (0, 1)]
         for levels in itertools.product(choices, repeat=len(self.pairs)):
-            yield {pin: level for pair, pair_levels in zip(self.pairs, levels) for pin, level in zip(pair, pair_levels)}
+            for single_levels in itertools.product((1, 0), repeat=len(self.singles)):
+                found = {pin: level for pair, pair_levels in zip(self.pairs, levels) for pin, level in zip(pair, pair_levels)}
+                found |= dict(zip(self.singles, single_levels))
+                yield {pin: found[pin] for pin in self.inputs}
+
+    def stored(self, levels):
+        """The value that a flip-flop samples from these inputs."""
+        return evaluate(self.next_state, levels)
 
     def value(self, output, levels, clock=1):
+        """The output while CLK is at clock; a flip-flop's shows what it sampled from the levels."""
+        if self.sequential:
+            stored = self.stored(levels)
+            return evaluate(self.functions[output], {"CLK": clock, STATE_NODES[0]: stored, STATE_NODES[1]: 1 - stored})
         return evaluate(self.functions[output], levels | {"CLK": clock})
 
     def clock_states(self, output):
-        """Inputs, null pairs among them, under which the clock's rise makes the output rise."""
-        return [levels for levels in self.vectors(null=True) if self.value(output, levels)]
+        """Inputs under which the clock's rise makes the output rise: null pairs among them for a gate, and for a
+        flip-flop the inputs that it sampled at the CLK fall before."""
+        return [levels for levels in self.vectors(null=not self.sequential) if self.value(output, levels)]
 
     def input_states(self, pin, output):
         """Inputs, during evaluation, under which the pin's rise makes the output rise."""
         found = []
+        if self.sequential:
+            return found
         for levels in self.vectors(null=True):
             if levels[pin] or levels[self.complement(pin)]:
                 continue
@@ -122,13 +174,14 @@ class Logic:
         return found
 
     def race_states(self, pin):
-        """Valid inputs with the pin low under which swapping its pair changes the evaluated outputs."""
+        """Valid inputs with the pin low under which switching it, with its pair, changes the evaluated outputs or
+        the sampled value."""
         found = []
         for levels in self.vectors():
             if levels[pin]:
                 continue
-            swapped = levels | {pin: 1, self.complement(pin): 0}
-            if any(self.value(output, levels) != self.value(output, swapped) for output in self.outputs):
+            switched = levels | {name: 1 - levels[name] for name in self.moving(pin)}
+            if any(self.value(output, levels) != self.value(output, switched) for output in self.outputs):
                 found.append(levels)
         return found
 
@@ -137,7 +190,7 @@ class Logic:
 
 
 def cell_logic(cell):
-    return Logic(cell.name, list(cell.inputs), list(cell.outputs), FUNCTIONS[cell.name])
+    return Logic(cell.name, list(cell.inputs), list(cell.outputs), FUNCTIONS[cell.name], NEXT_STATES.get(cell.name))
 
 
 def state_text(levels):
@@ -226,12 +279,13 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wider=WIDER_BRACKET):
+def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wider=WIDER_BRACKET, beyond=True):
     """The passing end of a bracket about the clock edge, halved steps times.
 
     passes(offset) tells whether the cell works when the event comes offset ns after the clock edge. A setup
-    passes early and fails late; a hold the reverse. Where the cell works at both ends of the wider bracket, the
-    limit lies beyond it, and the demanding end, at which the cell was seen to work, is returned.
+    passes early and fails late; a hold the reverse. Where the cell works at both ends of the wider bracket and
+    beyond is true, the limit lies beyond it, and the demanding end, at which the cell was seen to work, is
+    returned. A flip-flop cannot work at both ends, so for it that is an error.
     """
     for width in (half_width, wider):
         low, high = -width, width
@@ -239,7 +293,7 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
         if ends == (passing_early, not passing_early):
             break
     else:
-        if ends == (True, True):
+        if ends == (True, True) and beyond:
             return high if passing_early else low
         seen = " and ".join(f"{'works' if works else 'fails'} at {offset:+g} ns" for works, offset in zip(ends, (low, high)))
         raise CharacteriseError(f"no bracket within {wider:g} ns of the clock edge holds the limit: the cell {seen}")
@@ -282,6 +336,18 @@ class Trial:
     stop: float
     measures: list
     label: str = ""
+    clocked: bool = False
+
+
+def clock_checks(wave, vdd):
+    """[(name, due time in ns, measure)] that find each CLK edge of a wave at its 50% crossing."""
+    found, level, counts = [], wave.level, {0: 0, 1: 0}
+    for at, (middle, _) in enumerate(sorted(wave.edges)):
+        level = 1 - level
+        counts[level] += 1
+        name = f"clock_edge_{at}"
+        found.append((name, middle, f"{name} when v(clk)={DELAY_THRESHOLD * vdd:.6g} {EDGES[level]}={counts[level]}"))
+    return found
 
 
 def crossing(output, volts, edge, after):
@@ -371,14 +437,26 @@ class Session:
         lines += [f"alter c{pin.lower()} = {trial.load * 1e-12:.6g}" for pin in self.logic.outputs]
         # Run a little past the stop, where the last measures end
         lines.append(f"tran {MAX_STEP / 10:g}n {trial.stop + 0.1:.6g}n 0 {MAX_STEP:g}n")
-        lines += [f"meas tran {text}" for text in trial.measures]
+        checks = clock_checks(trial.waves["CLK"], vdd) if trial.clocked else []
+        lines += [f"meas tran {text}" for text in trial.measures + [check for _, _, check in checks]]
         lines.append("destroy all")
         text = self.command(lines)
         names = [text.split()[0] for text in trial.measures]
+        where = f"{self.logic.name} at {self.corner.name}, {trial.label}"
         try:
-            return measured(text, names)
+            values = measured(text, names)
         except CharacteriseError as error:
-            raise CharacteriseError(f"{self.logic.name} at {self.corner.name}, {trial.label}: {error}; see {self.folder / 'session.log'}") from None
+            raise CharacteriseError(f"{where}: {error}; see {self.folder / 'session.log'}") from None
+
+        # Check that every CLK edge of a clocked run came where it was due
+        for name, middle, _ in checks:
+            try:
+                seen = measured(text, [name])[name] * 1e9
+            except CharacteriseError:
+                raise CharacteriseError(f"{where}: the CLK edge due at {middle:.4g} ns is missing from the run; see {self.folder / 'session.log'}") from None
+            if abs(seen - middle) > CLOCK_TOLERANCE:
+                raise CharacteriseError(f"{where}: the CLK edge due at {middle:.4g} ns came at {seen:.4g} ns; see {self.folder / 'session.log'}")
+        return values
 
     def operating_power(self, levels):
         """Power drawn from every source at the DC operating point of these levels, in watts."""
@@ -436,6 +514,48 @@ def clock_group(session, logic, corner):
     return results
 
 
+def flip_flop_clock_group(session, logic, corner, output):
+    """Clock-to-output delays, slews and energy of one flip-flop output. The output rises at the CLK rise after the
+    fall that sampled the data, and falls at the next CLK fall, when stage 1 samples the data again."""
+    vdd, results = corner.vdd, {"timing": {}, "energy": {}}
+    sampled, following = logic.clock_states(output), list(logic.vectors())
+
+    # Pair each sampled state with a state at the next fall, so that every one of each is run once
+    cases = [(sampled[at % len(sampled)], following[at % len(following)]) for at in range(max(len(sampled), len(following)))]
+    tables = {key: [[None] * len(LOADS) for _ in SLEWS] for key in ("rise", "fall", "rise_power", "fall_power")}
+    for (row, slew), (column, load) in itertools.product(enumerate(SLEWS), enumerate(LOADS)):
+        found = {"rise": [], "fall": [], "rise_power": [], "fall_power": []}
+        for levels, later in cases:
+            sample_time = 0.2 + ramp(QUICK_SLEW)
+            edge_time = sample_time + CLOCK_WAIT + ramp(slew)
+            wait = settle(slew, load)
+            change_time = edge_time + wait
+            fall_time = change_time + ramp(QUICK_SLEW) + WIDER_BRACKET + ramp(slew)
+            rise_window = (edge_time - ramp(slew), change_time - ramp(QUICK_SLEW))
+            fall_window = (fall_time - ramp(slew), fall_time + wait)
+            waves = waves_at(logic, levels, clock=1)
+            waves["CLK"].edges = [(sample_time, QUICK_SLEW), (edge_time, slew), (fall_time, slew)]
+            for pin in logic.inputs:
+                if later[pin] != levels[pin]:
+                    waves[pin].edges = [(change_time, QUICK_SLEW)]
+            measures = delay_measures("rise", edge_time, output, 1, rise_window[0], vdd)
+            measures += delay_measures("fall", fall_time, output, 0, fall_window[0], vdd)
+            measures += charge_measures("rise", "vvpwr", *rise_window) + charge_measures("fall", "vvpwr", *fall_window)
+            label = f"CLK to {output} from {state_text(levels)}, then {state_text(later)}, at slew {slew:g} ns, load {load:g} pF"
+            values = session.run(Trial(waves, load, fall_window[1], measures, label, clocked=True))
+            for edge, window in (("rise", rise_window), ("fall", fall_window)):
+                found[edge].append((values[f"{edge}_delay"] * 1e9, values[f"{edge}_slew"] * 1e9))
+                energy = vdd * drawn_charge(values, edge, *window) - load * 1e-12 * vdd ** 2 / 2
+                found[f"{edge}_power"].append(energy * 1e12)
+        for key in ("rise", "fall"):
+            tables[key][row][column] = slowest(found[key])
+            tables[f"{key}_power"][row][column] = mean(found[f"{key}_power"])
+    for edge in ("rise", "fall"):
+        results["timing"][output, "CLK", edge] = split(tables[edge])
+        results["energy"][output, edge] = tables[f"{edge}_power"]
+    return results
+
+
 def input_group(session, logic, corner, pin):
     """Delays and slews from one data input, which can only make an output rise."""
     vdd, results = corner.vdd, {"timing": {}}
@@ -472,9 +592,9 @@ def works(values, right, wrong, vdd):
 
 
 def swapped(logic, pin, levels, rising):
-    """(old, new) levels of a swap in which the pin rises or falls."""
-    old = levels | {pin: 0, logic.complement(pin): 1} if rising else levels | {pin: 1, logic.complement(pin): 0}
-    return old, old | {pin: old[logic.complement(pin)], logic.complement(pin): old[pin]}
+    """(old, new) levels of a swap in which the pin rises or falls, with its pair if it has one."""
+    old = levels | {name: int((name == pin) != rising) for name in logic.moving(pin)}
+    return old, old | {name: 1 - old[name] for name in logic.moving(pin)}
 
 
 def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset):
@@ -487,7 +607,7 @@ def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offs
     stop = max(clock_time, swap_time) + ramp(max(clock_slew, pin_slew)) + 2 * settle(clock_slew, load)
     waves = waves_at(logic, old)
     waves["CLK"].edges = [(clock_time, clock_slew)]
-    for name in (pin, logic.complement(pin)):
+    for name in logic.moving(pin):
         waves[name].edges = [(swap_time, pin_slew)]
     measures = []
     for output in logic.outputs:
@@ -512,7 +632,7 @@ def precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_
     waves = waves_at(logic, old)
     waves["CLK"].edges = [(rise_time, QUICK_SLEW), (clock_time, clock_slew)]
     if offset is not None:
-        for name in (pin, logic.complement(pin)):
+        for name in logic.moving(pin):
             waves[name].edges = [(clock_time + offset, pin_slew)]
     high = [output for output in logic.outputs if logic.value(output, old)]
     low = [output for output in logic.outputs if not logic.value(output, old)]
@@ -525,14 +645,69 @@ def precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_
     return min(falls), all(values[f"{output}_most"] < 0.5 * vdd for output in low)
 
 
+def sampling(session, logic, corner, levels, pin, clock_slew, pin_slew, offset, right, deadline=None):
+    """A flip-flop's outputs in the high phase after the CLK fall that samples its data, with the pin switching
+    offset ns after that fall, or nothing switching for offset None.
+
+    Without a deadline, right_delay is the time from the CLK rise to the right output's rise. With one, right_due is
+    its level that long after the CLK rise.
+    """
+    vdd, load = corner.vdd, LOADS[0]
+    longest = ramp(max(clock_slew, pin_slew))
+    fall_time = 0.3 + WIDER_BRACKET + longest
+    rise_time = fall_time + WIDER_BRACKET + longest + ramp(QUICK_SLEW)
+    stop = rise_time + settle(QUICK_SLEW, load)
+    waves = waves_at(logic, levels, clock=1)
+    waves["CLK"].edges = [(fall_time, clock_slew), (rise_time, QUICK_SLEW)]
+    if offset is not None:
+        for name in logic.moving(pin):
+            waves[name].edges = [(fall_time + offset, pin_slew)]
+    after = rise_time - ramp(QUICK_SLEW)
+    measures = [f"{output}_most max v({output}) from={after:.6g}n to={stop:.6g}n" for output in logic.outputs if output != right]
+    measures.append(f"{right}_end find v({right}) at={stop - 0.05:.6g}n")
+    if deadline is None:
+        measures.append(f"{right}_delay trig at={rise_time:.6g}n targ {crossing(right, DELAY_THRESHOLD * vdd, 1, after)}")
+    else:
+        measures.append(f"{right}_due find v({right}) at={rise_time + deadline:.6g}n")
+    label = f"{pin} switching {offset} ns after CLK falls from {state_text(levels)}"
+    return session.run(Trial(waves, load, stop, measures, label, clocked=True))
+
+
+def flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind):
+    """The setup or hold of one switch of a flip-flop's input to the CLK fall, from one side state, in ns.
+
+    The flip-flop works when the output of the value that it should store rises at the next CLK rise no later than
+    with nothing switching, give or take the push-out, and the other output stays under half the supply.
+    """
+    vdd = corner.vdd
+    old, new = swapped(logic, pin, levels, rising)
+    target = new if kind == "setup" else old
+    right = next(output for output in logic.outputs if logic.value(output, target))
+    undisturbed = sampling(session, logic, corner, target, pin, clock_slew, pin_slew, None, right)[f"{right}_delay"] * 1e9
+    deadline = undisturbed + max(PUSH_OUT, PUSH_OUT_SHARE * undisturbed)
+
+    def passes(offset):
+        values = sampling(session, logic, corner, old, pin, clock_slew, pin_slew, offset, right, deadline)
+        quiet = all(value < 0.5 * vdd for name, value in values.items() if name.endswith("_most"))
+        return quiet and values[f"{right}_end"] > 0.9 * vdd and values[f"{right}_due"] > DELAY_THRESHOLD * vdd
+
+    try:
+        offset = bisect(passes, passing_early=kind == "setup", beyond=False)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{logic.name} {kind} of {pin} at {corner.name}: {error}") from None
+    return -offset if kind == "setup" else offset
+
+
 def limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind):
     """The setup of one swap to the clock's rise, or its hold to the clock's fall, from one side state, in ns."""
+    if logic.sequential:
+        return flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind)
     if kind == "setup":
         def passes(offset):
             return race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)[0]
     else:
         undisturbed, _ = precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, None)
-        slack = max(HOLD_PUSH_OUT, HOLD_SHARE * undisturbed)
+        slack = max(PUSH_OUT, PUSH_OUT_SHARE * undisturbed)
 
         # A swap passes when the high output falls no earlier than its precharge would take it down
         def passes(offset):
@@ -554,7 +729,8 @@ def constraint_group(session, logic, corner, pin, kind):
         for (row, clock_slew), (column, pin_slew) in itertools.product(enumerate(CONSTRAINT_SLEWS), repeat=2):
             table[row][column] = worst(limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind) for levels in states)
         results["constraint"][pin, kind, EDGES[rising]] = table
-        results["constraint"][logic.complement(pin), kind, EDGES[1 - rising]] = table
+        if pin not in logic.singles:
+            results["constraint"][logic.complement(pin), kind, EDGES[1 - rising]] = table
     return results
 
 
@@ -595,6 +771,48 @@ def pin_group(session, logic, corner):
     return results
 
 
+def flip_flop_pin_group(session, logic, corner):
+    """Pin capacitances and leakage of a flip-flop.
+
+    A pair switches together while CLK is high, as it does in use. A single input such as SET_B switches alone,
+    while CLK is high and after the CLK fall. Leakage is taken with CLK low, where stage 2 is precharged: with CLK
+    high the low rail of stage 2 is held by nothing, and the DC operating point loses it.
+    """
+    vdd, load = corner.vdd, LOADS[0]
+    results = {"capacitance": {}, "leakage": {}}
+    rest = next(iter(logic.vectors()))
+    start = 0.2 + ramp(QUICK_SLEW)
+    for pin in logic.inputs:
+        found = {"rise": [], "fall": []}
+        for edge, clock in itertools.product(EDGES, (1, 0) if pin in logic.singles else (1,)):
+            old, _ = swapped(logic, pin, rest, edge == "rise")
+            waves = waves_at(logic, old, clock=1)
+            edge_time = start + CLOCK_WAIT
+            if not clock:
+                waves["CLK"].edges = [(start, QUICK_SLEW)]
+            for name in logic.moving(pin):
+                waves[name].edges = [(edge_time, QUICK_SLEW)]
+            window = (edge_time - ramp(QUICK_SLEW), edge_time + settle(QUICK_SLEW, load))
+            label = f"capacitance of {pin} from {state_text(old)} CLK={clock}"
+            values = session.run(Trial(waves, load, window[1], charge_measures("pin", f"v{pin.lower()}", *window), label))
+            found[edge].append(abs(drawn_charge(values, "pin", *window)) / vdd * 1e12)
+        results["capacitance"][pin] = (mean(found["rise"]), mean(found["fall"]))
+
+    # Charge the clock with a sample held, through a rise and the next fall
+    rise_time = start + CLOCK_WAIT
+    wait = settle(QUICK_SLEW, load)
+    fall_time = rise_time + wait
+    waves = waves_at(logic, rest, clock=1)
+    waves["CLK"].edges = [(start, QUICK_SLEW), (rise_time, QUICK_SLEW), (fall_time, QUICK_SLEW)]
+    windows = {"rise": (rise_time - ramp(QUICK_SLEW), fall_time - ramp(QUICK_SLEW)), "fall": (fall_time - ramp(QUICK_SLEW), fall_time + wait)}
+    measures = [line for edge, window in windows.items() for line in charge_measures(edge, "vclk", *window)]
+    values = session.run(Trial(waves, load, fall_time + wait, measures, "capacitance of CLK", clocked=True))
+    results["capacitance"]["CLK"] = tuple(abs(drawn_charge(values, edge, *windows[edge])) / vdd * 1e12 for edge in ("rise", "fall"))
+    for levels in logic.leakage_states():
+        results["leakage"][when(levels, clock=0)] = session.operating_power(levels | {"CLK": 0}) * 1e9
+    return results
+
+
 # Work plan and pool
 
 @dataclasses.dataclass(frozen=True)
@@ -620,9 +838,9 @@ def tasks(cells, corner, netlists, build):
         def task(group, pin=""):
             return Task(name, corner, group, pin, str(netlists[name]), str(folder / f"{group}{'_' + pin if pin else ''}"))
 
-        found.append(task("clock"))
+        found += [task("clock", output) for output in cell.outputs] if cell.sequential else [task("clock")]
         found += [task("input", pin) for pin in cell.inputs if any(cell.input_states(pin, output) for output in cell.outputs)]
-        found += [task("constraints", pin) for pin, _ in cell.pairs]
+        found += [task("constraints", pin) for pin in [pin for pin, _ in cell.pairs] + cell.singles]
         found.append(task("pins"))
     return found
 
@@ -633,7 +851,9 @@ def run_task(task):
     ports = subcircuit_ports(task.netlist, task.cell)
     session = Session(task.folder, corner, task.netlist, cell, ports)
     try:
-        if task.group == "clock":
+        if task.group == "clock" and cell.sequential:
+            results = flip_flop_clock_group(session, cell, corner, task.pin)
+        elif task.group == "clock":
             results = clock_group(session, cell, corner)
         elif task.group == "input":
             results = input_group(session, cell, corner, task.pin)
@@ -641,6 +861,8 @@ def run_task(task):
             results = {"constraint": {}}
             for kind in ("setup", "hold"):
                 results["constraint"] |= constraint_group(session, cell, corner, task.pin, kind)["constraint"]
+        elif cell.sequential:
+            results = flip_flop_pin_group(session, cell, corner)
         else:
             results = pin_group(session, cell, corner)
     finally:
@@ -723,6 +945,9 @@ def cell_group(library, corner, logic, results, width):
     for condition, watts in leakage.items():
         group = cell.group("leakage_power")
         group.add("when", liberty.quote(condition)).add("value", liberty.number(watts))
+    if logic.sequential:
+        storage = cell.group("ff", *STATE_NODES)
+        storage.add("clocked_on", liberty.quote(SAMPLING_CLOCK)).add("next_state", liberty.quote(logic.next_state))
     for supply, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
         supply_pin = cell.group("pg_pin", supply)
         supply_pin.add("pg_type", kind).add("voltage_name", supply)
@@ -739,7 +964,7 @@ def cell_group(library, corner, logic, results, width):
         group.add("related_power_pin", "VPWR").add("related_ground_pin", "VGND")
         for kind in ("setup", "hold") if pin != "CLK" else ():
             timing = group.group("timing")
-            timing.add("related_pin", "CLK").add("timing_type", CONSTRAINT_TYPES[kind])
+            timing.add("related_pin", "CLK").add("timing_type", CONSTRAINT_TYPES[logic.sequential][kind])
             for edge in ("rise", "fall"):
                 liberty.table(timing, f"{edge}_constraint", "constraint_2x2", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, results["constraint"][pin, kind, edge])
     for output in logic.outputs:

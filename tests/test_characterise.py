@@ -11,9 +11,17 @@ from kodal import characterise, liberty, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-LIBRARY = ROOT / "lib" / "kodal_tt.lib"
-EXTRACTED = ROOT / "build" / "extracted" / "kodal_nand2_1.spice"
-NETLIST = EXTRACTED if EXTRACTED.is_file() else ROOT / "cdl" / "kodal_nand2_1.cdl"
+# Views under test: the committed ones, or those of another folder that holds lib/ and verilog/
+VIEWS = Path(os.environ.get("KODAL_VIEWS", ROOT))
+LIBRARY = VIEWS / "lib" / "kodal_tt.lib"
+
+
+def netlist_of(name):
+    extracted = ROOT / "build" / "extracted" / f"{name}.spice"
+    return extracted if extracted.is_file() else ROOT / "cdl" / f"{name}.cdl"
+
+
+NETLIST = netlist_of("kodal_nand2_1")
 RESOLUTION = 2 * characterise.BRACKET / 2 ** characterise.BISECTION_STEPS
 
 
@@ -107,6 +115,101 @@ def test_limit_beyond_the_bracket_gives_its_demanding_end(passing_early, end):
     assert characterise.bisect(lambda offset: True, passing_early=passing_early) == end
 
 
+# Flip-flop setup and hold search
+
+class StubFlipFlop:
+    """Stands in for ngspice. The flip-flop stores the new value when its input switches no later than setup_offset
+    ns after the CLK fall, keeps the old one when the switch comes at hold_offset or later, and stores nothing in
+    between."""
+
+    def __init__(self, logic, setup_offset, hold_offset):
+        self.logic, self.setup_offset, self.hold_offset = logic, setup_offset, hold_offset
+        self.offsets = []
+
+    def run(self, trial):
+        vdd = characterise.CORNERS["tt"].vdd
+        clock_fall = trial.waves["CLK"].edges[0][0]
+        levels = {pin: wave.level for pin, wave in trial.waves.items() if pin != "CLK"}
+        switches = [wave.edges[0][0] - clock_fall for pin, wave in trial.waves.items() if pin != "CLK" and wave.edges]
+        shown = levels
+        if switches:
+            self.offsets.append(switches[0])
+            changed = {pin: 1 - level if trial.waves[pin].edges else level for pin, level in levels.items()}
+            shown = changed if switches[0] <= self.setup_offset else levels if switches[0] >= self.hold_offset else None
+        values = {}
+        for measure in trial.measures:
+            name = measure.split()[0]
+            output, figure = name.rsplit("_", 1)
+            high = shown is not None and self.logic.value(output, shown)
+            values[name] = 0.1e-9 if figure == "delay" else vdd * high
+        return values
+
+
+def flip_flop_limit(name, pin, kind, setup_offset, hold_offset):
+    logic = characterise.cell_logic(netlist.cell(name))
+    stub = StubFlipFlop(logic, setup_offset, hold_offset)
+    levels = logic.race_states(pin)[0]
+    slew = characterise.CONSTRAINT_SLEWS[0]
+    found = characterise.flip_flop_limit(stub, logic, characterise.CORNERS["tt"], pin, levels, 1, slew, slew, kind)
+    return found, stub
+
+
+@pytest.mark.parametrize("offset", [0.2137, -0.0412, 0.91])
+def test_flip_flop_setup_lies_just_inside_the_limit(offset):
+    setup, stub = flip_flop_limit("kodal_dff_1", "D", "setup", offset, offset + 0.05)
+    print(f"setup with the limit {offset} ns after the CLK fall: {setup:.4f} ns, after {len(stub.offsets)} runs")
+    assert -setup <= offset
+    assert offset + setup < RESOLUTION * 3
+
+
+@pytest.mark.parametrize("offset", [0.3071, -0.0903, 1.2])
+def test_flip_flop_hold_lies_just_inside_the_limit(offset):
+    hold, stub = flip_flop_limit("kodal_dffs_1", "SET_B", "hold", offset - 0.05, offset)
+    print(f"hold with the limit {offset} ns after the CLK fall: {hold:.4f} ns, after {len(stub.offsets)} runs")
+    assert hold >= offset
+    assert hold - offset < RESOLUTION * 3
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_flip_flop_that_never_stores_fails(kind):
+    with pytest.raises(characterise.CharacteriseError, match="no bracket"):
+        flip_flop_limit("kodal_dff_1", "D", kind, -9.0, 9.0)
+
+
+@pytest.mark.parametrize("kind, setup_offset, hold_offset", [("setup", 9.0, 9.5), ("hold", -9.5, -9.0)])
+def test_flip_flop_limit_beyond_the_bracket_fails(kind, setup_offset, hold_offset):
+    with pytest.raises(characterise.CharacteriseError, match="works at"):
+        flip_flop_limit("kodal_dff_1", "D", kind, setup_offset, hold_offset)
+
+
+def test_missing_clock_edge_fails(tmp_path):
+    logic = characterise.cell_logic(netlist.cell("kodal_dff_1"))
+    session = object.__new__(characterise.Session)
+    session.folder, session.corner, session.logic, session.sources = tmp_path, characterise.CORNERS["tt"], logic, [*logic.inputs, "CLK"]
+
+    # Answer as ngspice does when the second CLK edge lies past the end of the run
+    session.command = lambda lines: ("Q_end = 1.79e+00\nclock_edge_0 = 5.00e-10\n"
+                                     " meas tran clock_edge_1 when v(clk)=0.9 rise=1 failed!\n")
+    waves = characterise.waves_at(logic, {"D": 1, "D_N": 0}, clock=1)
+    waves["CLK"].edges = [(0.5, 0.05), (9.0, 0.05)]
+    trial = characterise.Trial(waves, 0.001, 4.0, ["Q_end find v(Q) at=3.9n"], "a run too short for its clock", clocked=True)
+    with pytest.raises(characterise.CharacteriseError, match="CLK edge due at 9 ns is missing"):
+        session.run(trial)
+
+
+def test_flip_flop_states_follow_the_next_state():
+    plain = characterise.cell_logic(netlist.cell("kodal_dff_1"))
+    assert plain.pairs == [("D", "D_N")] and plain.singles == []
+    assert plain.clock_states("Q") == [{"D": 1, "D_N": 0}]
+    assert plain.race_states("D") == [{"D": 0, "D_N": 1}]
+    assert plain.value("Q", {"D": 1, "D_N": 0}, clock=0) == 0
+    settable = characterise.cell_logic(netlist.cell("kodal_dffs_1"))
+    assert settable.singles == ["SET_B"]
+    assert len(settable.clock_states("Q")) == 3 and settable.clock_states("Q_N") == [{"D": 0, "D_N": 1, "SET_B": 1}]
+    assert settable.race_states("SET_B") == [{"D": 0, "D_N": 1, "SET_B": 0}]
+    assert settable.race_states("D") == [{"D": 0, "D_N": 1, "SET_B": 1}]
+
+
 def test_side_states_follow_the_function():
     cell = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
     assert len(cell.clock_states("Y")) == 4 and len(cell.clock_states("Y_N")) == 1
@@ -132,20 +235,22 @@ def test_missing_netlist_leaves_no_library(tmp_path, capsys):
 
 # Against a second ngspice run
 
-def table_entry(pin, related, timing_type, kind, row, column):
-    cell = liberty.read(LIBRARY).first("cell", "kodal_nand2_1")
+def table_entry(pin, related, timing_type, kind, row, column, name="kodal_nand2_1"):
+    cell = liberty.read(LIBRARY).first("cell", name)
+    if cell is None:
+        pytest.skip(f"{LIBRARY} has no {name} yet")
     for timing in cell.first("pin", pin).all("timing"):
         if timing.get("related_pin") == related and timing.get("timing_type") == timing_type:
             return liberty.read_table(timing.first(kind))[2][row][column]
     raise AssertionError(f"no {kind} from {related} to {pin}")
 
 
-def simulate(tmp_path, body):
+def simulate(tmp_path, body, netlist_path=NETLIST):
     """The printed values of a plain deck at tt, run with one thread."""
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     deck = tmp_path / "check.sp"
-    deck.write_text(f"* second run\n.lib \"{models}\" tt\n.include \"{NETLIST}\"\n.temp 25\n{body}\n.end\n")
+    deck.write_text(f"* second run\n.lib \"{models}\" tt\n.include \"{netlist_path}\"\n.temp 25\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     return {name.lower(): float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+\d.e]+)", done.stdout, re.M)}
 
@@ -235,3 +340,78 @@ def test_hold_of_a_matches_a_second_run(tmp_path):
 
     assert keeps("late")
     assert not keeps("early")
+
+
+def ramp_wave(start, times, full):
+    """PWL points of a 0 to 1.8 V wave that starts at start and switches at each time, with full ns edges."""
+    points, level = [(0, start * 1.8)], start
+    for moment in times:
+        points += [(moment - full / 2, level * 1.8), (moment + full / 2, (1 - level) * 1.8)]
+        level = 1 - level
+    points.append((30, level * 1.8))
+    return "pwl(" + " ".join(f"{moment:.6g}n {volts:.6g}" for moment, volts in points) + ")"
+
+
+def flip_flop_instance(name, waves, load):
+    """A kodal_dff_1 between its own sources: a PWL wave for D, D_N and CLK."""
+    nodes = {pin: f"{pin.lower()}_{name}" for pin in ("D", "D_N", "CLK", "Q", "Q_N")}
+    lines = [f"v{pin.lower()}_{name} {nodes[pin]} 0 {wave}" for pin, wave in waves.items()]
+    lines += [f"c{pin.lower()}_{name} {nodes[pin]} 0 {load}p" for pin in ("Q", "Q_N")]
+    ports = " ".join(nodes.get(port, {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}.get(port)) for port in netlist.cell("kodal_dff_1").ports)
+    lines.append(f"x{name} {ports} kodal_dff_1")
+    return lines
+
+
+@pytest.mark.slow
+def test_flip_flop_clock_to_q_matches_a_second_run(tmp_path):
+    rise = table_entry("Q", "CLK", "combinational", "cell_rise", 2, 2, "kodal_dff_1")
+    fall = table_entry("Q", "CLK", "combinational", "cell_fall", 2, 2, "kodal_dff_1")
+    slew, load = characterise.SLEWS[2], characterise.LOADS[2]
+    full = slew / 0.6
+
+    # Sample D = 1 at 1 ns, show it from 4 ns, then sample D held or swapped at 9 ns
+    clock = ramp_wave(1, [1.0, 4.0, 9.0], full)
+    lines = ["vvdd vdd 0 1.8"]
+    for name, swaps in (("held", []), ("swapped", [7.0])):
+        lines += flip_flop_instance(name, {"D": ramp_wave(1, swaps, 0.05 / 0.6), "D_N": ramp_wave(0, swaps, 0.05 / 0.6), "CLK": clock}, load)
+    lines += [".control", "tran 1p 11n 0 5p"]
+    for name in ("held", "swapped"):
+        lines += [f"meas tran rise_{name} trig v(clk_{name}) val=0.9 td=3n rise=1 targ v(q_{name}) val=0.9 td=3n rise=1",
+                  f"meas tran fall_{name} trig v(clk_{name}) val=0.9 td=8n fall=1 targ v(q_{name}) val=0.9 td=8n fall=1"]
+    lines += ["quit", ".endc"]
+    values = simulate(tmp_path, "\n".join(lines), netlist_of("kodal_dff_1"))
+    measured = {edge: max(values[f"{edge}_{name}"] for name in ("held", "swapped")) * 1e9 for edge in ("rise", "fall")}
+    print(f"CLK to Q at slew {slew} ns and load {load} pF: Liberty {rise:.4f} and {fall:.4f} ns, second run {measured}")
+    assert rise == pytest.approx(measured["rise"], rel=0.1)
+    assert fall == pytest.approx(measured["fall"], rel=0.1)
+
+
+@pytest.mark.slow
+def test_flip_flop_setup_matches_a_second_run(tmp_path):
+    setup = table_entry("D", "CLK", "setup_falling", "rise_constraint", 0, 0, "kodal_dff_1")
+    full = characterise.CONSTRAINT_SLEWS[0] / 0.6
+    fall, rise = 3.0, 6.0
+    clock = ramp_wave(1, [fall, rise], full)
+
+    # D rises with D_N falling, just before the stated setup, just after it, or long before as the reference
+    offsets = {"reference": -2.0, "early": -setup - 0.01, "late": -setup + 3 * RESOLUTION}
+    lines = ["vvdd vdd 0 1.8"]
+    for name, offset in offsets.items():
+        waves = {"D": ramp_wave(0, [fall + offset], full), "D_N": ramp_wave(1, [fall + offset], full), "CLK": clock}
+        lines += flip_flop_instance(name, waves, characterise.LOADS[0])
+    lines += [".control", "tran 1p 9n 0 5p"]
+    for name in offsets:
+        lines += [f"meas tran right_{name} find v(q_{name}) at=8.9n", f"meas tran wrong_{name} max v(q_n_{name}) from={rise - 0.1}n to=9n",
+                  f"meas tran delay_{name} trig v(clk_{name}) val=0.9 rise=1 targ v(q_{name}) val=0.9 td={rise - 0.1}n rise=1"]
+    lines += ["quit", ".endc"]
+    values = simulate(tmp_path, "\n".join(lines), netlist_of("kodal_dff_1"))
+    print(f"setup of D rising to CLK falling: Liberty {setup:.4f} ns; second run {values}")
+    reference = values["delay_reference"]
+    deadline = reference + max(characterise.PUSH_OUT * 1e-9, characterise.PUSH_OUT_SHARE * reference)
+
+    def stores(name):
+        return values[f"right_{name}"] > 0.9 * 1.8 and values[f"wrong_{name}"] < 0.5 * 1.8 and values.get(f"delay_{name}", 1.0) <= deadline
+
+    assert stores("reference")
+    assert stores("early")
+    assert not stores("late")

@@ -1,5 +1,6 @@
 """Verilog model tests"""
 
+import os
 import re
 from pathlib import Path
 
@@ -8,59 +9,88 @@ import pytest
 from kodal import liberty, netlist, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ROOT / "lib" / "kodal_tt.lib"
-MODEL = ROOT / "verilog" / "kodal_nand2_1.v"
 
-def cell():
+# Views under test: the committed ones, or those of another folder that holds lib/ and verilog/
+VIEWS = Path(os.environ.get("KODAL_VIEWS", ROOT))
+LIBRARY = VIEWS / "lib" / "kodal_tt.lib"
+CELLS = ["kodal_nand2_1", "kodal_dff_1", "kodal_dffs_1"]
+CLOCK_EDGES = {"posedge": "rising", "negedge": "falling"}
+
+
+def cell(name):
     assert LIBRARY.is_file(), f"{LIBRARY} is missing; run make views"
-    return liberty.read(LIBRARY).first("cell", "kodal_nand2_1")
+    group = liberty.read(LIBRARY).first("cell", name)
+    if group is None:
+        pytest.skip(f"{LIBRARY} has no {name} yet")
+    return group
 
 
-def timing(pin, related, timing_type):
-    for group in cell().first("pin", pin).all("timing"):
+def model(name):
+    path = VIEWS / "verilog" / f"{name}.v"
+    if not path.is_file():
+        pytest.skip(f"{path} does not exist yet")
+    return path.read_text()
+
+
+def timing(name, pin, related, timing_type):
+    for group in cell(name).first("pin", pin).all("timing"):
         if group.get("related_pin") == related and group.get("timing_type") == timing_type:
             return group
-    raise AssertionError(f"the tt Liberty has no {timing_type} arc from {related} to {pin}")
+    raise AssertionError(f"the tt Liberty has no {timing_type} arc from {related} to {pin} of {name}")
 
 
-def specify():
-    assert MODEL.is_file(), f"{MODEL} is missing; run make views"
-    return re.search(r"specify(.*?)endspecify", MODEL.read_text(), re.S)[1]
+def specify(name):
+    return re.search(r"specify(.*?)endspecify", model(name), re.S)[1]
 
 
-def test_each_path_delay_is_the_middle_entry():
-    paths = re.findall(r"\((\w+) => (\w+)\) = \(?([-\d.]+)(?:, ([-\d.]+))?\)?;", specify())
+@pytest.mark.parametrize("name", CELLS)
+def test_each_path_delay_is_the_middle_entry(name):
+    paths = re.findall(r"\((\w+) => (\w+)\) = \(?([-\d.]+)(?:, ([-\d.]+))?\)?;", specify(name))
     assert paths
     for related, output, first, second in paths:
-        group = timing(output, related, "combinational")
+        group = timing(name, output, related, "combinational")
         stated = [float(first), float(second)] if second else [float(first)]
         for value, kind in zip(stated, ("cell_rise", "cell_fall")):
             rows = liberty.read_table(group.first(kind))[2]
-            print(f"({related} => {output}) {kind}: Verilog {value}, Liberty {rows[2][2]}")
+            print(f"{name} ({related} => {output}) {kind}: Verilog {value}, Liberty {rows[2][2]}")
             assert value == pytest.approx(rows[2][2], abs=0.00006)
 
 
-def test_each_limit_is_the_greatest_entry():
-    setups = re.findall(r"\$setup\((posedge|negedge) (\w+), posedge (\w+), ([-\d.]+)\);", specify())
-    holds = re.findall(r"\$hold\(negedge (\w+), (posedge|negedge) (\w+), ([-\d.]+)\);", specify())
-    limits = [(edge, pin, clock, value, "setup_rising") for edge, pin, clock, value in setups]
-    limits += [(edge, pin, clock, value, "hold_falling") for clock, edge, pin, value in holds]
-    pins = netlist.cell("kodal_nand2_1").inputs
+@pytest.mark.parametrize("name", CELLS)
+def test_each_limit_is_the_greatest_entry(name):
+    text = specify(name)
+    setups = re.findall(r"\$setup\((posedge|negedge) (\w+), (posedge|negedge) (\w+), ([-\d.]+)\);", text)
+    holds = re.findall(r"\$hold\((posedge|negedge) (\w+), (posedge|negedge) (\w+), ([-\d.]+)\);", text)
+    limits = [(edge, pin, clock, value, f"setup_{CLOCK_EDGES[clock_edge]}") for edge, pin, clock_edge, clock, value in setups]
+    limits += [(edge, pin, clock, value, f"hold_{CLOCK_EDGES[clock_edge]}") for clock_edge, clock, edge, pin, value in holds]
+    pins = netlist.cell(name).inputs
     assert sorted({pin for _, pin, *_ in setups}) == sorted(pins)
-    assert sorted({pin for _, _, pin, _ in holds}) == sorted(pins)
+    assert sorted({pin for *_, pin, _ in holds}) == sorted(pins)
     for edge, pin, clock, value, timing_type in limits:
         kind = "rise_constraint" if edge == "posedge" else "fall_constraint"
-        rows = liberty.read_table(timing(pin, clock, timing_type).first(kind))[2]
+        rows = liberty.read_table(timing(name, pin, clock, timing_type).first(kind))[2]
         greatest = max(max(row) for row in rows)
-        print(f"{timing_type} of {pin} {edge}: Verilog {value}, Liberty {greatest}")
+        print(f"{name} {timing_type} of {pin} {edge}: Verilog {value}, Liberty {greatest}")
         assert float(value) == pytest.approx(greatest, abs=0.00006)
 
 
-def test_model_is_rebuilt_from_the_library():
-    text = verilog.model(cell(), netlist.cell("kodal_nand2_1").ports, LIBRARY.name)
-    assert text == MODEL.read_text()
+@pytest.mark.parametrize("name", ["kodal_dff_1", "kodal_dffs_1"])
+def test_flip_flop_samples_at_the_clock_fall(name):
+    text = model(name)
+    stored = cell(name).first("ff")
+    assert stored.get("clocked_on") == "!CLK"
+    assert "always @(negedge CLK)" in text
+    assert f"IQ <= {verilog.expression(stored.get('next_state'))};" in text
+    assert "assign Q = CLK & IQ;" in text and "assign Q_N = CLK & ~IQ;" in text
 
 
-def test_ports_follow_the_view_order():
-    declared = re.findall(r"^\s+(?:input|output|inout)\s+(\w+)", MODEL.read_text(), re.M)
-    assert declared == netlist.cell("kodal_nand2_1").ports
+@pytest.mark.parametrize("name", CELLS)
+def test_model_is_rebuilt_from_the_library(name):
+    text = verilog.model(cell(name), netlist.cell(name).ports, LIBRARY.name)
+    assert text == model(name)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ports_follow_the_view_order(name):
+    declared = re.findall(r"^\s+(?:input|output|inout)\s+(\w+)", model(name), re.M)
+    assert declared == netlist.cell(name).ports

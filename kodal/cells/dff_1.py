@@ -1,0 +1,600 @@
+"""kodal_dff_1 placement and wiring"""
+
+import functools
+import math
+
+from .. import netlist, template
+from ..layout import Canvas, LayoutError
+from ..pcells import cut_row, fet_chain, fingers, poly_contact, via_stack
+from ..rules import value
+from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
+
+NAME = "kodal_dff_1"
+
+# Contacted gate pitch and the first contact column, as in kodal_nand2_1
+PITCH = 0.69
+COLUMN = PITCH / 2
+MARGIN = 0.28
+
+# Latch pads sit above the current source's poly, so the latch diffusion starts higher
+LATCH_CONTACT_Y = 1.69
+LATCH_BOTTOM = 2.01
+
+PAD_LOW = GATE_CONTACT_Y - 0.165
+PAD_HIGH = TRACKS[2] + 0.085
+PIN_HIGH = 1.53
+HALF_LI1 = value("li_width") / 2
+
+# Horizontal met2 from a tree to its foot, clear of the cell's top and bottom sides
+FOOT_RUN = (0.07, 0.21)
+
+N_MOST = NDIFF_TOP - NDIFF_BOTTOM
+P_MOST = PDIFF_TOP - PDIFF_BOTTOM
+
+
+def column(origin, index):
+    return origin + index * COLUMN
+
+
+def separation():
+    """Least distance between the end contacts of two chains in one band, on the column grid."""
+    least = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
+    return math.ceil(least / COLUMN - 1e-9) * COLUMN
+
+
+def track_clearance():
+    """Least distance from the last mcon of a met1 track to a via on the same track of another net."""
+    reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
+    return reach + value("met1_space") + value("via_size") / 2 + value("met1_via_enclosure_end")
+
+
+class Stage:
+    """Device names and nets of one DyCML stage, so that both stages share one drawing."""
+
+    def __init__(self, cell, row, **names):
+        self.cell = cell
+        self.row = row
+        self.names = names
+
+    def device(self, role):
+        """The device of a role, or the device of that name where the stage gives the role no name."""
+        return self.cell.device(self.names.get(role, role))
+
+    def single(self, roles, most):
+        sizes = []
+        for role in roles:
+            device = self.device(role)
+            if device.width > most + 1e-9:
+                raise LayoutError(f"{self.cell.name}: {device.name} is {device.width:g} um wide, over the {most:g} um band it is drawn in as one finger")
+            sizes.append(device.width)
+        return sizes
+
+    def two_fingers(self, role, most):
+        device = self.device(role)
+        count, finger = fingers(device.width, most)
+        if count != 2:
+            raise LayoutError(f"{self.cell.name}: {device.name} needs {count} fingers of {finger:g} um, and the cell is drawn for two")
+        if finger < value(f"{device.kind}_width") - 1e-9:
+            raise LayoutError(f"{self.cell.name}: {device.name} would need fingers of {finger:g} um, under the rule table")
+        return finger
+
+    def on_pitch(self, chain, origin, gates, what):
+        if abs(chain.contacts[-1] - column(origin, 2 * gates)) > 1e-6:
+            raise LayoutError(f"{self.cell.name}: the {what} is drawn for gates on the contacted pitch, and one of its devices is longer")
+
+
+def gate_poly(canvas, row, x, length, bottom, top):
+    canvas.poly(row, x - length / 2, bottom, x + length / 2, top)
+
+
+def gap_pad(canvas, row, x, down=None, up=None):
+    """Poly contact in the gap between the n and p bands, with li1 reaching down or up to a track."""
+    canvas.add(row, poly_contact(x, GATE_CONTACT_Y))
+    canvas.strip(row, x, down if down is not None else PAD_LOW, up if up is not None else PAD_HIGH)
+
+
+def down_to(track):
+    return TRACKS[track] - 0.085
+
+
+def up_to(track):
+    return TRACKS[track] + 0.085
+
+
+def draw(sizes=None):
+    """The cell drawn at the netlist's sizes, or at sizes changed from them."""
+    cell = netlist.cell(NAME, sizes)
+    return draw_flip_flop(cell, draw_data_tree)
+
+
+def draw_flip_flop(cell, data_tree):
+    """Stage 1 with the clock buffer in row 0, stage 2 in row 1; data_tree draws stage 1's tree."""
+    canvas = Canvas(cell.name)
+    one = Stage(cell, 0, n2="N2A", c1="C1A", n1="N1A", left_n="NQC", left_p="PQC", right_n="NQD", right_p="PQD",
+                precharge_a="P1A", precharge_b="P2A", latch_a="P3A", latch_b="P4A")
+    two = Stage(cell, 1, n2="N2", c1="C1", n1="N1", left_n="NYN", left_p="PYN", right_n="NY", right_p="PY",
+                latch_a="P3", latch_b="P4")
+
+    # Row 0: clock buffer, data tree, current source with the latch above, foot, outputs QC and QD
+    clock = draw_clock(canvas, cell)
+    tree = data_tree(canvas, cell, clock(4) + separation())
+    source = draw_source(canvas, one, tree.right + separation(), gate_track=1, rail_track=0)
+    latch = draw_first_latch(canvas, one, source)
+    foot = draw_foot(canvas, one, source.contacts[-1], gate_track=3)
+    outputs = draw_outputs(canvas, one, foot.right + separation())
+    canvas.track(0, 3, clock(4), foot.pad)
+    canvas.track(0, 1, clock(3), source.gate)
+    canvas.track(0, 2, tree.rail_a, outputs.left_pad)
+    canvas.track(0, 4, tree.rail_b, outputs.right_pad)
+    canvas.jumper(0, outputs.right_pad, 2, 4)
+    for x in latch.clock_gates:
+        canvas.mcon(0, x, 3)
+    run_to_foot(canvas, 0, tree.foot_node, foot)
+
+    # Row 1: delayed precharge, current source with the latch above, foot, tree on QC and QD, outputs Q and Q_N
+    precharge = draw_precharge(canvas, cell)
+    source_two = draw_source(canvas, two, precharge.right + separation(), gate_track=0, rail_track=1)
+    latch_two = draw_second_latch(canvas, two, source_two)
+    foot_two = draw_foot(canvas, two, source_two.contacts[-1], gate_track=2)
+    second = draw_second_tree(canvas, cell, foot_two.pad + separation())
+    outputs_two = draw_outputs(canvas, two, second.right + separation())
+    draw_second_wiring(canvas, precharge, latch_two, foot_two, second, outputs_two)
+    link_foot(canvas, 1, second.foot_node, foot_two)
+
+    # Clocks and stage 1's outputs between the rows
+    clearance = track_clearance()
+    canvas.cross(clock(0), 3, 1)
+    canvas.track(1, 1, clock(0), precharge.clock_delayed[-1])
+    clk_x = canvas.free_crossing("CLK", 1, 2, precharge.clock[0], min(source.gate, foot_two.pad) - clearance, precharge.clock[0])
+    canvas.track(1, 2, min(clk_x, precharge.clock[0]), foot_two.pad)
+    clkb_x = canvas.free_crossing("CLKB", 3, 0, precharge.right, source_two.gate - clearance, source_two.gate - clearance)
+    canvas.track(1, 0, clkb_x, source_two.gate)
+    cross_output(canvas, "QC", outputs.left_drain, 0, second.gate_a, 2, max(second.gate_a, foot.pad + clearance), outputs_two.left_pad - clearance)
+    cross_output(canvas, "QD", outputs.right_drain, 1, second.gate_b, 0, second.gate_b, outputs_two.right + 1.0)
+
+    canvas.fit()
+    canvas.supply("VGND", 0.23, 0.0)
+    canvas.supply("VGND", 0.23, template.HEIGHT)
+    canvas.supply("VPWR", 0.23, template.ROW)
+    return canvas
+
+
+def cross_output(canvas, name, drain, lower_track, pad, upper_track, low, high):
+    """Stage 1 output from its drain column in row 0 to a tree gate pad in row 1."""
+    canvas.mcon(0, drain, lower_track)
+    canvas.mcon(1, pad, upper_track)
+    x = canvas.free_crossing(name, lower_track, upper_track, low, high, drain)
+    canvas.track(0, lower_track, drain, x)
+    canvas.track(1, upper_track, pad, x)
+
+
+class Tree:
+    def __init__(self, rail_a, rail_b, foot_node, gate_a, gate_b, right):
+        self.rail_a = rail_a
+        self.rail_b = rail_b
+        self.foot_node = foot_node
+        self.gate_a = gate_a
+        self.gate_b = gate_b
+        self.right = right
+
+
+def pin_origin(least):
+    """First tree contact at or right of least that puts both input pins on the kit's grid."""
+    pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
+    grid = offset + math.ceil((least + COLUMN + 0.115 - offset) / pitch - 1e-9) * pitch
+    return grid - 0.115 - COLUMN
+
+
+def input_pins(canvas, row, left_gate, right_gate, left_text, right_text):
+    """Input pins on two gate pads, their li1 stubs mirror images reaching toward each other."""
+    reach = 0.25
+    for centre, text, toward in ((left_gate, left_text, 1), (right_gate, right_text, -1)):
+        low, high = (centre - HALF_LI1, centre + reach) if toward > 0 else (centre - reach, centre + HALF_LI1)
+        canvas.li1(row, low, PAD_LOW, high, PIN_HIGH + HALF_LI1)
+        canvas.pin(text, row, centre + toward * 0.115, PIN_HIGH)
+
+
+def draw_data_tree(canvas, cell, least):
+    """MD and MDN in row 0: RA MD RS MDN RB, with the D and D_N pins on their gates."""
+    row = 0
+    names = ["MD", "MDN"]
+    origin = pin_origin(least)
+    x = functools.partial(column, origin)
+    sizes = Stage(cell, row).single(names, N_MOST)
+    chain = fet_chain(origin, [cell.device(name).length for name in names], sizes, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+    Stage(cell, row).on_pitch(chain, origin, 2, "data tree")
+    canvas.add(row, chain.shapes)
+    for centre, length in chain.gates:
+        gate_poly(canvas, row, centre, length, chain.top, PAD_LOW + 0.05)
+        gap_pad(canvas, row, centre)
+    input_pins(canvas, row, x(1), x(3), "D", "D_N")
+
+    # RA on track 2, RB on track 4, RS down to its met2 run
+    canvas.strip(row, x(0), 0.28, up_to(2))
+    canvas.mcon(row, x(0), 2)
+    canvas.strip(row, x(4), 0.28, up_to(4))
+    canvas.mcon(row, x(4), 4)
+    canvas.strip(row, x(2), 0.28, up_to(0))
+    return Tree(x(0), x(4), x(2), x(1), x(3), x(4))
+
+
+def run_to_foot(canvas, row, node, foot):
+    """met2 from the tree's middle contact along the outer side to the foot's drain row."""
+    half = value("met2_width") / 2
+    canvas.mcon(row, node, 0)
+    canvas.via(row, node, 0)
+    canvas.met2(row, node, FOOT_RUN[0], TRACKS[0])
+    x = (foot.left + foot.right) / 2
+    canvas.rows[row].box("met2", min(node, x) - half, FOOT_RUN[0], max(node, x) + half, FOOT_RUN[1])
+    canvas.met2(row, x, FOOT_RUN[0], foot.drain_y)
+    canvas.add(row, via_stack(x, foot.drain_y))
+
+
+def draw_clock(canvas, cell):
+    """Clock buffer in row 0: CLKD NCD VGND NCB CLKB, with PCD and PCB on the same poly."""
+    row = 0
+    stage = Stage(cell, row)
+    x = functools.partial(column, MARGIN)
+    n_names, p_names = ["NCD", "NCB"], ["PCD", "PCB"]
+    n_chain = fet_chain(x(0), [cell.device(name).length for name in n_names],
+                        stage.single(n_names, N_MOST), NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+    p_chain = fet_chain(x(0), [cell.device(name).length for name in p_names],
+                        stage.single(p_names, P_MOST), PDIFF_BOTTOM, PITCH)
+    stage.on_pitch(n_chain, x(0), 2, "clock buffer")
+    stage.on_pitch(p_chain, x(0), 2, "clock buffer")
+    canvas.add(row, n_chain.shapes)
+    canvas.add(row, p_chain.shapes)
+    for centre, length in n_chain.gates:
+        gate_poly(canvas, row, centre, length, NDIFF_BOTTOM, PDIFF_BOTTOM)
+
+    # Gate pads: CLKB 1 on track 2, CLK 3 on track 1
+    gap_pad(canvas, row, x(1))
+    gap_pad(canvas, row, x(3), down=down_to(1))
+    canvas.mcon(row, x(1), 2)
+    canvas.mcon(row, x(3), 1)
+
+    # Drains: CLKD 0 and CLKB 4 join n to p; sources to the rails
+    for index in (0, 4):
+        canvas.strip(row, x(index), 0.28, up_to(3))
+    canvas.strip(row, x(2), 0.0, 0.5)
+    canvas.strip(row, x(2), 1.5, template.ROW)
+    canvas.track(row, 2, x(1), x(4))
+    canvas.mcon(row, x(4), 2)
+    canvas.mcon(row, x(4), 3)
+    canvas.mcon(row, x(0), 3)
+
+    # Clock pin
+    canvas.li1(row, x(3) - 0.25, GATE_CONTACT_Y - 0.085, x(3) + HALF_LI1, GATE_CONTACT_Y + 0.115)
+    pin_x, pin_y = template.on_pin_grid(x(3) - 0.1, 1.19)
+    canvas.pin("CLK", row, pin_x, pin_y)
+    return x
+
+
+class Source:
+    def __init__(self, contacts, gate, left, right, bottom):
+        self.contacts = contacts
+        self.gate = gate
+        self.left = left
+        self.right = right
+        self.bottom = bottom
+
+
+def draw_source(canvas, stage, start, gate_track, rail_track):
+    """Reset nfet and the two fingers of the current source: VGND N2 TX C1 TX C1 TX."""
+    row = stage.row
+    finger = stage.two_fingers("c1", N_MOST)
+    reset = stage.device("n2")
+    source = stage.device("c1")
+    chain = fet_chain(start, [reset.length, source.length, source.length],
+                      [reset.width, finger, finger], NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+    canvas.add(row, chain.shapes)
+    vgnd_x, *tail = chain.contacts
+    (reset_x, reset_length), *fingers_at = chain.gates
+
+    # Reset gate down to its clock track
+    gate_poly(canvas, row, reset_x, reset_length, NDIFF_BOTTOM, PAD_LOW + 0.05)
+    gap_pad(canvas, row, reset_x, down=down_to(gate_track))
+    canvas.mcon(row, reset_x, gate_track)
+    canvas.strip(row, vgnd_x, 0.0, 0.5)
+
+    # Tail node on its own track
+    for x in tail:
+        canvas.strip(row, x, 0.28, up_to(rail_track))
+        canvas.mcon(row, x, rail_track)
+    canvas.track(row, rail_track, tail[0], tail[-1])
+
+    # Gate bar over the middle contact
+    top = chain.bottom + finger + value("poly_endcap")
+    bottom = chain.bottom + finger + value("poly_diff_space")
+    left = fingers_at[0][0] - source.length / 2
+    right = fingers_at[1][0] + source.length / 2
+    canvas.poly(row, left, bottom, right, max(top, bottom + value("poly_width")))
+    return Source(chain.contacts, reset_x, left, right, bottom)
+
+
+def tie_source(canvas, stage, source, columns):
+    """Tie the current source's gate bar up to VPWR through every given VPWR column that lands on the bar clear of its tail."""
+    row = stage.row
+    half_pad = value("licon_size") / 2 + value("licon_poly_enclosure_side")
+    clearance = value("li_width") + value("li_space")
+    ties = [x for x in columns
+            if source.left + half_pad <= x <= source.right - half_pad
+            and all(abs(x - contact) >= clearance - 1e-9 for contact in source.contacts[1:])]
+    if not ties:
+        raise LayoutError(f"{stage.cell.name}: no VPWR column of the latch lands on {stage.device('c1').name}'s gate")
+    for x in ties:
+        canvas.add(row, poly_contact(x, GATE_CONTACT_Y))
+        canvas.poly(row, x - half_pad, source.bottom, x + half_pad, GATE_CONTACT_Y)
+        canvas.strip(row, x, PAD_LOW, template.ROW)
+
+
+class Latch:
+    def __init__(self, x, clock_gates=()):
+        self.x = x
+        self.clock_gates = list(clock_gates)
+
+
+def raised_chain(canvas, stage, origin, roles, what):
+    """pfets on raised diffusion above the current source, each with its pad below the diffusion."""
+    row = stage.row
+    names = [stage.device(role).name for role in roles]
+    sizes = stage.single(roles, PDIFF_TOP - LATCH_BOTTOM)
+    chain = fet_chain(origin, [stage.cell.device(name).length for name in names], sizes, LATCH_BOTTOM, PITCH)
+    stage.on_pitch(chain, origin, len(names), what)
+    canvas.add(row, chain.shapes)
+
+    # Raised gate pads; psdm and npc reshaped around them
+    size = value("licon_size")
+    pad_low = LATCH_CONTACT_Y - size / 2 - value("li_licon_enclosure")
+    pad_high = LATCH_CONTACT_Y + size / 2 + value("li_licon_enclosure")
+    for centre, length in chain.gates:
+        canvas.add(row, poly_contact(centre, LATCH_CONTACT_Y))
+        gate_poly(canvas, row, centre, length, LATCH_CONTACT_Y, LATCH_BOTTOM)
+        canvas.strip(row, centre, pad_low, pad_high)
+    first, last = chain.gates[0][0], chain.gates[-1][0]
+    clear = size / 2 + value("poly_licon_psdm_space")
+    canvas.rows[row].box("npc", first - size / 2 - value("npc_enclosure"), template.NPC_BAND[1],
+                         last + size / 2 + value("npc_enclosure"), LATCH_CONTACT_Y + size / 2 + value("npc_enclosure"))
+    canvas.holes.append((row, first - clear, template.PSDM_BOTTOM, last + clear, LATCH_CONTACT_Y + clear))
+    return functools.partial(column, origin), pad_low, pad_high
+
+
+def draw_first_latch(canvas, stage, source):
+    """Stage 1 precharge and latch in row 0: VPWR P1A RA P3A VPWR P4A RB P2A VPWR.
+
+    RA takes track 2 and RB track 4, and the precharge gates take CLKB on track 3.
+    """
+    row = stage.row
+    x, pad_low, pad_high = raised_chain(canvas, stage, source.contacts[1],
+                                        ["precharge_a", "latch_a", "latch_b", "precharge_b"], "stage 1 latch")
+
+    # RA: contact 2 and P4A gate 5 on track 2
+    canvas.strip(row, x(2), down_to(2), LATCH_BOTTOM + 0.1)
+    canvas.strip(row, x(5), down_to(2), pad_high)
+    canvas.mcon(row, x(2), 2)
+    canvas.mcon(row, x(5), 2)
+
+    # RB: P3A gate 3 and contact 6 on track 4
+    canvas.strip(row, x(3), pad_low, up_to(4))
+    canvas.strip(row, x(6), down_to(4), LATCH_BOTTOM + 0.1)
+    canvas.mcon(row, x(3), 4)
+    canvas.mcon(row, x(6), 4)
+
+    # VPWR columns to the rail, and the current source tied through them
+    for index in (0, 4, 8):
+        canvas.strip(row, x(index), LATCH_BOTTOM + 0.04, template.ROW)
+    tie_source(canvas, stage, source, [x(index) for index in (0, 4, 8)])
+    return Latch(x, [x(1), x(7)])
+
+
+def draw_second_latch(canvas, stage, source):
+    """Stage 2 latch in row 1: TA P3 VPWR P4 TB, TA on track 4 and TB on track 3."""
+    row = stage.row
+    x, pad_low, pad_high = raised_chain(canvas, stage, source.contacts[1], ["latch_a", "latch_b"], "stage 2 latch")
+
+    # TA: contact 0 and P4 gate 3 on track 4
+    canvas.strip(row, x(0), down_to(4), LATCH_BOTTOM + 0.1)
+    canvas.strip(row, x(3), pad_low, up_to(4))
+    canvas.mcon(row, x(0), 4)
+    canvas.mcon(row, x(3), 4)
+
+    # TB: P3 gate 1 and contact 4 on track 3
+    canvas.strip(row, x(4), down_to(3), LATCH_BOTTOM + 0.1)
+    canvas.mcon(row, x(1), 3)
+    canvas.mcon(row, x(4), 3)
+
+    canvas.strip(row, x(2), LATCH_BOTTOM + 0.04, template.ROW)
+    tie_source(canvas, stage, source, [x(2)])
+    return Latch(x)
+
+
+class Foot:
+    def __init__(self, pad, left, right, drain_y):
+        self.pad = pad
+        self.left = left
+        self.right = right
+        self.drain_y = drain_y
+
+
+def draw_foot(canvas, stage, source_end, gate_track):
+    """Foot nfet drawn with its gate along x so that its full width fits the band, clock through met2."""
+    row = stage.row
+    device = stage.device("n1")
+    size = value("licon_size")
+    left = source_end + value("licon_size") / 2 + value("licon_diff_enclosure_end") + value("diff_space")
+    right = left + device.width
+    source_y = 0.34
+    gate_bottom = source_y + size / 2 + value("licon_gate_space")
+    gate_top = gate_bottom + device.length
+    drain_y = gate_top + value("licon_gate_space") + size / 2
+    bottom = source_y - size / 2 - value("licon_diff_enclosure")
+    top = drain_y + size / 2 + value("licon_diff_enclosure")
+    shapes = canvas.rows[row]
+    shapes.box("diff", left, bottom, right, top)
+
+    # Contact rows: the tail below the gate joins the source's last contact, the tree's node above
+    reach = value("li_licon_enclosure")
+    for y in (source_y, drain_y):
+        places = cut_row(shapes, "licon", y, left, right, size, value("licon_space"), value("licon_diff_enclosure_end"), vertical=False)
+        low = source_end - HALF_LI1 if y == source_y else places[0] - size / 2 - reach
+        high = places[-1] + size / 2 + reach
+        shapes.box("li1", low, y - size / 2, high, y + size / 2)
+
+    # Gate along x to a pad on the right, then up to its clock track
+    pad_x = right + value("poly_licon_diff_space") + size / 2
+    canvas.poly(row, left - value("poly_endcap"), gate_bottom, pad_x, gate_top)
+    gate_y = (gate_bottom + gate_top) / 2
+    canvas.add(row, poly_contact(pad_x, gate_y))
+    npc_left = pad_x - size / 2 - value("npc_enclosure")
+    shapes.box("npc", npc_left, gate_y, pad_x + size / 2 + value("npc_enclosure"), template.NPC_BAND[0])
+    canvas.strip(row, pad_x, down_to(0), gate_y + size / 2 + reach)
+    canvas.mcon(row, pad_x, 0)
+    canvas.jumper(row, pad_x, 0, gate_track)
+    return Foot(pad_x, left, right, drain_y)
+
+
+class Outputs:
+    def __init__(self, left_pad, right_pad, left_drain, right_drain, right):
+        self.left_pad = left_pad
+        self.right_pad = right_pad
+        self.left_drain = left_drain
+        self.right_drain = right_drain
+        self.right = right
+
+
+def draw_outputs(canvas, stage, origin):
+    """Output inverters: left n under left p, right n under right p, each p two fingers; pads on track 2."""
+    row = stage.row
+    finger = stage.two_fingers("left_p", P_MOST)
+    if abs(stage.two_fingers("right_p", P_MOST) - finger) > 1e-9:
+        raise LayoutError(f"{stage.cell.name}: {stage.device('left_p').name} and {stage.device('right_p').name} differ in size, and the cell draws them alike")
+    sizes = stage.single(["left_n", "right_n"], N_MOST)
+    lengths = [stage.device("left_n").length, stage.device("right_n").length]
+
+    # The right p drain sits over the right n drain and the left over the left, as far apart as the longer gate needs
+    left_chain = fet_chain(origin, [stage.device("left_p").length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    gap = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
+    contact_gate = value("licon_gate_space") + value("licon_size") / 2
+    shift = max(left_chain.contacts[-1] - origin + gap, 2 * (max(lengths) + 2 * contact_gate), PITCH * 2)
+    right_chain = fet_chain(origin + shift, [stage.device("right_p").length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    nfets = fet_chain(left_chain.contacts[1], lengths, sizes, NDIFF_BOTTOM, shift / 2, LI1_FLOOR)
+    if abs(nfets.contacts[2] - right_chain.contacts[1]) > 1e-6:
+        raise LayoutError(f"{stage.cell.name}: the right output drain at {nfets.contacts[2]:g} misses the p drain at {right_chain.contacts[1]:g}")
+    pfets = (left_chain, right_chain)
+    canvas.add(row, nfets.shapes)
+    for chain in pfets:
+        canvas.add(row, chain.shapes)
+
+    # Shared gate poly and pads, each on track 2
+    pad_bottom = GATE_CONTACT_Y - 0.165
+    pad_top = GATE_CONTACT_Y + 0.165
+    pads = []
+    for (centre, length), chain, pad in zip(nfets.gates, pfets, (1, 0)):
+        gate_poly(canvas, row, centre, length, nfets.top, pad_top)
+        for finger_x, finger_length in chain.gates:
+            gate_poly(canvas, row, finger_x, finger_length, pad_bottom, PDIFF_BOTTOM)
+        left = min(centre - length / 2, chain.gates[0][0] - chain.gates[0][1] / 2)
+        right = max(centre + length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
+        canvas.poly(row, left, pad_bottom, right, pad_top)
+        pad_x = chain.gates[pad][0]
+        gap_pad(canvas, row, pad_x)
+        canvas.mcon(row, pad_x, 2)
+        pads.append(pad_x)
+
+    # Drains join n to p; supplies go to the rails
+    left_drain, vgnd_x, right_drain = nfets.contacts
+    for x in (left_drain, right_drain):
+        canvas.strip(row, x, 0.28, right_chain.top - 0.05)
+    canvas.strip(row, vgnd_x, 0.0, 0.5)
+    for chain in pfets:
+        for x in (chain.contacts[0], chain.contacts[2]):
+            canvas.strip(row, x, 1.5, template.ROW)
+    return Outputs(pads[0], pads[1], left_drain, right_drain, right_chain.contacts[-1])
+
+
+def output_pins(canvas, row, outputs, left_text, right_text):
+    """Output pins on the nearest point of the kit grid."""
+    for x, text in ((outputs.left_drain, left_text), (outputs.right_drain, right_text)):
+        pin_x, _ = template.on_pin_grid(x, 0.51)
+        canvas.li1(row, min(x, pin_x) - HALF_LI1, 0.51 - HALF_LI1, max(x, pin_x) + HALF_LI1, 0.51 + HALF_LI1)
+        canvas.pin(text, row, pin_x, 0.51)
+
+
+class Precharge:
+    def __init__(self, clock, clock_delayed, rail_a, rail_b, right):
+        self.clock = clock
+        self.clock_delayed = clock_delayed
+        self.rail_a = rail_a
+        self.rail_b = rail_b
+        self.right = right
+
+
+def draw_precharge(canvas, cell):
+    """Stage 2 precharge in row 1: TA P5 HA P1 VPWR P2 HB P6 TB, CLKD on track 1 and CLK on track 2."""
+    row = 1
+    stage = Stage(cell, row)
+    names = ["P5", "P1", "P2", "P6"]
+    x = functools.partial(column, MARGIN)
+    chain = fet_chain(x(0), [cell.device(name).length for name in names], stage.single(names, P_MOST), PDIFF_BOTTOM, PITCH)
+    stage.on_pitch(chain, x(0), 4, "delayed precharge")
+    canvas.add(row, chain.shapes)
+    for centre, length in chain.gates:
+        gate_poly(canvas, row, centre, length, PAD_LOW, PDIFF_BOTTOM)
+
+    # CLKD pads down to track 1, CLK pads on track 2
+    for index in (1, 7):
+        gap_pad(canvas, row, x(index), down=down_to(1))
+        canvas.mcon(row, x(index), 1)
+    for index in (3, 5):
+        gap_pad(canvas, row, x(index))
+        canvas.mcon(row, x(index), 2)
+
+    # TA on track 4, TB on track 3, VPWR to the rail
+    canvas.strip(row, x(0), 1.5, up_to(4))
+    canvas.mcon(row, x(0), 4)
+    canvas.strip(row, x(8), 1.5, up_to(3))
+    canvas.mcon(row, x(8), 3)
+    canvas.strip(row, x(4), 1.5, template.ROW)
+    return Precharge([x(3), x(5)], [x(1), x(7)], x(0), x(8), x(8))
+
+
+def draw_second_tree(canvas, cell, least):
+    """MQD and MQC in row 1: TB MQD TS MQC TA; QD arrives on track 0 and QC on track 2."""
+    row = 1
+    names = ["MQD", "MQC"]
+    stage = Stage(cell, row)
+    x = functools.partial(column, least)
+    chain = fet_chain(least, [cell.device(name).length for name in names], stage.single(names, N_MOST), NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+    stage.on_pitch(chain, least, 2, "stage 2 tree")
+    canvas.add(row, chain.shapes)
+    for centre, length in chain.gates:
+        gate_poly(canvas, row, centre, length, chain.top, PAD_LOW + 0.05)
+    gap_pad(canvas, row, x(1), down=down_to(0))
+    gap_pad(canvas, row, x(3))
+
+    # TB on track 3, TA on track 4, TS on track 1
+    canvas.strip(row, x(0), 0.28, up_to(3))
+    canvas.mcon(row, x(0), 3)
+    canvas.strip(row, x(4), 0.28, up_to(4))
+    canvas.mcon(row, x(4), 4)
+    canvas.strip(row, x(2), 0.28, up_to(1))
+    canvas.mcon(row, x(2), 1)
+    return Tree(x(4), x(0), x(2), x(3), x(1), x(4))
+
+
+def link_foot(canvas, row, node, foot):
+    """Tree node to the foot's drain row on track 1, for a tree right next to its foot."""
+    tab = foot.right - value("licon_size") / 2 - value("licon_diff_enclosure_end")
+    canvas.strip(row, tab, foot.drain_y, up_to(1))
+    canvas.mcon(row, tab, 1)
+    canvas.track(row, 1, tab, node)
+
+
+def draw_second_wiring(canvas, precharge, latch, foot, tree, outputs):
+    """TA on track 4 and TB on track 3 along row 1, then the output pins."""
+    row = 1
+    canvas.track(row, 4, precharge.rail_a, outputs.right_pad)
+    canvas.track(row, 3, precharge.rail_b, outputs.left_pad)
+    canvas.bridge(row, outputs.left_pad, 2, 3)
+    canvas.jumper(row, outputs.right_pad, 2, 4)
+    output_pins(canvas, row, outputs, "Q_N", "Q")

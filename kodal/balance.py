@@ -19,11 +19,12 @@ FIRST_EDGE = 1.0
 CLOCK_EDGE = 0.05
 INPUT_EDGE = 0.05
 INPUT_RISE = 0.1
-# Release each input 0.25 ns after CLK falls, as late as a driving gate precharges.
-INPUT_RELEASE = 0.25
+# Release each input 0.5 ns after CLK falls, about when a driving gate precharges at tt.
+INPUT_RELEASE = 0.5
 SETTLED = 0.1
 LOAD_FF = 3.0
 WARM_UP = 2
+STEP_PS = 2
 
 RAW_FILE = "balance.raw"
 
@@ -204,7 +205,10 @@ def deck(names=BENCH_CELLS):
     lines += ["* Output stage as drawn, for its transfer curve",
               f"XSTAGE_N stage_out stage_in vgnd vgnd {netlist.NFET} w={stage_n_width:g} l={stage_n_length:g}",
               f"XSTAGE_P stage_out stage_in vpwr vpwr {netlist.PFET} w={stage_p_width:g} l={stage_p_length:g}",
-              "VSTAGE stage_in 0 0", "", f".tran 10p {stop:g}n", ".control", ""]
+              "VSTAGE stage_in 0 0", "",
+              "* Hold the step to 2 ps. At 10 ps the .meas integral of the current spikes at the clock edges came out",
+              "* 0.45% short of a converged run, which the trapezoid sum of the raw current showed.",
+              f".tran {STEP_PS:g}p {stop:g}n 0 {STEP_PS:g}p", ".control", ""]
     lines += ["* Highest input at which the output stage still gives 0.9 VDD", "dc VSTAGE 0 2 1m",
               "let stage_high = 0.9 * v(vpwr)[0]", "meas dc stage_switch when v(stage_out)=$&stage_high fall=1",
               'set stage_switch = "$&stage_switch"', ""]

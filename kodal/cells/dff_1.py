@@ -108,7 +108,10 @@ def draw(sizes=None):
 
 
 def draw_flip_flop(cell, data_tree):
-    """Stage 1 with the clock buffer in row 0, stage 2 in row 1; data_tree draws stage 1's tree."""
+    """Stage 1 with the clock buffer in row 0, stage 2 in row 1; data_tree draws stage 1's tree.
+
+    Row 0's track 1 belongs to the tree, so CLK reaches the clock buffer and the reset nfet of stage 1 from row 1.
+    """
     canvas = Canvas(cell.name)
     one = Stage(cell, 0, n2="N2A", c1="C1A", n1="N1A", left_n="NQC", left_p="PQC", right_n="NQD", right_p="PQD",
                 precharge_a="P1A", precharge_b="P2A", latch_a="P3A", latch_b="P4A")
@@ -123,7 +126,6 @@ def draw_flip_flop(cell, data_tree):
     foot = draw_foot(canvas, one, source.contacts[-1], gate_track=3)
     outputs = draw_outputs(canvas, one, foot.right + separation())
     canvas.track(0, 3, clock(4), foot.pad)
-    canvas.track(0, 1, clock(3), source.gate)
     canvas.track(0, 2, tree.rail_a, outputs.left_pad)
     canvas.track(0, 4, tree.rail_b, outputs.right_pad)
     canvas.jumper(0, outputs.right_pad, 2, 4)
@@ -136,7 +138,9 @@ def draw_flip_flop(cell, data_tree):
     source_two = draw_source(canvas, two, precharge.right + separation(), gate_track=0, rail_track=1)
     latch_two = draw_second_latch(canvas, two, source_two)
     foot_two = draw_foot(canvas, two, source_two.contacts[-1], gate_track=2)
-    second = draw_second_tree(canvas, cell, foot_two.pad + separation())
+    # QC crosses at the MQC pad or right of it, where row 0's track 0 is clear of stage 1's foot
+    mqc_offset = 3 * COLUMN
+    second = draw_second_tree(canvas, cell, max(foot_two.pad + separation(), foot.pad + track_clearance() - mqc_offset))
     outputs_two = draw_outputs(canvas, two, second.right + separation())
     draw_second_wiring(canvas, precharge, latch_two, foot_two, second, outputs_two)
     link_foot(canvas, 1, second.foot_node, foot_two)
@@ -145,8 +149,17 @@ def draw_flip_flop(cell, data_tree):
     clearance = track_clearance()
     canvas.cross(clock(0), 3, 1)
     canvas.track(1, 1, clock(0), precharge.clock_delayed[-1])
-    clk_x = canvas.free_crossing("CLK", 1, 2, precharge.clock[0], min(source.gate, foot_two.pad) - clearance, precharge.clock[0])
-    canvas.track(1, 2, min(clk_x, precharge.clock[0]), foot_two.pad)
+    clk_x = canvas.free_crossing("CLK", 1, 2, precharge.clock[0], min(tree.left, foot_two.pad) - clearance, precharge.clock[0])
+    canvas.track(0, 1, clock(3), clk_x)
+    low, high = source.gate - 0.5, min(source.gate + 1.0, second.gate_a - clearance)
+    if low <= foot_two.pad <= high:
+        # Share the via of stage 2's foot jumper; a crossing just beside it leaves a notch in the track's met1
+        reset_x = foot_two.pad
+        canvas.cross(reset_x, 1, 2)
+    else:
+        reset_x = canvas.free_crossing("reset CLK", 1, 2, low, high, source.gate)
+    canvas.track(0, 1, source.gate, reset_x)
+    canvas.track(1, 2, min(clk_x, precharge.clock[0]), max(foot_two.pad, reset_x))
     clkb_x = canvas.free_crossing("CLKB", 3, 0, precharge.right, source_two.gate - clearance, source_two.gate - clearance)
     canvas.track(1, 0, clkb_x, source_two.gate)
     cross_output(canvas, "QC", outputs.left_drain, 0, second.gate_a, 2, max(second.gate_a, foot.pad + clearance), outputs_two.left_pad - clearance)
@@ -169,7 +182,8 @@ def cross_output(canvas, name, drain, lower_track, pad, upper_track, low, high):
 
 
 class Tree:
-    def __init__(self, rail_a, rail_b, foot_node, gate_a, gate_b, right):
+    def __init__(self, rail_a, rail_b, foot_node, gate_a, gate_b, right, left=None):
+        self.left = rail_a if left is None else left
         self.rail_a = rail_a
         self.rail_b = rail_b
         self.foot_node = foot_node

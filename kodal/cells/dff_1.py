@@ -115,7 +115,7 @@ def draw_flip_flop(cell, data_tree):
     canvas = Canvas(cell.name)
     one = Stage(cell, 0, n2="N2A", c1="C1A", n1="N1A", left_n="NQC", left_p="PQC", right_n="NQD", right_p="PQD",
                 precharge_a="P1A", precharge_b="P2A", latch_a="P3A", latch_b="P4A")
-    two = Stage(cell, 1, n2="N2", c1="C1", n1="N1", left_n="NYN", left_p="PYN", right_n="NY", right_p="PY",
+    two = Stage(cell, 1, n2="N2", c1="C1", n1="N1", left_n="NY", left_p="PY", right_n="NYN", right_p="PYN",
                 latch_a="P3", latch_b="P4")
 
     # Row 0: clock buffer, data tree, current source with the latch above, foot, outputs QC and QD
@@ -124,11 +124,10 @@ def draw_flip_flop(cell, data_tree):
     source = draw_source(canvas, one, tree.right + separation(), gate_track=1, rail_track=0)
     latch = draw_first_latch(canvas, one, source)
     foot = draw_foot(canvas, one, source.contacts[-1], gate_track=3)
-    outputs = draw_outputs(canvas, one, foot.right + separation())
+    outputs = draw_outputs(canvas, one, foot.right + separation(), tracks=(2, 4), outer=False)
     canvas.track(0, 3, clock(4), foot.pad)
     canvas.track(0, 2, tree.rail_a, outputs.left_pad)
     canvas.track(0, 4, tree.rail_b, outputs.right_pad)
-    canvas.jumper(0, outputs.right_pad, 2, 4)
     for x in latch.clock_gates:
         canvas.mcon(0, x, 3)
     run_to_foot(canvas, 0, tree.foot_node, foot)
@@ -136,13 +135,11 @@ def draw_flip_flop(cell, data_tree):
     # Row 1: delayed precharge, current source with the latch above, foot, tree on QC and QD, outputs Q and Q_N
     precharge = draw_precharge(canvas, cell)
     source_two = draw_source(canvas, two, precharge.right + separation(), gate_track=0, rail_track=1)
-    latch_two = draw_second_latch(canvas, two, source_two)
+    draw_second_latch(canvas, two, source_two)
     foot_two = draw_foot(canvas, two, source_two.contacts[-1], gate_track=2)
-    # QC crosses at the MQC pad or right of it, where row 0's track 0 is clear of stage 1's foot
-    mqc_offset = 3 * COLUMN
-    second = draw_second_tree(canvas, cell, max(foot_two.pad + separation(), foot.pad + track_clearance() - mqc_offset))
-    outputs_two = draw_outputs(canvas, two, second.right + separation())
-    draw_second_wiring(canvas, precharge, latch_two, foot_two, second, outputs_two)
+    second = draw_second_tree(canvas, cell, foot_two.pad + separation())
+    outputs_two = draw_outputs(canvas, two, second.right + separation(), tracks=(4, 3), outer=True)
+    draw_second_wiring(canvas, precharge, outputs_two)
     link_foot(canvas, 1, second.foot_node, foot_two)
 
     # Clocks and stage 1's outputs between the rows
@@ -153,7 +150,7 @@ def draw_flip_flop(cell, data_tree):
     canvas.track(0, 1, clock(3), clk_x)
     low, high = source.gate - 0.5, min(source.gate + 1.0, second.gate_a - clearance)
     if low <= foot_two.pad <= high:
-        # Share the via of stage 2's foot jumper; a crossing just beside it leaves a notch in the track's met1
+        # Land on stage 2's foot pad; a via just beside its mcon leaves a notch in the track's met1
         reset_x = foot_two.pad
         canvas.cross(reset_x, 1, 2)
     else:
@@ -162,8 +159,7 @@ def draw_flip_flop(cell, data_tree):
     canvas.track(1, 2, min(clk_x, precharge.clock[0]), max(foot_two.pad, reset_x))
     clkb_x = canvas.free_crossing("CLKB", 3, 0, precharge.right, source_two.gate - clearance, source_two.gate - clearance)
     canvas.track(1, 0, clkb_x, source_two.gate)
-    cross_output(canvas, "QC", outputs.left_drain, 0, second.gate_a, 2, max(second.gate_a, foot.pad + clearance), outputs_two.left_pad - clearance)
-    cross_output(canvas, "QD", outputs.right_drain, 1, second.gate_b, 0, second.gate_b, outputs_two.right + 1.0)
+    cross_outputs(canvas, outputs, second, max(second.gate_a, source.contacts[-1] + clearance))
 
     canvas.fit()
     canvas.supply("VGND", 0.23, 0.0)
@@ -172,13 +168,24 @@ def draw_flip_flop(cell, data_tree):
     return canvas
 
 
-def cross_output(canvas, name, drain, lower_track, pad, upper_track, low, high):
-    """Stage 1 output from its drain column in row 0 to a tree gate pad in row 1."""
-    canvas.mcon(0, drain, lower_track)
-    canvas.mcon(1, pad, upper_track)
-    x = canvas.free_crossing(name, lower_track, upper_track, low, high, drain)
-    canvas.track(0, lower_track, drain, x)
-    canvas.track(1, upper_track, pad, x)
+def cross_outputs(canvas, outputs, tree, low):
+    """QC and QD from their drain columns in row 0 to the tree gate pads in row 1, wired to equal lengths.
+
+    QD crosses at its drain, and QC where its two tracks together are as long as QD's.
+    """
+    high = outputs.right_drain + 2.0
+    for drain, track in ((outputs.left_drain, 0), (outputs.right_drain, 1)):
+        canvas.mcon(0, drain, track)
+    canvas.mcon(1, tree.gate_a, 2)
+    canvas.mcon(1, tree.gate_b, 0)
+    qd_x = canvas.free_crossing("QD", 1, 0, low, high, outputs.right_drain)
+    length = abs(qd_x - outputs.right_drain) + qd_x - tree.gate_b
+    target = max((length + outputs.left_drain + tree.gate_a) / 2, outputs.left_drain)
+    qc_x = canvas.free_crossing("QC", 0, 2, low, high, target)
+    canvas.track(0, 0, outputs.left_drain, qc_x)
+    canvas.track(1, 2, tree.gate_a, qc_x)
+    canvas.track(0, 1, outputs.right_drain, qd_x)
+    canvas.track(1, 0, tree.gate_b, qd_x)
 
 
 class Tree:
@@ -461,9 +468,8 @@ def draw_foot(canvas, stage, source_end, gate_track):
     canvas.add(row, poly_contact(pad_x, gate_y))
     npc_left = pad_x - size / 2 - value("npc_enclosure")
     shapes.box("npc", npc_left, gate_y, pad_x + size / 2 + value("npc_enclosure"), template.NPC_BAND[0])
-    canvas.strip(row, pad_x, down_to(0), gate_y + size / 2 + reach)
-    canvas.mcon(row, pad_x, 0)
-    canvas.jumper(row, pad_x, 0, gate_track)
+    canvas.strip(row, pad_x, gate_y - size / 2 - reach, up_to(gate_track))
+    canvas.mcon(row, pad_x, gate_track)
     return Foot(pad_x, left, right, drain_y)
 
 
@@ -476,8 +482,11 @@ class Outputs:
         self.right = right
 
 
-def draw_outputs(canvas, stage, origin):
-    """Output inverters: left n under left p, right n under right p, each p two fingers; pads on track 2."""
+def draw_outputs(canvas, stage, origin, tracks, outer):
+    """Output inverters: left n under left p, right n under right p, each p two fingers.
+
+    Each pad reaches up to its rail's track, on the inner fingers or on the outer ones.
+    """
     row = stage.row
     finger = stage.two_fingers("left_p", P_MOST)
     if abs(stage.two_fingers("right_p", P_MOST) - finger) > 1e-9:
@@ -499,11 +508,11 @@ def draw_outputs(canvas, stage, origin):
     for chain in pfets:
         canvas.add(row, chain.shapes)
 
-    # Shared gate poly and pads, each on track 2
+    # Shared gate poly and pads
     pad_bottom = GATE_CONTACT_Y - 0.165
     pad_top = GATE_CONTACT_Y + 0.165
     pads = []
-    for (centre, length), chain, pad in zip(nfets.gates, pfets, (1, 0)):
+    for (centre, length), chain, pad, track in zip(nfets.gates, pfets, (0, 1) if outer else (1, 0), tracks):
         gate_poly(canvas, row, centre, length, nfets.top, pad_top)
         for finger_x, finger_length in chain.gates:
             gate_poly(canvas, row, finger_x, finger_length, pad_bottom, PDIFF_BOTTOM)
@@ -511,8 +520,8 @@ def draw_outputs(canvas, stage, origin):
         right = max(centre + length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
         canvas.poly(row, left, pad_bottom, right, pad_top)
         pad_x = chain.gates[pad][0]
-        gap_pad(canvas, row, pad_x)
-        canvas.mcon(row, pad_x, 2)
+        gap_pad(canvas, row, pad_x, up=max(PAD_HIGH, up_to(track)))
+        canvas.mcon(row, pad_x, track)
         pads.append(pad_x)
 
     # Drains join n to p; supplies go to the rails
@@ -573,7 +582,7 @@ def draw_precharge(canvas, cell):
 
 
 def draw_second_tree(canvas, cell, least):
-    """MQD and MQC in row 1: TB MQD TS MQC TA; QD arrives on track 0 and QC on track 2."""
+    """MQD and MQC in row 1: TB MQD TS MQC TA; QD arrives on track 0, QC on track 2 and TS leaves on track 1."""
     row = 1
     names = ["MQD", "MQC"]
     stage = Stage(cell, row)
@@ -604,11 +613,9 @@ def link_foot(canvas, row, node, foot):
     canvas.track(row, 1, tab, node)
 
 
-def draw_second_wiring(canvas, precharge, latch, foot, tree, outputs):
+def draw_second_wiring(canvas, precharge, outputs):
     """TA on track 4 and TB on track 3 along row 1, then the output pins."""
     row = 1
-    canvas.track(row, 4, precharge.rail_a, outputs.right_pad)
-    canvas.track(row, 3, precharge.rail_b, outputs.left_pad)
-    canvas.bridge(row, outputs.left_pad, 2, 3)
-    canvas.jumper(row, outputs.right_pad, 2, 4)
-    output_pins(canvas, row, outputs, "Q_N", "Q")
+    canvas.track(row, 4, precharge.rail_a, outputs.left_pad)
+    canvas.track(row, 3, precharge.rail_b, outputs.right_pad)
+    output_pins(canvas, row, outputs, "Q", "Q_N")

@@ -23,6 +23,9 @@ LATCH_BOTTOM = 2.01
 PAD_LOW = GATE_CONTACT_Y - 0.165
 PAD_HIGH = TRACKS[2] + 0.085
 PIN_HIGH = 1.53
+
+# Input pin centre beside its gate pad, inside the pad's stub
+PIN_SHIFT = 0.115
 HALF_LI1 = value("li_width") / 2
 
 # Horizontal met2 from a tree to its foot, clear of the cell's top and bottom sides
@@ -122,13 +125,13 @@ def draw_flip_flop(cell, data_tree):
     clock = draw_clock(canvas, cell)
     tree = data_tree(canvas, cell, clock(4) + separation())
     source = draw_source(canvas, one, tree.right + separation(), gate_track=1, rail_track=0)
-    latch = draw_first_latch(canvas, one, source)
+    clock_gates = draw_first_latch(canvas, one, source)
     foot = draw_foot(canvas, one, source.contacts[-1], gate_track=3)
     outputs = draw_outputs(canvas, one, foot.right + separation(), tracks=(2, 4), outer=False)
     canvas.track(0, 3, clock(4), foot.pad)
     canvas.track(0, 2, tree.rail_a, outputs.left_pad)
     canvas.track(0, 4, tree.rail_b, outputs.right_pad)
-    for x in latch.clock_gates:
+    for x in clock_gates:
         canvas.mcon(0, x, 3)
     run_to_foot(canvas, 0, tree.foot_node, foot)
 
@@ -146,7 +149,7 @@ def draw_flip_flop(cell, data_tree):
     clearance = track_clearance()
     canvas.cross(clock(0), 3, 1)
     canvas.track(1, 1, clock(0), precharge.clock_delayed[-1])
-    clk_x = canvas.free_crossing("CLK", 1, 2, precharge.clock[0], min(tree.left, foot_two.pad) - clearance, precharge.clock[0])
+    clk_x = canvas.free_crossing("CLK", 1, 2, precharge.clock[0], min(tree.rail_a, foot_two.pad) - clearance, precharge.clock[0])
     canvas.track(0, 1, clock(3), clk_x)
     low, high = source.gate - 0.5, min(source.gate + 1.0, second.gate_a - clearance)
     if low <= foot_two.pad <= high:
@@ -189,8 +192,7 @@ def cross_outputs(canvas, outputs, tree, low):
 
 
 class Tree:
-    def __init__(self, rail_a, rail_b, foot_node, gate_a, gate_b, right, left=None):
-        self.left = rail_a if left is None else left
+    def __init__(self, rail_a, rail_b, foot_node, gate_a, gate_b, right):
         self.rail_a = rail_a
         self.rail_b = rail_b
         self.foot_node = foot_node
@@ -202,8 +204,8 @@ class Tree:
 def pin_origin(least):
     """First tree contact at or right of least that puts both input pins on the kit's grid."""
     pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
-    grid = offset + math.ceil((least + COLUMN + 0.115 - offset) / pitch - 1e-9) * pitch
-    return grid - 0.115 - COLUMN
+    grid = offset + math.ceil((least + COLUMN + PIN_SHIFT - offset) / pitch - 1e-9) * pitch
+    return grid - PIN_SHIFT - COLUMN
 
 
 def input_pins(canvas, row, left_gate, right_gate, left_text, right_text):
@@ -212,7 +214,7 @@ def input_pins(canvas, row, left_gate, right_gate, left_text, right_text):
     for centre, text, toward in ((left_gate, left_text, 1), (right_gate, right_text, -1)):
         low, high = (centre - HALF_LI1, centre + reach) if toward > 0 else (centre - reach, centre + HALF_LI1)
         canvas.li1(row, low, PAD_LOW, high, PIN_HIGH + HALF_LI1)
-        canvas.pin(text, row, centre + toward * 0.115, PIN_HIGH)
+        canvas.pin(text, row, centre + toward * PIN_SHIFT, PIN_HIGH)
 
 
 def draw_data_tree(canvas, cell, least):
@@ -349,12 +351,6 @@ def tie_source(canvas, stage, source, columns):
         canvas.strip(row, x, PAD_LOW, template.ROW)
 
 
-class Latch:
-    def __init__(self, x, clock_gates=()):
-        self.x = x
-        self.clock_gates = list(clock_gates)
-
-
 def raised_chain(canvas, stage, origin, roles, what):
     """pfets on raised diffusion above the current source, each with its pad below the diffusion."""
     row = stage.row
@@ -383,7 +379,7 @@ def raised_chain(canvas, stage, origin, roles, what):
 def draw_first_latch(canvas, stage, source):
     """Stage 1 precharge and latch in row 0: VPWR P1A RA P3A VPWR P4A RB P2A VPWR.
 
-    RA takes track 2 and RB track 4, and the precharge gates take CLKB on track 3.
+    RA takes track 2 and RB track 4. The x of the precharge gates is returned, for CLKB on track 3.
     """
     row = stage.row
     x, pad_low, pad_high = raised_chain(canvas, stage, source.contacts[1],
@@ -405,7 +401,7 @@ def draw_first_latch(canvas, stage, source):
     for index in (0, 4, 8):
         canvas.strip(row, x(index), LATCH_BOTTOM + 0.04, template.ROW)
     tie_source(canvas, stage, source, [x(index) for index in (0, 4, 8)])
-    return Latch(x, [x(1), x(7)])
+    return [x(1), x(7)]
 
 
 def draw_second_latch(canvas, stage, source):
@@ -424,9 +420,9 @@ def draw_second_latch(canvas, stage, source):
     canvas.mcon(row, x(1), 3)
     canvas.mcon(row, x(4), 3)
 
+    # VPWR column to the rail, and the current source tied through it
     canvas.strip(row, x(2), LATCH_BOTTOM + 0.04, template.ROW)
     tie_source(canvas, stage, source, [x(2)])
-    return Latch(x)
 
 
 class Foot:
@@ -438,7 +434,7 @@ class Foot:
 
 
 def draw_foot(canvas, stage, source_end, gate_track):
-    """Foot nfet drawn with its gate along x so that its full width fits the band, clock through met2."""
+    """Foot nfet drawn with its gate along x so that its full width fits the band, its pad in li1 up to the clock track."""
     row = stage.row
     device = stage.device("n1")
     size = value("licon_size")
@@ -474,12 +470,11 @@ def draw_foot(canvas, stage, source_end, gate_track):
 
 
 class Outputs:
-    def __init__(self, left_pad, right_pad, left_drain, right_drain, right):
+    def __init__(self, left_pad, right_pad, left_drain, right_drain):
         self.left_pad = left_pad
         self.right_pad = right_pad
         self.left_drain = left_drain
         self.right_drain = right_drain
-        self.right = right
 
 
 def draw_outputs(canvas, stage, origin, tracks, outer):
@@ -532,7 +527,7 @@ def draw_outputs(canvas, stage, origin, tracks, outer):
     for chain in pfets:
         for x in (chain.contacts[0], chain.contacts[2]):
             canvas.strip(row, x, 1.5, template.ROW)
-    return Outputs(pads[0], pads[1], left_drain, right_drain, right_chain.contacts[-1])
+    return Outputs(pads[0], pads[1], left_drain, right_drain)
 
 
 def output_pins(canvas, row, outputs, left_text, right_text):

@@ -7,7 +7,7 @@ from .. import netlist, template
 from ..pcells import cut_row, fet_chain
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, PDIFF_BOTTOM
-from .dff_1 import (COLUMN, HALF_LI1, N_MOST, P_MOST, PAD_LOW, PIN_HIGH, PITCH, Stage, Tree, column,
+from .dff_1 import (COLUMN, HALF_LI1, N_MOST, P_MOST, PAD_LOW, PIN_HIGH, PIN_SHIFT, PITCH, Stage, Tree, column,
                     down_to, draw_flip_flop, gap_pad, gate_poly, separation, up_to)
 
 NAME = "kodal_dffs_1"
@@ -25,7 +25,7 @@ def outward_pins(canvas, row, left_gate, right_gate):
     for centre, text, toward in ((left_gate, "D", -1), (right_gate, "D_N", 1)):
         low, high = (centre - HALF_LI1, centre + reach) if toward > 0 else (centre - reach, centre + HALF_LI1)
         canvas.li1(row, low, PAD_LOW, high, PIN_HIGH + HALF_LI1)
-        canvas.pin(text, row, centre + toward * 0.115, PIN_HIGH)
+        canvas.pin(text, row, centre + toward * PIN_SHIFT, PIN_HIGH)
 
 
 def rail_jumper(canvas, row, x, track):
@@ -56,8 +56,8 @@ def draw_set_tree(canvas, cell, least):
 
     # Data devices, first gate pad so that both pins land on the kit's grid
     pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
-    grid = offset + math.ceil((least + COLUMN - 0.115 - offset) / pitch - 1e-9) * pitch
-    x = functools.partial(column, grid + 0.115 - COLUMN)
+    grid = offset + math.ceil((least + COLUMN - PIN_SHIFT - offset) / pitch - 1e-9) * pitch
+    x = functools.partial(column, grid + PIN_SHIFT - COLUMN)
     chain(canvas, stage, x(0), ["MD", "MDN"])
     for index in (1, 3):
         gap_pad(canvas, row, x(index))
@@ -138,4 +138,4 @@ def draw_set_tree(canvas, cell, least):
     pin_x = offset + math.ceil((y(1) - offset) / pitch - 1e-9) * pitch
     canvas.li1(row, y(1) - HALF_LI1, 1.19 - HALF_LI1, pin_x + HALF_LI1, 1.19 + HALF_LI1)
     canvas.pin("SET_B", row, pin_x, 1.19)
-    return Tree(x(0), x(4), second_rs, None, None, y(2), left=x(0))
+    return Tree(x(0), x(4), second_rs, None, None, y(2))

@@ -775,8 +775,8 @@ def flip_flop_pin_group(session, logic, corner):
     """Pin capacitances and leakage of a flip-flop.
 
     A pair switches together while CLK is high, as it does in use. A single input such as SET_B switches alone,
-    while CLK is high and after the CLK fall. Leakage is taken with CLK low, where stage 2 is precharged: with CLK
-    high the low rail of stage 2 is held by nothing, and the DC operating point loses it.
+    while CLK is high and after the CLK fall. Leakage is taken with CLK low, where the outputs are low. With CLK
+    high nothing holds the low rail of stage 2, and the DC operating point loses it.
     """
     vdd, load = corner.vdd, LOADS[0]
     results = {"capacitance": {}, "leakage": {}}
@@ -942,7 +942,9 @@ def cell_group(library, corner, logic, results, width):
     cell.add("area", liberty.number(width * CELL_HEIGHT))
     leakage = results["leakage"]
     cell.add("cell_leakage_power", liberty.number(mean(leakage.values())))
-    for condition, watts in leakage.items():
+
+    # State no leakage of a flip-flop's states, since none of them has a DC operating point that holds its value
+    for condition, watts in {} if logic.sequential else leakage.items():
         group = cell.group("leakage_power")
         group.add("when", liberty.quote(condition)).add("value", liberty.number(watts))
     if logic.sequential:

@@ -1,22 +1,22 @@
 * kodal_dffs_1: written by kodal.netlist from its device list
 .subckt kodal_dffs_1 D D_N SET_B CLK VGND VNB VPB VPWR Q Q_N
-XNCB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XPCB CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNCB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
+XPCB CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
 XNCD CLKD CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XPCD CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
 XP1A RA CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP2A RB CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP3A RA RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP4A RB RA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XMD RA D NS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XMDN RB D_N NS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XMS NS SET_B RS VNB sky130_fd_pr__nfet_01v8 w=0.740 l=0.150
+XMD RA D NS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
+XMDN RB D_N NS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
+XMS NS SET_B RS VNB sky130_fd_pr__nfet_01v8 w=1.200 l=0.150
 XMSET RA SET RS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XMSETD RB VGND RS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XNSET SET SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XPSET SET SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XN1A RS CLKB RX VNB sky130_fd_pr__nfet_01v8 w=0.740 l=0.150
-XC1A RX VPWR RX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=1.900
+XN1A RS CLKB RX VNB sky130_fd_pr__nfet_01v8 w=1.200 l=0.150
+XC1A RX VPWR RX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=2.600
 XN2A RX CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XNQC QC RA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
 XPQC QC RA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150

@@ -120,6 +120,7 @@ def write_cdl(cell, path):
 
 SIZES = {
     "precharge": 0.42,
+    "precharge_length": 0.5,
     "latch": 0.42,
     "node_precharge": 0.42,
     "tree": 0.42,
@@ -135,15 +136,24 @@ SIZES = {
     "output_n_length": 0.6,
     "output_p": 1.26,
     "delayed_precharge": 0.42,
+    "sampling_clock_n": 0.65,
+    "sampling_clock_p": 0.84,
+    "sampling_tree": 0.65,
+    "sampling_foot": 1.2,
+    "sampling_source_length": 2.6,
 }
 
 
 def dycml_core(sizes):
-    """Precharge, latch, foot, current source and clock buffer shared by every gate."""
+    """Precharge, latch, foot, current source and clock buffer shared by every gate.
+
+    The precharge pfets are long, so that a gate's outputs fall late enough after CLK for a flip-flop's stage 1
+    to latch them.
+    """
     n, p = NFET, PFET
     return [
-        Device("P1", p, "TA", "CLKD", "VPWR", sizes["precharge"]),
-        Device("P2", p, "TB", "CLKD", "VPWR", sizes["precharge"]),
+        Device("P1", p, "TA", "CLKD", "VPWR", sizes["precharge"], sizes["precharge_length"]),
+        Device("P2", p, "TB", "CLKD", "VPWR", sizes["precharge"], sizes["precharge_length"]),
         Device("P3", p, "TA", "TB", "VPWR", sizes["latch"]),
         Device("P4", p, "TB", "TA", "VPWR", sizes["latch"]),
         Device("N1", n, "TS", "CLKD", "TX", sizes["foot"]),
@@ -188,15 +198,17 @@ def nand2_1(sizes=None):
 def flip_flop_stages(sizes, tree_one, tree_two_inputs):
     """Clock buffer and the two DyCML stages of the flip-flops.
 
-    Stage 1 (rails RA, RB) evaluates while CLK is low and drives QC and QD, which are low while CLK is high. Stage 2
+    Stage 1 (rails RA, RB) evaluates while CLK is low and drives QC and QD, which are low while CLK is high. It must
+    latch before the gate that drives D precharges, so its clock inverter, data devices, foot and current source are
+    larger than a gate's. Stage 2
     (rails TA, TB) evaluates from the CLK rise on QC and QD. Its precharge goes through two series pfets on CLK and
     CLKD, so that Q and Q_N fall two inverter delays after CLK, as a gate's outputs do, and a flip-flop that drives
     another one directly keeps its data until the second one's stage 1 has latched.
     """
     n, p = NFET, PFET
     clock = [
-        Device("NCB", n, "CLKB", "CLK", "VGND", sizes["clock_n"]),
-        Device("PCB", p, "CLKB", "CLK", "VPWR", sizes["clock_p"]),
+        Device("NCB", n, "CLKB", "CLK", "VGND", sizes["sampling_clock_n"]),
+        Device("PCB", p, "CLKB", "CLK", "VPWR", sizes["sampling_clock_p"]),
         Device("NCD", n, "CLKD", "CLKB", "VGND", sizes["delay_n"]),
         Device("PCD", p, "CLKD", "CLKB", "VPWR", sizes["delay_p"]),
     ]
@@ -206,8 +218,8 @@ def flip_flop_stages(sizes, tree_one, tree_two_inputs):
         Device("P3A", p, "RA", "RB", "VPWR", sizes["latch"]),
         Device("P4A", p, "RB", "RA", "VPWR", sizes["latch"]),
         *tree_one,
-        Device("N1A", n, "RS", "CLKB", "RX", sizes["foot"]),
-        Device("C1A", n, "RX", "VPWR", "RX", sizes["current_source_width"], sizes["current_source_length"]),
+        Device("N1A", n, "RS", "CLKB", "RX", sizes["sampling_foot"]),
+        Device("C1A", n, "RX", "VPWR", "RX", sizes["current_source_width"], sizes["sampling_source_length"]),
         Device("N2A", n, "RX", "CLK", "VGND", sizes["reset"]),
         Device("NQC", n, "QC", "RA", "VGND", sizes["output_n"], sizes["output_n_length"]),
         Device("PQC", p, "QC", "RA", "VPWR", sizes["output_p"]),
@@ -238,8 +250,8 @@ def dff_1(sizes=None):
     """kodal_dff_1: Q = D sampled at the CLK fall, shown while CLK is high."""
     sizes = SIZES | (sizes or {})
     tree = [
-        Device("MD", NFET, "RA", "D", "RS", sizes["tree"]),
-        Device("MDN", NFET, "RB", "D_N", "RS", sizes["tree"]),
+        Device("MD", NFET, "RA", "D", "RS", sizes["sampling_tree"]),
+        Device("MDN", NFET, "RB", "D_N", "RS", sizes["sampling_tree"]),
     ]
     about = "dual-rail flip-flop in dynamic current mode logic"
     return Cell("kodal_dff_1", ["D", "D_N"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)
@@ -254,9 +266,9 @@ def dffs_1(sizes=None):
     sizes = SIZES | (sizes or {})
     n, p, w = NFET, PFET, sizes["tree"]
     tree = [
-        Device("MD", n, "RA", "D", "NS", w),
-        Device("MDN", n, "RB", "D_N", "NS", w),
-        Device("MS", n, "NS", "SET_B", "RS", sizes["foot"]),
+        Device("MD", n, "RA", "D", "NS", sizes["sampling_tree"]),
+        Device("MDN", n, "RB", "D_N", "NS", sizes["sampling_tree"]),
+        Device("MS", n, "NS", "SET_B", "RS", sizes["sampling_foot"]),
         Device("MSET", n, "RA", "SET", "RS", w),
         Device("MSETD", n, "RB", "VGND", "RS", w),
         Device("NSET", n, "SET", "SET_B", "VGND", sizes["clock_n"]),

@@ -21,29 +21,29 @@ module kodal_nand2_1 (
     assign Y_N = CLK & A & B;
 
     specify
-        (CLK => Y) = (0.9145, 0.5162);
-        (A_N => Y) = 0.7950;
-        (B => Y) = 0.5064;
-        (B_N => Y) = 0.3445;
-        (CLK => Y_N) = (0.8408, 0.4526);
-        (A => Y_N) = 0.7450;
-        (B => Y_N) = 0.4744;
+        (CLK => Y) = (0.9905, 0.8026);
+        (A_N => Y) = 0.8573;
+        (B => Y) = 0.5308;
+        (B_N => Y) = 0.3585;
+        (CLK => Y_N) = (0.9082, 0.5830);
+        (A => Y_N) = 0.8019;
+        (B => Y_N) = 0.4964;
         $setup(posedge A, posedge CLK, -0.4844);
         $setup(negedge A, posedge CLK, -0.4531);
-        $hold(negedge CLK, posedge A, 0.2656);
-        $hold(negedge CLK, negedge A, 0.2656);
+        $hold(negedge CLK, posedge A, 0.3125);
+        $hold(negedge CLK, negedge A, 0.3125);
         $setup(posedge A_N, posedge CLK, -0.4531);
         $setup(negedge A_N, posedge CLK, -0.4844);
-        $hold(negedge CLK, posedge A_N, 0.2656);
-        $hold(negedge CLK, negedge A_N, 0.2656);
-        $setup(posedge B, posedge CLK, -0.2969);
-        $setup(negedge B, posedge CLK, -0.3125);
-        $hold(negedge CLK, posedge B, -1.5000);
+        $hold(negedge CLK, posedge A_N, 0.3125);
+        $hold(negedge CLK, negedge A_N, 0.3125);
+        $setup(posedge B, posedge CLK, -0.3125);
+        $setup(negedge B, posedge CLK, -0.3281);
+        $hold(negedge CLK, posedge B, 0.5000);
         $hold(negedge CLK, negedge B, -1.5000);
-        $setup(posedge B_N, posedge CLK, -0.3125);
-        $setup(negedge B_N, posedge CLK, -0.2969);
+        $setup(posedge B_N, posedge CLK, -0.3281);
+        $setup(negedge B_N, posedge CLK, -0.3125);
         $hold(negedge CLK, posedge B_N, -1.5000);
-        $hold(negedge CLK, negedge B_N, -1.5000);
+        $hold(negedge CLK, negedge B_N, 0.5000);
     endspecify
 
 endmodule

@@ -340,9 +340,12 @@ def draw_latch(canvas, cell, origin):
     names = ["PM", "P1", "P3", "P4", "P2", "PD"]
     sizes = single_band(cell, names, PDIFF_TOP - LATCH_BOTTOM)
     chain = fet_chain(origin, [cell.device(name).length for name in names], sizes, LATCH_BOTTOM, PITCH)
-    x = functools.partial(column, origin)
-    if abs(chain.contacts[-1] - x(12)) > 1e-6:
-        raise LayoutError(f"{NAME}: the latch is drawn for gates on the contacted pitch, and a latch device is longer")
+
+    # Number contacts and gates in turn, so that a longer precharge pfet moves the columns after it
+    places = [chain.contacts[0]]
+    for (centre, _), contact in zip(chain.gates, chain.contacts[1:]):
+        places += [centre, contact]
+    x = places.__getitem__
     canvas.add(row, chain.shapes)
 
     # Raised gate pads; psdm and npc reshaped around them

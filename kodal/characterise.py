@@ -45,9 +45,16 @@ CONSTRAINT_SLEWS = (0.05, 0.28)
 QUICK_SLEW = 0.05
 MAX_STEP = 0.01
 CLOCK_WAIT = 2.0
+
+# Hold CLK low this long in a flip-flop's runs. At ss the extracted kodal_dffs_1 showed neither value at a CLK rise
+# 1.67 ns after the sampling fall.
+LOW_PHASE = 4.0
 BISECTION_STEPS = 6
 BRACKET = 0.5
 WIDER_BRACKET = 1.5
+
+# A flip-flop's last bracket, since at ss its stage 1 can still lose the sample to a switch 1.5 ns after the fall
+WIDEST_BRACKET = 3.0
 
 # An evaluated gate loses its value to any swap before it precharges, so its hold is taken to CLK falling. A swap
 # passes that moves the output's edge by no more than this much, or this share of its undisturbed delay.
@@ -279,15 +286,16 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wider=WIDER_BRACKET, beyond=True):
+def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wider=WIDER_BRACKET, beyond=True, widest=None):
     """The passing end of a bracket about the clock edge, halved steps times.
 
     passes(offset) tells whether the cell works when the event comes offset ns after the clock edge. A setup
     passes early and fails late; a hold the reverse. Where the cell works at both ends of the wider bracket and
     beyond is true, the limit lies beyond it, and the demanding end, at which the cell was seen to work, is
-    returned. A flip-flop cannot work at both ends, so for it that is an error.
+    returned. A flip-flop cannot work at both ends, so for it that is an error. A widest bracket, where given, is
+    tried last.
     """
-    for width in (half_width, wider):
+    for width in (half_width, wider, *([widest] if widest else [])):
         low, high = -width, width
         ends = passes(low), passes(high)
         if ends == (passing_early, not passing_early):
@@ -296,7 +304,7 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
         if ends == (True, True) and beyond:
             return high if passing_early else low
         seen = " and ".join(f"{'works' if works else 'fails'} at {offset:+g} ns" for works, offset in zip(ends, (low, high)))
-        raise CharacteriseError(f"no bracket within {wider:g} ns of the clock edge holds the limit: the cell {seen}")
+        raise CharacteriseError(f"no bracket within {width:g} ns of the clock edge holds the limit: the cell {seen}")
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle) == passing_early:
@@ -527,7 +535,7 @@ def flip_flop_clock_group(session, logic, corner, output):
         found = {"rise": [], "fall": [], "rise_power": [], "fall_power": []}
         for levels, later in cases:
             sample_time = 0.2 + ramp(QUICK_SLEW)
-            edge_time = sample_time + CLOCK_WAIT + ramp(slew)
+            edge_time = sample_time + LOW_PHASE + ramp(slew)
             wait = settle(slew, load)
             change_time = edge_time + wait
             fall_time = change_time + ramp(QUICK_SLEW) + WIDER_BRACKET + ramp(slew)
@@ -654,8 +662,8 @@ def sampling(session, logic, corner, levels, pin, clock_slew, pin_slew, offset, 
     """
     vdd, load = corner.vdd, LOADS[0]
     longest = ramp(max(clock_slew, pin_slew))
-    fall_time = 0.3 + WIDER_BRACKET + longest
-    rise_time = fall_time + WIDER_BRACKET + longest + ramp(QUICK_SLEW)
+    fall_time = 0.3 + WIDEST_BRACKET + longest
+    rise_time = fall_time + max(LOW_PHASE, WIDEST_BRACKET + longest + ramp(QUICK_SLEW))
     stop = rise_time + settle(QUICK_SLEW, load)
     waves = waves_at(logic, levels, clock=1)
     waves["CLK"].edges = [(fall_time, clock_slew), (rise_time, QUICK_SLEW)]
@@ -692,7 +700,7 @@ def flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin
         return quiet and values[f"{right}_end"] > 0.9 * vdd and values[f"{right}_due"] > DELAY_THRESHOLD * vdd
 
     try:
-        offset = bisect(passes, passing_early=kind == "setup", beyond=False)
+        offset = bisect(passes, passing_early=kind == "setup", beyond=False, widest=WIDEST_BRACKET)
     except CharacteriseError as error:
         raise CharacteriseError(f"{logic.name} {kind} of {pin} at {corner.name}: {error}") from None
     return -offset if kind == "setup" else offset

@@ -154,20 +154,23 @@ def flip_flop_limit(name, pin, kind, setup_offset, hold_offset):
     return found, stub
 
 
-@pytest.mark.parametrize("offset", [0.2137, -0.0412, 0.91])
-def test_flip_flop_setup_lies_just_inside_the_limit(offset):
+# Offsets inside the first, the wider and the widest bracket
+@pytest.mark.parametrize("offset, width", [(0.2137, characterise.BRACKET), (-0.0412, characterise.BRACKET),
+                                           (0.91, characterise.WIDER_BRACKET), (2.2, characterise.WIDEST_BRACKET)])
+def test_flip_flop_setup_lies_just_inside_the_limit(offset, width):
     setup, stub = flip_flop_limit("kodal_dff_1", "D", "setup", offset, offset + 0.05)
     print(f"setup with the limit {offset} ns after the CLK fall: {setup:.4f} ns, after {len(stub.offsets)} runs")
     assert -setup <= offset
-    assert offset + setup < RESOLUTION * 3
+    assert offset + setup <= 2 * width / 2 ** characterise.BISECTION_STEPS
 
 
-@pytest.mark.parametrize("offset", [0.3071, -0.0903, 1.2])
-def test_flip_flop_hold_lies_just_inside_the_limit(offset):
+@pytest.mark.parametrize("offset, width", [(0.3071, characterise.BRACKET), (-0.0903, characterise.BRACKET),
+                                           (1.2, characterise.WIDER_BRACKET), (-2.6, characterise.WIDEST_BRACKET)])
+def test_flip_flop_hold_lies_just_inside_the_limit(offset, width):
     hold, stub = flip_flop_limit("kodal_dffs_1", "SET_B", "hold", offset - 0.05, offset)
     print(f"hold with the limit {offset} ns after the CLK fall: {hold:.4f} ns, after {len(stub.offsets)} runs")
     assert hold >= offset
-    assert hold - offset < RESOLUTION * 3
+    assert hold - offset <= 2 * width / 2 ** characterise.BISECTION_STEPS
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])

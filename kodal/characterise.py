@@ -235,6 +235,26 @@ def subcircuit_ports(path, name):
     return ports
 
 
+def subcircuit_nets(path, name):
+    """The inner nets of the cell's subcircuit, which are no ports."""
+    lines = re.sub(r"\n\+", " ", Path(path).read_text()).splitlines()
+    inside, ports, nets = False, [], {}
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+            ports = words[2:]
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "XxMm":
+            nets |= dict.fromkeys(words[1:-1])
+        elif inside and words[0][0] in "CcRr":
+            nets |= dict.fromkeys(words[1:3])
+    return [net for net in nets if net not in ports and net != "0"]
+
+
 # ngspice output
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -393,6 +413,7 @@ class Session:
 
     def __init__(self, folder, corner, netlist_path, logic, ports):
         self.folder, self.corner, self.logic = Path(folder), corner, logic
+        self.netlist, self.ports = Path(netlist_path).resolve(), ports
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         self.sources = [*logic.inputs, "CLK"]
@@ -474,6 +495,35 @@ class Session:
         total = " + ".join([f"i(vvpwr) * {vdd}"] + [f"i(v{pin.lower()}) * {vdd}" for pin in high])
         lines += ["op", f"let standing_power = -({total})", "print standing_power", "destroy all"]
         return measured(self.command(lines), ["standing_power"])["standing_power"]
+
+    def held_power(self, states):
+        """Power drawn from every source at the DC operating point nearest each state, in watts.
+
+        states holds (levels, {inner net: volts}). Each state is a copy of the cell with its own sources, and its
+        nets start from the given volts, so that the operating point keeps what a running cell held.
+        """
+        vdd, models = self.corner.vdd, Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODEL_LIBRARY
+        nodes = " ".join(SUPPLY_NODES.get(port, port.lower()) for port in self.ports)
+        lines = [f"* leakage of {self.logic.name} at {self.corner.name}", f'.lib "{models}" {self.corner.process}', f'.include "{self.netlist}"',
+                 f".temp {self.corner.temperature}"]
+        prints = []
+        for at, (levels, volts) in enumerate(states):
+            high = [pin for pin in self.sources if levels[pin]]
+            lines += [f".subckt state{at}", f"vvpwr vpwr 0 {vdd}", "vvgnd vgnd 0 0",
+                      *(f"v{pin.lower()} {pin.lower()} 0 {levels[pin] * vdd:.6g}" for pin in self.sources),
+                      f"xcell {nodes} {self.logic.name}", ".ends", f"x{at} state{at}"]
+            lines += [f".nodeset v(x{at}.xcell.{net})={value:.6g}" for net, value in volts.items()]
+            total = " + ".join(f"i(v.x{at}.v{source}) * {vdd}" for source in ["vpwr", *(pin.lower() for pin in high)])
+            prints += [f"let held_{at} = -({total})", f"print held_{at}"]
+        deck = self.folder / "leakage.sp"
+        deck.write_text("\n".join([*lines, ".control", "op", *prints, "quit", ".endc", ".end", ""]))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / "leakage.log").write_text(done.stdout + done.stderr)
+        try:
+            found = measured(done.stdout, [f"held_{at}" for at in range(len(states))])
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{self.logic.name} at {self.corner.name}, leakage: {error}; see {self.folder / 'leakage.log'}") from None
+        return [found[f"held_{at}"] for at in range(len(states))]
 
     def close(self):
         if self.process.poll() is None:
@@ -783,8 +833,9 @@ def flip_flop_pin_group(session, logic, corner):
     """Pin capacitances and leakage of a flip-flop.
 
     A pair switches together while CLK is high, as it does in use. A single input such as SET_B switches alone,
-    while CLK is high and after the CLK fall. Leakage is taken with CLK low, where the outputs are low. With CLK
-    high nothing holds the low rail of stage 2, and the DC operating point loses it.
+    while CLK is high and after the CLK fall. Leakage is taken with CLK low, where the outputs are low, at the DC
+    operating point nearest the state that a running cell holds after the fall. With CLK high nothing holds the low
+    rail of stage 2, and the DC operating point loses it.
     """
     vdd, load = corner.vdd, LOADS[0]
     results = {"capacitance": {}, "leakage": {}}
@@ -816,8 +867,18 @@ def flip_flop_pin_group(session, logic, corner):
     measures = [line for edge, window in windows.items() for line in charge_measures(edge, "vclk", *window)]
     values = session.run(Trial(waves, load, fall_time + wait, measures, "capacitance of CLK", clocked=True))
     results["capacitance"]["CLK"] = tuple(abs(drawn_charge(values, edge, *windows[edge])) / vdd * 1e12 for edge in ("rise", "fall"))
+
+    # Record each running state after the sampling fall
+    nets, states = subcircuit_nets(session.netlist, logic.name), []
     for levels in logic.leakage_states():
-        results["leakage"][when(levels, clock=0)] = session.operating_power(levels | {"CLK": 0}) * 1e9
+        waves = waves_at(logic, levels, clock=1)
+        waves["CLK"].edges = [(start, QUICK_SLEW)]
+        stop = start + LOW_PHASE
+        measures = [f"net_{at} find v(xcell.{net}) at={stop:.6g}n" for at, net in enumerate(nets)]
+        values = session.run(Trial(waves, load, stop, measures, f"running state of {state_text(levels)} CLK=0", clocked=True))
+        states.append((levels | {"CLK": 0}, {net: values[f"net_{at}"] for at, net in enumerate(nets)}))
+    for (levels, _), watts in zip(states, session.held_power(states)):
+        results["leakage"][when({pin: levels[pin] for pin in logic.inputs}, clock=0)] = watts * 1e9
     return results
 
 

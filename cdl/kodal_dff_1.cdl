@@ -17,10 +17,10 @@ XNQC QC RA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
 XPQC QC RA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
 XNQD QD RB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
 XPQD QD RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
-XP1 HA CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XP5 TA CLKD HA VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XP2 HB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XP6 TB CLKD HB VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XP1 HA CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.300
+XP5 TA CLKD HA VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.300
+XP2 HB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.300
+XP6 TB CLKD HB VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.300
 XP3 TA TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP4 TB TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XMQC TA QC TS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150

@@ -117,6 +117,115 @@ TS, and the node precharged on the other side lifts the discharged rail. A hold 
 span the whole high phase and depend on the clock period. Against the CLK fall it is a property of the cell. In a
 chain the inputs only fall to 00 after their driving gates precharge, which comes later than this hold.
 
+How a flip-flop is written in Liberty
+-------------------------------------
+
+kodal_dff_1 and kodal_dffs_1 have two DyCML stages. Stage 1 evaluates one inverter delay after the CLK fall, and so
+samples the D pair at that edge. Stage 2 evaluates at the CLK rise, so Q and Q_N show the sampled value while CLK is
+high. While CLK is low both outputs are low, as a gate's are. In kodal_dffs_1, a low SET_B at the sampling edge
+makes stage 1 store 1 whatever D holds.
+
+Liberty has no storage element that shows its value only while the clock is high, so the cell holds an ``ff``
+group that samples on the CLK fall, and the output functions gate its state with CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin or group
+     - kodal_dff_1
+     - kodal_dffs_1
+   * - ``ff (IQ, IQN)``
+     - ``clocked_on : "!CLK"``, ``next_state : "D"``
+     - ``clocked_on : "!CLK"``, ``next_state : "D | !SET_B"``
+   * - D, D_N
+     - input, with setup and hold
+     - input, with setup and hold
+   * - SET_B
+     -
+     - input, with setup and hold
+   * - CLK
+     - input, ``clock : true``
+     - input, ``clock : true``
+   * - Q
+     - ``CLK & IQ``
+     - ``CLK & IQ``
+   * - Q_N
+     - ``CLK & IQN``
+     - ``CLK & IQN``
+
+A null D pair at the sampling edge gives Q = Q_N = 0 in the next high phase. The ``ff`` group cannot say so, and
+``signoff`` never drives a null pair into the flip-flops, because their ``legal`` expression allows only valid
+pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - timing_type and sense
+     - tables
+     - meaning
+   * - CLK to Q and to Q_N
+     - combinational, positive_unate
+     - cell_rise, rise_transition, cell_fall, fall_transition
+     - the rise is the clock-to-output delay at the CLK rise, and the fall comes two inverter delays after the CLK
+       fall
+   * - D, D_N and SET_B to CLK
+     - setup_falling
+     - rise_constraint, fall_constraint
+     - how late before (or after) the CLK fall the input may still switch and be stored
+   * - D, D_N and SET_B to CLK
+     - hold_falling
+     - rise_constraint, fall_constraint
+     - how long after the CLK fall the input must still stand
+   * - Q and Q_N
+     - internal_power related to CLK
+     - rise_power, fall_power
+     - energy of the CLK rise and of the CLK fall
+   * - the cell
+     - cell_leakage_power
+     - one value
+     - mean leakage with CLK low over the valid input vectors
+
+The clock-to-output arcs are combinational, because the output follows CLK as well as the stored value. OpenSTA
+reads them as it reads a gate's, and checks the D pins against the CLK fall. The setups are negative, since stage 1
+samples one inverter delay after the fall.
+
+A flip-flop has no DC state that holds its value. With CLK low the rails of stage 1 drift, and with CLK high the low
+rail of stage 2 drifts, to about 1.2 V at tt. The characteriser therefore runs each valid input vector into the low
+phase, records every net, and takes the DC operating point nearest that state, as ``signoff`` does when it
+compares leakage. The library gives the mean as cell_leakage_power and no leakage_power states, since their
+figures hang on how far the rails have drifted. On an earlier layout, ``signoff`` found 11 to 16 uW in kodal_dffs_1
+at ff with CLK low, D low and SET_B high, so do not read the figure as the draw of a stopped clock.
+
+The logic check needs two settings for each flip-flop in the ``signoff`` configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - value
+     - why
+   * - ``legal``
+     - ``"D ^ D_N"``
+     - the pair is always valid, so it switches only as a pair
+   * - ``precharge``
+     - ``"CLK"``
+     - stage 1 precharges while CLK is high, and only then may the pair switch
+
+With these, ``signoff`` switches the D pair only while CLK is high. It would still switch SET_B while CLK is low,
+which no ``legal`` or ``precharge`` expression can prevent. One switch of SET_B after the hold leaves the sample
+alone, but two switches in one low phase leave both outputs low at the next CLK rise. kodal_dffs_1 therefore also
+takes a list of ``vectors``, in which the D pair and SET_B switch only while CLK is high, and which stores 0 and 1
+through D and 1 through SET_B with either level of D.
+
+``signoff`` cannot simulate the setup and hold of a flip-flop whose value shows only after the next clock edge, so
+it notes them as not simulated, and the unit tests compare a setup with a separate ngspice run.
+
+The hold of D is stated for a swap of the pair, about 0.75 ns after the CLK fall at tt. A driving gate's output
+only falls to 00 within that time, which the flip-flop tolerates once stage 1 has latched, but static timing cannot
+tell a fall to 00 from a swap. It therefore reports a hold on every gate-to-flip-flop path that the circuit does
+not need. The handoff bench, not static timing, judges that race.
+
 Tables and indices
 ------------------
 
@@ -172,6 +281,12 @@ How each figure is measured
    * - hold
      - earliest time after the CLK fall at which the pair can swap with the gate keeping the old value until it
        precharges
+   * - flip-flop setup
+     - latest time before the CLK fall at which the input can switch, with the flip-flop showing the new value at
+       the next CLK rise
+   * - flip-flop hold
+     - earliest time after the CLK fall at which the input can switch, with the flip-flop showing the old value at
+       the next CLK rise
 
 For a setup, the gate works when the right output ends above 90% of the supply and the other one stays under half
 the supply throughout. For a hold, the gate has evaluated the old value before the CLK fall, and it works when its
@@ -183,6 +298,14 @@ from -0.5 to +0.5 ns about the clock edge. Where that does not bracket the limit
 the gate fails at both ends, or works only on the wrong side, the run stops with an error. The rise_constraint of a pin is the swap in which that pin rises, so the
 rise_constraint of A and the fall_constraint of A_N come from the same runs. Of the side states in which the swap
 changes the outputs, the most demanding limit is written.
+
+A flip-flop works when, at the next CLK rise, the output of the value that it should store passes half the supply
+no later than it does with nothing switching, plus 5 ps or 5% of that delay, ends above 90% of the supply, and the
+other output stays under half the supply. The same bisection finds its limits, but a flip-flop cannot work at both
+ends of the wider bracket, so that is an error too. For a clock-to-output delay, every sampled state is run at the
+CLK rise and every valid state at the next CLK fall, and the slowest of each is written. A flip-flop's runs hold CLK
+low for 4 ns, because at ss the extracted kodal_dffs_1 showed neither value at a CLK rise 1.67 ns after the
+sampling fall. The characteriser checks that every CLK edge of these runs comes where it was due.
 
 Running it
 ----------
@@ -211,13 +334,13 @@ group of arcs.
      - figures
    * - clock
      - ``build/characterise/CORNER/CELL/clock``
-     - delays and slews from CLK, and the energy tables
+     - delays and slews from CLK, and the energy tables, in one session for each output of a flip-flop
    * - input
      - ``.../input_PIN``
      - delays and slews from one input
    * - constraints
      - ``.../constraints_PIN``
-     - setup and hold of one pair
+     - setup and hold of one pair, or of SET_B
    * - pins
      - ``.../pins``
      - pin capacitances and leakage
@@ -231,16 +354,17 @@ When something is wrong
 -----------------------
 
 The characteriser stops with a message and a non-zero exit code when the netlist is missing, when a device has a
-model that the kit does not provide, when a measure fails or prints nan, when ngspice aborts a run, or when a
-bisection finds no bracket. The message names the session log to read. The library is written to a temporary file
+model that the kit does not provide, when a measure fails or prints nan, when ngspice aborts a run, when a CLK edge
+of a flip-flop's run is missing or late, or when a bisection finds no bracket. The message names the session log to read. The library is written to a temporary file
 and renamed only when every group has finished, so a failed run leaves no partial file in ``--out``.
 
 Verilog model
 -------------
 
 The model has its ports in the order of every view, with the supplies inside ``ifdef USE_POWER_PINS``. Two
-continuous assigns carry the Liberty functions, so the model gives 00 during precharge as Liberty does. The
-specify block copies these entries from the tt Liberty.
+continuous assigns carry the Liberty functions, so the model gives 00 during precharge as Liberty does. A
+flip-flop's model also holds a register IQ that takes the next state at ``negedge CLK``, and its assigns are
+``Q = CLK & IQ`` and ``Q_N = CLK & ~IQ``. The specify block copies these entries from the tt Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +383,8 @@ specify block copies these entries from the tt Liberty.
      - the greatest entry of the rise_constraint table of hold_falling
    * - ``$hold(negedge CLK, negedge A, limit)``
      - the greatest entry of the fall_constraint table of hold_falling
+   * - ``$setup(posedge D, negedge CLK, limit)``
+     - the greatest entry of the rise_constraint table of setup_falling
 
 ``tests/test_verilog.py`` checks that each of these equals its entry.
 
@@ -266,10 +392,15 @@ Tests
 -----
 
 ``tests/test_characterise.py`` checks the reading of ngspice output, the choice of the slowest side state and the
-bisection with a stub simulator. Two tests marked ``slow`` run ngspice on decks of their own. One compares CLK to Y
-at a middle table point with the Liberty value within 10%. The others check that the gate works with A swapping
-just before its stated setup and fails just after it, and that it keeps its value with A swapping just after its
-stated hold and loses it just before.
+bisection with a stub simulator, for the gate and for the flip-flop. The tests marked ``slow`` run ngspice on decks
+of their own. They compare CLK to Y, and CLK to Q at the rise and at the fall, at a middle table point with the
+Liberty value within 10%. The others check that the gate works with A swapping just before its stated setup and
+fails just after it, that it keeps its value with A swapping just after its stated hold and loses it just before,
+and that kodal_dff_1 stores D switching just before its stated setup and not just after it.
+
+The tests read the committed views in ``lib/`` and ``verilog/``. To test views that you have just built elsewhere,
+set ``KODAL_VIEWS`` to the folder that holds their ``lib/`` and ``verilog/``. A cell that the views do not hold yet
+is skipped.
 
 CI stage times
 --------------

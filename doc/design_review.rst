@@ -59,17 +59,20 @@ Findings R1 to R12
      - Layout faults break LVS, so ``signoff extract`` fails in the fault's build.
      - Breaks a requirement
      - A layout fault's build regenerates only the patched cell's GDS.
-     - The ``faults`` check, once the CLKB, A1 rail and contact faults exist (build steps 3, 4 and 6).
+     - The ``faults`` check. The CLKB fault (``tests/faults/dff_clkb_cut.patch``) rebuilds only kodal_dff_1's GDS
+       and is caught by ``logic``. The A1 rail and contact faults come with build steps 4 and 6.
    * - R8
      - The round register powers up null and stays null.
      - Breaks a requirement
      - kodal_dffs_1 with a synchronous set, and a power-up bench without initial conditions.
-     - Build steps 3 and 8, the rows ``powerup``, ``slice_null_cycles`` and ``twin_null_cycles``.
+     - kodal_dffs_1 exists, and its set loads a 1 from a null D at tt, ss and ff at schematic level. The rows
+       ``powerup``, ``slice_null_cycles`` and ``twin_null_cycles`` come with build steps 8 and 9.
    * - R9
      - The handoff race would be judged at tt only, and a bare error count is refused.
      - Breaks a requirement
      - An errors row at every corner and a margin row with 30 mismatch samples at each corner.
-     - Build step 3, the rows ``handoff_errors`` and ``handoff_margin``.
+     - The locked rows ``handoff_errors`` (tt, ss, ff) and ``handoff_margin`` (30 mismatch samples at each of tt,
+       ss and ff), from ``benches/handoff.sp``. The register's own path comes with the slice.
    * - R10
      - On its own site, ``signoff`` lays no kit tap and no kit neighbour.
      - Breaks a requirement
@@ -105,8 +108,10 @@ A second reading of the plan gave six cases. Each line says what was run and wha
      - Outcome
    * - 1
      - A flip-flop that drives another flip-flop directly precharges its outputs before the second one samples.
-     - Not built yet. The flip-flop must keep its outputs until the next flip-flop's stage 1 has latched, and the
-       handoff bench must include a direct flip-flop to flip-flop path. Pending as ``review:case1:dff_to_dff``.
+     - Fixed. A schematic run of a gate into two flip-flops in series showed the second one capturing 00 in every
+       cycle at tt, ss and ff with stage 2 precharged on CLK. Stage 2 now precharges through series pfets on CLK
+       and CLKD, so its outputs fall when a gate's do, and the handoff bench has a direct flip-flop to flip-flop
+       path under both handoff rows.
    * - 2
      - With only CLK arcs in Liberty, static timing restarts the delay at every gate of a domino chain.
      - Fixed in kodal_nand2_1. Its Liberty function includes CLK, and every input has an arc to the output it
@@ -130,5 +135,6 @@ A second reading of the plan gave six cases. Each line says what was run and wha
        and 0.71 fF.
    * - 6
      - No row checks that the register runs at 200 MHz at ss.
-     - Not built yet. The power-up bench and the handoff bench's register path must use a 5 ns clock period with
-       50% duty at every corner. Pending as ``review:case6:ss_speed``.
+     - Handled in the handoff bench, which runs at a 5 ns period with 50% duty at every corner. The power-up bench
+       and the register's own path are not built yet and must use the same clock. Pending as
+       ``review:case6:ss_speed``.

@@ -71,11 +71,33 @@ previous vector, so the energy would depend on the transition and not only on th
 N2 stays on CLKB as the plan draws it. A NOR of CLK and CLKD on N2 was tried and dropped, for the reason given under
 case 4 in doc/design_review.rst.
 
+The gate's precharge pfets P1 and P2 are 0.5 um long. With minimum-length pfets the gate's outputs fell about
+290 ps after CLK at ff, while a flip-flop's stage 1 latched about 260 ps after it, which left too little of the
+capture race for mismatch.
+
+Flip-flop
+---------
+
+Stage 2 of kodal_dff_1 and kodal_dffs_1 precharges through two series pfets per rail, one on CLK and one on CLKD
+(0.42 um wide, 0.3 um long). Stage 2 still evaluates from the CLK rise, but its outputs fall two inverter delays
+after the CLK fall, as a gate's do. With stage 2 precharged on CLK alone, as the plan draws it, a flip-flop that
+drives another one directly lost its data: at schematic level the second flip-flop captured 00 in every cycle at
+tt, ss and ff. The letter's flip-flop has 30 transistors, and kodal_dff_1 has 32.
+
+The sampling stage (stage 1) is larger than a gate's: a clock inverter of 0.65 and 0.84 um, data devices of
+0.65 um, a foot of 1.2 um and a current source 2.6 um long. On the extracted cell the smaller stage latched too
+late for a gate's output at ff.
+
+The set of kodal_dffs_1 gates both data devices through one shared foot MS on SET_B, and MSET on SET discharges
+RA directly, with MSETD mirroring it on RB. Gating each data device on its own tied two inner nodes to the tail,
+and at ff their charge used up the current source before RA fell far enough.
+
 Timing model
 ------------
 
 The gate's Liberty function includes CLK, and each input has an arc to the output that it raises, besides the
-evaluation and precharge arcs from CLK and the setup and hold of each input to CLK rising. Without the input arcs,
+evaluation and precharge arcs from CLK and the setup of each input to CLK rising. The hold is stated to CLK
+falling, since an evaluated gate loses its value to a swap at any time before it precharges. Without the input arcs,
 static timing restarts the delay at every gate of a chain that evaluates in one phase. doc/characterisation.rst
 describes the model.
 

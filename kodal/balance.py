@@ -29,7 +29,7 @@ STEP_PS = 2
 RAW_FILE = "balance.raw"
 
 # Cells in the bench deck, each on a supply of its own
-BENCH_CELLS = ("kodal_nand2_1",)
+BENCH_CELLS = ("kodal_nand2_1", "kodal_dff_1", "kodal_dffs_1")
 
 
 class BalanceError(Exception):

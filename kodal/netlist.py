@@ -136,6 +136,7 @@ SIZES = {
     "output_n_length": 0.6,
     "output_p": 1.26,
     "delayed_precharge": 0.42,
+    "delayed_precharge_length": 0.3,
     "sampling_clock_n": 0.65,
     "sampling_clock_p": 0.84,
     "sampling_tree": 0.65,
@@ -227,10 +228,10 @@ def flip_flop_stages(sizes, tree_one, tree_two_inputs):
         Device("PQD", p, "QD", "RB", "VPWR", sizes["output_p"]),
     ]
     two = [
-        Device("P1", p, "HA", "CLK", "VPWR", sizes["delayed_precharge"]),
-        Device("P5", p, "TA", "CLKD", "HA", sizes["delayed_precharge"]),
-        Device("P2", p, "HB", "CLK", "VPWR", sizes["delayed_precharge"]),
-        Device("P6", p, "TB", "CLKD", "HB", sizes["delayed_precharge"]),
+        Device("P1", p, "HA", "CLK", "VPWR", sizes["delayed_precharge"], sizes["delayed_precharge_length"]),
+        Device("P5", p, "TA", "CLKD", "HA", sizes["delayed_precharge"], sizes["delayed_precharge_length"]),
+        Device("P2", p, "HB", "CLK", "VPWR", sizes["delayed_precharge"], sizes["delayed_precharge_length"]),
+        Device("P6", p, "TB", "CLKD", "HB", sizes["delayed_precharge"], sizes["delayed_precharge_length"]),
         Device("P3", p, "TA", "TB", "VPWR", sizes["latch"]),
         Device("P4", p, "TB", "TA", "VPWR", sizes["latch"]),
         Device("MQC", n, "TA", "QC", "TS", tree_two_inputs),

@@ -87,3 +87,11 @@ def test_post_prints_nothing_without_a_run(tmp_path, capsys):
     assert handoff.main(["post", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
     captured = capsys.readouterr()
     assert "run.log does not exist" in captured.err and captured.out == ""
+
+
+def test_configuration_lets_exactly_the_latch_measures_fail():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff/kodal.toml").read_text())
+    bench = next(entry for entry in config["bench"] if entry["name"] == "handoff")
+    assert sorted(bench["may_fail"]) == sorted(name for name in handoff.failable() if "_latch_" in name)

@@ -8,18 +8,22 @@ and characterises them with ngspice on the netlist that sign-off extracts.
 
 ## Cells
 
-| cell | Y | Y_N | area | nearest kit cell |
+| cell | Y or Q | Y_N or Q_N | area | nearest kit cell |
 | --- | --- | --- | --- | --- |
 | kodal_nand2_1 | !(A & B) | A & B | 57.56 um2 (10.58 by 5.44 um) | sky130_fd_sc_hd__nand2_1, 3.75 um2 |
+| kodal_dff_1 | Q = D sampled at the CLK fall, shown while CLK is high | Q_N | 92.59 um2 (17.02 by 5.44 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
+| kodal_dffs_1 | as kodal_dff_1, set to 1 while SET_B is low at the CLK fall | Q_N | 125.12 um2 (23.00 by 5.44 um) | sky130_fd_sc_hd__dfstp_1, 26.28 um2 |
 
-Every input X comes with its complement X_N. Ports are listed in the same order in every view: inputs with their
+Every data input X comes with its complement X_N, while SET_B of kodal_dffs_1 is a plain static input. Ports are listed in the same order in every view: inputs with their
 complements, CLK, VGND, VNB, VPB, VPWR, then outputs. The cells are double height (5.44 um) on their own site,
 `kodal_dbl`, and abut sky130_fd_sc_hd cells and the kit's tap and fill cells in either row.
 
-kodal_nand2_1 is 15 times the area of the kit's nand2_1. It carries both rails of its function, its own clock
-buffer, a latch and a current source, and its tree has a mirrored node and dummy devices so that every input
-vector discharges the same capacitance. The area is the LEF size that `signoff` reports as
-`kodal_nand2_1.area_um2`. The cells and benches still missing are listed in `signoff/pending`.
+kodal_nand2_1 is 15 times the area of the kit's nand2_1, and the flip-flops are 4.6 and 4.8 times the kit's. A
+kodal cell carries both rails of its function, its own clock buffer, a latch and a current source in each stage,
+and its tree has mirrored nodes and dummy devices so that every input vector discharges the same capacitance.
+The areas are the LEF sizes that `signoff` reports as `CELL.area_um2`.
+
+The cells and benches still missing are listed in `signoff/pending`.
 
 ## Building
 

@@ -52,7 +52,10 @@ Findings R1 to R12
      - kodal_nand2_1 is sized on its extracted netlist at tt, ss and ff. C1 is two fingers of 0.62 um at
        L = 1.9 um, the shortest on a 0.1 um grid that keeps the margin at every corner (L = 1.8 um gave 99 mV at
        ff). The output pfet is wide and the output nfet long (L = 0.6 um), so the stage switches on a smaller
-       swing. The margins are 160, 182 and 121 mV at tt, ss and ff (``signoff sim signoff/kodal.toml balance``).
+       swing. In ``signoff run signoff/kodal.toml`` the margins are 129, 150 and 101.6 mV at tt, ss and ff, with the
+       bench's inputs held 0.5 ns past the CLK fall, which leaves TS charged. kodal_dff_1's least margin is 116 mV.
+       kodal_dffs_1 has 171 and 233 mV at tt and ff, and at ss its stage 1 does not latch in the bench, which
+       stands on ``signoff/pending``.
      - The locked row ``nand2_1_swing_margin`` at every corner, printed by ``benches/balance.sp``, and the
        ``logic`` check at ff.
    * - R7
@@ -92,7 +95,9 @@ Findings R1 to R12
        discharging rail and the other the rail that stays high, and both are precharged with the rails. C1 stays
        small and the output stage is skewed.
      - The locked rows ``nand2_1_ned``, ``nand2_1_nsd`` and ``nand2_1_swing_margin`` at tt, ss and ff, from the
-       balance bench (doc/balance.rst), and the planted doubled-load fault, which must fail ``nand2_1_ned``.
+       balance bench (doc/balance.rst), and the planted doubled-load fault, which must fail ``nand2_1_ned``. The
+       flip-flops' rows run in the same bench. kodal_dff_1's pass, and kodal_dffs_1's stand on
+       ``signoff/pending``.
 
 Cases of the second review
 --------------------------
@@ -131,7 +136,7 @@ A second reading of the plan gave six cases. Each line says what was run and wha
      - Unequal pin capacitance of X and X_N lets the driving cell's energy reveal the data.
      - Fixed. The balance bench adds VDD times the charge that each rising input source delivers to its cycle's
        energy, and the NED and NSD rows pass with it. Each pin of a pair drives the same number of equal gates in
-       kodal_nand2_1 (A and A_N two each, B and B_N one each), and the tt Liberty gives them 1.85 and 1.91 fF, 0.68
+       kodal_nand2_1 (A and A_N two each, B and B_N one each), and the tt Liberty gives them 1.85 and 1.92 fF, 0.68
        and 0.71 fF.
    * - 6
      - No row checks that the register runs at 200 MHz at ss.

@@ -50,5 +50,6 @@ release is cut while that list holds a row.
 | --- | --- |
 | doc/characterisation.rst | how the Liberty and Verilog views are made, and the CI stage times |
 | doc/balance.rst | the balance bench, its method and its results at tt, ss and ff |
+| doc/handoff.rst | the capture race between a gate and a flip-flop, and between two flip-flops |
 | doc/design_review.rst | each finding of the design review, its fix and the test that covers it |
 | doc/plan_changes.rst | where the build differs from the plan, and why |

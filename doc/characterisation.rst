@@ -226,6 +226,52 @@ only falls to 00 within that time, which the flip-flop tolerates once stage 1 ha
 tell a fall to 00 from a swap. It therefore reports a hold on every gate-to-flip-flop path that the circuit does
 not need. The handoff bench, not static timing, judges that race.
 
+Flip-flop figures
+-----------------
+
+These figures come from the extracted netlists of the flip-flops as they stood when this guide was written. The
+setup and hold are the most demanding entries of their tables, and the clock-to-Q delays the middle entries, at a
+CLK slew of 0.12 ns and a load of 0.003 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and figure
+     - tt
+     - ss
+     - ff
+   * - kodal_dff_1 setup of D
+     - -0.297 ns
+     - -0.391 ns
+     - -0.234 ns
+   * - kodal_dff_1 hold of D
+     - 0.609 ns
+     - 0.844 ns
+     - 0.484 ns
+   * - kodal_dff_1 CLK to Q, rise and fall
+     - 0.306 and 0.627 ns
+     - 0.564 and 0.986 ns
+     - 0.193 and 0.452 ns
+   * - kodal_dffs_1 setup of D
+     - -0.344 ns
+     - -0.516 ns
+     - -0.250 ns
+   * - kodal_dffs_1 hold of D
+     - 0.750 ns
+     - 1.172 ns
+     - 0.609 ns
+   * - kodal_dffs_1 setup and hold of SET_B
+     - -0.250 and 0.703 ns
+     - -0.391 and 1.078 ns
+     - -0.188 and 0.562 ns
+   * - kodal_dffs_1 CLK to Q, rise and fall
+     - 0.309 and 0.626 ns
+     - 0.573 and 0.990 ns
+     - 0.194 and 0.451 ns
+
+These figures describe a pair that swaps. A pair that falls to null after the CLK fall, as a gate's output does, is
+another event, which they do not cover.
+
 Tables and indices
 ------------------
 

@@ -240,8 +240,7 @@ def test_missing_netlist_leaves_no_library(tmp_path, capsys):
 
 def table_entry(pin, related, timing_type, kind, row, column, name="kodal_nand2_1"):
     cell = liberty.read(LIBRARY).first("cell", name)
-    if cell is None:
-        pytest.skip(f"{LIBRARY} has no {name} yet")
+    assert cell is not None, f"{LIBRARY} has no {name}; run make views"
     for timing in cell.first("pin", pin).all("timing"):
         if timing.get("related_pin") == related and timing.get("timing_type") == timing_type:
             return liberty.read_table(timing.first(kind))[2][row][column]

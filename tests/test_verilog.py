@@ -20,15 +20,13 @@ CLOCK_EDGES = {"posedge": "rising", "negedge": "falling"}
 def cell(name):
     assert LIBRARY.is_file(), f"{LIBRARY} is missing; run make views"
     group = liberty.read(LIBRARY).first("cell", name)
-    if group is None:
-        pytest.skip(f"{LIBRARY} has no {name} yet")
+    assert group is not None, f"{LIBRARY} has no {name}; run make views"
     return group
 
 
 def model(name):
     path = VIEWS / "verilog" / f"{name}.v"
-    if not path.is_file():
-        pytest.skip(f"{path} does not exist yet")
+    assert path.is_file(), f"{path} is missing; run make views"
     return path.read_text()
 
 

@@ -8,21 +8,10 @@ from ..layout import Canvas, LayoutError
 from ..pcells import cut_row, fet_chain, fingers, poly_contact, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
+from .common import (COLUMN, LATCH_BOTTOM, LATCH_CONTACT_Y, MARGIN, PAD_HIGH, PAD_LOW, PIN_HIGH, PITCH, Foot, column,
+                     gap_pad, gate_poly, separation, track_clearance)
 
 NAME = "kodal_dff_1"
-
-# Contacted gate pitch and the first contact column, as in kodal_nand2_1
-PITCH = 0.69
-COLUMN = PITCH / 2
-MARGIN = 0.28
-
-# Latch pads sit above the current source's poly, so the latch diffusion starts higher
-LATCH_CONTACT_Y = 1.69
-LATCH_BOTTOM = 2.01
-
-PAD_LOW = GATE_CONTACT_Y - 0.165
-PAD_HIGH = TRACKS[2] + 0.085
-PIN_HIGH = 1.53
 
 # Input pin centre beside its gate pad, inside the pad's stub
 PIN_SHIFT = 0.115
@@ -33,22 +22,6 @@ FOOT_RUN = (0.07, 0.21)
 
 N_MOST = NDIFF_TOP - NDIFF_BOTTOM
 P_MOST = PDIFF_TOP - PDIFF_BOTTOM
-
-
-def column(origin, index):
-    return origin + index * COLUMN
-
-
-def separation():
-    """Least distance between the end contacts of two chains in one band, on the column grid."""
-    least = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
-    return math.ceil(least / COLUMN - 1e-9) * COLUMN
-
-
-def track_clearance():
-    """Least distance from the last mcon of a met1 track to a via on the same track of another net."""
-    reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
-    return reach + value("met1_space") + value("via_size") / 2 + value("met1_via_enclosure_end")
 
 
 class Stage:
@@ -84,16 +57,6 @@ class Stage:
     def on_pitch(self, chain, origin, gates, what):
         if abs(chain.contacts[-1] - column(origin, 2 * gates)) > 1e-6:
             raise LayoutError(f"{self.cell.name}: the {what} is drawn for gates on the contacted pitch, and one of its devices is longer")
-
-
-def gate_poly(canvas, row, x, length, bottom, top):
-    canvas.poly(row, x - length / 2, bottom, x + length / 2, top)
-
-
-def gap_pad(canvas, row, x, down=None, up=None):
-    """Poly contact in the gap between the n and p bands, with li1 reaching down or up to a track."""
-    canvas.add(row, poly_contact(x, GATE_CONTACT_Y))
-    canvas.strip(row, x, down if down is not None else PAD_LOW, up if up is not None else PAD_HIGH)
 
 
 def down_to(track):
@@ -423,14 +386,6 @@ def draw_second_latch(canvas, stage, source):
     # VPWR column to the rail, and the current source tied through it
     canvas.strip(row, x(2), LATCH_BOTTOM + 0.04, template.ROW)
     tie_source(canvas, stage, source, [x(2)])
-
-
-class Foot:
-    def __init__(self, pad, left, right, drain_y):
-        self.pad = pad
-        self.left = left
-        self.right = right
-        self.drain_y = drain_y
 
 
 def draw_foot(canvas, stage, source_end, gate_track):

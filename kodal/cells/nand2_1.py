@@ -1,30 +1,16 @@
 """kodal_nand2_1 placement and wiring"""
 
 import functools
-import math
 
 from .. import netlist, template
 from ..layout import Canvas, LayoutError
 from ..pcells import Shapes, cut_row, fet_chain, fingers, poly_contact, via_pad, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
+from .common import (COLUMN, LATCH_BOTTOM, LATCH_CONTACT_Y, MARGIN, PAD_LOW, PIN_HIGH, PITCH, Foot, column, gap_pad,
+                     gate_poly, separation, track_clearance)
 
 NAME = "kodal_nand2_1"
-
-# Contacted gate pitch that leaves room for li1 between every pad and contact column
-PITCH = 0.69
-COLUMN = PITCH / 2
-
-# First contact column of each row, clear of the cell's left side
-MARGIN = 0.28
-
-# Latch pads sit above the current source's poly, so the latch diffusion starts higher
-LATCH_CONTACT_Y = 1.69
-LATCH_BOTTOM = 2.01
-
-PAD_LOW = GATE_CONTACT_Y - 0.165
-PAD_HIGH = TRACKS[2] + 0.085
-PIN_HIGH = 1.53
 
 
 def widths(cell, names):
@@ -47,16 +33,6 @@ def two_fingers(cell, name, most):
     if finger < value(f"{cell.device(name).kind}_width") - 1e-9:
         raise LayoutError(f"{NAME}: {name} would need fingers of {finger:g} um, under the rule table")
     return finger
-
-
-def gate_poly(canvas, row, x, length, bottom, top):
-    canvas.poly(row, x - length / 2, bottom, x + length / 2, top)
-
-
-def gap_pad(canvas, row, x, down=None, up=None):
-    """Poly contact in the gap between the n and p bands, with li1 reaching down or up to a track."""
-    canvas.add(row, poly_contact(x, GATE_CONTACT_Y))
-    canvas.strip(row, x, down if down is not None else PAD_LOW, up if up is not None else PAD_HIGH)
 
 
 def draw(sizes=None):
@@ -85,22 +61,6 @@ def draw(sizes=None):
     canvas.supply("VGND", 0.23, template.HEIGHT)
     canvas.supply("VPWR", 0.23, template.ROW)
     return canvas
-
-
-def column(origin, index):
-    return origin + index * COLUMN
-
-
-def separation():
-    """Least distance between the end contacts of two chains in one band, on the column grid."""
-    least = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
-    return math.ceil(least / COLUMN - 1e-9) * COLUMN
-
-
-def track_clearance():
-    """Least distance from the last mcon of a met1 track to a via on the same track of another net."""
-    reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
-    return reach + value("met1_space") + value("via_size") / 2 + value("met1_via_enclosure_end")
 
 
 def draw_tree(canvas, cell, most):
@@ -390,14 +350,6 @@ def draw_latch(canvas, cell, origin):
     for index in (2, 6, 10):
         canvas.strip(row, x(index), LATCH_BOTTOM + 0.04, template.ROW)
     return x
-
-
-class Foot:
-    def __init__(self, pad, left, right, drain_y):
-        self.pad = pad
-        self.left = left
-        self.right = right
-        self.drain_y = drain_y
 
 
 def draw_foot(canvas, cell, source_end):

@@ -229,9 +229,9 @@ not need. The handoff bench, not static timing, judges that race.
 Flip-flop figures
 -----------------
 
-These figures come from the extracted netlists of the flip-flops as they stood when this guide was written. The
-setup and hold are the most demanding entries of their tables, and the clock-to-Q delays the middle entries, at a
-CLK slew of 0.12 ns and a load of 0.003 pF.
+These figures are read from the committed ``lib/kodal_tt.lib``, ``kodal_ss.lib`` and ``kodal_ff.lib``, which
+``make`` built on the current extracted netlists. The setup and hold are the most demanding entries of their
+tables, and the clock-to-Q delays the middle entries, at a CLK slew of 0.12 ns and a load of 0.003 pF.
 
 .. list-table::
    :header-rows: 1
@@ -242,32 +242,32 @@ CLK slew of 0.12 ns and a load of 0.003 pF.
      - ff
    * - kodal_dff_1 setup of D
      - -0.297 ns
-     - -0.391 ns
+     - -0.359 ns
      - -0.234 ns
    * - kodal_dff_1 hold of D
      - 0.609 ns
-     - 0.844 ns
+     - 0.938 ns
      - 0.484 ns
    * - kodal_dff_1 CLK to Q, rise and fall
-     - 0.306 and 0.627 ns
-     - 0.564 and 0.986 ns
-     - 0.193 and 0.452 ns
+     - 0.319 and 0.818 ns
+     - 0.592 and 1.280 ns
+     - 0.200 and 0.581 ns
    * - kodal_dffs_1 setup of D
      - -0.344 ns
-     - -0.516 ns
+     - -0.469 ns
      - -0.250 ns
    * - kodal_dffs_1 hold of D
      - 0.750 ns
-     - 1.172 ns
+     - 1.219 ns
      - 0.609 ns
    * - kodal_dffs_1 setup and hold of SET_B
      - -0.250 and 0.703 ns
-     - -0.391 and 1.078 ns
+     - -0.344 and 1.125 ns
      - -0.188 and 0.562 ns
    * - kodal_dffs_1 CLK to Q, rise and fall
-     - 0.309 and 0.626 ns
-     - 0.573 and 0.990 ns
-     - 0.194 and 0.451 ns
+     - 0.322 and 0.809 ns
+     - 0.601 and 1.241 ns
+     - 0.201 and 0.587 ns
 
 These figures describe a pair that swaps. A pair that falls to null after the CLK fall, as a gate's output does, is
 another event, which they do not cover.

@@ -451,8 +451,9 @@ is skipped.
 CI stage times
 --------------
 
-These times come from ``bash .ci/run`` on a clean clone, on a machine with 8 cores, with one cell in the library.
-The Makefile wraps each heavy step in ``/usr/bin/time``, whose user and system times include every ngspice child.
+These times come from ``bash .ci/run`` on a clean clone, on a machine with 8 cores, with the three cells
+kodal_nand2_1, kodal_dff_1 and kodal_dffs_1 in the library. The Makefile wraps each heavy step in
+``/usr/bin/time``, whose user and system times include every ngspice child.
 
 .. list-table::
    :header-rows: 1
@@ -461,30 +462,29 @@ The Makefile wraps each heavy step in ``/usr/bin/time``, whose user and system t
      - wall time
      - core-minutes
    * - Python package install
-     - 6 s
+     - 9 s
      - 0.1
    * - schematic, layout, LEF and extraction
-     - 2 s
-     - 0.05
+     - 8 s
+     - 0.1
    * - characterisation at tt, ss and ff
-     - 140 s (44, 46 and 50 s)
-     - 9.4 (2.9, 3.1 and 3.4)
+     - 427 s (163, 142 and 122 s)
+     - 37.6 (13.3, 12.6 and 11.7)
    * - unit tests
-     - 31 s
-     - 0.5
-   * - ``signoff run``, checks, the balance bench and the fault
-     - 25 s
-     - 1.5
+     - 48 s
+     - 0.8
+   * - ``signoff run``: checks, the balance and handoff benches with 90 mismatch samples, and two faults
+     - 260 s
+     - 24.8
    * - whole CI run
-     - 205 s
-     - 11.6
+     - 755 s
+     - 63.6
 
-An earlier clean-clone run on the same machine took 52 to 59 s and 3.7 to 3.9 core-minutes a corner, so the
-characterisation figures move by about a quarter from run to run.
+Runs on the same machine differ by about a quarter, as other work shares its cores.
 
-Characterisation costs about 3 to 4 core-minutes for each cell and corner, against the 1.2 that the plan's budget
-allowed. Of each session, about 7 s goes on loading the models. The constraint groups are the longest, about 45 to
-60 s each, since each of their 16 limits takes eight runs of the bisection. Taken alone, eleven cells at three
-corners would need 100 to 130 core-minutes, which on a 2-core machine is about an hour. The cuts that the budget
-needs therefore fall on the constraint groups, for example by bisecting only the side state that limits, and on the
-clock group's side states.
+Characterisation costs about 4 core-minutes for each cell and corner, against the 1.2 that the plan's budget
+allowed. Of each session, about 7 s goes on loading the models. The constraint groups are the longest, above all
+kodal_dffs_1's, since each limit takes eight or more runs of a bisection. Eleven cells at three corners would need
+about 140 core-minutes, which on a 2-core machine is over an hour. The cuts that the budget needs therefore fall on
+the constraint groups, for example by bisecting only the side state that limits, and on the clock groups' side
+states.

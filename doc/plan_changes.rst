@@ -104,32 +104,32 @@ describes the model.
 Build and CI
 ------------
 
-The plan's budget table is corrected with the stage times that CI measured for kodal_nand2_1, recorded in
-doc/characterisation.rst. The measured rows are for one cell. The rows for eleven cells scale the measured cost per
-cell and corner, and are estimates until those cells exist.
+The plan's budget table is corrected with the stage times that CI measured for three cells, kodal_nand2_1,
+kodal_dff_1 and kodal_dffs_1, recorded in doc/characterisation.rst. The rows for eleven cells scale the measured
+cost per cell and corner, and are estimates until those cells exist.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - plan, core-minutes
-     - measured for one cell, core-minutes
+     - measured for three cells, core-minutes
      - eleven cells, scaled, core-minutes
    * - build and extraction
      - 4
-     - 0.05
+     - 0.1
      - about 1
    * - characterisation at three corners
      - 40
-     - 9.4 to 11.5
-     - 100 to 130
-   * - ``signoff run``, checks and faults
+     - 37.6
+     - about 140
+   * - ``signoff run``: checks, benches and faults
      - 90
-     - 1.5
-     - not scaled, since the slice, twins and most benches are not built
+     - 24.8
+     - not scaled, since the slice, the twins and the power-up bench are not built
    * - whole CI run
      - about 150
-     - 11.6 to 13.2
+     - 63.6
      -
 
 Characterisation alone would overrun the plan's total on a 2-core machine, so it is the first place to cut, as

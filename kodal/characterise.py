@@ -539,6 +539,34 @@ def waves_at(logic, levels, clock=0):
     return {pin: Wave(level) for pin, level in levels.items()} | {"CLK": Wave(clock)}
 
 
+def clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd):
+    """Delay, slew and supply charge of an output's rise at one CLK edge and its fall at the next."""
+    measures = delay_measures("rise", edge_time, output, 1, rise_window[0], vdd)
+    measures += delay_measures("fall", fall_time, output, 0, fall_window[0], vdd)
+    return measures + charge_measures("rise", "vvpwr", *rise_window) + charge_measures("fall", "vvpwr", *fall_window)
+
+
+def record_clock_edges(found, values, rise_window, fall_window, vdd, load):
+    """Add one run's delays, slews and energies to found, the energy less half the load's C V^2."""
+    for edge, window in (("rise", rise_window), ("fall", fall_window)):
+        found[edge].append((values[f"{edge}_delay"] * 1e9, values[f"{edge}_slew"] * 1e9))
+        energy = vdd * drawn_charge(values, edge, *window) - load * 1e-12 * vdd ** 2 / 2
+        found[f"{edge}_power"].append(energy * 1e12)
+
+
+def fill_clock_tables(tables, row, column, found):
+    """One table point: the slowest side state's delay and slew, and the mean energy."""
+    for key in ("rise", "fall"):
+        tables[key][row][column] = slowest(found[key])
+        tables[f"{key}_power"][row][column] = mean(found[f"{key}_power"])
+
+
+def store_clock_tables(results, output, tables):
+    for edge in ("rise", "fall"):
+        results["timing"][output, "CLK", edge] = split(tables[edge])
+        results["energy"][output, edge] = tables[f"{edge}_power"]
+
+
 def clock_group(session, logic, corner):
     """Evaluation and precharge delays, slews and energy from CLK."""
     vdd, results = corner.vdd, {"timing": {}, "energy": {}}
@@ -554,21 +582,11 @@ def clock_group(session, logic, corner):
                 fall_window = (fall_time - ramp(slew), fall_time + wait)
                 waves = waves_at(logic, levels)
                 waves["CLK"].edges = [(edge_time, slew), (fall_time, slew)]
-                measures = delay_measures("rise", edge_time, output, 1, rise_window[0], vdd)
-                measures += delay_measures("fall", fall_time, output, 0, fall_window[0], vdd)
-                measures += charge_measures("rise", "vvpwr", *rise_window) + charge_measures("fall", "vvpwr", *fall_window)
                 label = f"CLK to {output} from {state_text(levels)} at slew {slew:g} ns, load {load:g} pF"
-                values = session.run(Trial(waves, load, fall_window[1], measures, label))
-                for edge, window in (("rise", rise_window), ("fall", fall_window)):
-                    found[edge].append((values[f"{edge}_delay"] * 1e9, values[f"{edge}_slew"] * 1e9))
-                    energy = vdd * drawn_charge(values, edge, *window) - load * 1e-12 * vdd ** 2 / 2
-                    found[f"{edge}_power"].append(energy * 1e12)
-            for key in ("rise", "fall"):
-                tables[key][row][column] = slowest(found[key])
-                tables[f"{key}_power"][row][column] = mean(found[f"{key}_power"])
-        for edge in ("rise", "fall"):
-            results["timing"][output, "CLK", edge] = split(tables[edge])
-            results["energy"][output, edge] = tables[f"{edge}_power"]
+                measures = clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd)
+                record_clock_edges(found, session.run(Trial(waves, load, fall_window[1], measures, label)), rise_window, fall_window, vdd, load)
+            fill_clock_tables(tables, row, column, found)
+        store_clock_tables(results, output, tables)
     return results
 
 
@@ -596,21 +614,12 @@ def flip_flop_clock_group(session, logic, corner, output):
             for pin in logic.inputs:
                 if later[pin] != levels[pin]:
                     waves[pin].edges = [(change_time, QUICK_SLEW)]
-            measures = delay_measures("rise", edge_time, output, 1, rise_window[0], vdd)
-            measures += delay_measures("fall", fall_time, output, 0, fall_window[0], vdd)
-            measures += charge_measures("rise", "vvpwr", *rise_window) + charge_measures("fall", "vvpwr", *fall_window)
             label = f"CLK to {output} from {state_text(levels)}, then {state_text(later)}, at slew {slew:g} ns, load {load:g} pF"
-            values = session.run(Trial(waves, load, fall_window[1], measures, label, clocked=True))
-            for edge, window in (("rise", rise_window), ("fall", fall_window)):
-                found[edge].append((values[f"{edge}_delay"] * 1e9, values[f"{edge}_slew"] * 1e9))
-                energy = vdd * drawn_charge(values, edge, *window) - load * 1e-12 * vdd ** 2 / 2
-                found[f"{edge}_power"].append(energy * 1e12)
-        for key in ("rise", "fall"):
-            tables[key][row][column] = slowest(found[key])
-            tables[f"{key}_power"][row][column] = mean(found[f"{key}_power"])
-    for edge in ("rise", "fall"):
-        results["timing"][output, "CLK", edge] = split(tables[edge])
-        results["energy"][output, edge] = tables[f"{edge}_power"]
+            measures = clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd)
+            record_clock_edges(found, session.run(Trial(waves, load, fall_window[1], measures, label, clocked=True)),
+                               rise_window, fall_window, vdd, load)
+        fill_clock_tables(tables, row, column, found)
+    store_clock_tables(results, output, tables)
     return results
 
 

@@ -4,14 +4,13 @@ import argparse
 import dataclasses
 import itertools
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import netlist
+from . import netlist, runs
 
 # Bench timing, ns
 PERIOD = 5.0
@@ -342,14 +341,8 @@ def main(argv=None):
             netlist.write_text(path, deck(args.cells))
             print(f"balance: wrote {path}")
             return 0
-        folder = Path(args.run or os.environ.get("SIGNOFF_DIR", ""))
-        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not math.isfinite(vdd):
-            raise BalanceError("the supply is unknown; give --vdd or run under signoff")
-        log = folder / "run.log"
-        if not log.is_file():
-            raise BalanceError(f"{log} does not exist")
-        found = figures(log.read_text(errors="replace"), read_raw(folder / RAW_FILE), args.cells, vdd)
+        folder, vdd, text = runs.run_log(args.run, args.vdd, BalanceError)
+        found = figures(text, read_raw(folder / RAW_FILE), args.cells, vdd)
     except (BalanceError, netlist.NetlistError, OSError) as error:
         print(f"balance: {error}", file=sys.stderr)
         return 1

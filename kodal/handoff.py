@@ -2,12 +2,10 @@
 
 import argparse
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
-from . import netlist
+from . import netlist, runs
 
 # Bench timing, ns
 PERIOD = 5.0
@@ -155,14 +153,8 @@ def main(argv=None):
             netlist.write_text(args.out, deck())
             print(f"handoff: wrote {args.out}")
             return 0
-        folder = Path(args.run or os.environ.get("SIGNOFF_DIR", ""))
-        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not math.isfinite(vdd):
-            raise HandoffError("the supply is unknown; give --vdd or run under signoff")
-        log = folder / "run.log"
-        if not log.is_file():
-            raise HandoffError(f"{log} does not exist")
-        found = figures(log.read_text(errors="replace"), vdd)
+        _, vdd, text = runs.run_log(args.run, args.vdd, HandoffError)
+        found = figures(text, vdd)
     except (HandoffError, netlist.NetlistError, OSError) as error:
         print(f"handoff: {error}", file=sys.stderr)
         return 1

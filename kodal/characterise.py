@@ -12,9 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import liberty, netlist
-
-MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+from . import liberty, models, netlist
 CELL_HEIGHT = 5.44
 
 
@@ -417,14 +415,14 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         self.sources = [*logic.inputs, "CLK"]
-        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODEL_LIBRARY
+        self.models = models.cached(corner.process)
         nodes = [SUPPLY_NODES.get(port, port.lower()) for port in ports]
         strangers = [port for port in ports if port not in SUPPLY_NODES and port not in self.sources + logic.outputs]
         if strangers:
             raise CharacteriseError(f"{logic.name}: the netlist has ports {', '.join(strangers)} that the cell does not list")
         lines = [
             f"* {logic.name} at {corner.name}",
-            f'.lib "{models}" {corner.process}',
+            f'.include "{self.models}"',
             f'.include "{Path(netlist_path).resolve()}"',
             f".temp {corner.temperature}",
             ".option method=gear reltol=1e-4 chgtol=1e-16",
@@ -502,9 +500,9 @@ class Session:
         states holds (levels, {inner net: volts}). Each state is a copy of the cell with its own sources, and its
         nets start from the given volts, so that the operating point keeps what a running cell held.
         """
-        vdd, models = self.corner.vdd, Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODEL_LIBRARY
+        vdd = self.corner.vdd
         nodes = " ".join(SUPPLY_NODES.get(port, port.lower()) for port in self.ports)
-        lines = [f"* leakage of {self.logic.name} at {self.corner.name}", f'.lib "{models}" {self.corner.process}', f'.include "{self.netlist}"',
+        lines = [f"* leakage of {self.logic.name} at {self.corner.name}", f'.include "{self.models}"', f'.include "{self.netlist}"',
                  f".temp {self.corner.temperature}"]
         prints = []
         for at, (levels, volts) in enumerate(states):

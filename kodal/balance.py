@@ -1,10 +1,13 @@
 """Balance bench: energy per transition"""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import itertools
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,11 +26,16 @@ INPUT_RELEASE = 0.5
 SETTLED = 0.1
 LOAD_FF = 3.0
 WARM_UP = 2
-STEP_PS = 2
+MAX_STEP_PS = 10
+
+# Charge integrators: 1 pF, so that a node at 1 mV holds 1 fC
+CHARGE_FARAD = 1e-12
+CHARGE_LEAK_OHM = 1e12
 
 RAW_FILE = "balance.raw"
+DECKS = Path("benches/balance")
 
-# Cells in the bench deck, each on a supply of its own
+# Cells of the bench, each in a deck of its own
 BENCH_CELLS = ("kodal_nand2_1", "kodal_dff_1", "kodal_dffs_1")
 
 
@@ -142,78 +150,104 @@ def input_waves(plan):
     return waves
 
 
-def output_stage(names):
-    """The output stage that every cell of the bench draws, for its transfer curve."""
-    stages = {(cell.device("NY").width, cell.device("NY").length, cell.device("PY").width, cell.device("PY").length)
-              for cell in map(netlist.cell, names)}
-    if len(stages) != 1:
-        raise BalanceError(f"the cells {', '.join(names)} draw output stages of {len(stages)} sizes")
-    return stages.pop()
+def output_stage(name):
+    """The output stage that the cell draws, for its transfer curve."""
+    cell = netlist.cell(name)
+    return cell.device("NY").width, cell.device("NY").length, cell.device("PY").width, cell.device("PY").length
+
+
+def charge_node(source):
+    return f"q_{source.lower()}"
+
+
+def charge_lines(source):
+    """A CCCS and a capacitor that integrate the source's current into v(q_SOURCE), in units of CHARGE_FARAD."""
+    node = charge_node(source)
+    return [f"F{source}_CHARGE 0 {node} {source} 1", f"C{source}_CHARGE {node} 0 {CHARGE_FARAD:g}",
+            f"R{source}_CHARGE {node} 0 {CHARGE_LEAK_OHM:g}", f".ic v({node})=0"]
+
+
+def find(name, node, time):
+    return f"meas tran {name} find v({node}) at={time:.4g}n"
 
 
 def cell_lines(name):
-    """Sources, instance, loads and measures of one cell."""
+    """Sources, instance, loads and charge integrators of the cell, and its measures."""
     plan, cell = schedule(name), netlist.cell(name)
     prefix = plan.figure
-    nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": plan.supply, "VPWR": plan.supply, "CLK": "clk"}
-    nodes |= {pin: f"{prefix}_{pin.lower()}" for pin in [*cell.inputs, *cell.outputs]}
-    nodes |= {pin: plan.supply for pin in cell.inputs if not any(pin in pair for pair in plan.pairs)}
-    lines = [f"* {name}", f"V{prefix.upper()} {plan.supply} 0 {{vdd}}"]
+    nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "CLK": "clk"}
+    nodes |= {pin: pin.lower() for pin in [*cell.inputs, *cell.outputs]}
+    nodes |= {pin: "vpwr" for pin in cell.inputs if not any(pin in pair for pair in plan.pairs)}
+    supply = f"V{prefix.upper()}"
+    lines = [f"{supply} vpwr 0 {{vdd}}"]
+    sources = {}
     for pin, points in input_waves(plan).items():
-        lines.append(f"V{prefix.upper()}_{pin} {nodes[pin]} 0 PWL({' '.join(points)})")
+        sources[pin] = f"V{pin}"
+        lines.append(f"V{pin} {nodes[pin]} 0 PWL({' '.join(points)})")
     lines.append(f"x{prefix} {' '.join(nodes[port] for port in cell.ports)} {name}")
-    lines += [f"C{prefix.upper()}_{pin} {nodes[pin]} 0 {LOAD_FF:g}f" for pin in cell.outputs]
-    measures = [f"* {name}: supply and input charge of each measured cycle, from its rising edge"]
+    lines += [f"C{pin} {nodes[pin]} 0 {LOAD_FF:g}f" for pin in cell.outputs]
+    lines += ["", "* Charge drawn from the supply and delivered by each input, integrated by the simulator"]
+    lines += [line for source in [supply, *sources.values()] for line in charge_lines(source)]
+
+    measures = ["* Supply charge at each cycle's rising edge"]
+    for at in range(WARM_UP, len(plan.sequence) + 1):
+        measures.append(find(f"{prefix}_charge_at{at}", charge_node(supply), plan.cycle_start(at)))
+    measures.append("* Input charge, evaluation current and discharged rails of each measured cycle")
     rails = []
     for number, at in plan.cycles:
         start, vector = plan.cycle_start(at), plan.sequence[at]
-        measures.append(f"meas tran {prefix}_supply{number} integ i(v{prefix}) from={start:.4g}n to={start + PERIOD:.4g}n")
         for index, (true, false) in enumerate(plan.pairs):
             pin = true if vector[index] else false
-            source = f"v{prefix}_{pin.lower()}"
-            measures.append(f"meas tran {prefix}_input{number}_{pin.lower()} integ i({source}) "
-                            f"from={start + INPUT_RISE:.4g}n to={start + PERIOD / 2:.4g}n")
-        measures.append(f"meas tran {prefix}_evaluation{number} avg i(v{prefix}) from={start + PERIOD / 4:.4g}n "
-                        f"to={start + PERIOD / 2 - SETTLED:.4g}n")
+            for end, time in (("from", start + INPUT_RISE), ("to", start + PERIOD / 2)):
+                measures.append(find(f"{prefix}_input{number}_{pin.lower()}_{end}", charge_node(sources[pin]), time))
+        for end, time in (("from", start + PERIOD / 4), ("to", start + PERIOD / 2 - SETTLED)):
+            measures.append(find(f"{prefix}_evaluation{number}_{end}", charge_node(supply), time))
         for place, (rail, time) in enumerate(discharged_rails(cell, plan, at)):
             measures.append(f"meas tran {prefix}_rail{number}_{place} find v(x{prefix}.{rail}) at={time:.4g}n")
             rails.append(f"{prefix}_rail{number}_{place}")
-    measures += [f"let {prefix}_highest_rail = {rails[0]}"]
+    measures += ["* Highest discharged rail, and the swing margin", f"let {prefix}_highest_rail = {rails[0]}"]
     for rail in rails[1:]:
         measures += [f"if {rail} > {prefix}_highest_rail", f"  let {prefix}_highest_rail = {rail}", "end"]
     measures += [f"let {prefix}_swing_margin_mv = 1000 * ($stage_switch - {prefix}_highest_rail)",
-                 f"print {prefix}_highest_rail", f"print {prefix}_swing_margin_mv", ""]
+                 f"print {prefix}_highest_rail", f"print {prefix}_swing_margin_mv"]
     return lines, measures, plan.stop
 
 
-def deck(names=BENCH_CELLS):
-    """The ngspice deck of the bench."""
-    stage_n_width, stage_n_length, stage_p_width, stage_p_length = output_stage(names)
-    lines = [f"* kodal balance bench of {', '.join(names)}, generated by kodal.balance", ""]
-    lines += ["* Ground, and a 5 ns clock shared by the cells", "VGND vgnd 0 0", "VSTAGE_SUPPLY vpwr 0 {vdd}",
+def deck(name):
+    """The ngspice deck of one cell's bench, without models or the cell's netlist, which the run includes."""
+    plan = schedule(name)
+    stage_n_width, stage_n_length, stage_p_width, stage_p_length = output_stage(name)
+    own, measures, stop = cell_lines(name)
+    lines = [f"* kodal balance bench of {name}, generated by kodal.balance", ""]
+    lines += ["* Ground, and a 5 ns clock", "VGND vgnd 0 0",
               f"VCLK clk 0 PULSE(0 {{vdd}} {FIRST_EDGE:g}n {CLOCK_EDGE:g}n {CLOCK_EDGE:g}n {PERIOD / 2 - CLOCK_EDGE:g}n {PERIOD:g}n)", ""]
-    lines += ["* Each cell has its own supply, return-to-zero inputs through every transition between two vectors,",
-              f"* and {LOAD_FF:g} fF on each output rail"]
-    measures, stop = [], 0.0
-    for name in names:
-        own, checks, end = cell_lines(name)
-        lines += own + [""]
-        measures += checks
-        stop = max(stop, end)
-    supplies = " ".join(f"i(v{schedule(name).figure})" for name in names)
+    lines += [f"* The cell on its supply, with return-to-zero inputs through all {len(plan.transitions)} transitions between two",
+              f"* vectors, and {LOAD_FF:g} fF on each output rail"]
+    lines += own + [""]
     lines += ["* Output stage as drawn, for its transfer curve",
               f"XSTAGE_N stage_out stage_in vgnd vgnd {netlist.NFET} w={stage_n_width:g} l={stage_n_length:g}",
-              f"XSTAGE_P stage_out stage_in vpwr vpwr {netlist.PFET} w={stage_p_width:g} l={stage_p_length:g}",
-              "VSTAGE stage_in 0 0", "",
-              "* Hold the step to 2 ps. At 10 ps the .meas integral of the current spikes at the clock edges came out",
-              "* 0.45% short of a converged run, which the trapezoid sum of the raw current showed.",
-              f".tran {STEP_PS:g}p {stop:g}n 0 {STEP_PS:g}p", ".control", ""]
-    lines += ["* Highest input at which the output stage still gives 0.9 VDD", "dc VSTAGE 0 2 1m",
-              "let stage_high = 0.9 * v(vpwr)[0]", "meas dc stage_switch when v(stage_out)=$&stage_high fall=1",
+              f"XSTAGE_P stage_out stage_in stage_supply stage_supply {netlist.PFET} w={stage_p_width:g} l={stage_p_length:g}",
+              "VSTAGE_SUPPLY stage_supply 0 {vdd}", "VSTAGE stage_in 0 0", ""]
+    lines += [f"* Hold the step to {MAX_STEP_PS:g} ps. At 100 ps NED came out 0.002 low, while at 10 ps every cycle's energy lay",
+              "* within 0.02 fJ of a 2 ps run.",
+              f".tran 1p {stop:g}n 0 {MAX_STEP_PS:g}p", ".control", ""]
+    lines += ["* Highest input at which the output stage still gives 0.9 VDD. Each point of a DC sweep solves the whole",
+              "* cell again, so a coarse sweep finds the crossing and a 1 mV sweep 50 mV either side of it places it.",
+              "dc VSTAGE 0 2 50m", "let stage_high = 0.9 * v(stage_supply)[0]",
+              "meas dc stage_coarse when v(stage_out)=$&stage_high fall=1",
+              "let stage_from = stage_coarse - 0.05", "let stage_to = stage_coarse + 0.05",
+              "dc VSTAGE $&stage_from $&stage_to 1m", "let stage_high = 0.9 * v(stage_supply)[0]",
+              "meas dc stage_switch when v(stage_out)=$&stage_high fall=1",
               'set stage_switch = "$&stage_switch"', ""]
-    lines += ["* Keep the supply currents for the second integration", "set filetype=ascii", "run", f"write {RAW_FILE} {supplies}", ""]
+    supply = f"V{plan.figure.upper()}"
+    lines += ["* Keep the supply current for the second integration", "set filetype=ascii", "run",
+              f"write {RAW_FILE} i({supply.lower()})", ""]
     lines += measures + [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def deck_path(name, root=Path(".")):
+    return Path(root) / DECKS / f"{name}.sp"
 
 
 # Reading a run
@@ -222,22 +256,40 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def measures(text, plan):
-    """{name: value} of one cell's cycle measures, refusing any that failed or is not a number."""
-    count, prefix = len(plan.vectors) ** 2, plan.figure
+    """{name: value} of one cell's cycle figures: supply and input charges in C, evaluation current in A and rail
+    levels in V, refusing any measure that failed or is not a number."""
+    prefix = plan.figure
     found = {}
     for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M):
         key = name.lower()
-        if re.fullmatch(rf"{prefix}_((supply|evaluation)\d+|rail\d+_\d+|input\d+_\w+)", key):
+        if re.fullmatch(rf"{prefix}_(charge_at\d+|evaluation\d+_(from|to)|rail\d+_\d+|input\d+_\w+_(from|to))", key):
             if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
                 raise BalanceError(f"the measure {key} printed {value}")
             found[key.removeprefix(f"{prefix}_")] = float(value)
     failed = re.findall(rf"meas\w*\s+tran\s+({prefix}_\w+).*failed", text, re.I)
     if failed:
         raise BalanceError(f"the measure {failed[0].lower()} failed")
-    cycles = sorted(int(key[6:]) for key in found if key.startswith("supply"))
-    if len(cycles) != count or cycles != list(range(count)):
-        raise BalanceError(f"{plan.cell}: the run gave {len(cycles)} cycle energies, and {len(plan.vectors)} vectors need {count} transitions")
-    return found
+    count = len(plan.vectors) ** 2
+    boundaries = [at for at in range(WARM_UP, len(plan.sequence) + 1) if f"charge_at{at}" not in found]
+    if boundaries:
+        raise BalanceError(f"{plan.cell}: the run gave no supply charge at the edge of cycle {boundaries[0]}, and {len(plan.vectors)} "
+                           f"vectors need {count} transitions")
+    values = {}
+    for number, at in plan.cycles:
+        values[f"supply{number}"] = (found[f"charge_at{at + 1}"] - found[f"charge_at{at}"]) * CHARGE_FARAD
+        ends = [found.get(f"evaluation{number}_{end}") for end in ("from", "to")]
+        if None in ends:
+            raise BalanceError(f"{plan.cell}: the run gave no evaluation charge of cycle {number}")
+        values[f"evaluation{number}"] = (ends[1] - ends[0]) * CHARGE_FARAD / ((PERIOD / 4 - SETTLED) * 1e-9)
+        vector = plan.sequence[at]
+        for index, (true, false) in enumerate(plan.pairs):
+            pin = (true if vector[index] else false).lower()
+            ends = [found.get(f"input{number}_{pin}_{end}") for end in ("from", "to")]
+            if None in ends:
+                raise BalanceError(f"{plan.cell}: the run gave no charge of input {pin} in cycle {number}")
+            values[f"input{number}_{pin}"] = (ends[1] - ends[0]) * CHARGE_FARAD
+    values |= {key: value for key, value in found.items() if key.startswith("rail")}
+    return values
 
 
 def cycle_energies(values, plan, vdd):
@@ -313,36 +365,112 @@ def integration_error(raw, values, plan):
     return worst
 
 
-def figures(text, raw, names, vdd):
-    """{figure name: value} of one run."""
+def figures(text, raw, name, vdd):
+    """{figure name: value} of one cell's run, its integration error among them."""
+    plan = schedule(name)
+    values = measures(text, plan)
+    energies = cycle_energies(values, plan, vdd)
+    evaluation = max(-values[f"evaluation{number}"] for number in range(len(energies)))
+    return {f"{plan.figure}_ned": ned(energies), f"{plan.figure}_nsd": nsd(energies), f"{plan.figure}_energy_fj": sum(energies) / len(energies),
+            f"{plan.figure}_evaluation_current_ua": evaluation * 1e6, **printed(text, plan, ("highest_rail", "swing_margin_mv")),
+            "integration_error_pct": integration_error(raw, values, plan)}
+
+
+def printed(text, plan, names):
+    """{figure: value} of figures that the deck prints itself, each exactly once and a finite number."""
+    found = {}
+    for name in (f"{plan.figure}_{name}" for name in names):
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M | re.I)
+        if len(values) != 1:
+            raise BalanceError(f"the run printed {name} {len(values)} times, not once")
+        if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
+            raise BalanceError(f"the run printed {values[0]} for {name}")
+        found[name] = float(values[0])
+    return found
+
+
+# Running the decks
+
+@dataclasses.dataclass(frozen=True)
+class Conditions:
+    """What signoff hands a bench command: its run folder, model header, cell netlists, supply and temperature."""
+
+    folder: Path
+    header: Path
+    cells: Path
+    vdd: float
+    temperature: float
+
+    @classmethod
+    def from_environment(cls, environment=os.environ):
+        missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environment.get(key)]
+        if missing:
+            raise BalanceError(f"{', '.join(missing)} not set; run the bench with signoff run or signoff sim")
+        try:
+            vdd, temperature = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+        except ValueError:
+            raise BalanceError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+        return cls(Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]), vdd, temperature)
+
+
+def run_cell(name, conditions, root=Path(".")):
+    """Figures of one cell's deck, run with the corner's models in a folder of its own."""
+    source = deck_path(name, root)
+    if not source.is_file():
+        raise BalanceError(f"{source} does not exist; write it with python3 -m kodal.balance deck")
+    title, _, body = source.read_text().partition("\n")
+    folder = conditions.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / RAW_FILE).unlink(missing_ok=True)
+    (folder / "run.sp").write_text("\n".join([title, f'.include "{conditions.header.resolve()}"', f'.include "{conditions.cells.resolve()}"', body]))
+
+    # Hold ngspice to one thread, whatever start-up file it reads
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    where = f"{name}: see {folder / 'run.log'}"
+    if done.returncode != 0:
+        raise BalanceError(f"ngspice exited with {done.returncode}; {where}")
+    if trouble := runs.trouble(text):
+        raise BalanceError(f"ngspice: {trouble}; {where}")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if temperatures != {conditions.temperature}:
+        raise BalanceError(f"the run was at {sorted(temperatures) or 'no'} C, not {conditions.temperature:g} C; {where}")
+    try:
+        return figures(text, read_raw(folder / RAW_FILE), name, conditions.vdd)
+    except BalanceError as error:
+        raise BalanceError(f"{error}; {where}") from None
+
+
+def run(names, conditions, jobs, root=Path(".")):
+    """Figures of every cell, whose decks run side by side, with the largest integration error over them."""
     found, worst = {}, 0.0
-    for name in names:
-        plan = schedule(name)
-        values = measures(text, plan)
-        energies = cycle_energies(values, plan, vdd)
-        evaluation = max(-values[f"evaluation{number}"] for number in range(len(energies)))
-        found |= {f"{plan.figure}_ned": ned(energies), f"{plan.figure}_nsd": nsd(energies),
-                  f"{plan.figure}_energy_fj": sum(energies) / len(energies), f"{plan.figure}_evaluation_current_ua": evaluation * 1e6}
-        worst = max(worst, integration_error(raw, values, plan))
-    return found | {"integration_error_pct": worst}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_cell, name, conditions, root): name for name in names}
+        for future in concurrent.futures.as_completed(futures):
+            figures_of = future.result()
+            worst = max(worst, figures_of.pop("integration_error_pct"))
+            found[futures[future]] = figures_of
+            print(f"balance: {futures[future]} done", file=sys.stderr, flush=True)
+    return {key: value for name in names for key, value in found[name].items()} | {"integration_error_pct": worst}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the balance deck of kodal cells, or read a run of it.")
-    parser.add_argument("action", choices=["deck", "post"])
+    parser = argparse.ArgumentParser(description="Write the balance decks of kodal cells, or run them under signoff.")
+    parser.add_argument("action", choices=["deck", "run"])
     parser.add_argument("cells", nargs="*", default=list(BENCH_CELLS))
-    parser.add_argument("--out", help="deck: file to write")
-    parser.add_argument("--run", help="post: run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="post: supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--root", default=".", help="project folder that holds benches/balance")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="run: decks at a time")
     args = parser.parse_args(argv)
     try:
         if args.action == "deck":
-            path = Path(args.out or "benches/balance.sp")
-            netlist.write_text(path, deck(args.cells))
-            print(f"balance: wrote {path}")
+            for name in args.cells:
+                path = deck_path(name, args.root)
+                netlist.write_text(path, deck(name))
+                print(f"balance: wrote {path}")
             return 0
-        folder, vdd, text = runs.run_log(args.run, args.vdd, BalanceError)
-        found = figures(text, read_raw(folder / RAW_FILE), args.cells, vdd)
+        found = run(args.cells, Conditions.from_environment(), max(1, args.jobs), Path(args.root))
     except (BalanceError, netlist.NetlistError, OSError) as error:
         print(f"balance: {error}", file=sys.stderr)
         return 1

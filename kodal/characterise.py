@@ -65,6 +65,12 @@ CONSTRAINT_TYPES = {
     True: {"setup": "setup_falling", "hold": "hold_falling"},
 }
 
+# Charge integrators. Each source's current is mirrored into a capacitor, which the simulator integrates by its
+# own method, so that a charge stays right however far the step grows between edges. The resistor gives the node
+# the DC path that an operating point needs, and loses under 1e-7 of a run's charge.
+CHARGE_FARAD = 1e-12
+CHARGE_LEAK_OHM = 1e12
+
 # How far a CLK edge may lie from where it was due, ns
 CLOCK_TOLERANCE = 0.002
 
@@ -388,13 +394,27 @@ def delay_measures(name, trigger, output, edge, after, vdd):
     ]
 
 
+def charge_node(source):
+    return f"q_{source}"
+
+
+def charge_lines(source):
+    """A capacitor that integrates the source's current, so that v(q_SOURCE) x CHARGE_FARAD is its charge since 0."""
+    node = charge_node(source)
+    return [f"f{source}_charge 0 {node} {source} 1", f"c{source}_charge {node} 0 {CHARGE_FARAD:g}",
+            f"r{source}_charge {node} 0 {CHARGE_LEAK_OHM:g}", f".ic v({node})=0"]
+
+
 def charge_measures(name, source, start, end):
-    return [f"{name}_charge integ i({source}) from={start:.6g}n to={end:.6g}n", f"{name}_standing find i({source}) at={end:.6g}n"]
+    node = charge_node(source)
+    return [f"{name}_from find v({node}) at={start:.6g}n", f"{name}_to find v({node}) at={end:.6g}n",
+            f"{name}_standing find i({source}) at={end:.6g}n"]
 
 
 def drawn_charge(values, name, start, end):
     """Charge from a source over a window, less its standing current, in coulombs."""
-    return -(values[f"{name}_charge"] - values[f"{name}_standing"] * (end - start) * 1e-9)
+    charge = (values[f"{name}_to"] - values[f"{name}_from"]) * CHARGE_FARAD
+    return -(charge - values[f"{name}_standing"] * (end - start) * 1e-9)
 
 
 def settle(slew, load):
@@ -431,6 +451,7 @@ class Session:
             *(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.sources),
             *(f"c{pin.lower()} {pin.lower()} 0 1f" for pin in logic.outputs),
             f"xcell {' '.join(nodes)} {logic.name}",
+            *(line for source in ["vvpwr", *(f"v{pin.lower()}" for pin in self.sources)] for line in charge_lines(source)),
             ".end",
         ]
         (self.folder / "cell.sp").write_text("\n".join(lines) + "\n")

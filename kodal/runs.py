@@ -2,7 +2,18 @@
 
 import math
 import os
+import re
 from pathlib import Path
+
+# Lines of an ngspice log that make a run worthless
+TROUBLE = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted|no such command|^\s*error|"
+                     r"unable to open|undefined parameter|could not find a valid modelname", re.I | re.M)
+
+
+def trouble(text):
+    """The first line of an ngspice log that makes the run worthless, or None."""
+    found = TROUBLE.search(text)
+    return text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())].strip() if found else None
 
 
 def run_log(folder, vdd, error):

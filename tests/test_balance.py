@@ -26,8 +26,9 @@ def test_every_transition_has_one_cycle():
     assert sorted(found.transitions) == sorted((first, second) for first in found.vectors for second in found.vectors)
 
 
-def test_committed_deck_is_the_generated_one():
-    assert (ROOT / "benches/balance.sp").read_text() == balance.deck()
+@pytest.mark.parametrize("name", balance.BENCH_CELLS)
+def test_committed_deck_is_the_generated_one(name):
+    assert balance.deck_path(name, ROOT).read_text() == balance.deck(name)
 
 
 def test_inputs_return_to_zero_while_clk_is_low():
@@ -52,13 +53,23 @@ def test_ned_and_nsd_of_known_energies(energies):
 
 # Synthetic runs
 
-def run_text(found, charges, inputs=1e-15, evaluation=-4e-7):
-    lines = []
-    for number in range(len(found.transitions)):
-        lines.append(f"nand2_1_supply{number}              = {-charges[number]:.6e} from= 1e-09 to= 6e-09")
-        lines.append(f"nand2_1_input{number}_a             = {-inputs:.6e} from= 1e-09 to= 3e-09")
-        lines.append(f"nand2_1_evaluation{number}          = {evaluation:.6e} from= 1e-09 to= 3e-09")
+def run_text(found, charges, inputs=1e-15, evaluation=-4e-7, margin=120.0):
+    """ngspice's output for a run in which each cycle draws the given supply charge, in C."""
+    lines, total = [], 0.0
+    for number, at in found.cycles:
+        lines.append(f"nand2_1_charge_at{at}              = {total / balance.CHARGE_FARAD:.9e}")
+        start = total + evaluation * (balance.PERIOD / 4 - balance.SETTLED) * 1e-9
+        lines.append(f"nand2_1_evaluation{number}_from    = {0.0:.9e}")
+        lines.append(f"nand2_1_evaluation{number}_to      = {start / balance.CHARGE_FARAD - total / balance.CHARGE_FARAD:.9e}")
+        vector = found.sequence[at]
+        for index, (true, false) in enumerate(found.pairs):
+            pin = (true if vector[index] else false).lower()
+            lines.append(f"nand2_1_input{number}_{pin}_from     = {0.0:.9e}")
+            lines.append(f"nand2_1_input{number}_{pin}_to       = {-inputs / balance.CHARGE_FARAD:.9e}")
         lines.append(f"nand2_1_rail{number}_0              = 6.000000e-01")
+        total -= charges[number]
+    lines.append(f"nand2_1_charge_at{len(found.sequence)}              = {total / balance.CHARGE_FARAD:.9e}")
+    lines += ["nand2_1_highest_rail = 6.000000e-01", f"nand2_1_swing_margin_mv = {margin:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -66,20 +77,38 @@ def test_cycle_energy_adds_the_input_charge():
     found = plan()
     values = balance.measures(run_text(found, [50e-15] * 16, inputs=2e-15), found)
     energies = balance.cycle_energies(values, found, 1.8)
-    assert energies == pytest.approx([1.8 * 52.0] * 16)
+
+    # Each cycle raises one pin of each of the two pairs
+    assert energies == pytest.approx([1.8 * (50.0 + 2 * 2.0)] * 16)
+
+
+def test_evaluation_current_is_the_charge_over_its_window():
+    found = plan()
+    values = balance.measures(run_text(found, [50e-15] * 16, evaluation=-3e-6), found)
+    assert values["evaluation5"] == pytest.approx(-3e-6)
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda text: text.replace("nand2_1_supply3              = -5.000000e-14", "nand2_1_supply3              = nan"), "nand2_1_supply3 printed nan"),
-    (lambda text: text + "meas tran nand2_1_supply3 integ i(vnand2_1) from=16n to=21n failed!\n", "nand2_1_supply3 failed"),
-    (lambda text: re.sub(r"(?m)^nand2_1_supply15 .*\n", "", text), "15 cycle energies"),
-    (lambda text: text.replace("nand2_1_supply3              = -5.000000e-14", "nand2_1_supply3              = 5.000000e-14"), "energy of"),
+    (lambda text: re.sub(r"(?m)^(nand2_1_charge_at5 +=).*", r"\1 nan", text), "nand2_1_charge_at5 printed nan"),
+    (lambda text: text + "meas tran nand2_1_charge_at5 find v(q_vnand2_1) at=26n failed!\n", "nand2_1_charge_at5 failed"),
+    (lambda text: re.sub(r"(?m)^nand2_1_charge_at18 .*\n", "", text), "edge of cycle 18"),
+    (lambda text: re.sub(r"(?m)^nand2_1_input7_\w+_to .*\n", "", text), "input .* in cycle 7"),
+    (lambda text: re.sub(r"(?m)^nand2_1_evaluation3_from .*\n", "", text), "evaluation charge of cycle 3"),
 ])
 def test_bad_run_fails(change, words):
     found = plan()
     text = change(run_text(found, [50e-15] * 16))
     with pytest.raises(balance.BalanceError, match=words):
         balance.cycle_energies(balance.measures(text, found), found, 1.8)
+
+
+def test_drawn_charge_of_the_wrong_sign_fails():
+    found = plan()
+    charges = [50e-15] * 16
+    charges[9] = -50e-15
+    values = balance.measures(run_text(found, charges), found)
+    with pytest.raises(balance.BalanceError, match="cycle 9 .* energy of"):
+        balance.cycle_energies(values, found, 1.8)
 
 
 def write_raw(path, time, current):
@@ -90,42 +119,109 @@ def write_raw(path, time, current):
     path.write_text("\n".join(lines))
 
 
-def test_post_prints_nothing_without_its_raw_file(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(run_text(plan(), [50e-15] * 16))
-    assert balance.main(["post", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
-    captured = capsys.readouterr()
-    assert "balance.raw does not exist" in captured.err
-    assert captured.out == ""
+def steady_raw(path, found):
+    """A raw file of a steady 10 uA, which matches cycles of 50 fC each."""
+    write_raw(path, [0.0, found.stop * 1e-9], [-1e-5, -1e-5])
+    return [1e-5 * balance.PERIOD * 1e-9] * 16
 
 
-def test_post_prints_nothing_on_a_garbled_raw_file(tmp_path, capsys):
-    (tmp_path / "run.log").write_text(run_text(plan(), [50e-15] * 16))
-    (tmp_path / "balance.raw").write_text("Title: synthetic\nNo. Variables: 2\nValues:\n 0 0.0\n")
-    assert balance.main(["post", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
-    captured = capsys.readouterr()
-    assert "not an ASCII ngspice raw file" in captured.err
-    assert captured.out == ""
-
-
-def test_post_prints_nothing_when_a_measure_is_nan(tmp_path, capsys):
+def test_figures_of_a_steady_run(tmp_path):
     found = plan()
-    text = run_text(found, [50e-15] * 16).replace("nand2_1_supply3              = -5.000000e-14", "nand2_1_supply3              = nan")
-    (tmp_path / "run.log").write_text(text)
-    write_raw(tmp_path / "balance.raw", [0.0, 1e-7], [-1e-5, -1e-5])
-    assert balance.main(["post", "--run", str(tmp_path), "--vdd", "1.8"]) == 1
-    assert capsys.readouterr().out == ""
+    charges = steady_raw(tmp_path / "balance.raw", found)
+    figures = balance.figures(run_text(found, charges), balance.read_raw(tmp_path / "balance.raw"), "kodal_nand2_1", 1.8)
+    assert figures["nand2_1_ned"] == pytest.approx(0, abs=1e-9)
+    assert figures["nand2_1_swing_margin_mv"] == 120.0
+    assert figures["integration_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("nand2_1_swing_margin_mv = 1.200000e+02", "nand2_1_swing_margin_mv = nan"), "printed nan for nand2_1_swing_margin_mv"),
+    (lambda text: re.sub(r"(?m)^nand2_1_swing_margin_mv.*\n", "", text), "swing_margin_mv 0 times"),
+    (lambda text: text + "nand2_1_highest_rail = 7.000000e-01\n", "highest_rail 2 times"),
+])
+def test_missing_or_garbled_swing_margin_fails(tmp_path, change, words):
+    found = plan()
+    charges = steady_raw(tmp_path / "balance.raw", found)
+    with pytest.raises(balance.BalanceError, match=words):
+        balance.figures(change(run_text(found, charges)), balance.read_raw(tmp_path / "balance.raw"), "kodal_nand2_1", 1.8)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(balance.BalanceError, match="balance.raw does not exist"):
+        balance.read_raw(tmp_path / "balance.raw")
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    (tmp_path / "balance.raw").write_text("Title: synthetic\nNo. Variables: 2\nValues:\n 0 0.0\n")
+    with pytest.raises(balance.BalanceError, match="not an ASCII ngspice raw file"):
+        balance.read_raw(tmp_path / "balance.raw")
 
 
 def test_second_integration_finds_a_wrong_window(tmp_path):
     found = plan()
-    time = [0.0, found.stop * 1e-9]
-    write_raw(tmp_path / "balance.raw", time, [-1e-5, -1e-5])
-    charges = [1e-5 * balance.PERIOD * 1e-9] * 16
+    charges = steady_raw(tmp_path / "balance.raw", found)
     values = balance.measures(run_text(found, charges), found)
     raw = balance.read_raw(tmp_path / "balance.raw")
-    assert balance.integration_error(raw, values, found) == pytest.approx(0, abs=1e-9)
+    assert balance.integration_error(raw, values, found) == pytest.approx(0, abs=1e-6)
     values["supply7"] *= 1.01
-    assert balance.integration_error(raw, values, found) == pytest.approx(100 / 101, rel=1e-6)
+    assert balance.integration_error(raw, values, found) == pytest.approx(100 / 101, rel=1e-4)
+
+
+# Running the decks
+
+def fake_ngspice(tmp_path, monkeypatch, log, code=0, raw=True):
+    """Put a stand-in ngspice on PATH that prints the log, writes a steady raw file where asked, and exits with code."""
+    found = plan()
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (tmp_path / "log.txt").write_text(log)
+    if raw:
+        steady_raw(tmp_path / "steady.raw", found)
+    copy = f"cp {tmp_path / 'steady.raw'} balance.raw\n" if raw else ""
+    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {tmp_path / 'log.txt'}\n{copy}exit {code}\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    return balance.Conditions(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 25.0)
+
+
+def good_log():
+    found = plan()
+    return "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n" + run_text(found, [1e-5 * balance.PERIOD * 1e-9] * 16)
+
+
+def test_run_gives_the_figures_of_a_good_log(tmp_path, monkeypatch):
+    conditions = fake_ngspice(tmp_path, monkeypatch, good_log())
+    figures = balance.run(["kodal_nand2_1"], conditions, 1, ROOT)
+    assert figures["nand2_1_ned"] == pytest.approx(0, abs=1e-9)
+    assert (tmp_path / "run" / "kodal_nand2_1" / "run.sp").read_text().count(".include") == 2
+
+
+@pytest.mark.parametrize("log, code, raw, words", [
+    (good_log(), 1, True, "exited with 1"),
+    (good_log() + "doAnalyses: TRAN:  Timestep too small; time = 2e-09\n", 0, True, "Timestep too small"),
+    (good_log().replace("TEMP = 25.000000", "TEMP = 27.000000"), 0, True, "at \\[27.0\\] C, not 25 C"),
+    (good_log(), 0, False, "balance.raw does not exist"),
+])
+def test_run_of_a_bad_log_fails(tmp_path, monkeypatch, log, code, raw, words):
+    conditions = fake_ngspice(tmp_path, monkeypatch, log, code, raw)
+    with pytest.raises(balance.BalanceError, match=words):
+        balance.run(["kodal_nand2_1"], conditions, 1, ROOT)
+
+
+def test_run_without_its_deck_fails(tmp_path, monkeypatch):
+    conditions = fake_ngspice(tmp_path, monkeypatch, good_log())
+    with pytest.raises(balance.BalanceError, match="kodal_nand2_1.sp does not exist"):
+        balance.run(["kodal_nand2_1"], conditions, 1, tmp_path)
+
+
+def test_command_outside_signoff_prints_nothing(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert balance.main(["run", "kodal_nand2_1"]) == 1
+    captured = capsys.readouterr()
+    assert "SIGNOFF_HEADER" in captured.err
+    assert captured.out == ""
 
 
 # Against ngspice
@@ -135,6 +231,12 @@ def simulate(folder, deck):
     (folder / "bench.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     return done.stdout
+
+
+def with_models(deck, corner="tt", vdd=1.8, extra=""):
+    """The deck with models, supply and more lines put in after its title, as a run under signoff has them."""
+    title, _, body = deck.partition("\n")
+    return "\n".join([title, f'.lib "{MODELS}" {corner}', f".param vdd={vdd}", extra, body])
 
 
 @pytest.mark.slow
@@ -147,26 +249,45 @@ def test_bench_energy_of_a_plain_capacitor_is_c_v_squared(tmp_path):
         "rtb tb vgnd 1k", "ry y vgnd 1k", "ry_n y_n vgnd 1k",
         ".model closed_high sw vt=0.9 vh=0.01 ron=100 roff=1e12", ".model closed_low sw vt=-0.9 vh=0.01 ron=100 roff=1e12",
         ".ends kodal_nand2_1"])
-    deck = balance.deck(["kodal_nand2_1"]).replace(".control", f".lib \"{MODELS}\" tt\n.param vdd={vdd}\n{standin}\n.control", 1)
-    log = simulate(tmp_path, deck)
+    log = simulate(tmp_path, with_models(balance.deck("kodal_nand2_1"), extra=standin))
     found = plan()
-    values = balance.measures(log, found)
-    energies = balance.cycle_energies(values, found, vdd)
+    energies = balance.cycle_energies(balance.measures(log, found), found, vdd)
     print(f"plain capacitor: C V^2 = {capacitance * vdd ** 2 * 1e15:.3f} fJ, bench cycles {min(energies):.3f} to {max(energies):.3f} fJ")
     assert energies == pytest.approx([capacitance * vdd ** 2 * 1e15] * 16, rel=0.01)
 
 
 @pytest.mark.slow
-def test_trapezoid_and_meas_agree_on_a_known_pulse(tmp_path):
+def test_charge_node_and_trapezoid_agree_on_a_known_pulse(tmp_path):
     # A triangle of 1 mA peak and 1 ns base holds 0.5 pC
     deck = "\n".join([
         "* known pulse", "ipulse 0 node pwl(0 0 1n 0 1.5n 1m 2n 0 5n 0)", "vsense node sense 0", "rload sense 0 1k",
-        ".tran 10p 5n", ".control", "set filetype=ascii", "run", "write pulse.raw i(vsense)",
-        "meas tran charge integ i(vsense) from=0.5n to=3n", ".endc", ".end", ""])
+        *balance.charge_lines("vsense"), ".tran 10p 5n 0 100p", ".control", "set filetype=ascii", "run", "write pulse.raw i(vsense)",
+        "meas tran before find v(q_vsense) at=0.5n", "meas tran after find v(q_vsense) at=3n", ".endc", ".end", ""])
     log = simulate(tmp_path, deck)
-    measured = float(re.search(r"^charge\s*=\s*(\S+)", log, re.M)[1])
+    ends = [float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)[1]) for name in ("before", "after")]
+    integrated = (ends[1] - ends[0]) * balance.CHARGE_FARAD
     time, columns = balance.read_raw(tmp_path / "pulse.raw")
     summed = balance.trapezoid(time, columns["i(vsense)"], 0.5e-9, 3e-9)
-    print(f"known pulse 0.5 pC: .meas {measured:.6e} C, trapezoid {summed:.6e} C")
-    assert measured == pytest.approx(0.5e-12, rel=0.005)
+    print(f"known pulse 0.5 pC: charge node {integrated:.6e} C, trapezoid {summed:.6e} C")
+    assert integrated == pytest.approx(0.5e-12, rel=0.005)
     assert summed == pytest.approx(0.5e-12, rel=0.005)
+
+
+@pytest.mark.slow
+def test_bench_energies_match_a_run_at_a_fifth_of_the_step(tmp_path):
+    # Run the extracted kodal_nand2_1 at the bench's step and at 2 ps, each in a folder of its own
+    netlist_path = ROOT / "build" / "extracted" / "kodal_nand2_1.spice"
+    if not netlist_path.is_file():
+        pytest.fail(f"{netlist_path} is missing; write it with signoff extract signoff/kodal.toml kodal_nand2_1")
+    found, energies = plan(), {}
+    for step in (balance.MAX_STEP_PS, 2):
+        folder = tmp_path / f"step_{step}"
+        folder.mkdir()
+        deck = balance.deck("kodal_nand2_1").replace(f" 0 {balance.MAX_STEP_PS:g}p\n", f" 0 {step:g}p\n")
+        log = simulate(folder, with_models(deck, extra=f'.include "{netlist_path}"'))
+        energies[step] = balance.cycle_energies(balance.measures(log, found), found, 1.8)
+    worst = max(abs(coarse - fine) for coarse, fine in zip(energies[balance.MAX_STEP_PS], energies[2]))
+    print(f"largest cycle difference {worst:.4f} fJ; NED {balance.ned(energies[balance.MAX_STEP_PS]):.5f} at "
+          f"{balance.MAX_STEP_PS} ps and {balance.ned(energies[2]):.5f} at 2 ps")
+    assert worst < 0.05
+    assert balance.ned(energies[balance.MAX_STEP_PS]) == pytest.approx(balance.ned(energies[2]), abs=0.0005)

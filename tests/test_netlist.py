@@ -70,7 +70,7 @@ def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
 
 
 def test_bench_output_stage_matches_the_cell():
-    deck = (ROOT / "benches/balance.sp").read_text()
+    deck = (ROOT / "benches/balance/kodal_nand2_1.sp").read_text()
     drawn = {name: nand2().device(name) for name in ("NY", "PY")}
     found = re.findall(r"(?m)^XSTAGE_(\w) .* w=([\d.]+) l=([\d.]+)", deck)
     stage = {kind: (float(width), float(length)) for kind, width, length in found}

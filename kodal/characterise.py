@@ -39,9 +39,13 @@ SLEWS = (0.02, 0.05, 0.12, 0.28, 0.65)
 LOADS = (0.0005, 0.0015, 0.003, 0.005, 0.008)
 CONSTRAINT_SLEWS = (0.05, 0.28)
 
-# Run settings, ns
+# Run settings, ns. The truncation tolerance sets the step at the edges, and the maximum step only bounds it
+# between them. Delay, slew and energy runs take trtol = 0.15, as signoff's own runs do. Constraint searches only
+# ask whether the cell worked, and at trtol = 1 they found the same limits as at 0.15 in a third less time.
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+SEARCH_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 QUICK_SLEW = 0.05
-MAX_STEP = 0.01
+MAX_STEP = 0.25
 CLOCK_WAIT = 2.0
 
 # Hold CLK low this long in a flip-flop's runs. At ss the extracted kodal_dffs_1 showed neither value at a CLK rise
@@ -53,6 +57,19 @@ WIDER_BRACKET = 1.5
 
 # A flip-flop's last bracket, since at ss its stage 1 can still lose the sample to a switch 1.5 ns after the fall
 WIDEST_BRACKET = 3.0
+
+# Step of a search, and the half widths of the narrow brackets that start from a limit found at a neighbouring
+# table point: a guess from the other edge or from three other points, and a move of one slew alone
+RESOLUTION = 2 * BRACKET / 2 ** BISECTION_STEPS
+CLOSE = 2 * RESOLUTION
+NEAR = 8 * RESOLUTION
+STRETCHES = 3
+
+# Table points at which every side state is run: the four corners of a table and its middle. Elsewhere only the
+# states that were slowest on some edge at one of them are run. A state within TIE of the slowest already kept
+# adds nothing, ns.
+PROBES = ((0, 0), (0, -1), (-1, 0), (-1, -1), (2, 2))
+TIE = 0.001
 
 # An evaluated gate loses its value to any swap before it precharges, so its hold is taken to CLK falling. A swap
 # passes that moves the output's edge by no more than this much, or this share of its undisturbed delay.
@@ -310,7 +327,18 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wider=WIDER_BRACKET, beyond=True, widest=None):
+def narrowed(passes, passing_early, low, high, steps):
+    """The passing end of a bracket whose low end passes for a setup, halved steps times."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle) == passing_early:
+            low = middle
+        else:
+            high = middle
+    return low if passing_early else high
+
+
+def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wider=WIDER_BRACKET, beyond=True, widest=None, guess=None):
     """The passing end of a bracket about the clock edge, halved steps times.
 
     passes(offset) tells whether the cell works when the event comes offset ns after the clock edge. A setup
@@ -318,7 +346,28 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
     beyond is true, the limit lies beyond it, and the demanding end, at which the cell was seen to work, is
     returned. A flip-flop cannot work at both ends, so for it that is an error. A widest bracket, where given, is
     tried last.
+
+    guess, where given, is (offset, half width): a narrow bracket about an offset found nearby, which is halved
+    down to the same step as the full search. Where the cell works or fails at both its ends, the bracket moves by
+    its own width towards the limit, up to STRETCHES times, and then the full search follows.
     """
+    if guess is not None:
+        centre, near = guess
+        low, high = centre - near, centre + near
+        ends = passes(low), passes(high)
+        for _ in range(STRETCHES):
+            if ends == (passing_early, not passing_early):
+                return narrowed(passes, passing_early, low, high, max(0, round(math.log2(2 * near / (2 * half_width / 2 ** steps)))))
+            if ends[0] != ends[1]:
+                break
+
+            # Move later where the cell still works late in a setup or fails late in a hold, else earlier
+            if ends[0] == passing_early:
+                low, high = high, high + 2 * near
+                ends = ends[1], passes(high)
+            else:
+                low, high = low - 2 * near, low
+                ends = passes(low), ends[0]
     for width in (half_width, wider, *([widest] if widest else [])):
         low, high = -width, width
         ends = passes(low), passes(high)
@@ -329,13 +378,7 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
             return high if passing_early else low
         seen = " and ".join(f"{'works' if works else 'fails'} at {offset:+g} ns" for works, offset in zip(ends, (low, high)))
         raise CharacteriseError(f"no bracket within {width:g} ns of the clock edge holds the limit: the cell {seen}")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle) == passing_early:
-            low = middle
-        else:
-            high = middle
-    return low if passing_early else high
+    return narrowed(passes, passing_early, low, high, steps)
 
 
 # Stimuli
@@ -429,23 +472,24 @@ class Session:
 
     MARKER = "kodal-step-done"
 
-    def __init__(self, folder, corner, netlist_path, logic, ports):
+    def __init__(self, folder, corner, netlist_path, logic, ports, options=OPTIONS):
         self.folder, self.corner, self.logic = Path(folder), corner, logic
+        self.settled = {}
         self.netlist, self.ports = Path(netlist_path).resolve(), ports
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         self.sources = [*logic.inputs, "CLK"]
-        self.models = models.cached(corner.process)
+        self.models = models.section_lines(corner.process)
         nodes = [SUPPLY_NODES.get(port, port.lower()) for port in ports]
         strangers = [port for port in ports if port not in SUPPLY_NODES and port not in self.sources + logic.outputs]
         if strangers:
             raise CharacteriseError(f"{logic.name}: the netlist has ports {', '.join(strangers)} that the cell does not list")
         lines = [
             f"* {logic.name} at {corner.name}",
-            f'.include "{self.models}"',
+            *self.models,
             f'.include "{Path(netlist_path).resolve()}"',
             f".temp {corner.temperature}",
-            ".option method=gear reltol=1e-4 chgtol=1e-16",
+            f".option {options}",
             f"vvpwr vpwr 0 {corner.vdd}",
             "vvgnd vgnd 0 0",
             *(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.sources),
@@ -523,7 +567,7 @@ class Session:
         """
         vdd = self.corner.vdd
         nodes = " ".join(SUPPLY_NODES.get(port, port.lower()) for port in self.ports)
-        lines = [f"* leakage of {self.logic.name} at {self.corner.name}", f'.include "{self.models}"', f'.include "{self.netlist}"',
+        lines = [f"* leakage of {self.logic.name} at {self.corner.name}", *self.models, f'.include "{self.netlist}"',
                  f".temp {self.corner.temperature}"]
         prints = []
         for at, (levels, volts) in enumerate(states):
@@ -565,19 +609,58 @@ def clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd):
     return measures + charge_measures("rise", "vvpwr", *rise_window) + charge_measures("fall", "vvpwr", *fall_window)
 
 
-def record_clock_edges(found, values, rise_window, fall_window, vdd, load):
-    """Add one run's delays, slews and energies to found, the energy less half the load's C V^2."""
+def clock_edges(values, rise_window, fall_window, vdd, load):
+    """{edge: (delay, slew)} and {edge_power: energy} of one run, the energy less half the load's C V^2, in ns and pJ."""
+    found = {}
     for edge, window in (("rise", rise_window), ("fall", fall_window)):
-        found[edge].append((values[f"{edge}_delay"] * 1e9, values[f"{edge}_slew"] * 1e9))
-        energy = vdd * drawn_charge(values, edge, *window) - load * 1e-12 * vdd ** 2 / 2
-        found[f"{edge}_power"].append(energy * 1e12)
+        found[edge] = (values[f"{edge}_delay"] * 1e9, values[f"{edge}_slew"] * 1e9)
+        found[f"{edge}_power"] = (vdd * drawn_charge(values, edge, *window) - load * 1e-12 * vdd ** 2 / 2) * 1e12
+    return found
 
 
-def fill_clock_tables(tables, row, column, found):
-    """One table point: the slowest side state's delay and slew, and the mean energy."""
-    for key in ("rise", "fall"):
-        tables[key][row][column] = slowest(found[key])
-        tables[f"{key}_power"][row][column] = mean(found[f"{key}_power"])
+def table_points():
+    return list(itertools.product(range(len(SLEWS)), range(len(LOADS))))
+
+
+def probe_points():
+    return [(row % len(SLEWS), column % len(LOADS)) for row, column in PROBES]
+
+
+def slowest_cases(results, edges, kept=()):
+    """The kept case indices, with the slowest case of each edge added where no kept case comes within TIE of it."""
+    kept = set(kept)
+    for edge in edges:
+        longest = max(results, key=lambda index: results[index][edge][0])
+        if not any(results[index][edge][0] >= results[longest][edge][0] - TIE for index in kept):
+            kept.add(longest)
+    return kept
+
+
+def side_state_runs(cases, edges, run):
+    """({point: {case index: run(case, row, column)}}, kept case indices).
+
+    Every case runs at the probe points. Elsewhere only the cases that were slowest on some edge at some probe
+    point run, since a delay is the slowest case's.
+    """
+    found, kept = {}, set()
+    for point in probe_points():
+        found[point] = {index: run(case, *point) for index, case in enumerate(cases)}
+        kept = slowest_cases(found[point], edges, kept)
+    kept = sorted(kept)
+    for point in table_points():
+        if point not in found:
+            found[point] = {index: run(cases[index], *point) for index in kept}
+    return found, kept
+
+
+def clock_tables(found, kept):
+    """Tables of the slowest run case's delay and slew at each point, and of the kept cases' mean energy."""
+    tables = {key: [[None] * len(LOADS) for _ in SLEWS] for key in ("rise", "fall", "rise_power", "fall_power")}
+    for (row, column), results in found.items():
+        for edge in ("rise", "fall"):
+            tables[edge][row][column] = slowest(result[edge] for result in results.values())
+            tables[f"{edge}_power"][row][column] = mean(results[index][f"{edge}_power"] for index in kept)
+    return tables
 
 
 def store_clock_tables(results, output, tables):
@@ -590,22 +673,19 @@ def clock_group(session, logic, corner):
     """Evaluation and precharge delays, slews and energy from CLK."""
     vdd, results = corner.vdd, {"timing": {}, "energy": {}}
     for output in logic.outputs:
-        states = logic.clock_states(output)
-        tables = {key: [[None] * len(LOADS) for _ in SLEWS] for key in ("rise", "fall", "rise_power", "fall_power")}
-        for (row, slew), (column, load) in itertools.product(enumerate(SLEWS), enumerate(LOADS)):
-            found = {"rise": [], "fall": [], "rise_power": [], "fall_power": []}
-            for levels in states:
-                edge_time, wait = 0.2 + ramp(slew), settle(slew, load)
-                fall_time = edge_time + wait + ramp(slew)
-                rise_window = (edge_time - ramp(slew), fall_time - ramp(slew))
-                fall_window = (fall_time - ramp(slew), fall_time + wait)
-                waves = waves_at(logic, levels)
-                waves["CLK"].edges = [(edge_time, slew), (fall_time, slew)]
-                label = f"CLK to {output} from {state_text(levels)} at slew {slew:g} ns, load {load:g} pF"
-                measures = clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd)
-                record_clock_edges(found, session.run(Trial(waves, load, fall_window[1], measures, label)), rise_window, fall_window, vdd, load)
-            fill_clock_tables(tables, row, column, found)
-        store_clock_tables(results, output, tables)
+        def run(levels, row, column):
+            slew, load = SLEWS[row], LOADS[column]
+            edge_time, wait = 0.2 + ramp(slew), settle(slew, load)
+            fall_time = edge_time + wait + ramp(slew)
+            rise_window = (edge_time - ramp(slew), fall_time - ramp(slew))
+            fall_window = (fall_time - ramp(slew), fall_time + wait)
+            waves = waves_at(logic, levels)
+            waves["CLK"].edges = [(edge_time, slew), (fall_time, slew)]
+            label = f"CLK to {output} from {state_text(levels)} at slew {slew:g} ns, load {load:g} pF"
+            measures = clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd)
+            return clock_edges(session.run(Trial(waves, load, fall_window[1], measures, label)), rise_window, fall_window, vdd, load)
+
+        store_clock_tables(results, output, clock_tables(*side_state_runs(logic.clock_states(output), ("rise", "fall"), run)))
     return results
 
 
@@ -617,28 +697,27 @@ def flip_flop_clock_group(session, logic, corner, output):
 
     # Pair each sampled state with a state at the next fall, so that every one of each is run once
     cases = [(sampled[at % len(sampled)], following[at % len(following)]) for at in range(max(len(sampled), len(following)))]
-    tables = {key: [[None] * len(LOADS) for _ in SLEWS] for key in ("rise", "fall", "rise_power", "fall_power")}
-    for (row, slew), (column, load) in itertools.product(enumerate(SLEWS), enumerate(LOADS)):
-        found = {"rise": [], "fall": [], "rise_power": [], "fall_power": []}
-        for levels, later in cases:
-            sample_time = 0.2 + ramp(QUICK_SLEW)
-            edge_time = sample_time + LOW_PHASE + ramp(slew)
-            wait = settle(slew, load)
-            change_time = edge_time + wait
-            fall_time = change_time + ramp(QUICK_SLEW) + WIDER_BRACKET + ramp(slew)
-            rise_window = (edge_time - ramp(slew), change_time - ramp(QUICK_SLEW))
-            fall_window = (fall_time - ramp(slew), fall_time + wait)
-            waves = waves_at(logic, levels, clock=1)
-            waves["CLK"].edges = [(sample_time, QUICK_SLEW), (edge_time, slew), (fall_time, slew)]
-            for pin in logic.inputs:
-                if later[pin] != levels[pin]:
-                    waves[pin].edges = [(change_time, QUICK_SLEW)]
-            label = f"CLK to {output} from {state_text(levels)}, then {state_text(later)}, at slew {slew:g} ns, load {load:g} pF"
-            measures = clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd)
-            record_clock_edges(found, session.run(Trial(waves, load, fall_window[1], measures, label, clocked=True)),
-                               rise_window, fall_window, vdd, load)
-        fill_clock_tables(tables, row, column, found)
-    store_clock_tables(results, output, tables)
+
+    def run(case, row, column):
+        (levels, later), slew, load = case, SLEWS[row], LOADS[column]
+        sample_time = 0.2 + ramp(QUICK_SLEW)
+        edge_time = sample_time + LOW_PHASE + ramp(slew)
+        wait = settle(slew, load)
+        change_time = edge_time + wait
+        fall_time = change_time + ramp(QUICK_SLEW) + WIDER_BRACKET + ramp(slew)
+        rise_window = (edge_time - ramp(slew), change_time - ramp(QUICK_SLEW))
+        fall_window = (fall_time - ramp(slew), fall_time + wait)
+        waves = waves_at(logic, levels, clock=1)
+        waves["CLK"].edges = [(sample_time, QUICK_SLEW), (edge_time, slew), (fall_time, slew)]
+        for pin in logic.inputs:
+            if later[pin] != levels[pin]:
+                waves[pin].edges = [(change_time, QUICK_SLEW)]
+        label = f"CLK to {output} from {state_text(levels)}, then {state_text(later)}, at slew {slew:g} ns, load {load:g} pF"
+        measures = clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd)
+        values = session.run(Trial(waves, load, fall_window[1], measures, label, clocked=True))
+        return clock_edges(values, rise_window, fall_window, vdd, load)
+
+    store_clock_tables(results, output, clock_tables(*side_state_runs(cases, ("rise", "fall"), run)))
     return results
 
 
@@ -649,21 +728,24 @@ def input_group(session, logic, corner, pin):
         states = logic.input_states(pin, output)
         if not states:
             continue
+
+        def run(levels, row, column):
+            slew, load = SLEWS[row], LOADS[column]
+            clock_time = 0.2 + ramp(QUICK_SLEW)
+            edge_time = clock_time + CLOCK_WAIT + ramp(slew)
+            waves = waves_at(logic, levels)
+            waves["CLK"].edges = [(clock_time, QUICK_SLEW)]
+            waves[pin].edges = [(edge_time, slew)]
+            start = edge_time - ramp(slew)
+            label = f"{pin} to {output} from {state_text(levels)} CLK=1 at slew {slew:g} ns, load {load:g} pF"
+            measures = delay_measures("rise", edge_time, output, 1, start, vdd)
+            values = session.run(Trial(waves, load, edge_time + settle(slew, load), measures, label))
+            return {"rise": (values["rise_delay"] * 1e9, values["rise_slew"] * 1e9)}
+
+        found, _ = side_state_runs(states, ("rise",), run)
         table = [[None] * len(LOADS) for _ in SLEWS]
-        for (row, slew), (column, load) in itertools.product(enumerate(SLEWS), enumerate(LOADS)):
-            found = []
-            for levels in states:
-                clock_time = 0.2 + ramp(QUICK_SLEW)
-                edge_time = clock_time + CLOCK_WAIT + ramp(slew)
-                waves = waves_at(logic, levels)
-                waves["CLK"].edges = [(clock_time, QUICK_SLEW)]
-                waves[pin].edges = [(edge_time, slew)]
-                start = edge_time - ramp(slew)
-                label = f"{pin} to {output} from {state_text(levels)} CLK=1 at slew {slew:g} ns, load {load:g} pF"
-                measures = delay_measures("rise", edge_time, output, 1, start, vdd)
-                values = session.run(Trial(waves, load, edge_time + settle(slew, load), measures, label))
-                found.append((values["rise_delay"] * 1e9, values["rise_slew"] * 1e9))
-            table[row][column] = slowest(found)
+        for (row, column), runs in found.items():
+            table[row][column] = slowest(result["rise"] for result in runs.values())
         results["timing"][output, pin, "rise"] = split(table)
     return results
 
@@ -759,7 +841,7 @@ def sampling(session, logic, corner, levels, pin, clock_slew, pin_slew, offset, 
     return session.run(Trial(waves, load, stop, measures, label, clocked=True))
 
 
-def flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind):
+def flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind, guess=None):
     """The setup or hold of one switch of a flip-flop's input to the CLK fall, from one side state, in ns.
 
     The flip-flop works when the output of the value that it should store rises at the next CLK rise no later than
@@ -769,7 +851,8 @@ def flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin
     old, new = swapped(logic, pin, levels, rising)
     target = new if kind == "setup" else old
     right = next(output for output in logic.outputs if logic.value(output, target))
-    undisturbed = sampling(session, logic, corner, target, pin, clock_slew, pin_slew, None, right)[f"{right}_delay"] * 1e9
+    undisturbed = settled(session, ("sampling", right, tuple(target.items()), clock_slew),
+                          lambda: sampling(session, logic, corner, target, pin, clock_slew, pin_slew, None, right)[f"{right}_delay"] * 1e9)
     deadline = undisturbed + max(PUSH_OUT, PUSH_OUT_SHARE * undisturbed)
 
     def passes(offset):
@@ -778,21 +861,45 @@ def flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin
         return quiet and values[f"{right}_end"] > 0.9 * vdd and values[f"{right}_due"] > DELAY_THRESHOLD * vdd
 
     try:
-        offset = bisect(passes, passing_early=kind == "setup", beyond=False, widest=WIDEST_BRACKET)
+        offset = bisect(passes, passing_early=kind == "setup", beyond=False, widest=WIDEST_BRACKET, guess=offset_guess(guess, kind))
     except CharacteriseError as error:
         raise CharacteriseError(f"{logic.name} {kind} of {pin} at {corner.name}: {error}") from None
     return -offset if kind == "setup" else offset
 
 
-def limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind):
-    """The setup of one swap to the clock's rise, or its hold to the clock's fall, from one side state, in ns."""
+def settled(session, key, run):
+    """A run with nothing switching, made once for each key in a session. It does not depend on the input's slew,
+    and the setup and hold searches from the same state share it."""
+    store = getattr(session, "settled", None)
+    if store is None:
+        return run()
+    if key not in store:
+        store[key] = run()
+    return store[key]
+
+
+def offset_guess(guess, kind):
+    """(offset of the switch from the clock edge, half width) of a guess given as (limit, half width)."""
+    if guess is None:
+        return None
+    value, near = guess
+    return (-value if kind == "setup" else value), near
+
+
+def limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind, guess=None):
+    """The setup of one swap to the clock's rise, or its hold to the clock's fall, from one side state, in ns.
+
+    guess, where given, is (limit, half width): a limit found at a neighbouring table point, about which the
+    search starts with a narrow bracket.
+    """
     if logic.sequential:
-        return flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind)
+        return flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind, guess)
     if kind == "setup":
         def passes(offset):
             return race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)[0]
     else:
-        undisturbed, _ = precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, None)
+        undisturbed, _ = settled(session, ("precharge", tuple(swapped(logic, pin, levels, rising)[0].items()), clock_slew),
+                                 lambda: precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, None))
         slack = max(PUSH_OUT, PUSH_OUT_SHARE * undisturbed)
 
         # A swap passes when the high output falls no earlier than its precharge would take it down
@@ -801,19 +908,50 @@ def limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kin
             return quiet and falls >= undisturbed - slack
 
     try:
-        offset = bisect(passes, passing_early=kind == "setup")
+        offset = bisect(passes, passing_early=kind == "setup", guess=offset_guess(guess, kind))
     except CharacteriseError as error:
         raise CharacteriseError(f"{logic.name} {kind} of {pin} at {corner.name}: {error}") from None
     return -offset if kind == "setup" else offset
 
 
+def constraint_guesses(tables, rising, row, column):
+    """(limit, half width) from which a search at a table point starts, or None for a full search.
+
+    The first edge's table starts with a full search at its first point and moves one slew at a time from there,
+    and its last point is guessed from the other three. The second edge's first point starts from the first
+    edge's, and each of its other points from the first edge's, moved as far as the first points lie apart.
+    """
+    own, other = tables[rising], tables.get(1 - rising)
+    if other is not None and (row, column) == (0, 0):
+        return other[0][0], NEAR
+    if other is not None:
+        return other[row][column] + own[0][0] - other[0][0], CLOSE
+    if (row, column) == (0, 0):
+        return None
+    if row and column:
+        return own[0][1] + own[1][0] - own[0][0], CLOSE
+    return own[0][0], NEAR
+
+
 def constraint_group(session, logic, corner, pin, kind):
-    """Setup of a pair to the clock's rise, or its hold to the fall, for each swap: {(pin, kind, edge): 2 by 2 table}."""
+    """Setup of a pair to the clock's rise, or its hold to the fall, for each swap: {(pin, kind, edge): 2 by 2 table}.
+
+    Where several side states change the outputs, each is searched from its own limits and the most demanding is
+    written.
+    """
     results, states = {"constraint": {}}, logic.race_states(pin)
+    found = [{} for _ in states]
     for rising in (1, 0):
         table = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
+        for at, levels in enumerate(states):
+            found[at][rising] = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
         for (row, clock_slew), (column, pin_slew) in itertools.product(enumerate(CONSTRAINT_SLEWS), repeat=2):
-            table[row][column] = worst(limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind) for levels in states)
+            limits = []
+            for at, levels in enumerate(states):
+                guess = constraint_guesses(found[at], rising, row, column)
+                found[at][rising][row][column] = limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind, guess)
+                limits.append(found[at][rising][row][column])
+            table[row][column] = worst(limits)
         results["constraint"][pin, kind, EDGES[rising]] = table
         if pin not in logic.singles:
             results["constraint"][logic.complement(pin), kind, EDGES[1 - rising]] = table
@@ -946,7 +1084,7 @@ def run_task(task):
     started = time.monotonic()
     corner, cell = CORNERS[task.corner], cell_logic(netlist.cell(task.cell))
     ports = subcircuit_ports(task.netlist, task.cell)
-    session = Session(task.folder, corner, task.netlist, cell, ports)
+    session = Session(task.folder, corner, task.netlist, cell, ports, SEARCH_OPTIONS if task.group == "constraints" else OPTIONS)
     try:
         if task.group == "clock" and cell.sequential:
             results = flip_flop_clock_group(session, cell, corner, task.pin)
@@ -1118,7 +1256,7 @@ def main(argv=None):
         path = Path(args.out) / f"kodal_{corner.name}.lib"
         text = liberty.text(library_group(corner, args.cells, results, widths), "Generated by kodal.characterise; do not edit.")
         netlist.write_text(path, text)
-    except (CharacteriseError, netlist.NetlistError, ValueError) as error:
+    except (CharacteriseError, models.ModelError, netlist.NetlistError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterise: wrote {path} in {time.monotonic() - started:.0f} s", flush=True)

@@ -8,10 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from kodal import balance
+from kodal import balance, models
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def plan():
@@ -236,7 +235,7 @@ def simulate(folder, deck):
 def with_models(deck, corner="tt", vdd=1.8, extra=""):
     """The deck with models, supply and more lines put in after its title, as a run under signoff has them."""
     title, _, body = deck.partition("\n")
-    return "\n".join([title, f'.lib "{MODELS}" {corner}', f".param vdd={vdd}", extra, body])
+    return "\n".join([title, *models.section_lines(corner), f".param vdd={vdd}", extra, body])
 
 
 @pytest.mark.slow

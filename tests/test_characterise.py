@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import characterise, liberty, netlist
+from kodal import characterise, liberty, models, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -249,10 +249,10 @@ def table_entry(pin, related, timing_type, kind, row, column, name="kodal_nand2_
 
 def simulate(tmp_path, body, netlist_path=NETLIST):
     """The printed values of a plain deck at tt, run with one thread."""
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     deck = tmp_path / "check.sp"
-    deck.write_text(f"* second run\n.lib \"{models}\" tt\n.include \"{netlist_path}\"\n.temp 25\n{body}\n.end\n")
+    lines = "\n".join(models.section_lines("tt"))
+    deck.write_text(f"* second run\n{lines}\n.include \"{netlist_path}\"\n.temp 25\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     return {name.lower(): float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+\d.e]+)", done.stdout, re.M)}
 

@@ -1,4 +1,4 @@
-"""Trimmed model library tests"""
+"""Model section tests"""
 
 import re
 import subprocess
@@ -11,41 +11,29 @@ CORNERS = ("tt", "ss", "ff")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_trimmed_section_defines_each_cell_model_once(corner):
-    text = models.trimmed(corner)
-    defined = re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)
-    print(f"section {corner}: {len(text) // 1000} kB, subcircuits {defined}")
-    assert sorted(defined) == sorted(netlist.MODELS)
-    assert ".param MC_MM_SWITCH=0" in text
+def test_section_includes_the_fet_models_and_its_parameters(corner):
+    lines = models.section_lines(corner)
+    print(f"section {corner}: {len(lines)} cards")
+    assert any(line.endswith('continuous/models_fet.spice"') for line in lines)
+    assert any(line.endswith(f'continuous/parameters_fet_{corner}.spice"') for line in lines)
+    assert ".param MC_MM_SWITCH=0" in lines
 
 
 def test_missing_section_fails():
     with pytest.raises(models.ModelError, match="no section nokit"):
-        models.trimmed("nokit")
+        models.section_lines("nokit")
 
 
 def test_missing_library_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(models.ModelError, match="does not exist"):
-        models.trimmed("tt")
+        models.section_lines("tt")
 
 
-def test_missing_model_fails():
-    with pytest.raises(models.ModelError, match="sky130_fd_pr__nfet_nokit 0 times"):
-        models.trimmed("tt", ("sky130_fd_pr__nfet_nokit",))
-
-
-def test_twice_defined_model_fails():
-    block = ".subckt sky130_fd_pr__nfet_01v8 d g s b\n.ends sky130_fd_pr__nfet_01v8\n"
-    with pytest.raises(models.ModelError, match="2 times"):
-        models.subcircuits(block + block, [netlist.NFET])
-
-
-def test_cached_file_is_rewritten_when_changed(tmp_path):
-    path = models.cached("tt", folder=tmp_path)
-    path.write_text("* damaged\n")
-    assert models.cached("tt", folder=tmp_path) == path
-    assert path.read_text() == models.trimmed("tt")
+def test_missing_included_file_fails(tmp_path):
+    (tmp_path / "sky130.lib.spice").write_text(".lib tt\n.include continuous/nokit.spice\n.endl tt\n")
+    with pytest.raises(models.ModelError, match="nokit.spice, which does not exist"):
+        models.section_lines("tt", tmp_path / "sky130.lib.spice")
 
 
 def inverter_values(folder, load_lines):
@@ -65,9 +53,9 @@ def inverter_values(folder, load_lines):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner", CORNERS)
-def test_trimmed_section_simulates_as_the_whole_library(tmp_path, corner):
-    whole = inverter_values(tmp_path / "whole", [f'.lib "{models.library_path()}" {corner}'])
-    trimmed = inverter_values(tmp_path / "trimmed", [f'.include "{models.cached(corner, folder=tmp_path)}"'])
-    print(f"{corner}: whole library {whole}, trimmed {trimmed}")
-    assert len(whole) == 3
-    assert trimmed == whole
+def test_written_out_section_simulates_as_the_library_call(tmp_path, corner):
+    called = inverter_values(tmp_path / "called", [f'.lib "{models.library_path()}" {corner}'])
+    written = inverter_values(tmp_path / "written", models.section_lines(corner))
+    print(f"{corner}: through .lib {called}, written out {written}")
+    assert len(called) == 3
+    assert written == called

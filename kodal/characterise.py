@@ -355,10 +355,10 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
         centre, near = guess
         low, high = centre - near, centre + near
         ends = passes(low), passes(high)
-        for _ in range(STRETCHES):
+        for stretch in range(STRETCHES + 1):
             if ends == (passing_early, not passing_early):
                 return narrowed(passes, passing_early, low, high, max(0, round(math.log2(2 * near / (2 * half_width / 2 ** steps)))))
-            if ends[0] != ends[1]:
+            if ends[0] != ends[1] or stretch == STRETCHES:
                 break
 
             # Move later where the cell still works late in a setup or fails late in a hold, else earlier

@@ -115,6 +115,147 @@ def test_limit_beyond_the_bracket_gives_its_demanding_end(passing_early, end):
     assert characterise.bisect(lambda offset: True, passing_early=passing_early) == end
 
 
+# Searches that start from a neighbouring limit
+
+class CountingLimit:
+    """passes(offset) of a setup or hold whose limit lies at the given offset, counting its runs."""
+
+    def __init__(self, limit, passing_early):
+        self.limit, self.passing_early, self.offsets = limit, passing_early, []
+
+    def __call__(self, offset):
+        self.offsets.append(offset)
+        return offset <= self.limit if self.passing_early else offset >= self.limit
+
+
+@pytest.mark.parametrize("passing_early", [True, False])
+@pytest.mark.parametrize("shift", [0.0, 0.02, -0.02])
+def test_guess_near_the_limit_takes_four_runs(passing_early, shift):
+    limit = 0.2137
+    passes = CountingLimit(limit, passing_early)
+    found = characterise.bisect(passes, passing_early, guess=(limit + shift, characterise.CLOSE))
+    print(f"limit {limit} ns, guess {shift:+} ns off: {found:.4f} ns after {len(passes.offsets)} runs")
+    assert passes(found)
+    assert abs(found - limit) <= RESOLUTION
+    assert len(passes.offsets) == 2 + 2 + 1
+
+
+@pytest.mark.parametrize("passing_early", [True, False])
+@pytest.mark.parametrize("side", [1, -1])
+def test_guess_just_off_the_limit_moves_its_bracket(passing_early, side):
+    limit = -0.3071
+    near = characterise.CLOSE
+    passes = CountingLimit(limit, passing_early)
+
+    # The limit lies just past the bracket's end, on either side
+    found = characterise.bisect(passes, passing_early, guess=(limit - side * (near + 0.001), near))
+    print(f"limit {limit} ns, just past the {'upper' if side > 0 else 'lower'} end: {found:.4f} ns after {len(passes.offsets)} runs")
+    assert passes(found)
+    assert abs(found - limit) <= RESOLUTION
+    assert len(passes.offsets) == 3 + 2 + 1
+
+
+@pytest.mark.parametrize("passing_early", [True, False])
+def test_guess_far_from_the_limit_ends_in_the_full_search(passing_early):
+    limit = 0.41
+    guided, plain = CountingLimit(limit, passing_early), CountingLimit(limit, passing_early)
+    found = characterise.bisect(guided, passing_early, guess=(-0.4, characterise.CLOSE))
+    print(f"limit {limit} ns from a guess at -0.4 ns: {found:.4f} ns after {len(guided.offsets)} runs")
+    assert found == characterise.bisect(plain, passing_early)
+    assert len(guided.offsets) == 2 + characterise.STRETCHES + len(plain.offsets)
+
+
+@pytest.mark.parametrize("passing_early", [True, False])
+def test_guess_of_a_limit_in_the_wrong_sense_fails(passing_early):
+    def passes(offset):
+        return (offset > 0.2) == passing_early
+
+    with pytest.raises(characterise.CharacteriseError, match="works at"):
+        characterise.bisect(passes, passing_early, guess=(0.2, characterise.CLOSE))
+
+
+def test_guesses_follow_the_table_order():
+    first = {1: [[-0.30, -0.40], [-0.35, None]]}
+    assert characterise.constraint_guesses({1: [[None, None], [None, None]]}, 1, 0, 0) is None
+    assert characterise.constraint_guesses(first, 1, 0, 1) == (-0.30, characterise.NEAR)
+    assert characterise.constraint_guesses(first, 1, 1, 1) == (pytest.approx(-0.45), characterise.CLOSE)
+    both = {1: [[-0.30, -0.40], [-0.35, -0.45]], 0: [[-0.25, None], [None, None]]}
+    assert characterise.constraint_guesses(both, 0, 0, 0) == (-0.30, characterise.NEAR)
+    assert characterise.constraint_guesses(both, 0, 1, 1) == (pytest.approx(-0.40), characterise.CLOSE)
+
+
+def test_run_with_nothing_switching_is_made_once():
+    class Holder:
+        settled = {}
+
+    calls = []
+    for _ in range(3):
+        assert characterise.settled(Holder, ("sampling", "Q", 0.05), lambda: calls.append(1) or 0.3) == 0.3
+    assert len(calls) == 1
+
+
+# Side states pruned at the probe points
+
+def delays_run(table):
+    """run(case, row, column) that gives each case's rise and fall delay from a table of {case: (rise, fall)} by point,
+    and counts the runs at each point."""
+    counted = {}
+
+    def run(case, row, column):
+        counted[row, column] = counted.get((row, column), 0) + 1
+        rise, fall = table(case, row, column)
+        return {"rise": (rise, 0.1), "fall": (fall, 0.1), "rise_power": case * 1.0, "fall_power": 0.0}
+
+    return run, counted
+
+
+@pytest.mark.parametrize("cases", [[0, 1], [1, 0]])
+def test_states_slowest_on_either_edge_are_both_kept(cases):
+    def table(case, row, column):
+        return (0.5, 0.4) if case == 0 else (0.4, 0.5)
+
+    run, counted = delays_run(table)
+    found, kept = characterise.side_state_runs(cases, ("rise", "fall"), run)
+    tables = characterise.clock_tables(found, kept)
+    assert sorted(cases[index] for index in kept) == [0, 1]
+    assert tables["rise"][1][3] == (0.5, 0.1) and tables["fall"][3][1] == (0.5, 0.1)
+    assert all(count == 2 for count in counted.values())
+
+
+@pytest.mark.parametrize("gap, kept_count", [(characterise.TIE * 0.9, 1), (characterise.TIE * 1.1, 2)])
+def test_state_within_the_tie_adds_nothing(gap, kept_count):
+    # Case 1 is slowest at the middle probe only, by a hair under or just over the tie
+    def table(case, row, column):
+        return (0.5 + (gap if case == 1 and (row, column) == (2, 2) else 0.0), 0.3)
+
+    run, counted = delays_run(table)
+    found, kept = characterise.side_state_runs([0, 1], ("rise", "fall"), run)
+    assert len(kept) == kept_count
+    assert counted[1, 1] == kept_count
+
+
+def test_energy_is_the_mean_of_the_kept_states():
+    def table(case, row, column):
+        return (0.5 if case == 2 else 0.4, 0.3)
+
+    run, _ = delays_run(table)
+    found, kept = characterise.side_state_runs([0, 1, 2], ("rise", "fall"), run)
+    tables = characterise.clock_tables(found, kept)
+    assert [0, 1, 2][kept[0]] == 2 and len(kept) == 1
+    assert tables["rise_power"][0][0] == 2.0 and tables["rise_power"][1][1] == 2.0
+
+
+@pytest.mark.xfail(reason="listed miss: a side state that is slowest only between the probe points is not run there, "
+                          "so the table gives the kept state's delay at that point", strict=True)
+def test_state_slowest_only_between_probes_sets_the_delay():
+    def table(case, row, column):
+        return (0.6 if case == 1 and (row, column) == (1, 3) else 0.5, 0.3)
+
+    run, _ = delays_run(table)
+    found, kept = characterise.side_state_runs([0, 1], ("rise", "fall"), run)
+    assert characterise.clock_tables(found, kept)["rise"][1][3][0] == 0.6
+
+
 # Flip-flop setup and hold search
 
 class StubFlipFlop:
@@ -266,6 +407,25 @@ def instance(name, levels, clock, loads):
     ports = " ".join(nodes.get(port, {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}.get(port)) for port in netlist.cell("kodal_nand2_1").ports)
     lines.append(f"x{name} {ports} kodal_nand2_1")
     return lines
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name, pin, kind", [("kodal_nand2_1", "A", "hold"), ("kodal_dff_1", "D", "setup")])
+def test_guided_search_matches_a_plain_bisection(tmp_path, name, pin, kind):
+    logic = characterise.cell_logic(netlist.cell(name))
+    path = netlist_of(name)
+    corner, slew = characterise.CORNERS["tt"], characterise.CONSTRAINT_SLEWS[1]
+    session = characterise.Session(tmp_path, corner, path, logic, characterise.subcircuit_ports(path, name), characterise.SEARCH_OPTIONS)
+    try:
+        levels = logic.race_states(pin)[0]
+        plain = characterise.limit(session, logic, corner, pin, levels, 1, slew, slew, kind)
+
+        # Start two steps away, as a guess from another table point would
+        guided = characterise.limit(session, logic, corner, pin, levels, 1, slew, slew, kind, (plain + 2 * RESOLUTION, characterise.CLOSE))
+    finally:
+        session.close()
+    print(f"{name} {kind} of {pin}: plain bisection {plain:.4f} ns, guided search {guided:.4f} ns")
+    assert abs(guided - plain) <= RESOLUTION
 
 
 @pytest.mark.slow

@@ -99,6 +99,59 @@ Findings R1 to R12
        flip-flops' rows run in the same bench. kodal_dff_1's pass, and kodal_dffs_1's stand on
        ``signoff/pending``.
 
+Findings R13 to R17
+-------------------
+
+One reviewer read the changed plan after the first three cells and reported five more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Yosys's ``dfflibmap`` has no synchronous-set type, so the kodal twin turns SET_B into a mux on D, a gate
+       input without a complement that the dual-rail expansion refuses.
+     - Blocks the mission
+     - Legalise the registers to ``$_SDFF_PN1_`` before abc and map that type onto kodal_dffs_1 with techmap.
+     - Build step 9, a test that every kodal_dffs_1 of the twin has SET_B on its pin and that no gate reads SET_B.
+       Pending as ``kodal:spec:twin_*``.
+   * - R14
+     - Measured costs put the core library's CI run far past 120 core-minutes on two cores.
+     - Blocks the mission
+     - Targets derived from 120 core-minutes: characterisation at most 1.0 core-minute for each cell and corner, a
+       balance cycle ten times cheaper, a three-cell CI run of at most 20 minutes on two cores, and every stage
+       timed on two cores by each step that adds cells or runs.
+     - The stage table and the forecast in doc/characterisation.rst, made on a clean clone pinned to two cores.
+       Where a target is missed, it stands on ``signoff/pending`` with its figure.
+   * - R15
+     - In a domino chain a gate's inputs rise after the edge that starts its evaluation, so a setup to CLK rising
+       fails on that edge and passes on the next one even where capture fails.
+     - Breaks a requirement
+     - No setup of a gate input to CLK rising. Paths close at the capturing flip-flop's sampling fall, or at a
+       check of the gate input against the CLK fall that ends its evaluation.
+     - Build step 4, which drops the gates' setup_rising arcs from Liberty, and ``tests/test_timing_chain.py``,
+       which closes a chain at the flip-flop's sampling fall. kodal_nand2_1 still carries setup_rising today.
+   * - R16
+     - A bit row of the round register is at least 44 um wide, so kit taps at its ends leave devices more than
+       15 um from a tap (LU.2, LU.3).
+     - Breaks a requirement
+     - Tap pairs between cells at most 28 um apart, at the same x in every row, or well ties inside the cells. The
+       routed block's tap scheme must serve the slice too.
+     - Build step 5 (the routed block, ``kodal:routed``) and build step 8 (the slice, ``kodal:spec:slice_*``),
+       through Magic's full rules in the ``routed`` check and the slice's DRC.
+   * - R17
+     - A flip-flop, an AOI22, a NAND2 and the setup do not fit into the 2.5 ns high phase at ss by sizing alone.
+     - Degrades a figure
+     - A small clocked sense stage as the main candidate for speed, the duty cycle as a design freedom, and the ss
+       clock that the measured path reaches recorded against 200 MHz.
+     - The handoff bench with the register's own path once the slice exists, and the pending row
+       ``plan:speed:ss_200mhz`` until 200 MHz at ss is met.
+
 Cases of the second review
 --------------------------
 

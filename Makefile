@@ -7,8 +7,11 @@ JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
 CONFIG := signoff/kodal.toml
 
-# Report wall and processor time of each heavy step, children included
-TIMED = /usr/bin/time -f "time: $@ took %e s wall, %U s user, %S s system"
+# Report wall and processor time of each heavy step, children included, where GNU time is installed
+TIMED = $(if $(wildcard /usr/bin/time),/usr/bin/time -f "time: $@ took %e s wall, %U s user, %S s system")
+
+# Python package with its test extra, installed again whenever its description changes
+INSTALLED := build/.installed
 
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/cdl/%.cdl)
@@ -20,16 +23,20 @@ SOURCES := $(wildcard kodal/*.py kodal/cells/*.py)
 
 .PHONY: all check test signoff views clean
 
-all: $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG)
+all: $(INSTALLED) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	mkdir -p $(@D) && touch $@
 
 # Schematic and layout
-build/cdl/%.cdl: $(SOURCES)
+build/cdl/%.cdl: $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m kodal.netlist --out build/cdl $*
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(SOURCES) | $(INSTALLED)
 	$(TIMED) $(PYTHON) -m kodal.layout --out build/gds $*
 
-build/lef/%.lef: $(GDS) $(SOURCES)
+build/lef/%.lef: $(GDS) $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m kodal.lef --gds build/gds --out build/lef $(CELLS)
 
 # Extraction, after LVS against the committed schematic
@@ -37,10 +44,10 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(LEF)
 	$(TIMED) $(SIGNOFF) extract $(CONFIG) $*
 
 # Characterisation, one corner at a time with the whole pool
-build/lib/kodal_%.lib: $(EXTRACTED) $(LEF) $(SOURCES)
+build/lib/kodal_%.lib: $(EXTRACTED) $(LEF) $(SOURCES) | $(INSTALLED)
 	$(TIMED) $(PYTHON) -m kodal.characterise --corner $* --jobs $(JOBS) --out build/lib $(CELLS)
 
-build/verilog/%.v: build/lib/kodal_tt.lib $(SOURCES)
+build/verilog/%.v: build/lib/kodal_tt.lib $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m kodal.verilog --lib build/lib/kodal_tt.lib --out build/verilog $*
 
 # Committed views, refreshed from build/
@@ -50,7 +57,7 @@ views: all
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-test:
+test: $(INSTALLED)
 	$(TIMED) $(PYTHON) -m pytest -q
 
 signoff: all

@@ -8,7 +8,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kodal.toml
 
 # Report wall and processor time of each heavy step, children included, where GNU time is installed
-TIMED = $(if $(wildcard /usr/bin/time),/usr/bin/time -f "time: $@ took %e s wall, %U s user, %S s system")
+comma := ,
+TIMED = $(if $(wildcard /usr/bin/time),/usr/bin/time -f "time: $@ took %e s wall$(comma) %U s user$(comma) %S s system")
 
 # Python package with its test extra, installed again whenever its description changes
 INSTALLED := build/.installed

@@ -145,7 +145,7 @@ def input_waves(plan):
                     continue
                 rise = plan.cycle_start(at) + INPUT_RISE
                 fall = plan.cycle_start(at) + PERIOD / 2 + INPUT_RELEASE
-                points += [f"{rise:.4g}n 0", f"{rise + INPUT_EDGE:.4g}n {{vdd}}", f"{fall:.4g}n {{vdd}}", f"{fall + INPUT_EDGE:.4g}n 0"]
+                points += [f"{rise:.6g}n 0", f"{rise + INPUT_EDGE:.6g}n {{vdd}}", f"{fall:.6g}n {{vdd}}", f"{fall + INPUT_EDGE:.6g}n 0"]
             waves[pin] = points
     return waves
 
@@ -168,7 +168,7 @@ def charge_lines(source):
 
 
 def find(name, node, time):
-    return f"meas tran {name} find v({node}) at={time:.4g}n"
+    return f"meas tran {name} find v({node}) at={time:.6g}n"
 
 
 def cell_lines(name):
@@ -203,7 +203,7 @@ def cell_lines(name):
         for end, time in (("from", start + PERIOD / 4), ("to", start + PERIOD / 2 - SETTLED)):
             measures.append(find(f"{prefix}_evaluation{number}_{end}", charge_node(supply), time))
         for place, (rail, time) in enumerate(discharged_rails(cell, plan, at)):
-            measures.append(f"meas tran {prefix}_rail{number}_{place} find v(x{prefix}.{rail}) at={time:.4g}n")
+            measures.append(f"meas tran {prefix}_rail{number}_{place} find v(x{prefix}.{rail}) at={time:.6g}n")
             rails.append(f"{prefix}_rail{number}_{place}")
     measures += ["* Highest discharged rail, and the swing margin", f"let {prefix}_highest_rail = {rails[0]}"]
     for rail in rails[1:]:

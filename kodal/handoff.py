@@ -57,7 +57,7 @@ def waves():
             for cycle, vector in enumerate(VECTORS):
                 if vector[index] == wanted:
                     rise, fall = cycle_start(cycle) + INPUT_RISE, clock_fall(cycle) + INPUT_RELEASE
-                    points += [f"{rise:.4g}n 0", f"{rise + INPUT_EDGE:.4g}n {{vdd}}", f"{fall:.4g}n {{vdd}}", f"{fall + INPUT_EDGE:.4g}n 0"]
+                    points += [f"{rise:.6g}n 0", f"{rise + INPUT_EDGE:.6g}n {{vdd}}", f"{fall:.6g}n {{vdd}}", f"{fall + INPUT_EDGE:.6g}n 0"]
             found[name] = points
     return found
 
@@ -90,15 +90,15 @@ def deck():
     for cycle in range(1, len(VECTORS)):
         sample = clock_fall(cycle) - SAMPLE_BEFORE_FALL
         for node in ("q1", "q1_n", "q2", "q2_n"):
-            lines.append(f"meas tran {node}_{cycle} find v({node}) at={sample:.4g}n")
+            lines.append(f"meas tran {node}_{cycle} find v({node}) at={sample:.6g}n")
     lines += ["", "* Capture race at each CLK fall: stage 1 output rising, driver output falling"]
     for path, drivers, flop in PATHS:
         for cycle, value in expected(path).items():
             fall = clock_fall(cycle - 1)
             stage = "qc" if value else "qd"
             driver = drivers[0] if value else drivers[1]
-            lines.append(f"meas tran {path}_latch_{cycle} when v({flop}.{stage})=$&half rise=1 td={fall:.4g}n")
-            lines.append(f"meas tran {path}_release_{cycle} when v({driver})=$&half fall=1 td={fall:.4g}n")
+            lines.append(f"meas tran {path}_latch_{cycle} when v({flop}.{stage})=$&half rise=1 td={fall:.6g}n")
+            lines.append(f"meas tran {path}_release_{cycle} when v({driver})=$&half fall=1 td={fall:.6g}n")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 # Lines of an ngspice log that make a run worthless
 TROUBLE = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted|no such command|^\s*error|"
-                     r"unable to open|undefined parameter|could not find a valid modelname", re.I | re.M)
+                     r"unable to open|undefined parameter|could not find a valid modelname|non-increasing PWL", re.I | re.M)
 
 
 def trouble(text):

@@ -1,5 +1,6 @@
 """Balance bench"""
 
+import itertools
 import math
 import os
 import re
@@ -39,6 +40,18 @@ def test_inputs_return_to_zero_while_clk_is_low():
             start = found.cycle_start(cycle)
             assert start < rise and low < start + balance.PERIOD, pin
             assert fall > start + balance.PERIOD / 2, pin
+
+
+def test_inputs_of_a_long_schedule_keep_increasing():
+    # Four pairs give 258 cycles, which run past 1 us, where four significant digits no longer place an edge
+    vectors = tuple(itertools.product((0, 1), repeat=4))
+    cyclic = [vectors[at] for at in balance.de_bruijn(len(vectors))]
+    pairs = tuple((pin, f"{pin}_N") for pin in ("A1", "A2", "B1", "B2"))
+    long = balance.Schedule("kodal_aoi22_1", pairs, vectors, tuple(cyclic[-balance.WARM_UP:] + cyclic))
+    assert long.stop > 1000
+    for pin, points in balance.input_waves(long).items():
+        times = [float(point.split()[0].rstrip("n")) for point in points]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), pin
 
 
 # NED and NSD against energies worked out on paper

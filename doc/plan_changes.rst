@@ -101,6 +101,30 @@ falling, since an evaluated gate loses its value to a swap at any time before it
 static timing restarts the delay at every gate of a chain that evaluates in one phase. doc/characterisation.rst
 describes the model.
 
+Characterisation
+----------------
+
+The plan holds every transient to a 10 ps maximum step and loads the models in about 9 s a session. The
+characteriser instead takes signoff's own tolerances (gear integration, ``reltol = 1e-3``, ``chgtol = 1e-16`` and
+``trtol = 0.15``) with a 0.25 ns maximum step, so that the truncation error sets the step at the edges. Against runs
+at a fixed 2 ps step, delays moved by at most 0.5 ps and slews by at most 2.3 ps. Constraint searches take
+``trtol = 1``, which found the same limits as 0.15 in a third less time. Each session includes the files of the
+corner's model section as ``signoff`` does, which loads in a few tenths of a second, where ``.lib`` took 7 to 9 s.
+
+Every charge comes from a capacitor that integrates the source's current, so that energies and capacitances no
+longer depend on the step. A delay table runs every side state at five probe points and elsewhere only the states
+that were slowest at one of them, and its energy is the mean over those states, not over all of them. A constraint
+search starts from a narrow bracket about a limit already found at a neighbouring table point.
+doc/characterisation.rst gives the figures.
+
+Balance study
+-------------
+
+The plan's single deck with every cell in one transient is split into one deck for each cell, which the command
+``python3 -m kodal.balance run`` runs side by side under ``signoff``, since the figures of all cells must come from
+one bench named ``balance``. The energy of a cycle comes from charge integrators in the deck, read with ``meas ...
+find``, not from ``.meas integ``, and the step stays at 10 ps. doc/balance.rst describes the method.
+
 Build and CI
 ------------
 

@@ -24,16 +24,16 @@ module kodal_dff_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.3187, 0.8176);
-        (CLK => Q_N) = (0.3463, 0.8473);
+        (CLK => Q) = (0.3187, 0.8177);
+        (CLK => Q_N) = (0.3462, 0.8473);
         $setup(posedge D, negedge CLK, -0.3125);
         $setup(negedge D, negedge CLK, -0.2969);
-        $hold(negedge CLK, posedge D, 0.6094);
-        $hold(negedge CLK, negedge D, 0.6094);
+        $hold(negedge CLK, posedge D, 0.5938);
+        $hold(negedge CLK, negedge D, 0.5781);
         $setup(posedge D_N, negedge CLK, -0.2969);
         $setup(negedge D_N, negedge CLK, -0.3125);
-        $hold(negedge CLK, posedge D_N, 0.6094);
-        $hold(negedge CLK, negedge D_N, 0.6094);
+        $hold(negedge CLK, posedge D_N, 0.5781);
+        $hold(negedge CLK, negedge D_N, 0.5938);
     endspecify
 
 endmodule

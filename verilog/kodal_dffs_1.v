@@ -25,20 +25,20 @@ module kodal_dffs_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.3219, 0.8086);
-        (CLK => Q_N) = (0.3551, 0.8511);
+        (CLK => Q) = (0.3217, 0.8088);
+        (CLK => Q_N) = (0.3549, 0.8514);
         $setup(posedge D, negedge CLK, -0.3594);
-        $setup(negedge D, negedge CLK, -0.3438);
-        $hold(negedge CLK, posedge D, 0.7500);
-        $hold(negedge CLK, negedge D, 0.7500);
-        $setup(posedge D_N, negedge CLK, -0.3438);
+        $setup(negedge D, negedge CLK, -0.3281);
+        $hold(negedge CLK, posedge D, 0.7344);
+        $hold(negedge CLK, negedge D, 0.7344);
+        $setup(posedge D_N, negedge CLK, -0.3281);
         $setup(negedge D_N, negedge CLK, -0.3594);
-        $hold(negedge CLK, posedge D_N, 0.7500);
-        $hold(negedge CLK, negedge D_N, 0.7500);
+        $hold(negedge CLK, posedge D_N, 0.7344);
+        $hold(negedge CLK, negedge D_N, 0.7344);
         $setup(posedge SET_B, negedge CLK, -0.2500);
         $setup(negedge SET_B, negedge CLK, -0.3594);
-        $hold(negedge CLK, posedge SET_B, 0.5625);
-        $hold(negedge CLK, negedge SET_B, 0.7031);
+        $hold(negedge CLK, posedge SET_B, 0.5312);
+        $hold(negedge CLK, negedge SET_B, 0.6875);
     endspecify
 
 endmodule

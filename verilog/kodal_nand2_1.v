@@ -21,13 +21,13 @@ module kodal_nand2_1 (
     assign Y_N = CLK & A & B;
 
     specify
-        (CLK => Y) = (0.9905, 0.8026);
+        (CLK => Y) = (0.9905, 0.8025);
         (A_N => Y) = 0.8573;
-        (B => Y) = 0.5308;
-        (B_N => Y) = 0.3585;
-        (CLK => Y_N) = (0.9082, 0.5830);
-        (A => Y_N) = 0.8019;
-        (B => Y_N) = 0.4964;
+        (B => Y) = 0.5309;
+        (B_N => Y) = 0.3587;
+        (CLK => Y_N) = (0.9082, 0.5831);
+        (A => Y_N) = 0.8020;
+        (B => Y_N) = 0.4966;
         $setup(posedge A, posedge CLK, -0.4844);
         $setup(negedge A, posedge CLK, -0.4531);
         $hold(negedge CLK, posedge A, 0.3125);

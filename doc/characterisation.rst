@@ -309,13 +309,14 @@ How each figure is measured
    * - figure
      - how it is measured
    * - delay
-     - in every side state that makes the edge, the longest one is written, because a delay must hold for the
-       slowest state that the arc allows
+     - the longest over the side states that run at the point, because a delay must hold for the slowest state
+       that the arc allows; every side state runs at the five probe points, and elsewhere the states that were
+       slowest at one of them
    * - slew
      - the slew of that same slowest state
    * - rise_power, fall_power
      - supply energy over the evaluation or the precharge, less the standing current over the same window and less
-       half the load's C V\ :sup:`2`, as a mean over the side states
+       half the load's C V\ :sup:`2`, as a mean over the side states that run at every point
    * - capacitance
      - charge delivered by the pin's source over a 0.05 ns ramp, over the swing; rise_capacitance is the mean of a
        rise in precharge and a rise during evaluation, fall_capacitance of a fall in precharge
@@ -344,6 +345,40 @@ from -0.5 to +0.5 ns about the clock edge. Where that does not bracket the limit
 the gate fails at both ends, or works only on the wrong side, the run stops with an error. The rise_constraint of a pin is the swap in which that pin rises, so the
 rise_constraint of A and the fall_constraint of A_N come from the same runs. Of the side states in which the swap
 changes the outputs, the most demanding limit is written.
+
+Only the first point of a constraint table is searched from the bracket about the clock edge. The others start
+from a narrow bracket about a limit already found, and halve it down to the same 15.6 ps step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table point
+     - starts from
+     - half width
+   * - first edge, first point
+     - the bracket about the clock edge
+     - 0.5, 1.5 or 3 ns
+   * - first edge, one slew moved
+     - the first point's limit
+     - 125 ps
+   * - first edge, both slews moved
+     - the sum of the two neighbours less the first point
+     - 31 ps
+   * - second edge, first point
+     - the first edge's limit at that point
+     - 125 ps
+   * - second edge, other points
+     - the first edge's limit at that point, moved as far as the two edges' first points lie apart
+     - 31 ps
+
+Where the cell works, or fails, at both ends of a narrow bracket, the bracket moves by its own width towards the
+limit, up to three times, and then the full search follows. A full search in the 1.5 ns bracket ends on a 47 ps
+step, so a limit that the library stated from there can now move by up to 47 ps towards the less demanding side.
+At tt a scan of kodal_dff_1's hold of D falling, at both slews of 0.28 ns, failed at 0.575 ns and passed from
+0.580 ns on, where the new table gives 0.578 ns and the old one gave 0.609 ns. A scan of kodal_nand2_1's setup of A
+rising, at slews of 0.05 and 0.28 ns, passed up to a swap 0.645 ns after the edge and failed from 0.650 ns on, where
+the new table gives -0.641 ns and the old one gave -0.609 ns. Each search takes the run with nothing switching from
+a store that the searches of one session share, since it does not depend on the input's slew.
 
 A flip-flop works when, at the next CLK rise, the output of the value that it should store passes half the supply
 no later than it does with nothing switching, plus 5 ps or 5% of that delay, ends above 90% of the supply, and the
@@ -391,10 +426,18 @@ group of arcs.
      - ``.../pins``
      - pin capacitances and leakage
 
-Each session loads the models once, which takes about 7 s, and then runs its transients by altering the PWL
-sources and load capacitors. A session runs ngspice in pipe mode, so that the bisection can choose each next run
-from the last one. Every run folder holds a ``.spiceinit`` with ``set num_threads=1``, the deck ``cell.sp`` and the
-session log ``session.log``. The maximum time step is 10 ps.
+Each session loads the models once and then runs its transients by altering the PWL sources and load capacitors.
+It includes the files of the corner's section of ``sky130.lib.spice`` one by one, as ``signoff`` does, which takes a
+few tenths of a second, where the same section through ``.lib`` took 7 to 9 s. A session runs ngspice in pipe mode,
+so that the bisection can choose each next run from the last one. Every run folder holds a ``.spiceinit`` with
+``set num_threads=1``, the deck ``cell.sp`` and the session log ``session.log``.
+
+The truncation error sets the time step at the edges, and 0.25 ns bounds it between them. Delay, slew and energy
+runs take the tolerances of ``signoff``'s own runs: gear integration, ``reltol = 1e-3``, ``chgtol = 1e-16`` and
+``trtol = 0.15``. Against runs at a fixed 2 ps step, at tt at the four corners of the table, delays lay within 0.5 ps
+and slews within 2.3 ps at maximum steps from 0.05 to 0.5 ns. Constraint sessions take ``trtol = 1``, which found
+the same twelve limits of kodal_nand2_1 and kodal_dff_1 at tt as ``trtol = 0.15`` did, in a third less time. Each charge comes from a 1 pF capacitor that a current-controlled current source fills with the source's
+current, so energies and capacitances do not depend on the step.
 
 When something is wrong
 -----------------------
@@ -443,6 +486,16 @@ of their own. They compare CLK to Y, and CLK to Q at the rise and at the fall, a
 Liberty value within 10%. The others check that the gate works with A swapping just before its stated setup and
 fails just after it, that it keeps its value with A swapping just after its stated hold and loses it just before,
 and that kodal_dff_1 stores D switching just before its stated setup and not just after it.
+
+With a stub simulator they also check the guided search (a limit inside the narrow bracket in four runs, one just
+past either end after one move, and a far one through the full search to the plain bisection's value), the order
+of the guesses, the shared runs with nothing switching, and the pruning of side states: two states that are
+slowest on different edges are both kept in either order, a state a hair under the 1 ps tie adds nothing and one
+just over it is kept, and the energy is the kept states' mean. A state that is slowest only between the probe
+points is not run there, and a test that asks for its delay stands as a listed miss. Two slow tests compare a
+guided search with a plain bisection of the same arc in ngspice, for kodal_nand2_1's hold of A and kodal_dff_1's
+setup of D. ``tests/test_models.py`` checks that the written-out model section simulates exactly as the ``.lib``
+call at tt, ss and ff, and that a missing library, section or file stops the run.
 
 The tests read the committed views in ``lib/`` and ``verilog/``. To test views that you have just built elsewhere,
 set ``KODAL_VIEWS`` to the folder that holds their ``lib/`` and ``verilog/``. A cell that the views do not hold yet

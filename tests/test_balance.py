@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import balance, models
+from kodal import balance, characterise, models, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -303,3 +303,41 @@ def test_bench_energies_match_a_run_at_a_fifth_of_the_step(tmp_path):
           f"{balance.MAX_STEP_PS} ps and {balance.ned(energies[2]):.5f} at 2 ps")
     assert worst < 0.05
     assert balance.ned(energies[balance.MAX_STEP_PS]) == pytest.approx(balance.ned(energies[2]), abs=0.0005)
+
+
+def four_input_tree(sizes=None):
+    """A schematic-level four-input stage on the shared core, Y_N = A1 & A2 | B1 & B2, for timing the bench.
+
+    Its tree is the plain DCVSL one, with a precharged inner node on each series pair, and is not balanced.
+    """
+    sizes = netlist.SIZES | (sizes or {})
+    n, p, w = netlist.NFET, netlist.PFET, sizes["tree"]
+    tree = [
+        netlist.Device("M1", n, "TB", "A1", "T1", w), netlist.Device("M2", n, "T1", "A2", "TS", w),
+        netlist.Device("M3", n, "TB", "B1", "T2", w), netlist.Device("M4", n, "T2", "B2", "TS", w),
+        netlist.Device("M5", n, "TA", "A1_N", "T3", w), netlist.Device("M6", n, "TA", "A2_N", "T3", w),
+        netlist.Device("M7", n, "T3", "B1_N", "TS", w), netlist.Device("M8", n, "T3", "B2_N", "TS", w),
+        netlist.Device("PT1", p, "T1", "CLKD", "VPWR", w), netlist.Device("PT2", p, "T2", "CLKD", "VPWR", w),
+        netlist.Device("PT3", p, "T3", "CLKD", "VPWR", w),
+    ]
+    pins = ["A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "B2", "B2_N"]
+    return netlist.Cell("kodal_aoi22_1", pins, ["Y", "Y_N"], netlist.dycml_core(sizes) + tree, "stand-in for timing the bench")
+
+
+@pytest.mark.slow
+def test_four_input_tree_runs_through_all_256_transitions(tmp_path, monkeypatch):
+    monkeypatch.setitem(netlist.CELLS, "kodal_aoi22_1", four_input_tree)
+    monkeypatch.setitem(characterise.FUNCTIONS, "kodal_aoi22_1", {"Y": "CLK & (A1_N | A2_N) & (B1_N | B2_N)",
+                                                                 "Y_N": "CLK & (A1 & A2 | B1 & B2)"})
+    found = balance.schedule("kodal_aoi22_1")
+    (tmp_path / "cell.cdl").write_text(netlist.cdl(netlist.cell("kodal_aoi22_1")))
+    before = os.times()
+    log = simulate(tmp_path, with_models(balance.deck("kodal_aoi22_1"), extra='.include "cell.cdl"'))
+    after = os.times()
+    seconds = after.children_user + after.children_system - before.children_user - before.children_system
+    figures = balance.figures(log, balance.read_raw(tmp_path / balance.RAW_FILE), "kodal_aoi22_1", 1.8)
+    print(f"four-input tree at tt: {len(found.transitions)} transitions over {found.stop:g} ns in {seconds:.1f} core-seconds, "
+          f"{seconds / len(found.sequence):.3f} a cycle; NED {figures['aoi22_1_ned']:.4f}, "
+          f"integration error {figures['integration_error_pct']:.4f}%")
+    assert len(found.transitions) == 256
+    assert figures["integration_error_pct"] < 0.5

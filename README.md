@@ -34,9 +34,11 @@ needs and does not ship.
     make            # builds the library into build/
     make check      # unit tests, then signoff run signoff/kodal.toml
 
-`make` writes the schematics, layouts, LEF, extracted netlists, Liberty files at tt, ss and ff, and Verilog
-models into `build/`. `make views` copies them over the committed views in `cdl/`, `lef/`, `lib/` and `verilog/`,
-which sign-off requires to equal the rebuilt ones.
+`make` first installs the Python package with its test extra (`pip install -e ".[test]"`), and then writes the
+schematics, layouts, LEF, extracted netlists, Liberty files at tt, ss and ff, and Verilog models into `build/`.
+`make check` installs the package too, so either command works on a fresh machine. `make views` copies the built
+views over the committed ones in `cdl/`, `lef/`, `lib/` and `verilog/`, which sign-off requires to equal the
+rebuilt ones.
 
 ## Sign-off
 

@@ -28,10 +28,6 @@ LOAD_FF = 3.0
 WARM_UP = 2
 MAX_STEP_PS = 10
 
-# Charge integrators: 1 pF, so that a node at 1 mV holds 1 fC
-CHARGE_FARAD = 1e-12
-CHARGE_LEAK_OHM = 1e12
-
 RAW_FILE = "balance.raw"
 DECKS = Path("benches/balance")
 
@@ -156,17 +152,6 @@ def output_stage(name):
     return cell.device("NY").width, cell.device("NY").length, cell.device("PY").width, cell.device("PY").length
 
 
-def charge_node(source):
-    return f"q_{source.lower()}"
-
-
-def charge_lines(source):
-    """A CCCS and a capacitor that integrate the source's current into v(q_SOURCE), in units of CHARGE_FARAD."""
-    node = charge_node(source)
-    return [f"F{source}_CHARGE 0 {node} {source} 1", f"C{source}_CHARGE {node} 0 {CHARGE_FARAD:g}",
-            f"R{source}_CHARGE {node} 0 {CHARGE_LEAK_OHM:g}", f".ic v({node})=0"]
-
-
 def find(name, node, time):
     return f"meas tran {name} find v({node}) at={time:.6g}n"
 
@@ -187,11 +172,11 @@ def cell_lines(name):
     lines.append(f"x{prefix} {' '.join(nodes[port] for port in cell.ports)} {name}")
     lines += [f"C{pin} {nodes[pin]} 0 {LOAD_FF:g}f" for pin in cell.outputs]
     lines += ["", "* Charge drawn from the supply and delivered by each input, integrated by the simulator"]
-    lines += [line for source in [supply, *sources.values()] for line in charge_lines(source)]
+    lines += [line for source in [supply, *sources.values()] for line in runs.charge_lines(source)]
 
     measures = ["* Supply charge at each cycle's rising edge"]
     for at in range(WARM_UP, len(plan.sequence) + 1):
-        measures.append(find(f"{prefix}_charge_at{at}", charge_node(supply), plan.cycle_start(at)))
+        measures.append(find(f"{prefix}_charge_at{at}", runs.charge_node(supply), plan.cycle_start(at)))
     measures.append("* Input charge, evaluation current and discharged rails of each measured cycle")
     rails = []
     for number, at in plan.cycles:
@@ -199,9 +184,9 @@ def cell_lines(name):
         for index, (true, false) in enumerate(plan.pairs):
             pin = true if vector[index] else false
             for end, time in (("from", start + INPUT_RISE), ("to", start + PERIOD / 2)):
-                measures.append(find(f"{prefix}_input{number}_{pin.lower()}_{end}", charge_node(sources[pin]), time))
+                measures.append(find(f"{prefix}_input{number}_{pin.lower()}_{end}", runs.charge_node(sources[pin]), time))
         for end, time in (("from", start + PERIOD / 4), ("to", start + PERIOD / 2 - SETTLED)):
-            measures.append(find(f"{prefix}_evaluation{number}_{end}", charge_node(supply), time))
+            measures.append(find(f"{prefix}_evaluation{number}_{end}", runs.charge_node(supply), time))
         for place, (rail, time) in enumerate(discharged_rails(cell, plan, at)):
             measures.append(f"meas tran {prefix}_rail{number}_{place} find v(x{prefix}.{rail}) at={time:.6g}n")
             rails.append(f"{prefix}_rail{number}_{place}")
@@ -276,18 +261,18 @@ def measures(text, plan):
                            f"vectors need {count} transitions")
     values = {}
     for number, at in plan.cycles:
-        values[f"supply{number}"] = (found[f"charge_at{at + 1}"] - found[f"charge_at{at}"]) * CHARGE_FARAD
+        values[f"supply{number}"] = (found[f"charge_at{at + 1}"] - found[f"charge_at{at}"]) * runs.CHARGE_FARAD
         ends = [found.get(f"evaluation{number}_{end}") for end in ("from", "to")]
         if None in ends:
             raise BalanceError(f"{plan.cell}: the run gave no evaluation charge of cycle {number}")
-        values[f"evaluation{number}"] = (ends[1] - ends[0]) * CHARGE_FARAD / ((PERIOD / 4 - SETTLED) * 1e-9)
+        values[f"evaluation{number}"] = (ends[1] - ends[0]) * runs.CHARGE_FARAD / ((PERIOD / 4 - SETTLED) * 1e-9)
         vector = plan.sequence[at]
         for index, (true, false) in enumerate(plan.pairs):
             pin = (true if vector[index] else false).lower()
             ends = [found.get(f"input{number}_{pin}_{end}") for end in ("from", "to")]
             if None in ends:
                 raise BalanceError(f"{plan.cell}: the run gave no charge of input {pin} in cycle {number}")
-            values[f"input{number}_{pin}"] = (ends[1] - ends[0]) * CHARGE_FARAD
+            values[f"input{number}_{pin}"] = (ends[1] - ends[0]) * runs.CHARGE_FARAD
     values |= {key: value for key, value in found.items() if key.startswith("rail")}
     return values
 

@@ -12,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import liberty, models, netlist
+from . import liberty, models, netlist, runs
 CELL_HEIGHT = 5.44
 
 
@@ -81,12 +81,6 @@ CONSTRAINT_TYPES = {
     False: {"setup": "setup_rising", "hold": "hold_falling"},
     True: {"setup": "setup_falling", "hold": "hold_falling"},
 }
-
-# Charge integrators. Each source's current is mirrored into a capacitor, which the simulator integrates by its
-# own method, so that a charge stays right however far the step grows between edges. The resistor gives the node
-# the DC path that an operating point needs, and loses under 1e-7 of a run's charge.
-CHARGE_FARAD = 1e-12
-CHARGE_LEAK_OHM = 1e12
 
 # How far a CLK edge may lie from where it was due, ns
 CLOCK_TOLERANCE = 0.002
@@ -437,26 +431,15 @@ def delay_measures(name, trigger, output, edge, after, vdd):
     ]
 
 
-def charge_node(source):
-    return f"q_{source}"
-
-
-def charge_lines(source):
-    """A capacitor that integrates the source's current, so that v(q_SOURCE) x CHARGE_FARAD is its charge since 0."""
-    node = charge_node(source)
-    return [f"f{source}_charge 0 {node} {source} 1", f"c{source}_charge {node} 0 {CHARGE_FARAD:g}",
-            f"r{source}_charge {node} 0 {CHARGE_LEAK_OHM:g}", f".ic v({node})=0"]
-
-
 def charge_measures(name, source, start, end):
-    node = charge_node(source)
+    node = runs.charge_node(source)
     return [f"{name}_from find v({node}) at={start:.6g}n", f"{name}_to find v({node}) at={end:.6g}n",
             f"{name}_standing find i({source}) at={end:.6g}n"]
 
 
 def drawn_charge(values, name, start, end):
     """Charge from a source over a window, less its standing current, in coulombs."""
-    charge = (values[f"{name}_to"] - values[f"{name}_from"]) * CHARGE_FARAD
+    charge = (values[f"{name}_to"] - values[f"{name}_from"]) * runs.CHARGE_FARAD
     return -(charge - values[f"{name}_standing"] * (end - start) * 1e-9)
 
 
@@ -495,7 +478,7 @@ class Session:
             *(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in self.sources),
             *(f"c{pin.lower()} {pin.lower()} 0 1f" for pin in logic.outputs),
             f"xcell {' '.join(nodes)} {logic.name}",
-            *(line for source in ["vvpwr", *(f"v{pin.lower()}" for pin in self.sources)] for line in charge_lines(source)),
+            *(line for source in ["vvpwr", *(f"v{pin.lower()}" for pin in self.sources)] for line in runs.charge_lines(source)),
             ".end",
         ]
         (self.folder / "cell.sp").write_text("\n".join(lines) + "\n")
@@ -744,8 +727,8 @@ def input_group(session, logic, corner, pin):
 
         found, _ = side_state_runs(states, ("rise",), run)
         table = [[None] * len(LOADS) for _ in SLEWS]
-        for (row, column), runs in found.items():
-            table[row][column] = slowest(result["rise"] for result in runs.values())
+        for (row, column), results_at in found.items():
+            table[row][column] = slowest(result["rise"] for result in results_at.values())
         results["timing"][output, pin, "rise"] = split(table)
     return results
 

@@ -5,9 +5,27 @@ import os
 import re
 from pathlib import Path
 
+# Charge integrators: 1 pF, so that a node at 1 mV holds 1 fC. The resistor gives the node the DC path that an
+# operating point needs, and loses under 1e-7 of a run's charge.
+CHARGE_FARAD = 1e-12
+CHARGE_LEAK_OHM = 1e12
+
 # Lines of an ngspice log that make a run worthless
 TROUBLE = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted|no such command|^\s*error|"
                      r"unable to open|undefined parameter|could not find a valid modelname|non-increasing PWL", re.I | re.M)
+
+
+def charge_node(source):
+    return f"q_{source.lower()}"
+
+
+def charge_lines(source):
+    """A CCCS and a capacitor that integrate the source's current, so that v(q_SOURCE) x CHARGE_FARAD is the charge
+    that it has carried since the run began. The simulator integrates it by its own method, so the charge stays
+    right however far the step grows between edges."""
+    source, node = source.lower(), charge_node(source)
+    return [f"f{source}_charge 0 {node} {source} 1", f"c{source}_charge {node} 0 {CHARGE_FARAD:g}",
+            f"r{source}_charge {node} 0 {CHARGE_LEAK_OHM:g}", f".ic v({node})=0"]
 
 
 def trouble(text):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import balance, characterise, models, netlist
+from kodal import balance, characterise, models, netlist, runs
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -69,18 +69,18 @@ def run_text(found, charges, inputs=1e-15, evaluation=-4e-7, margin=120.0):
     """ngspice's output for a run in which each cycle draws the given supply charge, in C."""
     lines, total = [], 0.0
     for number, at in found.cycles:
-        lines.append(f"nand2_1_charge_at{at}              = {total / balance.CHARGE_FARAD:.9e}")
+        lines.append(f"nand2_1_charge_at{at}              = {total / runs.CHARGE_FARAD:.9e}")
         start = total + evaluation * (balance.PERIOD / 4 - balance.SETTLED) * 1e-9
         lines.append(f"nand2_1_evaluation{number}_from    = {0.0:.9e}")
-        lines.append(f"nand2_1_evaluation{number}_to      = {start / balance.CHARGE_FARAD - total / balance.CHARGE_FARAD:.9e}")
+        lines.append(f"nand2_1_evaluation{number}_to      = {start / runs.CHARGE_FARAD - total / runs.CHARGE_FARAD:.9e}")
         vector = found.sequence[at]
         for index, (true, false) in enumerate(found.pairs):
             pin = (true if vector[index] else false).lower()
             lines.append(f"nand2_1_input{number}_{pin}_from     = {0.0:.9e}")
-            lines.append(f"nand2_1_input{number}_{pin}_to       = {-inputs / balance.CHARGE_FARAD:.9e}")
+            lines.append(f"nand2_1_input{number}_{pin}_to       = {-inputs / runs.CHARGE_FARAD:.9e}")
         lines.append(f"nand2_1_rail{number}_0              = 6.000000e-01")
         total -= charges[number]
-    lines.append(f"nand2_1_charge_at{len(found.sequence)}              = {total / balance.CHARGE_FARAD:.9e}")
+    lines.append(f"nand2_1_charge_at{len(found.sequence)}              = {total / runs.CHARGE_FARAD:.9e}")
     lines += ["nand2_1_highest_rail = 6.000000e-01", f"nand2_1_swing_margin_mv = {margin:.6e}"]
     return "\n".join(lines) + "\n"
 
@@ -273,11 +273,11 @@ def test_charge_node_and_trapezoid_agree_on_a_known_pulse(tmp_path):
     # A triangle of 1 mA peak and 1 ns base holds 0.5 pC
     deck = "\n".join([
         "* known pulse", "ipulse 0 node pwl(0 0 1n 0 1.5n 1m 2n 0 5n 0)", "vsense node sense 0", "rload sense 0 1k",
-        *balance.charge_lines("vsense"), ".tran 10p 5n 0 100p", ".control", "set filetype=ascii", "run", "write pulse.raw i(vsense)",
+        *runs.charge_lines("vsense"), ".tran 10p 5n 0 100p", ".control", "set filetype=ascii", "run", "write pulse.raw i(vsense)",
         "meas tran before find v(q_vsense) at=0.5n", "meas tran after find v(q_vsense) at=3n", ".endc", ".end", ""])
     log = simulate(tmp_path, deck)
     ends = [float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)[1]) for name in ("before", "after")]
-    integrated = (ends[1] - ends[0]) * balance.CHARGE_FARAD
+    integrated = (ends[1] - ends[0]) * runs.CHARGE_FARAD
     time, columns = balance.read_raw(tmp_path / "pulse.raw")
     summed = balance.trapezoid(time, columns["i(vsense)"], 0.5e-9, 3e-9)
     print(f"known pulse 0.5 pC: charge node {integrated:.6e} C, trapezoid {summed:.6e} C")

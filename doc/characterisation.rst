@@ -504,40 +504,196 @@ is skipped.
 CI stage times
 --------------
 
-These times come from ``bash .ci/run`` on a clean clone, on a machine with 8 cores, with the three cells
-kodal_nand2_1, kodal_dff_1 and kodal_dffs_1 in the library. The Makefile wraps each heavy step in
-``/usr/bin/time``, whose user and system times include every ngspice child.
+These times come from ``env HOME= bash .ci/run`` on clean clones of commit 6ac2619, once pinned to two cores with
+``taskset -c 0,1`` and once on all eight cores of the same machine, with the three cells kodal_nand2_1,
+kodal_dff_1 and kodal_dffs_1 in the library. The Makefile wraps each heavy step in ``/usr/bin/time``, whose user
+and system times include every ngspice child. Core-minutes are those of the two-core run.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - wall time
+     - 2 cores, wall
+     - 8 cores, wall
      - core-minutes
-   * - Python package install
-     - 9 s
-     - 0.1
-   * - schematic, layout, LEF and extraction
-     - 8 s
-     - 0.1
+   * - Python package install, schematic, layout, LEF and extraction
+     - 27 s
+     - 26 s
+     - 0.3
    * - characterisation at tt, ss and ff
-     - 427 s (163, 142 and 122 s)
-     - 37.6 (13.3, 12.6 and 11.7)
+     - 469 s (145, 173 and 152 s)
+     - 212 s (67, 91 and 55 s)
+     - 15.1
    * - unit tests
-     - 48 s
-     - 0.8
+     - 144 s
+     - 132 s
+     - 2.4
    * - ``signoff run``: checks, the balance and handoff benches with 90 mismatch samples, and two faults
-     - 260 s
-     - 24.8
+     - 531 s
+     - 144 s
+     - 17.1
    * - whole CI run
-     - 755 s
-     - 63.6
+     - 1170 s (19.5 minutes)
+     - 514 s
+     - 35.0
 
-Runs on the same machine differ by about a quarter, as other work shares its cores.
+Before these changes, on commit 318e108, ``make`` alone took 10.3 minutes and 53 core-minutes on the same eight
+cores. The whole CI run on two cores had been recorded at 52 minutes, a figure that was not run again here.
+Within ``signoff run`` on two cores, the checks took spec 483 s, arcs 238 s, logic 98 s, abutment 66 s, faults 45 s
+and drc 16 s, side by side.
 
-Characterisation costs about 4 core-minutes for each cell and corner, against the 1.2 that the plan's budget
-allowed. Of each session, about 7 s goes on loading the models. The constraint groups are the longest, above all
-kodal_dffs_1's, since each limit takes eight or more runs of a bisection. Eleven cells at three corners would need
-about 140 core-minutes, which on a 2-core machine is over an hour. The cuts that the budget needs therefore fall on
-the constraint groups, for example by bisecting only the side state that limits, and on the clock groups' side
-states.
+Cost of a cell
+--------------
+
+The cost of each cell and corner is the sum of its groups' times in the two-core run, where each group ran alone on
+one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt
+     - ss
+     - ff
+     - core-minutes for each corner
+   * - kodal_nand2_1
+     - 75 s
+     - 77 s
+     - 79 s
+     - 1.3
+   * - kodal_dff_1
+     - 68 s
+     - 74 s
+     - 77 s
+     - 1.2
+   * - kodal_dffs_1
+     - 143 s
+     - 175 s
+     - 146 s
+     - 2.6
+
+Over the three corners the groups took these times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - clock
+     - input
+     - constraints
+     - pins
+   * - kodal_nand2_1
+     - 65 s
+     - 74 s
+     - 86 s
+     - 6 s
+   * - kodal_dff_1
+     - 146 s
+     - none
+     - 65 s
+     - 8 s
+   * - kodal_dffs_1
+     - 287 s
+     - none
+     - 164 s
+     - 13 s
+
+The balance bench runs each cell's deck in 4.4 s (kodal_nand2_1, 18 cycles), 2.8 s (kodal_dff_1, 6 cycles) and
+3.5 s (kodal_dffs_1, 6 cycles) at tt on one core, of which loading the models and the DC sweeps take 0.7, 1.2 and
+1.6 s. A simulated cycle of a cell therefore costs 0.20, 0.28 and 0.32 core-seconds, against about 3.3 in the
+single deck that held every cell at a 2 ps step. A handoff run takes 5.0 s at tt, against about 17 s before.
+
+Targets
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - measured
+     - status
+   * - characterisation at most 1.0 core-minute for each cell and corner
+     - 1.3, 1.2 and 2.6 core-minutes for kodal_nand2_1, kodal_dff_1 and kodal_dffs_1
+     - missed, on ``signoff/pending`` as ``plan:budget:characterisation``
+   * - a balance cycle at least ten times cheaper than 3.3 core-seconds
+     - 0.20 to 0.32 core-seconds
+     - met
+   * - the same 30 mismatch samples of the handoff bench, no longer and no finer than needed
+     - 93 runs of 5.0 s at tt, every crossing within 1 ps of a 2 ps run
+     - met
+   * - a three-cell CI run of at most 20 minutes on two cores
+     - 19.5 minutes
+     - met
+   * - a four-input tree through 256 transitions at one corner
+     - 56 core-seconds at tt for a schematic-level stand-in, 0.22 a cycle (``tests/test_balance.py``,
+       ``test_four_input_tree_runs_through_all_256_transitions``)
+     - timed
+
+No row, corner, sample count, table size or limit was reduced. The cost came down in these steps, each measured at
+tt on eight cores for the three cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - core-minutes at tt
+   * - before
+     - 18.1
+   * - models loaded in a few tenths of a second instead of 7 to 9 s
+     - 15.1
+   * - signoff's tolerances with a 0.05 ns maximum step, charge integrators, side states pruned at probe points,
+       constraint searches from neighbouring limits
+     - 7.4
+   * - constraint sessions at ``trtol = 1``, a 0.25 ns maximum step, shared runs of nothing switching, narrow brackets
+       that move towards the limit
+     - 4.7
+
+What was tried and is not enough for the 1.0 target: a coarser truncation tolerance for delay runs moved slews by
+up to 4.9 ps (1.7%), and a maximum step of 0.5 ns instead of 0.05 ns saved only about a tenth, because the edges
+and not the quiet stretches cost the time. A flip-flop's clock run spends about a quarter of its time points on the
+sampling edge that sets up its state, and chaining several cases in one run, so that each case after the first
+needs no such edge, is the next cut to try. ngspice's ``stop`` and ``resume`` did not carry a run on after a change
+of tolerance, so a run cannot be coarse before the measured edge and fine after it.
+
+Forecast for the core library
+-----------------------------
+
+The forecast scales the measured costs. The new cells' costs are estimates from their pins and side states, and
+the routed block, slice and twins come from the flow's own figures on this kind of machine, so the table is a
+guide and not a measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - basis
+     - core-minutes
+   * - characterisation of eleven cells at three corners
+     - 1.3 for each two-input gate and corner, 2.0 for a three-input one, 2.7 for a four-input one, 1.2 and 2.6
+       for the flip-flops, 0.5 for kodal_rx_1
+     - 59
+   * - balance bench
+     - 0.22 core-seconds a cycle: 18 cycles for a two-input gate, 66 for a three-input one, 258 for a four-input
+       one, and 6 for a flip-flop, at three corners
+     - 9
+   * - handoff bench with the register's path
+     - 93 runs of 5 s, half again for the register's path
+     - 12
+   * - ``signoff``'s own checks of eleven cells
+     - arcs and logic by input pins (53 against 9 today), abutment by pairs up to its cap, the rest by cells
+     - 48
+   * - routed block, slice and both twins with their checks
+     - three OpenROAD-flow-scripts runs of a small block and their DRC and LVS, the slice's checks and study runs
+     - 25
+   * - build, extraction and unit tests
+     - as today, with more cells
+     - 4
+   * - whole core library
+     -
+     - about 157
+
+That is over the 120 core-minutes of an hour on two cores, and stands on ``signoff/pending`` as
+``plan:budget:core_library``. ``signoff``'s own share, its checks, the benches it runs and the routed check, comes
+to about 75 core-minutes, under the hour on its own. Dropping the gates' setup to CLK rising, which the timing model asks for
+(finding R15), removes about a sixth of a gate's characterisation, and the flip-flops' clock groups are the largest
+single part left.

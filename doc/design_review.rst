@@ -52,11 +52,11 @@ Findings R1 to R12
      - kodal_nand2_1 is sized on its extracted netlist at tt, ss and ff. C1 is two fingers of 0.62 um at
        L = 1.9 um, the shortest on a 0.1 um grid that keeps the margin at every corner (L = 1.8 um gave 99 mV at
        ff). The output pfet is wide and the output nfet long (L = 0.6 um), so the stage switches on a smaller
-       swing. In ``signoff run signoff/kodal.toml`` the margins are 129, 150 and 101.6 mV at tt, ss and ff, with the
+       swing. In ``signoff run signoff/kodal.toml`` the margins are 129, 150 and 101.4 mV at tt, ss and ff, with the
        bench's inputs held 0.5 ns past the CLK fall, which leaves TS charged. kodal_dff_1's least margin is 116 mV.
        kodal_dffs_1 has 171 and 233 mV at tt and ff, and at ss its stage 1 does not latch in the bench, which
        stands on ``signoff/pending``.
-     - The locked row ``nand2_1_swing_margin`` at every corner, printed by ``benches/balance.sp``, and the
+     - The locked row ``nand2_1_swing_margin`` at every corner, printed by the balance bench, and the
        ``logic`` check at ff.
    * - R7
      - Layout faults break LVS, so ``signoff extract`` fails in the fault's build.

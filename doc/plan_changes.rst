@@ -129,8 +129,8 @@ Build and CI
 ------------
 
 The plan's budget table is corrected with the stage times that CI measured for three cells, kodal_nand2_1,
-kodal_dff_1 and kodal_dffs_1, recorded in doc/characterisation.rst. The rows for eleven cells scale the measured
-cost per cell and corner, and are estimates until those cells exist.
+kodal_dff_1 and kodal_dffs_1, on a clean clone pinned to two cores, recorded in doc/characterisation.rst with the
+forecast for the core library.
 
 .. list-table::
    :header-rows: 1
@@ -138,23 +138,21 @@ cost per cell and corner, and are estimates until those cells exist.
    * - stage
      - plan, core-minutes
      - measured for three cells, core-minutes
-     - eleven cells, scaled, core-minutes
    * - build and extraction
      - 4
-     - 0.1
-     - about 1
+     - 0.3
    * - characterisation at three corners
      - 40
-     - 37.6
-     - about 140
+     - 15.1
+   * - unit tests
+     -
+     - 2.4
    * - ``signoff run``: checks, benches and faults
      - 90
-     - 24.8
-     - not scaled, since the slice, the twins and the power-up bench are not built
+     - 17.1
    * - whole CI run
      - about 150
-     - 63.6
-     -
+     - 35.0, in 19.5 minutes on two cores
 
-Characterisation alone would overrun the plan's total on a 2-core machine, so it is the first place to cut, as
-finding R4 of the review foresaw.
+The forecast for the eleven core cells with the routed block, the slice and the twins is about 157 core-minutes,
+over the 120 of an hour on two cores, and characterisation is still the largest part of it.

@@ -504,8 +504,9 @@ is skipped.
 CI stage times
 --------------
 
-These times come from ``env HOME= bash .ci/run`` on clean clones of commit 6ac2619, once pinned to two cores with
-``taskset -c 0,1`` and once on all eight cores of the same machine, with the three cells kodal_nand2_1,
+These times come from ``env HOME= bash .ci/run`` on clean clones, of commit 6ac2619 pinned to two cores with
+``taskset -c 0,1`` and of commit d66b57e, which adds only rows of ``signoff/pending``, on all eight cores of the same
+machine, with the three cells kodal_nand2_1,
 kodal_dff_1 and kodal_dffs_1 in the library. The Makefile wraps each heavy step in ``/usr/bin/time``, whose user
 and system times include every ngspice child. Core-minutes are those of the two-core run.
 

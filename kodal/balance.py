@@ -54,7 +54,8 @@ class Schedule:
 
     @property
     def supply(self):
-        return f"vpwr_{self.figure}"
+        """The source that feeds the cell."""
+        return f"V{self.figure.upper()}"
 
     @property
     def transitions(self):
@@ -163,7 +164,7 @@ def cell_lines(name):
     nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "CLK": "clk"}
     nodes |= {pin: pin.lower() for pin in [*cell.inputs, *cell.outputs]}
     nodes |= {pin: "vpwr" for pin in cell.inputs if not any(pin in pair for pair in plan.pairs)}
-    supply = f"V{prefix.upper()}"
+    supply = plan.supply
     lines = [f"{supply} vpwr 0 {{vdd}}"]
     sources = {}
     for pin, points in input_waves(plan).items():
@@ -224,9 +225,8 @@ def deck(name):
               "dc VSTAGE $&stage_from $&stage_to 1m", "let stage_high = 0.9 * v(stage_supply)[0]",
               "meas dc stage_switch when v(stage_out)=$&stage_high fall=1",
               'set stage_switch = "$&stage_switch"', ""]
-    supply = f"V{plan.figure.upper()}"
     lines += ["* Keep the supply current for the second integration", "set filetype=ascii", "run",
-              f"write {RAW_FILE} i({supply.lower()})", ""]
+              f"write {RAW_FILE} i({plan.supply.lower()})", ""]
     lines += measures + [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -338,9 +338,9 @@ def trapezoid(time, values, start, stop):
 def integration_error(raw, values, plan):
     """Largest difference, in percent, between the .meas supply charge of a cycle and a trapezoid sum of the raw current."""
     time, columns = raw
-    current = columns.get(f"i(v{plan.figure})")
+    current = columns.get(f"i({plan.supply.lower()})")
     if current is None:
-        raise BalanceError(f"the raw file has no i(v{plan.figure})")
+        raise BalanceError(f"the raw file has no i({plan.supply.lower()})")
     worst = 0.0
     for number, at in plan.cycles:
         start = plan.cycle_start(at) * 1e-9

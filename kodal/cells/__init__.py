@@ -1,5 +1,9 @@
 """kodal cell layouts"""
 
-from . import dff_1, dffs_1, nand2_1
+import functools
 
-CELLS = {nand2_1.NAME: nand2_1.draw, dff_1.NAME: dff_1.draw, dffs_1.NAME: dffs_1.draw}
+from .. import gates
+from . import dff_1, dffs_1, gate
+
+CELLS = {name: functools.partial(gate.draw, name) for name in gates.GATES}
+CELLS |= {dff_1.NAME: dff_1.draw, dffs_1.NAME: dffs_1.draw}

@@ -3,7 +3,8 @@
 import functools
 
 from .. import netlist, template
-from ..layout import Canvas, LayoutError
+from ..canvas import Canvas
+from ..pcells import LayoutError
 from ..pcells import Shapes, cut_row, fet_chain, fingers, poly_contact, via_pad, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS

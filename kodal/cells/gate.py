@@ -28,6 +28,10 @@ SEARCH_LIMIT = 200000
 VIA_PAD = value("via_size") / 2 + value("met1_via_enclosure_end")
 VIA_APART = 2 * VIA_PAD + value("met1_space")
 
+# Placement grid of the crossings, and how many steps of it a crossing may lie outside its row 1 wiring
+GRID = 0.005
+CROSSING_REACH = 600
+
 # Row 1 tracks that a node may take to its precharge pfet; track 3 carries CLKD along the whole row
 NODE_TRACKS = (2, 4)
 
@@ -543,47 +547,45 @@ def draw_crossings(canvas, tree, latch, foot):
     canvas.met2_cell(min(places) - half, 0.03, max(places) + half, 0.17)
     canvas.add(1, via_stack(ts_x, foot.drain_y))
 
-    # TA and TB within the latch's cross-coupling tracks
-    for net, track, (low, high) in (("TA", 2, latch.ta), ("TB", 4, latch.tb)):
-        x = place_crossing(canvas, net, track, low, high, (low + high) / 2)
-        crossings[net] = Crossing(x, track)
-
-    # Inner nodes on a free row 1 track beside their pfet's contact
-    taken = {2: [latch.ta], 4: [latch.tb]}
+    # TA and TB on their cross-coupling tracks, then every inner node beside its pfet's contact
+    reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
+    taken = {2: [("TA", latch.ta[0] - reach, latch.ta[1] + reach)], 4: [("TB", latch.tb[0] - reach, latch.tb[1] + reach)]}
+    crossings["TA"] = cross(canvas, "TA", latch.ta, (2,), taken, clearance)
+    crossings["TB"] = cross(canvas, "TB", latch.tb, (4,), taken, clearance)
     for node, places in latch.contacts.items():
         if node in ("TA", "TB"):
             continue
-        contact = places[0]
-        crossings[node] = node_crossing(canvas, node, contact, taken, clearance)
+        crossing = cross(canvas, node, (places[0], places[0]), NODE_TRACKS, taken, clearance)
+        canvas.strip(1, places[0], TRACKS[crossing.row_track] - 0.085, LATCH_BOTTOM + 0.1)
+        canvas.mcon(1, places[0], crossing.row_track)
+        crossings[node] = crossing
     return crossings
 
 
-def place_crossing(canvas, net, track, low, high, start):
-    """Reserve the met2 of a crossing that lands on a row 1 track, the whole height of row 0 below it."""
-    x = canvas.free_place(f"the {net} crossing", lambda x: crossing_shapes(x, track), low, high, start)
-    canvas.reserved.add(crossing_shapes(x, track))
-    return x
+def cross(canvas, net, target, tracks, taken, clearance):
+    """The crossing of a net nearest its row 1 wiring from low to high, on the first of the tracks with room.
 
-
-def node_crossing(canvas, node, contact, taken, clearance):
-    """A node's crossing at its pfet's contact, or the nearest free x, and the row 1 track that joins them."""
+    A crossing outside that span takes met1 along its row 1 track to it, clear of other nets on that track.
+    """
+    low, high = target
     reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
-    for track in NODE_TRACKS:
-        for offset in sorted((step * 0.005 for step in range(-400, 401)), key=abs):
-            x = contact + offset
-            low, high = min(x, contact), max(x, contact)
-            if any(low - clearance < other_high and other_low < high + clearance for other_low, other_high in taken[track]):
+    middle = (low + high) / 2
+    inside = sorted((low + step * GRID for step in range(round((high - low) / GRID) + 1)), key=lambda x: abs(x - middle))
+    outside = [x for step in range(1, CROSSING_REACH + 1) for x in (low - step * GRID, high + step * GRID)]
+    for track in tracks:
+        for x in inside + outside:
+            start, stop = min(x, low) - reach, max(x, high) + reach
+            if any(start - clearance < other_high and other_low < stop + clearance
+                   for other, other_low, other_high in taken[track] if other != net):
                 continue
             if not canvas.clear_of_met2(crossing_shapes(x, track)):
                 continue
             canvas.reserved.add(crossing_shapes(x, track))
-            taken[track].append((low - reach, high + reach))
-            canvas.strip(1, contact, TRACKS[track] - 0.085, LATCH_BOTTOM + 0.1)
-            canvas.mcon(1, contact, track)
-            if abs(x - contact) > 1e-9:
-                canvas.track(1, track, low, high)
+            taken[track].append((net, start, stop))
+            if x < low - 1e-9 or x > high + 1e-9:
+                canvas.track(1, track, min(x, low), max(x, high))
             return Crossing(x, track)
-    raise LayoutError(f"{canvas.name}: no room for the crossing of {node} beside its pfet at x = {contact:g}")
+    raise LayoutError(f"{canvas.name}: no room for the {net} crossing near x = {low:g} to {high:g}")
 
 
 def crossing_shapes(x, track, bottom=None):

@@ -266,9 +266,17 @@ def check(gate):
                 raise GateError(f"{gate.name}: the pin {pin} is given twice")
     if sorted(gate.net(pin) for pin in gate.tree.pins) != sorted(gate.pins):
         raise GateError(f"{gate.name}: the pins {', '.join(gate.tree.pins)} of the tree do not map onto {', '.join(gate.pins)}")
+    reached = set()
     for levels in valid_vectors(gate):
-        if discharged(gate, levels) is None:
+        rail = discharged(gate, levels)
+        if rail is None:
             raise GateError(f"{gate.name}: at {describe(levels)} no path joins TS to either rail")
+        reached.add(rail)
+
+    # Refuse a gate that never discharges one rail, whose output would stay low
+    for rail in RAILS:
+        if rail not in reached:
+            raise GateError(f"{gate.name}: no valid vector joins TS to {rail}, so {gate.stages[rail]} never rises")
     for rail in RAILS:
         terms = products(gate, rail)
         for levels in all_levels(gate):

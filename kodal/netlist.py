@@ -1,11 +1,12 @@
 """Cell device lists"""
 
 import dataclasses
+import functools
 import os
 import tempfile
 from pathlib import Path
 
-from . import rules
+from . import gates, rules
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
@@ -145,13 +146,14 @@ SIZES = {
 }
 
 
-def dycml_core(sizes):
-    """Precharge, latch, foot, current source and clock buffer shared by every gate.
+def dycml_core(sizes, stages=None):
+    """Precharge, latch, foot, current source, clock buffer and output stages shared by every gate.
 
     The precharge pfets are long, so that a gate's outputs fall late enough after CLK for a flip-flop's stage 1
-    to latch them.
+    to latch them. stages maps each rail to the output that its inverter drives.
     """
     n, p = NFET, PFET
+    rail = {output: name for name, output in (stages or {"TA": "Y", "TB": "Y_N"}).items()}
     return [
         Device("P1", p, "TA", "CLKD", "VPWR", sizes["precharge"], sizes["precharge_length"]),
         Device("P2", p, "TB", "CLKD", "VPWR", sizes["precharge"], sizes["precharge_length"]),
@@ -164,36 +166,43 @@ def dycml_core(sizes):
         Device("PCB", p, "CLKB", "CLK", "VPWR", sizes["clock_p"]),
         Device("NCD", n, "CLKD", "CLKB", "VGND", sizes["delay_n"]),
         Device("PCD", p, "CLKD", "CLKB", "VPWR", sizes["delay_p"]),
-        Device("NY", n, "Y", "TA", "VGND", sizes["output_n"], sizes["output_n_length"]),
-        Device("PY", p, "Y", "TA", "VPWR", sizes["output_p"]),
-        Device("NYN", n, "Y_N", "TB", "VGND", sizes["output_n"], sizes["output_n_length"]),
-        Device("PYN", p, "Y_N", "TB", "VPWR", sizes["output_p"]),
+        Device("NY", n, "Y", rail["Y"], "VGND", sizes["output_n"], sizes["output_n_length"]),
+        Device("PY", p, "Y", rail["Y"], "VPWR", sizes["output_p"]),
+        Device("NYN", n, "Y_N", rail["Y_N"], "VGND", sizes["output_n"], sizes["output_n_length"]),
+        Device("PYN", p, "Y_N", rail["Y_N"], "VPWR", sizes["output_p"]),
     ]
 
 
-def nand2_1(sizes=None):
-    """kodal_nand2_1: Y = !(A & B) on TA, Y_N = A & B on TB.
+def oriented(branch, inner):
+    """The branch with its drain towards the rails and its source towards TS.
 
-    The tree has one shared node TM and its mirror TD. Whatever the inputs, one of the two joins the
-    discharging rail and the other the rail that stays high, and both are precharged with the rails,
-    so every vector discharges a rail, one node of equal size and TS.
+    The layout flips branches to share diffusion along a chain, so the schematic takes its own orientation and
+    stays the same whatever the drawing does. Between two inner nodes the one listed first is the drain.
     """
-    sizes = SIZES | (sizes or {})
-    n, p, w = NFET, PFET, sizes["tree"]
-    tree = [
-        Device("MA", n, "TB", "A", "TM", w),
-        Device("MAN", n, "TA", "A_N", "TM", w),
-        Device("MB", n, "TM", "B", "TS", w),
-        Device("MBN", n, "TA", "B_N", "TS", w),
-        Device("MDA", n, "TA", "A", "TD", w),
-        Device("MDAN", n, "TB", "A_N", "TD", w),
-        Device("MDB", n, "TD", "VGND", "TS", w),
-        Device("MDBN", n, "TB", "VGND", "TS", w),
-        Device("PM", p, "TM", "CLKD", "VPWR", sizes["node_precharge"]),
-        Device("PD", p, "TD", "CLKD", "VPWR", sizes["node_precharge"]),
-    ]
-    about = "dual-rail NAND2 and AND2 in dynamic current mode logic"
-    return Cell("kodal_nand2_1", ["A", "A_N", "B", "B_N"], ["Y", "Y_N"], dycml_core(sizes) + tree, about)
+    rank = {net: (0, 0) for net in gates.RAILS} | {net: (1, at) for at, net in enumerate(inner)} | {gates.FOOT: (2, 0)}
+    if rank[branch.drain] > rank[branch.source]:
+        return dataclasses.replace(branch, drain=branch.source, source=branch.drain)
+    return branch
+
+
+def gate_cell(name, sizes=None):
+    """A gate of the family from its description in gates.GATES.
+
+    The branches come in name order and the node precharge pfets in the order of the tree's nodes, so that the
+    schematic does not change when the layout reorders a chain.
+    """
+    if name not in gates.GATES:
+        raise NetlistError(f"kodal has no gate {name}")
+    gate = gates.check(gates.GATES[name])
+    sizes = SIZES | gate.drive | (sizes or {})
+
+    # Tree branches on the cell's pin names
+    branches = sorted((oriented(branch, gate.tree.inner) for branch in gate.branches()), key=lambda branch: branch.name)
+    tree = [Device(branch.name, NFET, branch.drain, branch.gate, branch.source, sizes["tree"]) for branch in branches]
+
+    # Precharge of each inner node
+    tree += [Device(pfet, PFET, node, "CLKD", "VPWR", sizes["node_precharge"]) for pfet, node in gate.tree.nodes]
+    return Cell(name, list(gate.pins), list(gate.outputs), dycml_core(sizes, gate.stages) + tree, gate.about)
 
 
 def flip_flop_stages(sizes, tree_one, tree_two_inputs):
@@ -279,7 +288,7 @@ def dffs_1(sizes=None):
     return Cell("kodal_dffs_1", ["D", "D_N", "SET_B"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)
 
 
-CELLS = {"kodal_nand2_1": nand2_1, "kodal_dff_1": dff_1, "kodal_dffs_1": dffs_1}
+CELLS = {name: functools.partial(gate_cell, name) for name in gates.GATES} | {"kodal_dff_1": dff_1, "kodal_dffs_1": dffs_1}
 
 
 def cell(name, sizes=None):
@@ -296,14 +305,21 @@ def main(argv=None):
     parser.add_argument("--out", default="build/cdl", help="folder for CELL.cdl")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
+
+    # Build every schematic before writing any, so that a bad cell leaves no view behind
     try:
-        for name in args.cells:
-            path = Path(args.out) / f"{name}.cdl"
-            write_cdl(cell(name), path)
-            print(f"netlist: wrote {path}")
-    except NetlistError as error:
+        texts = {name: cdl(cell(name)) for name in args.cells}
+    except (NetlistError, gates.GateError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1
+    for name, text in texts.items():
+        path = Path(args.out) / f"{name}.cdl"
+        try:
+            write_text(path, text)
+        except OSError as error:
+            print(f"netlist: cannot write {path}: {error.strerror}", file=sys.stderr)
+            return 1
+        print(f"netlist: wrote {path}")
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import netlist
+from kodal import gates, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,8 +31,9 @@ def test_cdl_lines_carry_kit_models_and_sizes():
     assert len(re.findall(r"(?m)^X", text)) == len(nand2().devices)
 
 
-def test_committed_schematic_is_current():
-    assert (ROOT / "cdl/kodal_nand2_1.cdl").read_text() == netlist.cdl(nand2())
+@pytest.mark.parametrize("name", list(netlist.CELLS))
+def test_committed_schematic_is_current(name):
+    assert (ROOT / "cdl" / f"{name}.cdl").read_text() == netlist.cdl(netlist.cell(name))
 
 
 def test_unknown_model_fails():
@@ -60,13 +61,77 @@ def test_unknown_cell_fails():
 
 def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
     def broken(sizes=None):
-        cell = netlist.nand2_1(sizes)
+        cell = netlist.gate_cell("kodal_nand2_1", sizes)
         cell.devices[0] = dataclasses.replace(cell.devices[0], model="nokit__nfet")
         return cell
 
     monkeypatch.setitem(netlist.CELLS, "kodal_nand2_1", broken)
     assert netlist.main(["--out", str(tmp_path), "kodal_nand2_1"]) == 1
     assert list(tmp_path.iterdir()) == []
+
+
+# The device list of kodal_nand2_1 as it was drawn by hand: (model, drain, gate, source, width, length)
+NAND2_DEVICES = {
+    "P1": ("pfet", "TA", "CLKD", "VPWR", 0.42, 0.5), "P2": ("pfet", "TB", "CLKD", "VPWR", 0.42, 0.5),
+    "P3": ("pfet", "TA", "TB", "VPWR", 0.42, 0.15), "P4": ("pfet", "TB", "TA", "VPWR", 0.42, 0.15),
+    "N1": ("nfet", "TS", "CLKD", "TX", 0.74, 0.15), "C1": ("nfet", "TX", "VPWR", "TX", 1.24, 1.9),
+    "N2": ("nfet", "TX", "CLKB", "VGND", 0.42, 0.15), "NCB": ("nfet", "CLKB", "CLK", "VGND", 0.42, 0.15),
+    "PCB": ("pfet", "CLKB", "CLK", "VPWR", 0.42, 0.15), "NCD": ("nfet", "CLKD", "CLKB", "VGND", 0.42, 0.15),
+    "PCD": ("pfet", "CLKD", "CLKB", "VPWR", 0.84, 0.15), "NY": ("nfet", "Y", "TA", "VGND", 0.42, 0.6),
+    "PY": ("pfet", "Y", "TA", "VPWR", 1.26, 0.15), "NYN": ("nfet", "Y_N", "TB", "VGND", 0.42, 0.6),
+    "PYN": ("pfet", "Y_N", "TB", "VPWR", 1.26, 0.15),
+    "MA": ("nfet", "TB", "A", "TM", 0.42, 0.15), "MAN": ("nfet", "TA", "A_N", "TM", 0.42, 0.15),
+    "MB": ("nfet", "TM", "B", "TS", 0.42, 0.15), "MBN": ("nfet", "TA", "B_N", "TS", 0.42, 0.15),
+    "MDA": ("nfet", "TA", "A", "TD", 0.42, 0.15), "MDAN": ("nfet", "TB", "A_N", "TD", 0.42, 0.15),
+    "MDB": ("nfet", "TD", "VGND", "TS", 0.42, 0.15), "MDBN": ("nfet", "TB", "VGND", "TS", 0.42, 0.15),
+    "PM": ("pfet", "TM", "CLKD", "VPWR", 0.42, 0.15), "PD": ("pfet", "TD", "CLKD", "VPWR", 0.42, 0.15),
+}
+
+
+def test_nand2_devices_follow_from_its_tree():
+    found = {device.name: (device.kind, device.drain, device.gate, device.source, device.width, device.length)
+             for device in nand2().devices}
+    assert found == NAND2_DEVICES
+
+
+def test_reordered_chains_give_the_same_schematic(monkeypatch):
+    gate = gates.GATES["kodal_aoi21_1"]
+    before = netlist.cdl(netlist.cell("kodal_aoi21_1"))
+
+    # Reverse every chain and flip every branch, as a layout that shares diffusion the other way would
+    chains = tuple(tuple(dataclasses.replace(branch, drain=branch.source, source=branch.drain) for branch in chain[::-1])
+                   for chain in gate.tree.chains[::-1])
+    monkeypatch.setitem(gates.GATES, "kodal_aoi21_1", dataclasses.replace(gate, tree=dataclasses.replace(gate.tree, chains=chains)))
+    assert netlist.cdl(netlist.cell("kodal_aoi21_1")) == before
+
+
+@pytest.mark.parametrize("name, rails", [("kodal_nand2_1", ("TA", "TB")), ("kodal_nor2_1", ("TB", "TA")),
+                                         ("kodal_aoi21_1", ("TA", "TB")), ("kodal_oai21_1", ("TB", "TA"))])
+def test_output_stages_follow_the_gate(name, rails):
+    cell = netlist.cell(name)
+    assert [cell.device(device).gate for device in ("NY", "PY", "NYN", "PYN")] == [rails[0], rails[0], rails[1], rails[1]]
+    assert [cell.device(device).drain for device in ("NY", "PY", "NYN", "PYN")] == ["Y", "Y", "Y_N", "Y_N"]
+
+
+@pytest.mark.parametrize("name", list(gates.GATES))
+def test_gate_pins_and_tree(name):
+    gate, cell = gates.GATES[name], netlist.cell(name)
+    assert cell.inputs == gate.pins and cell.outputs == ["Y", "Y_N"]
+    branches = {branch.name: branch for branch in gate.branches()}
+    for device in cell.devices:
+        if device.name in branches:
+            branch = branches[device.name]
+            assert (device.model, device.gate, device.width) == (netlist.NFET, branch.gate, netlist.SIZES["tree"])
+            assert {device.drain, device.source} == set(branch.ends)
+    precharged = {device.drain: device for device in cell.devices if device.name in dict(gate.tree.nodes)}
+    assert sorted(precharged) == sorted(gate.tree.inner)
+    assert all((device.gate, device.source, device.width) == ("CLKD", "VPWR", netlist.SIZES["node_precharge"])
+               for device in precharged.values())
+    assert len(cell.devices) == 15 + len(branches) + len(gate.tree.nodes)
+
+
+def test_cells_list_the_family_in_order():
+    assert list(netlist.CELLS) == ["kodal_nand2_1", "kodal_nor2_1", "kodal_aoi21_1", "kodal_oai21_1", "kodal_dff_1", "kodal_dffs_1"]
 
 
 def test_bench_output_stage_matches_the_cell():

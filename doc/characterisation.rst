@@ -39,8 +39,9 @@ How a clocked gate is written in Liberty
 ----------------------------------------
 
 A kodal gate is a combinational cell whose output functions include CLK. While CLK is low both outputs are low, and
-while CLK is high the outputs follow the function tree. For kodal_nand2_1 the functions are the ones that its tree
-draws.
+while CLK is high the outputs follow the function tree. The functions are not written by hand. ``kodal/gates.py``
+walks each gate's tree at switch level and writes, for each output, the sum of the input products that join TS to
+the rail whose inverter drives it. For kodal_nand2_1 they are these.
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +87,6 @@ Each cell has the following groups.
      - cell_rise, rise_transition
      - an input that arrives during evaluation, in a domino chain that evaluates in one phase
    * - each input to CLK
-     - setup_rising
-     - rise_constraint, fall_constraint
-     - how late before (or after) the CLK rise a pair may still swap
-   * - each input to CLK
      - hold_falling
      - rise_constraint, fall_constraint
      - how long after the CLK fall a pair must still stand
@@ -104,12 +101,16 @@ Each cell has the following groups.
 
 An input never makes an output fall, so the input arcs have no fall tables.
 
-OpenSTA reads the gate as an ordinary combinational cell with a clock pin and timing checks on its inputs, so static
+OpenSTA reads the gate as an ordinary combinational cell with a clock pin and a hold check on its inputs, so static
 timing propagates through a chain of gates from the clock to the last output. Yosys reads the functions and treats
 the cell as logic. ``signoff`` evaluates the functions against the transistors through every legal input sequence,
-using the configured ``legal`` and ``precharge`` expressions. It cannot reach the setup and hold arcs of a
-combinational function, so it notes them as not simulated, and the unit tests compare one setup figure and one hold
-figure with separate ngspice runs.
+using the configured ``legal`` and ``precharge`` expressions. It cannot reach the hold arcs of a combinational
+function, so it notes them as not simulated, and the unit tests compare one hold figure with a separate ngspice run.
+
+A gate has no setup to CLK. In a domino chain a gate's inputs rise after the CLK rise that starts its evaluation,
+so a setup to that rise would fail on it and pass on the next one even where the capture fails. Paths through gates
+close at the capturing flip-flop's sampling fall instead, and ``tests/test_timing_chain.py`` checks that OpenSTA
+ends a chain of kodal_nand2_1 there and at no gate input.
 
 The hold is stated against the CLK fall, not the rise. Once the gate has evaluated, a pair that swaps at any time
 before the gate precharges can flip its latch, because the tree then joins the held rail to the shared node and
@@ -322,9 +323,6 @@ How each figure is measured
        rise in precharge and a rise during evaluation, fall_capacitance of a fall in precharge
    * - leakage_power
      - DC power from all sources with CLK low, for each valid input vector; cell_leakage_power is their mean
-   * - setup
-     - latest time before the CLK rise at which a pair can swap, with the gate still evaluating to the new value;
-       a negative setup means after the edge
    * - hold
      - earliest time after the CLK fall at which the pair can swap with the gate keeping the old value until it
        precharges
@@ -335,8 +333,7 @@ How each figure is measured
      - earliest time after the CLK fall at which the input can switch, with the flip-flop showing the old value at
        the next CLK rise
 
-For a setup, the gate works when the right output ends above 90% of the supply and the other one stays under half
-the supply throughout. For a hold, the gate has evaluated the old value before the CLK fall, and it works when its
+For a hold, the gate has evaluated the old value before the CLK fall, and it works when its
 high output falls through half the supply no earlier than it does with no swap, less 5 ps or 5% of that precharge
 delay, and the other output stays under half the supply. Each limit is a bisection of six steps inside a bracket
 from -0.5 to +0.5 ns about the clock edge. Where that does not bracket the limit, the bracket widens once to -1.5 to
@@ -375,9 +372,7 @@ Where the cell works, or fails, at both ends of a narrow bracket, the bracket mo
 limit, up to three times, and then the full search follows. A full search in the 1.5 ns bracket ends on a 47 ps
 step, so a limit that the library stated from there can now move by up to 47 ps towards the less demanding side.
 At tt a scan of kodal_dff_1's hold of D falling, at both slews of 0.28 ns, failed at 0.575 ns and passed from
-0.580 ns on, where the new table gives 0.578 ns and the old one gave 0.609 ns. A scan of kodal_nand2_1's setup of A
-rising, at slews of 0.05 and 0.28 ns, passed up to a swap 0.645 ns after the edge and failed from 0.650 ns on, where
-the new table gives -0.641 ns and the old one gave -0.609 ns. Each search takes the run with nothing switching from
+0.580 ns on, where the new table gives 0.578 ns and the old one gave 0.609 ns. Each search takes the run with nothing switching from
 a store that the searches of one session share, since it does not depend on the input's slew.
 
 A flip-flop works when, at the next CLK rise, the output of the value that it should store passes half the supply
@@ -421,7 +416,7 @@ group of arcs.
      - delays and slews from one input
    * - constraints
      - ``.../constraints_PIN``
-     - setup and hold of one pair, or of SET_B
+     - hold of one pair of a gate, or setup and hold of one pair or of SET_B of a flip-flop
    * - pins
      - ``.../pins``
      - pin capacitances and leakage
@@ -464,10 +459,6 @@ flip-flop's model also holds a register IQ that takes the next state at ``negedg
      - the middle entry of cell_rise and of cell_fall
    * - ``(A_N => Y) = delay``
      - the middle entry of cell_rise
-   * - ``$setup(posedge A, posedge CLK, limit)``
-     - the greatest entry of the rise_constraint table of setup_rising
-   * - ``$setup(negedge A, posedge CLK, limit)``
-     - the greatest entry of the fall_constraint table of setup_rising
    * - ``$hold(negedge CLK, posedge A, limit)``
      - the greatest entry of the rise_constraint table of hold_falling
    * - ``$hold(negedge CLK, negedge A, limit)``
@@ -475,7 +466,8 @@ flip-flop's model also holds a register IQ that takes the next state at ``negedg
    * - ``$setup(posedge D, negedge CLK, limit)``
      - the greatest entry of the rise_constraint table of setup_falling
 
-``tests/test_verilog.py`` checks that each of these equals its entry.
+A gate has no ``$setup`` entry, since its Liberty has no setup arc. ``tests/test_verilog.py`` checks that each of
+these equals its entry, and that a gate's model holds only ``$hold`` checks.
 
 Tests
 -----
@@ -483,9 +475,11 @@ Tests
 ``tests/test_characterise.py`` checks the reading of ngspice output, the choice of the slowest side state and the
 bisection with a stub simulator, for the gate and for the flip-flop. The tests marked ``slow`` run ngspice on decks
 of their own. They compare CLK to Y, and CLK to Q at the rise and at the fall, at a middle table point with the
-Liberty value within 10%. The others check that the gate works with A swapping just before its stated setup and
-fails just after it, that it keeps its value with A swapping just after its stated hold and loses it just before,
-and that kodal_dff_1 stores D switching just before its stated setup and not just after it.
+Liberty value within 10%. The others check that the gate keeps its value with A swapping just after its stated hold
+and loses it just before, and that kodal_dff_1 stores D switching just before its stated setup and not just after
+it. Without ngspice they check that a gate's Liberty carries only hold_falling arcs and a flip-flop's setup_falling
+and hold_falling, that a gate's constraint session runs the hold search alone, and that a setup search of a gate is
+refused.
 
 With a stub simulator they also check the guided search (a limit inside the narrow bracket in four runs, one just
 past either end after one move, and a far one through the full search to the plain bisection's value), the order
@@ -695,6 +689,6 @@ guide and not a measurement.
 
 That is over the 120 core-minutes of an hour on two cores, and stands on ``signoff/pending`` as
 ``plan:budget:core_library``. ``signoff``'s own share, its checks, the benches it runs and the routed check, comes
-to about 75 core-minutes, under the hour on its own. Dropping the gates' setup to CLK rising, which the timing model asks for
-(finding R15), removes about a sixth of a gate's characterisation, and the flip-flops' clock groups are the largest
-single part left.
+to about 75 core-minutes, under the hour on its own. The characteriser no longer searches the gates' setup to CLK
+rising (finding R15), which takes about a sixth off a gate's characterisation, and the flip-flops' clock groups are
+the largest single part left.

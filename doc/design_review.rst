@@ -135,7 +135,8 @@ One reviewer read the changed plan after the first three cells and reported five
      - No setup of a gate input to CLK rising. Paths close at the capturing flip-flop's sampling fall, or at a
        check of the gate input against the CLK fall that ends its evaluation.
      - Build step 4, which drops the gates' setup_rising arcs from Liberty, and ``tests/test_timing_chain.py``,
-       which closes a chain at the flip-flop's sampling fall. kodal_nand2_1 still carries setup_rising today.
+       which closes a chain at the flip-flop's sampling fall. The characteriser writes no setup_rising arc, and the
+       committed kodal_nand2_1 Liberty loses its own when it is next rebuilt.
    * - R16
      - A bit row of the round register is at least 44 um wide, so kit taps at its ends leave devices more than
        15 um from a tap (LU.2, LU.3).

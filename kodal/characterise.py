@@ -12,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import liberty, models, netlist, runs
+from . import gates, liberty, models, netlist, runs
 CELL_HEIGHT = 5.44
 
 
@@ -76,9 +76,11 @@ TIE = 0.001
 PUSH_OUT = 0.005
 PUSH_OUT_SHARE = 0.05
 
-# Constraint types of a gate and of a flip-flop, whose data is sampled at the CLK fall
+# Constraint types of a gate and of a flip-flop, whose data is sampled at the CLK fall. A gate has no setup: in a
+# domino chain its inputs rise after the edge that starts its evaluation, so a check against CLK rising is wrong on
+# either edge, and its paths close at the capturing flip-flop's sampling fall instead.
 CONSTRAINT_TYPES = {
-    False: {"setup": "setup_rising", "hold": "hold_falling"},
+    False: {"hold": "hold_falling"},
     True: {"setup": "setup_falling", "hold": "hold_falling"},
 }
 
@@ -90,28 +92,8 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 
-# Y follows the tree as drawn: MBN joins TA to TS, so B_N raises Y whatever A holds.
-FUNCTIONS = {
-    "kodal_nand2_1": {
-        "Y": "CLK & (B_N | (A_N & B))",
-        "Y_N": "CLK & A & B",
-    },
-    "kodal_dff_1": {
-        "Q": "CLK & IQ",
-        "Q_N": "CLK & IQN",
-    },
-    "kodal_dffs_1": {
-        "Q": "CLK & IQ",
-        "Q_N": "CLK & IQN",
-    },
-}
-
 # Flip-flops: what stage 1 samples at the CLK fall, which stage 2 shows while CLK is high
-NEXT_STATES = {
-    "kodal_dff_1": "D",
-    "kodal_dffs_1": "D | !SET_B",
-}
-STATE_NODES = ("IQ", "IQN")
+STATE_NODES = gates.STATE_NODES
 SAMPLING_CLOCK = "!CLK"
 
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
@@ -212,7 +194,7 @@ class Logic:
 
 
 def cell_logic(cell):
-    return Logic(cell.name, list(cell.inputs), list(cell.outputs), FUNCTIONS[cell.name], NEXT_STATES.get(cell.name))
+    return Logic(cell.name, list(cell.inputs), list(cell.outputs), gates.functions(cell.name), gates.next_state(cell.name))
 
 
 def state_text(levels):
@@ -737,39 +719,10 @@ def split(table):
     return {"delay": [[cell[0] for cell in row] for row in table], "slew": [[cell[1] for cell in row] for row in table]}
 
 
-def works(values, right, wrong, vdd):
-    """Whether the right output ends high and the wrong one never passes half the supply."""
-    return values[f"{right}_end"] > 0.9 * vdd and values[f"{wrong}_most"] < 0.5 * vdd
-
-
 def swapped(logic, pin, levels, rising):
     """(old, new) levels of a swap in which the pin rises or falls, with its pair if it has one."""
     old = levels | {name: int((name == pin) != rising) for name in logic.moving(pin)}
     return old, old | {name: 1 - old[name] for name in logic.moving(pin)}
-
-
-def race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset):
-    """Whether the outputs show the swapped value, when the pair swaps offset ns after the clock's rise: (new, old)."""
-    vdd, load = corner.vdd, LOADS[0]
-    old, new = swapped(logic, pin, levels, rising)
-    clock_time = 0.3 + WIDER_BRACKET + ramp(max(clock_slew, pin_slew))
-    swap_time = clock_time + offset
-    # Wait twice the settling time, since a late swap can undo a result slowly
-    stop = max(clock_time, swap_time) + ramp(max(clock_slew, pin_slew)) + 2 * settle(clock_slew, load)
-    waves = waves_at(logic, old)
-    waves["CLK"].edges = [(clock_time, clock_slew)]
-    for name in logic.moving(pin):
-        waves[name].edges = [(swap_time, pin_slew)]
-    measures = []
-    for output in logic.outputs:
-        measures += [f"{output}_end find v({output}) at={stop - 0.05:.6g}n", f"{output}_most max v({output}) from=0 to={stop:.6g}n"]
-    values = session.run(Trial(waves, load, stop, measures, f"{pin} swapping {offset:g} ns after CLK rises from {state_text(old)}"))
-    showing = {}
-    for state, levels_now in (("new", new), ("old", old)):
-        right = [output for output in logic.outputs if logic.value(output, levels_now)]
-        wrong = [output for output in logic.outputs if not logic.value(output, levels_now)]
-        showing[state] = all(works(values, good, bad, vdd) for good in right for bad in wrong)
-    return showing["new"], showing["old"]
 
 
 def precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset):
@@ -870,31 +823,30 @@ def offset_guess(guess, kind):
 
 
 def limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind, guess=None):
-    """The setup of one swap to the clock's rise, or its hold to the clock's fall, from one side state, in ns.
+    """The hold of one swap of a gate's pair to the clock's fall, or a flip-flop's setup or hold, from one side
+    state, in ns.
 
     guess, where given, is (limit, half width): a limit found at a neighbouring table point, about which the
     search starts with a narrow bracket.
     """
+    if kind not in CONSTRAINT_TYPES[logic.sequential]:
+        raise CharacteriseError(f"{logic.name} has no {kind} arc; a gate's paths close at the capturing flip-flop's sampling fall")
     if logic.sequential:
         return flip_flop_limit(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, kind, guess)
-    if kind == "setup":
-        def passes(offset):
-            return race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)[0]
-    else:
-        undisturbed, _ = settled(session, ("precharge", tuple(swapped(logic, pin, levels, rising)[0].items()), clock_slew),
-                                 lambda: precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, None))
-        slack = max(PUSH_OUT, PUSH_OUT_SHARE * undisturbed)
+    undisturbed, _ = settled(session, ("precharge", tuple(swapped(logic, pin, levels, rising)[0].items()), clock_slew),
+                             lambda: precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, None))
+    slack = max(PUSH_OUT, PUSH_OUT_SHARE * undisturbed)
 
-        # A swap passes when the high output falls no earlier than its precharge would take it down
-        def passes(offset):
-            falls, quiet = precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)
-            return quiet and falls >= undisturbed - slack
+    # Pass a swap when the high output falls no earlier than its precharge would take it down
+    def passes(offset):
+        falls, quiet = precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_slew, offset)
+        return quiet and falls >= undisturbed - slack
 
     try:
-        offset = bisect(passes, passing_early=kind == "setup", guess=offset_guess(guess, kind))
+        offset = bisect(passes, passing_early=False, guess=offset_guess(guess, kind))
     except CharacteriseError as error:
         raise CharacteriseError(f"{logic.name} {kind} of {pin} at {corner.name}: {error}") from None
-    return -offset if kind == "setup" else offset
+    return offset
 
 
 def constraint_guesses(tables, rising, row, column):
@@ -917,7 +869,7 @@ def constraint_guesses(tables, rising, row, column):
 
 
 def constraint_group(session, logic, corner, pin, kind):
-    """Setup of a pair to the clock's rise, or its hold to the fall, for each swap: {(pin, kind, edge): 2 by 2 table}.
+    """Setup or hold of a pair to the clock's fall, for each swap: {(pin, kind, edge): 2 by 2 table}.
 
     Where several side states change the outputs, each is searched from its own limits and the most demanding is
     written.
@@ -1077,7 +1029,7 @@ def run_task(task):
             results = input_group(session, cell, corner, task.pin)
         elif task.group == "constraints":
             results = {"constraint": {}}
-            for kind in ("setup", "hold"):
+            for kind in CONSTRAINT_TYPES[cell.sequential]:
                 results["constraint"] |= constraint_group(session, cell, corner, task.pin, kind)["constraint"]
         elif cell.sequential:
             results = flip_flop_pin_group(session, cell, corner)
@@ -1182,9 +1134,9 @@ def cell_group(library, corner, logic, results, width):
         group.add("capacitance", liberty.number((rise + fall) / 2))
         group.add("rise_capacitance", liberty.number(rise)).add("fall_capacitance", liberty.number(fall))
         group.add("related_power_pin", "VPWR").add("related_ground_pin", "VGND")
-        for kind in ("setup", "hold") if pin != "CLK" else ():
+        for kind, timing_type in CONSTRAINT_TYPES[logic.sequential].items() if pin != "CLK" else ():
             timing = group.group("timing")
-            timing.add("related_pin", "CLK").add("timing_type", CONSTRAINT_TYPES[logic.sequential][kind])
+            timing.add("related_pin", "CLK").add("timing_type", timing_type)
             for edge in ("rise", "fall"):
                 liberty.table(timing, f"{edge}_constraint", "constraint_2x2", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, results["constraint"][pin, kind, edge])
     for output in logic.outputs:
@@ -1229,9 +1181,7 @@ def main(argv=None):
             name, _, value = text.partition("=")
             given[name] = float(value)
         for name in args.cells:
-            netlist.cell(name)
-            if name not in FUNCTIONS:
-                raise CharacteriseError(f"{name} has no function here")
+            cell_logic(netlist.cell(name))
         widths = {name: cell_width(name, args.lef, given) for name in args.cells}
         netlists = {name: Path(args.netlist.format(cell=name)) for name in args.cells}
         corner = CORNERS[args.corner]
@@ -1239,7 +1189,7 @@ def main(argv=None):
         path = Path(args.out) / f"kodal_{corner.name}.lib"
         text = liberty.text(library_group(corner, args.cells, results, widths), "Generated by kodal.characterise; do not edit.")
         netlist.write_text(path, text)
-    except (CharacteriseError, models.ModelError, netlist.NetlistError, ValueError) as error:
+    except (CharacteriseError, models.ModelError, netlist.NetlistError, gates.GateError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterise: wrote {path} in {time.monotonic() - started:.0f} s", flush=True)

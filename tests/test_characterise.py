@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import characterise, liberty, models, netlist
+from kodal import characterise, gates, liberty, models, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -354,12 +354,85 @@ def test_flip_flop_states_follow_the_next_state():
     assert settable.race_states("D") == [{"D": 0, "D_N": 1, "SET_B": 1}]
 
 
+@pytest.mark.parametrize("name", [*gates.GATES, *gates.FLIP_FLOPS])
+def test_cell_logic_comes_from_the_gate_family(name):
+    logic = characterise.cell_logic(netlist.cell(name))
+    assert logic.functions == gates.functions(name)
+    assert logic.next_state == gates.next_state(name)
+
+
 def test_side_states_follow_the_function():
     cell = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
     assert len(cell.clock_states("Y")) == 4 and len(cell.clock_states("Y_N")) == 1
     assert len(cell.input_states("B_N", "Y")) == 3
     assert cell.input_states("A", "Y") == []
     assert cell.race_states("A") == [{"A": 0, "A_N": 1, "B": 1, "B_N": 0}]
+
+
+# Constraint arcs
+
+def synthetic_results(logic):
+    """Results of a cell with every table filled, in the shape that the arc groups give."""
+    table = [[0.1] * len(characterise.CONSTRAINT_SLEWS) for _ in characterise.CONSTRAINT_SLEWS]
+    energy = [[0.01] * len(characterise.LOADS) for _ in characterise.SLEWS]
+    return {
+        "leakage": {characterise.when(levels, clock=0): 1.0 for levels in logic.leakage_states()},
+        "capacitance": {pin: (0.001, 0.001) for pin in [*logic.inputs, "CLK"]},
+        "constraint": {(pin, kind, edge): table for pin in logic.inputs for kind in characterise.CONSTRAINT_TYPES[logic.sequential]
+                       for edge in characterise.EDGES},
+        "timing": {},
+        "energy": {(output, edge): energy for output in logic.outputs for edge in characterise.EDGES},
+    }
+
+
+def constraint_types(name):
+    logic = characterise.cell_logic(netlist.cell(name))
+    library = liberty.Group("library", ["kodal_tt"])
+    cell = characterise.cell_group(library, characterise.CORNERS["tt"], logic, synthetic_results(logic), 4.6)
+    return {pin.name: sorted(timing.get("timing_type") for timing in pin.all("timing")) for pin in cell.all("pin")
+            if pin.get("direction") == "input" and pin.name != "CLK"}
+
+
+@pytest.mark.parametrize("name", list(gates.GATES))
+def test_gate_has_only_a_hold_to_the_clock_fall(name):
+    found = constraint_types(name)
+    assert found == {pin: ["hold_falling"] for pin in gates.GATES[name].pins}
+
+
+@pytest.mark.parametrize("name", list(gates.FLIP_FLOPS))
+def test_flip_flop_keeps_its_setup_and_hold_to_the_clock_fall(name):
+    assert set(map(tuple, constraint_types(name).values())) == {("hold_falling", "setup_falling")}
+
+
+class StubSession:
+    def __init__(self, *arguments):
+        pass
+
+    def close(self):
+        pass
+
+
+@pytest.mark.parametrize("name, pin, kinds", [("kodal_nand2_1", "A", ["hold"]), ("kodal_oai21_1", "B1", ["hold"]),
+                                              ("kodal_dff_1", "D", ["setup", "hold"])])
+def test_constraint_task_searches_only_the_arcs_of_its_cell(tmp_path, monkeypatch, name, pin, kinds):
+    searched = []
+
+    def search(session, logic, corner, pin, kind):
+        searched.append(kind)
+        return {"constraint": {}}
+
+    monkeypatch.setattr(characterise, "Session", StubSession)
+    monkeypatch.setattr(characterise, "constraint_group", search)
+    (tmp_path / "cell.cdl").write_text(netlist.cdl(netlist.cell(name)))
+    characterise.run_task(characterise.Task(name, "tt", "constraints", pin, str(tmp_path / "cell.cdl"), str(tmp_path / "run")))
+    assert searched == kinds
+
+
+def test_gate_setup_search_is_refused():
+    logic = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
+    slew = characterise.CONSTRAINT_SLEWS[0]
+    with pytest.raises(characterise.CharacteriseError, match="kodal_nand2_1 has no setup arc"):
+        characterise.limit(None, logic, characterise.CORNERS["tt"], "A", logic.race_states("A")[0], 1, slew, slew, "setup")
 
 
 # Bad input
@@ -447,30 +520,6 @@ def test_clock_to_y_delay_matches_a_second_run(tmp_path):
     slowest = max(values[f"delay_{name}"] for name in states) * 1e9
     print(f"CLK to Y at slew {slew} ns and load {load} pF: Liberty {stated:.4f} ns, second run {slowest:.4f} ns")
     assert stated == pytest.approx(slowest, rel=0.1)
-
-
-@pytest.mark.slow
-def test_setup_of_a_matches_a_second_run(tmp_path):
-    setup = table_entry("A", "CLK", "setup_rising", "rise_constraint", 0, 0)
-    slew = characterise.CONSTRAINT_SLEWS[0]
-    full = slew / 0.6
-    edge = 3.0
-    clock = f"0 0 {edge - full / 2:.6g}n 0 {edge + full / 2:.6g}n 1.8 20n 1.8"
-    offsets = {"early": -setup - 0.01, "late": -setup + 3 * RESOLUTION}
-    lines = ["vvdd vdd 0 1.8"]
-    for name, offset in offsets.items():
-        swap = edge + offset
-        rising = f"pwl(0 0 {swap - full / 2:.6g}n 0 {swap + full / 2:.6g}n 1.8 20n 1.8)"
-        falling = f"pwl(0 1.8 {swap - full / 2:.6g}n 1.8 {swap + full / 2:.6g}n 0 20n 0)"
-        lines += instance(name, {"A": rising, "A_N": falling, "B": 1.8, "B_N": 0}, clock, f"{characterise.LOADS[0]}p")
-    lines += [".control", "tran 1p 8n 0 5p"]
-    for name in offsets:
-        lines += [f"meas tran right_{name} find v(y_n_{name}) at=7.9n", f"meas tran wrong_{name} max v(y_{name}) from=0 to=8n"]
-    lines += ["quit", ".endc"]
-    values = simulate(tmp_path, "\n".join(lines))
-    print(f"setup of A rising: Liberty {setup:.4f} ns; second run {values}")
-    assert values["right_early"] > 0.9 * 1.8 and values["wrong_early"] < 0.5 * 1.8
-    assert not (values["right_late"] > 0.9 * 1.8 and values["wrong_late"] < 0.5 * 1.8)
 
 
 @pytest.mark.slow

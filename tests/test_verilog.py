@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import liberty, netlist, verilog
+from kodal import characterise, gates, liberty, netlist, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -62,7 +62,9 @@ def test_each_limit_is_the_greatest_entry(name):
     limits = [(edge, pin, clock, value, f"setup_{CLOCK_EDGES[clock_edge]}") for edge, pin, clock_edge, clock, value in setups]
     limits += [(edge, pin, clock, value, f"hold_{CLOCK_EDGES[clock_edge]}") for clock_edge, clock, edge, pin, value in holds]
     pins = netlist.cell(name).inputs
-    assert sorted({pin for _, pin, *_ in setups}) == sorted(pins)
+
+    # A gate has no setup, since its paths close at the capturing flip-flop's sampling fall
+    assert sorted({pin for _, pin, *_ in setups}) == (sorted(pins) if name in gates.FLIP_FLOPS else [])
     assert sorted({pin for *_, pin, _ in holds}) == sorted(pins)
     for edge, pin, clock, value, timing_type in limits:
         kind = "rise_constraint" if edge == "posedge" else "fall_constraint"
@@ -92,3 +94,27 @@ def test_model_is_rebuilt_from_the_library(name):
 def test_ports_follow_the_view_order(name):
     declared = re.findall(r"^\s+(?:input|output|inout)\s+(\w+)", model(name), re.M)
     assert declared == netlist.cell(name).ports
+
+
+@pytest.mark.parametrize("name", ["kodal_nor2_1", "kodal_dff_1"])
+def test_model_of_a_fresh_library_holds_its_constraint_arcs(name):
+    # Write the cell with synthetic tables, read it back and model it
+    logic = characterise.cell_logic(netlist.cell(name))
+    rows = [[0.25, 0.5], [0.125, 0.375]]
+    results = {
+        "leakage": {characterise.when(levels, clock=0): 1.0 for levels in logic.leakage_states()},
+        "capacitance": {pin: (0.001, 0.001) for pin in [*logic.inputs, "CLK"]},
+        "constraint": {(pin, kind, edge): rows for pin in logic.inputs for kind in characterise.CONSTRAINT_TYPES[logic.sequential]
+                       for edge in characterise.EDGES},
+        "timing": {},
+        "energy": {(output, edge): [[0.01] * 5] * 5 for output in logic.outputs for edge in characterise.EDGES},
+    }
+    library = characterise.library_group(characterise.CORNERS["tt"], [], {}, {})
+    characterise.cell_group(library, characterise.CORNERS["tt"], logic, results, 4.6)
+    parsed = liberty.parse(liberty.text(library, "synthetic"))
+    text = verilog.model(parsed.first("cell", name), netlist.cell(name).ports, "synthetic.lib")
+    holds = re.findall(r"\$hold\(negedge CLK, (posedge|negedge) (\w+), 0\.5000\);", text)
+    setups = re.findall(r"\$setup\((posedge|negedge) (\w+), negedge CLK, 0\.5000\);", text)
+    assert sorted(holds) == sorted((edge, pin) for pin in logic.inputs for edge in ("posedge", "negedge"))
+    assert sorted(setups) == (sorted(holds) if logic.sequential else [])
+    assert "posedge CLK" not in text

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, runs
+from . import gates, netlist, runs
 
 # Bench timing, ns
 PERIOD = 5.0
@@ -32,7 +32,7 @@ RAW_FILE = "balance.raw"
 DECKS = Path("benches/balance")
 
 # Cells of the bench, each in a deck of its own
-BENCH_CELLS = ("kodal_nand2_1", "kodal_dff_1", "kodal_dffs_1")
+BENCH_CELLS = ("kodal_nand2_1", "kodal_nor2_1", "kodal_aoi21_1", "kodal_oai21_1", "kodal_dff_1", "kodal_dffs_1")
 
 
 class BalanceError(Exception):
@@ -100,22 +100,21 @@ def levels_of(plan, vector):
 def discharged_rails(cell, plan, at):
     """[(rail, time in ns)] of the internal rails that are discharged late in a cycle, for the swing margin.
 
-    A gate discharges one rail while CLK is high. A flip-flop's stage 2 does so while CLK is high, from the value
-    sampled at the previous fall, and its stage 1 while CLK is low, from the vector of this cycle.
+    A gate discharges one rail while CLK is high, the one that its tree joins to TS. A flip-flop's stage 2 does so
+    while CLK is high, from the value sampled at the previous fall, and its stage 1 while CLK is low, from the vector
+    of this cycle.
     """
     start, vector = plan.cycle_start(at), plan.sequence[at]
     high_end = start + PERIOD / 2 - SETTLED
     if is_flip_flop(cell):
         previous = plan.sequence[at - 1][0]
         return [("ta" if previous else "tb", high_end), ("ra" if vector[0] else "rb", start + PERIOD - SETTLED)]
-    from .characterise import cell_logic
-
-    logic = cell_logic(cell)
-    rising = [output for output in cell.outputs if logic.value(output, levels_of(plan, vector))]
-    if len(rising) != 1:
-        raise BalanceError(f"{cell.name}: the vector {vector} raises {len(rising)} outputs")
-    stage = [device for device in cell.devices if device.kind == "nfet" and rising[0] in (device.drain, device.source)]
-    return [(stage[0].gate.lower(), high_end)]
+    if cell.name not in gates.GATES:
+        raise BalanceError(f"{cell.name} is neither a flip-flop nor a gate of the family")
+    rail = gates.discharged(gates.GATES[cell.name], levels_of(plan, vector))
+    if rail is None:
+        raise BalanceError(f"{cell.name}: the vector {vector} discharges neither rail")
+    return [(rail.lower(), high_end)]
 
 
 def schedule(name):
@@ -456,7 +455,7 @@ def main(argv=None):
                 print(f"balance: wrote {path}")
             return 0
         found = run(args.cells, Conditions.from_environment(), max(1, args.jobs), Path(args.root))
-    except (BalanceError, netlist.NetlistError, OSError) as error:
+    except (BalanceError, netlist.NetlistError, gates.GateError, OSError) as error:
         print(f"balance: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():

@@ -1,5 +1,6 @@
 """Balance bench"""
 
+import functools
 import itertools
 import math
 import os
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import balance, characterise, models, netlist, runs
+from kodal import balance, characterise, gates, models, netlist, runs
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,6 +25,46 @@ def test_every_transition_has_one_cycle():
     found = plan()
     assert len(found.vectors) == 4
     assert sorted(found.transitions) == sorted((first, second) for first in found.vectors for second in found.vectors)
+
+
+@pytest.mark.parametrize("name, count", [("kodal_nand2_1", 4), ("kodal_nor2_1", 4), ("kodal_aoi21_1", 8), ("kodal_oai21_1", 8)])
+def test_every_transition_of_each_gate_has_one_cycle(name, count):
+    found = balance.schedule(name)
+    assert len(found.vectors) == count
+    assert len(found.transitions) == count ** 2 and len(set(found.transitions)) == count ** 2
+    assert len(found.sequence) == balance.WARM_UP + count ** 2
+
+
+GATE_CELLS = [name for name in balance.BENCH_CELLS if name in gates.GATES]
+
+
+@pytest.mark.parametrize("name", GATE_CELLS)
+def test_discharged_rail_drives_the_rising_output(name):
+    found, cell = balance.schedule(name), netlist.cell(name)
+    logic = characterise.cell_logic(cell)
+    stages = {device.drain: device.gate for device in cell.devices if device.name in ("NY", "NYN")}
+    for number, at in found.cycles:
+        levels = balance.levels_of(found, found.sequence[at])
+        rising = [output for output in cell.outputs if logic.value(output, levels)]
+        assert len(rising) == 1, (name, levels)
+        assert balance.discharged_rails(cell, found, at) == [(stages[rising[0]].lower(), pytest.approx(
+            found.cycle_start(at) + balance.PERIOD / 2 - balance.SETTLED))], (name, levels)
+
+
+@pytest.mark.parametrize("name", ["kodal_nor2_1", "kodal_oai21_1"])
+def test_y_of_an_exchanged_gate_is_driven_from_tb(name):
+    found, cell = balance.schedule(name), netlist.cell(name)
+    logic = characterise.cell_logic(cell)
+    rails = {logic.value("Y", balance.levels_of(found, found.sequence[at])): balance.discharged_rails(cell, found, at)[0][0]
+             for _, at in found.cycles}
+    assert rails == {1: "tb", 0: "ta"}
+
+
+def test_gate_outside_the_family_has_no_discharged_rail():
+    found, cell = plan(), netlist.cell("kodal_nand2_1")
+    cell.name = "kodal_nokit_1"
+    with pytest.raises(balance.BalanceError, match="neither a flip-flop nor a gate"):
+        balance.discharged_rails(cell, found, balance.WARM_UP)
 
 
 @pytest.mark.parametrize("name", balance.BENCH_CELLS)
@@ -305,30 +346,39 @@ def test_bench_energies_match_a_run_at_a_fifth_of_the_step(tmp_path):
     assert balance.ned(energies[balance.MAX_STEP_PS]) == pytest.approx(balance.ned(energies[2]), abs=0.0005)
 
 
-def four_input_tree(sizes=None):
-    """A schematic-level four-input stage on the shared core, Y_N = A1 & A2 | B1 & B2, for timing the bench.
+def four_input_gate():
+    """A four-input gate on the shared core, Y_N = A1 & A2 | B1 & B2, for timing the bench.
 
     Its tree is the plain DCVSL one, with a precharged inner node on each series pair, and is not balanced.
     """
-    sizes = netlist.SIZES | (sizes or {})
-    n, p, w = netlist.NFET, netlist.PFET, sizes["tree"]
-    tree = [
-        netlist.Device("M1", n, "TB", "A1", "T1", w), netlist.Device("M2", n, "T1", "A2", "TS", w),
-        netlist.Device("M3", n, "TB", "B1", "T2", w), netlist.Device("M4", n, "T2", "B2", "TS", w),
-        netlist.Device("M5", n, "TA", "A1_N", "T3", w), netlist.Device("M6", n, "TA", "A2_N", "T3", w),
-        netlist.Device("M7", n, "T3", "B1_N", "TS", w), netlist.Device("M8", n, "T3", "B2_N", "TS", w),
-        netlist.Device("PT1", p, "T1", "CLKD", "VPWR", w), netlist.Device("PT2", p, "T2", "CLKD", "VPWR", w),
-        netlist.Device("PT3", p, "T3", "CLKD", "VPWR", w),
-    ]
-    pins = ["A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "B2", "B2_N"]
-    return netlist.Cell("kodal_aoi22_1", pins, ["Y", "Y_N"], netlist.dycml_core(sizes) + tree, "stand-in for timing the bench")
+    branch = gates.branch
+    tree = gates.Tree(
+        name="aoi22",
+        inputs=("A1", "A2", "B1", "B2"),
+        chains=(
+            (branch("M1", "TB", "A1", "T1"), branch("M2", "T1", "A2", "TS")),
+            (branch("M3", "TB", "B1", "T2"), branch("M4", "T2", "B2", "TS")),
+            (branch("M5", "TA", "A1_N", "T3"), branch("M6", "TA", "A2_N", "T3")),
+            (branch("M7", "T3", "B1_N", "TS"), branch("M8", "T3", "B2_N", "TS")),
+        ),
+        nodes=(("PT1", "T1"), ("PT2", "T2"), ("PT3", "T3")),
+    )
+    return gates.Gate("kodal_aoi22_1", tree, ("A1", "A2", "B1", "B2"), about="stand-in for timing the bench")
+
+
+def test_four_input_stand_in_is_a_working_gate(monkeypatch):
+    monkeypatch.setitem(gates.GATES, "kodal_aoi22_1", four_input_gate())
+    monkeypatch.setitem(netlist.CELLS, "kodal_aoi22_1", functools.partial(netlist.gate_cell, "kodal_aoi22_1"))
+    assert gates.functions("kodal_aoi22_1")["Y_N"] == "CLK & ((A1 & A2) | (B1 & B2))"
+    found = balance.schedule("kodal_aoi22_1")
+    assert len(found.vectors) == 16 and len(found.transitions) == 256
+    assert "xaoi22_1 a1 a1_n a2 a2_n b1 b1_n b2 b2_n clk vgnd vgnd vpwr vpwr y y_n kodal_aoi22_1" in balance.deck("kodal_aoi22_1")
 
 
 @pytest.mark.slow
 def test_four_input_tree_runs_through_all_256_transitions(tmp_path, monkeypatch):
-    monkeypatch.setitem(netlist.CELLS, "kodal_aoi22_1", four_input_tree)
-    monkeypatch.setitem(characterise.FUNCTIONS, "kodal_aoi22_1", {"Y": "CLK & (A1_N | A2_N) & (B1_N | B2_N)",
-                                                                 "Y_N": "CLK & (A1 & A2 | B1 & B2)"})
+    monkeypatch.setitem(gates.GATES, "kodal_aoi22_1", four_input_gate())
+    monkeypatch.setitem(netlist.CELLS, "kodal_aoi22_1", functools.partial(netlist.gate_cell, "kodal_aoi22_1"))
     found = balance.schedule("kodal_aoi22_1")
     (tmp_path / "cell.cdl").write_text(netlist.cdl(netlist.cell("kodal_aoi22_1")))
     before = os.times()

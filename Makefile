@@ -1,7 +1,7 @@
 # kodal library build
 
 PYTHON ?= python3
-CELLS := kodal_nand2_1 kodal_dff_1 kodal_dffs_1
+CELLS := kodal_nand2_1 kodal_nor2_1 kodal_aoi21_1 kodal_oai21_1 kodal_dff_1 kodal_dffs_1
 CORNERS := tt ss ff
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff

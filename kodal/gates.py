@@ -113,11 +113,11 @@ AOI21 = Tree(
     name="aoi21",
     inputs=("A1", "A2", "B1"),
     chains=(
-        (branch("MDA1", "TD1", "A1", "TD2"), branch("MDA2N", "TD2", "A2_N", "TB"), branch("MA2", "TB", "A2", "TM2"),
-         branch("MA1", "TM2", "A1", "TM1"), branch("MB1N", "TM1", "B1_N", "TS"), branch("MB1", "TS", "B1", "TB"),
-         branch("MDA1N", "TB", "A1_N", "TD1")),
-        (branch("MDB1N", "TD1", "VGND", "TS"), branch("MDB1", "TS", "VGND", "TA"), branch("MA1N", "TA", "A1_N", "TM1")),
-        (branch("MA2N", "TM2", "A2_N", "TA"), branch("MDA2", "TA", "A2", "TD2")),
+        (branch("MA2", "TB", "A2", "TM2"), branch("MDA2N", "TD2", "A2_N", "TB"), branch("MDA2", "TA", "A2", "TD2"),
+         branch("MA2N", "TM2", "A2_N", "TA"), branch("MA1", "TM2", "A1", "TM1")),
+        (branch("MDA1", "TD1", "A1", "TD2"), branch("MDB1N", "TD1", "VGND", "TS"),
+         branch("MB1N", "TM1", "B1_N", "TS"), branch("MA1N", "TA", "A1_N", "TM1"),
+         branch("MDB1", "TS", "VGND", "TA"), branch("MB1", "TS", "B1", "TB"), branch("MDA1N", "TB", "A1_N", "TD1")),
     ),
     nodes=(("PM1", "TM1"), ("PM2", "TM2"), ("PD1", "TD1"), ("PD2", "TD2")),
 )

@@ -51,7 +51,7 @@ def draw(name, sizes=None):
     # Row 1: clock buffer, current source and foot, with the latch and node pfets above the source
     clock = draw_clock(canvas, cell, n_most, p_most)
     left_nodes, right_nodes = sides(gate, tree)
-    room = latch_room(left_nodes, right_nodes)
+    room = latch_room(cell, left_nodes, right_nodes)
     source = draw_source(canvas, cell, clock(4) + separation() + max(0.0, room - PITCH), n_most)
     latch = draw_latch(canvas, cell, source.contacts[1], left_nodes, right_nodes)
     tie_source(canvas, cell, source, latch)
@@ -123,10 +123,67 @@ def draw_tree(canvas, cell, gate, most):
     # Dummy gates tied down to VGND
     for centre in dummies:
         gap_pad(canvas, row, centre, down=0.0)
+
+    # Inputs with several gates on poly over the empty p band, or on met1 where their spans cross
+    on_poly = route_poly(canvas, pads)
     for pin, places in pads.items():
-        nets[pin] = [Point(place, "gate") for place in places]
+        if pin in on_poly:
+            for place in places:
+                gap_pad(canvas, row, place)
+        else:
+            nets[pin] = [Point(place, "gate") for place in places]
     right = x(start - round(separation() / COLUMN))
     return Tree(nets, pads, right, foot, dummies)
+
+
+def poly_levels():
+    """Heights of the poly lines above the tree's gate pads, one poly spacing apart, within the p band."""
+    half = value("poly_width") / 2
+    step = value("poly_width") + value("poly_space")
+    first = PAD_TOP + value("poly_space") + half
+    count = int((PDIFF_TOP - half - first) / step + 1e-9) + 1
+    return [first + step * index for index in range(count)]
+
+
+def route_poly(canvas, pads):
+    """Join the gates of each input by a poly line at one of the levels above the pads.
+
+    A gate's poly rises from its pad to its own line, so a line may pass over another input's gates only where
+    that input's line is lower and lies wholly inside it. Returns the inputs so joined.
+    """
+    row = 0
+    half = value("poly_width") / 2
+    space = value("poly_space")
+    levels = poly_levels()
+    spans = {pin: (min(places), max(places)) for pin, places in pads.items() if len(places) > 1}
+    placed = {}
+    for pin in sorted(spans, key=lambda pin: spans[pin][1] - spans[pin][0]):
+        low, high = spans[pin]
+
+        def fits(level):
+            for other, other_level in placed.items():
+                other_low, other_high = spans[other]
+                if other_level == level and not (high + half + space <= other_low - half or other_high + half + space <= low - half):
+                    return False
+                if any(other_low - half - space < place < other_high + half + space for place in pads[pin]):
+                    return False
+                inside = other_low > low and other_high < high
+                if inside and other_level >= level:
+                    return False
+                if not inside and not (other_high < low or other_low > high):
+                    return False
+            return True
+
+        level = next((level for level in range(len(levels)) if fits(level)), None)
+        if level is not None:
+            placed[pin] = level
+    for pin, level in placed.items():
+        y = levels[level]
+        low, high = spans[pin]
+        for place in pads[pin]:
+            canvas.poly(row, place - half, PAD_TOP - 0.05, place + half, y + half)
+        canvas.poly(row, low - half, y - half, high + half, y + half)
+    return set(placed)
 
 
 def check_chain(name, chain):
@@ -366,10 +423,10 @@ def latch_segments(left_nodes, right_nodes):
     return left, core, right
 
 
-def latch_room(left_nodes, right_nodes):
+def latch_room(cell, left_nodes, right_nodes):
     """Width that the node strips left of the core take, with their diffusion gaps."""
     left, _, _ = latch_segments(left_nodes, right_nodes)
-    return sum(2 * COLUMN * len(segment) + separation() for segment in left)
+    return sum(strip_chain(cell, segment, 0.0).contacts[-1] + separation() for segment in left)
 
 
 def draw_latch(canvas, cell, origin, left_nodes, right_nodes):
@@ -385,18 +442,20 @@ def draw_latch(canvas, cell, origin, left_nodes, right_nodes):
     core_nets = ([left_nodes[-1][1]] if left_nodes else []) + ["VPWR", "TA", "VPWR", "TB", "VPWR"] + \
         ([right_nodes[-1][1]] if right_nodes else [])
 
-    # Place the core at origin and the side strips outward
-    core_width = 2 * COLUMN * len(core)
+    # Place the core at origin and the side strips outward, each as long as its gates make it
+    def span(names):
+        return strip_chain(cell, names, 0.0).contacts[-1]
+
     places = {}
     at = origin
     for names in left[::-1]:
-        at -= separation() + 2 * COLUMN * len(names)
+        at -= separation() + span(names)
         places[id(names)] = at
     places[id(core)] = origin
-    at = origin + core_width
+    at = origin + span(core)
     for names in right:
         places[id(names)] = at + separation()
-        at += separation() + 2 * COLUMN * len(names)
+        at += separation() + span(names)
 
     contacts, supply, gate_places = {}, [], []
     size = value("licon_size")
@@ -404,8 +463,7 @@ def draw_latch(canvas, cell, origin, left_nodes, right_nodes):
     pad_high = LATCH_CONTACT_Y + size / 2 + value("li_licon_enclosure")
     ta = tb = None
     for names, place in strips:
-        widths = one_finger(cell, names, PDIFF_TOP - LATCH_BOTTOM)
-        chain = fet_chain(places[id(names)], [cell.device(name).length for name in names], widths, LATCH_BOTTOM, PITCH)
+        chain = strip_chain(cell, names, places[id(names)])
         canvas.add(row, chain.shapes)
         if place == "core":
             nets = core_nets
@@ -459,6 +517,12 @@ def draw_latch(canvas, cell, origin, left_nodes, right_nodes):
             canvas.mcon(row, tb[1], 4)
             canvas.track(row, 4, *tb)
     return Latch(contacts, ta, tb, supply, gate_places)
+
+
+def strip_chain(cell, names, origin):
+    """One strip of the latch row's pfets, first contact at origin."""
+    widths = one_finger(cell, names, PDIFF_TOP - LATCH_BOTTOM)
+    return fet_chain(origin, [cell.device(name).length for name in names], widths, LATCH_BOTTOM, PITCH)
 
 
 def tie_source(canvas, cell, source, latch):

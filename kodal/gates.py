@@ -35,13 +35,16 @@ class Tree:
     """A balanced tree between the rails TA, TB and the foot node TS.
 
     Each chain is one strip of diffusion, drawn left to right in the order given, so that neighbouring branches
-    share a source or drain. Every inner node has a precharge pfet on CLKD, listed as (pfet, node).
+    share a source or drain. Every inner node has a precharge pfet on CLKD, listed as (pfet, node). The real tree
+    is the first chain and its mirror the second, drawn reversed, and mirrors pairs each inner node with its
+    image, which must match it in capacitance.
     """
 
     name: str
     inputs: tuple
     chains: tuple
     nodes: tuple
+    mirrors: tuple = ()
 
     @property
     def branches(self):
@@ -101,25 +104,26 @@ NAND2 = Tree(
     name="nand2",
     inputs=("A", "B"),
     chains=(
-        (branch("MA", "TB", "A", "TM"), branch("MB", "TM", "B", "TS"), branch("MDB", "TS", "VGND", "TD"),
+        (branch("MA", "TB", "A", "TM"), branch("MAN", "TM", "A_N", "TA"), branch("MBN", "TA", "B_N", "TS"),
+         branch("MB", "TM", "B", "TS")),
+        (branch("MDB", "TD", "VGND", "TS"), branch("MDBN", "TS", "VGND", "TB"), branch("MDAN", "TB", "A_N", "TD"),
          branch("MDA", "TD", "A", "TA")),
-        (branch("MAN", "TM", "A_N", "TA"), branch("MBN", "TA", "B_N", "TS"), branch("MDBN", "TS", "VGND", "TB"),
-         branch("MDAN", "TB", "A_N", "TD")),
     ),
     nodes=(("PM", "TM"), ("PD", "TD")),
+    mirrors=(("TM", "TD"),),
 )
 
 AOI21 = Tree(
     name="aoi21",
     inputs=("A1", "A2", "B1"),
     chains=(
-        (branch("MA2", "TB", "A2", "TM2"), branch("MDA2N", "TD2", "A2_N", "TB"), branch("MDA2", "TA", "A2", "TD2"),
-         branch("MA2N", "TM2", "A2_N", "TA"), branch("MA1", "TM2", "A1", "TM1")),
-        (branch("MDA1", "TD1", "A1", "TD2"), branch("MDB1N", "TD1", "VGND", "TS"),
-         branch("MB1N", "TM1", "B1_N", "TS"), branch("MA1N", "TA", "A1_N", "TM1"),
-         branch("MDB1", "TS", "VGND", "TA"), branch("MB1", "TS", "B1", "TB"), branch("MDA1N", "TB", "A1_N", "TD1")),
+        (branch("MB1N", "TM1", "B1_N", "TS"), branch("MB1", "TS", "B1", "TB"), branch("MA2", "TB", "A2", "TM2"),
+         branch("MA2N", "TM2", "A2_N", "TA"), branch("MA1N", "TA", "A1_N", "TM1"), branch("MA1", "TM2", "A1", "TM1")),
+        (branch("MDA1", "TD1", "A1", "TD2"), branch("MDA1N", "TB", "A1_N", "TD1"), branch("MDA2N", "TD2", "A2_N", "TB"),
+         branch("MDA2", "TA", "A2", "TD2"), branch("MDB1", "TS", "VGND", "TA"), branch("MDB1N", "TD1", "VGND", "TS")),
     ),
     nodes=(("PM1", "TM1"), ("PM2", "TM2"), ("PD1", "TD1"), ("PD2", "TD2")),
+    mirrors=(("TM1", "TD1"), ("TM2", "TD2")),
 )
 
 # Cells: a NOR is the NAND of the complements with the outputs exchanged, and an OAI the same of an AOI
@@ -248,7 +252,8 @@ def truth(terms, levels):
 
 
 def check(gate):
-    """Refuse unknown pins, and trees that leave a vector undecided or decide it both ways."""
+    """Refuse unknown pins, trees that leave a vector undecided or decide it both ways, and trees in which two
+    vectors discharge different numbers of nodes or device terminals."""
     known = set(gate.tree.pins) | set(LEVELS)
     for item in gate.tree.branches:
         if item.gate not in known:
@@ -284,7 +289,25 @@ def check(gate):
             if (joined(rail) == joined(FOOT)) != bool(truth(terms, levels)) and all(
                     not (levels[true] and levels[f"{true}_N"]) for true in gate.inputs):
                 raise GateError(f"{gate.name}: at {describe(levels)} {rail} reaches TS through the other rail")
+
+    # Refuse a tree whose vectors discharge unequal capacitance
+    loads = {}
+    for levels in valid_vectors(gate):
+        loads.setdefault(discharged_load(gate, levels), levels)
+    if len(loads) > 1:
+        (least, low), (most, high) = min(loads.items()), max(loads.items())
+        raise GateError(f"{gate.name}: the tree is not balanced; {describe(low)} discharges {least[0]} nodes and "
+                        f"{least[1]} device terminals, {describe(high)} {most[0]} and {most[1]}")
     return gate
+
+
+def discharged_load(gate, levels):
+    """(nets, device terminals) that join TS at these levels, each inner node's precharge pfet counted."""
+    root = conducting(gate.branches(), levels)
+    joined = {net for item in gate.tree.branches for net in item.ends if root(net) == root(FOOT)}
+    terminals = sum(net in joined for item in gate.tree.branches for net in item.ends)
+    terminals += sum(node in joined for node in gate.tree.inner)
+    return len(joined), terminals
 
 
 def functions(name):

@@ -349,19 +349,23 @@ def test_bench_energies_match_a_run_at_a_fifth_of_the_step(tmp_path):
 def four_input_gate():
     """A four-input gate on the shared core, Y_N = A1 & A2 | B1 & B2, for timing the bench.
 
-    Its tree is the plain DCVSL one, with a precharged inner node on each series pair, and is not balanced.
+    Its tree is the decision tree on B1, B2, A1 and A2 with inner nodes TX, TZ and TW, and their mirror images
+    TXD, TZD and TWD on the other rails, so that it passes the balance check.
     """
     branch = gates.branch
     tree = gates.Tree(
         name="aoi22",
         inputs=("A1", "A2", "B1", "B2"),
         chains=(
-            (branch("M1", "TB", "A1", "T1"), branch("M2", "T1", "A2", "TS")),
-            (branch("M3", "TB", "B1", "T2"), branch("M4", "T2", "B2", "TS")),
-            (branch("M5", "TA", "A1_N", "T3"), branch("M6", "TA", "A2_N", "T3")),
-            (branch("M7", "T3", "B1_N", "TS"), branch("M8", "T3", "B2_N", "TS")),
+            (branch("MB1", "TX", "B1", "TS"), branch("MB2", "TB", "B2", "TX"), branch("MB2N", "TZ", "B2_N", "TX"),
+             branch("MB1N", "TZ", "B1_N", "TS"), branch("MA1", "TW", "A1", "TZ"), branch("MA1N", "TA", "A1_N", "TZ"),
+             branch("MA2", "TB", "A2", "TW"), branch("MA2N", "TA", "A2_N", "TW")),
+            (branch("MDB1", "TXD", "VGND", "TS"), branch("MDB2", "TA", "B2", "TXD"), branch("MDB2N", "TZD", "B2_N", "TXD"),
+             branch("MDB1N", "TZD", "VGND", "TS"), branch("MDA1", "TWD", "A1", "TZD"), branch("MDA1N", "TB", "A1_N", "TZD"),
+             branch("MDA2", "TA", "A2", "TWD"), branch("MDA2N", "TB", "A2_N", "TWD")),
         ),
-        nodes=(("PT1", "T1"), ("PT2", "T2"), ("PT3", "T3")),
+        nodes=(("PX", "TX"), ("PZ", "TZ"), ("PW", "TW"), ("PXD", "TXD"), ("PZD", "TZD"), ("PWD", "TWD")),
+        mirrors=(("TX", "TXD"), ("TZ", "TZD"), ("TW", "TWD")),
     )
     return gates.Gate("kodal_aoi22_1", tree, ("A1", "A2", "B1", "B2"), about="stand-in for timing the bench")
 
@@ -369,7 +373,10 @@ def four_input_gate():
 def test_four_input_stand_in_is_a_working_gate(monkeypatch):
     monkeypatch.setitem(gates.GATES, "kodal_aoi22_1", four_input_gate())
     monkeypatch.setitem(netlist.CELLS, "kodal_aoi22_1", functools.partial(netlist.gate_cell, "kodal_aoi22_1"))
-    assert gates.functions("kodal_aoi22_1")["Y_N"] == "CLK & ((A1 & A2) | (B1 & B2))"
+    function = gates.functions("kodal_aoi22_1")["Y_N"]
+    for levels in gates.valid_vectors(gates.GATES["kodal_aoi22_1"]):
+        wanted = levels["A1"] & levels["A2"] | levels["B1"] & levels["B2"]
+        assert characterise.evaluate(function, levels | {"CLK": 1}) == wanted, levels
     found = balance.schedule("kodal_aoi22_1")
     assert len(found.vectors) == 16 and len(found.transitions) == 256
     assert "xaoi22_1 a1 a1_n a2 a2_n b1 b1_n b2 b2_n clk vgnd vgnd vpwr vpwr y y_n kodal_aoi22_1" in balance.deck("kodal_aoi22_1")

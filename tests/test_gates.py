@@ -81,6 +81,31 @@ def test_cut_branch_fails(name, branch):
         gates.check(replaced(gates.GATES[name], branch, lambda _: None))
 
 
+@pytest.mark.parametrize("name, branch", [("kodal_nand2_1", "MDB"), ("kodal_nand2_1", "MDBN"), ("kodal_aoi21_1", "MDB1N"),
+                                          ("kodal_oai21_1", "MDA2")])
+def test_cut_dummy_unbalances_the_tree(name, branch):
+    # The gate still works, but some vectors now discharge a node or terminal fewer
+    with pytest.raises(gates.GateError, match="the tree is not balanced"):
+        gates.check(replaced(gates.GATES[name], branch, lambda _: None))
+
+
+def test_unbalanced_tree_names_the_lighter_vector_first():
+    # Cutting MDB lightens TD and cutting MDBN lightens TB; either way the message gives the least load first
+    for branch in ("MDB", "MDBN"):
+        with pytest.raises(gates.GateError) as caught:
+            gates.check(replaced(gates.GATES["kodal_nand2_1"], branch, lambda _: None))
+        counts = [int(word) for word in str(caught.value).replace(",", " ").split() if word.isdigit()]
+        print(f"{branch} cut: {caught.value}")
+        assert counts[1] < counts[3]
+
+
+def test_every_vector_of_each_gate_discharges_the_same_load():
+    for name, gate in gates.GATES.items():
+        loads = {gates.discharged_load(gate, levels) for levels in gates.valid_vectors(gate)}
+        print(f"{name}: {sorted(loads)}")
+        assert len(loads) == 1
+
+
 def test_gate_that_never_discharges_a_rail_fails():
     # TS joins TA through A or A_N, and TB only through a dummy held off
     branch = gates.branch

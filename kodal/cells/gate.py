@@ -37,30 +37,44 @@ NODE_TRACKS = (2, 4)
 
 
 def draw(name, sizes=None):
-    """The gate drawn from its description at the netlist's sizes, or at sizes changed from them."""
+    """The gate drawn from its description at the netlist's sizes, or at sizes changed from them.
+
+    The tree's two chains, the output inverters at either end and the latch above are drawn about one centre
+    line, so that a described mirror tree comes out as the mirror image of the real one.
+    """
     gate = gates.GATES[name]
     cell = netlist.cell(name, sizes)
     canvas = Canvas(name)
     n_most = NDIFF_TOP - NDIFF_BOTTOM
     p_most = PDIFF_TOP - PDIFF_BOTTOM
 
-    # Row 0: tree chains, then the output inverters
-    tree = draw_tree(canvas, cell, gate, n_most)
-    outputs = draw_outputs(canvas, cell, gate, tree.right + COLUMN, n_most, p_most)
+    # Centre line: the later of the tree's and the latch's own least centres
+    columns = tree_columns(cell.name, gate.tree)
+    left_nodes, right_nodes = sides(gate, columns)
+    _, core, _ = latch_segments(left_nodes, right_nodes)
+    room = latch_room(cell, left_nodes, right_nodes)
+    tree_half = columns.width * COLUMN / 2
+    core_half = strip_chain(cell, core, 0.0).contacts[-1] / 2
+    least_start = column(MARGIN, 4) + separation() + max(0.0, room - PITCH)
+    centre = max(stage_reach(cell) + tree_half, least_start + PITCH + core_half)
+    centre = round(centre / GRID) * GRID
+
+    # Row 0: tree chains, with an output inverter at each end
+    tree = draw_tree(canvas, cell, gate, columns, centre - tree_half, n_most)
+    outputs = {rail: draw_stage(canvas, cell, gate, rail, side, anchor, n_most, p_most)
+               for rail, side, anchor in (("TB", -1, tree.left), ("TA", 1, tree.right))}
 
     # Row 1: clock buffer, current source and foot, with the latch and node pfets above the source
     clock = draw_clock(canvas, cell, n_most, p_most)
-    left_nodes, right_nodes = sides(gate, tree)
-    room = latch_room(cell, left_nodes, right_nodes)
-    source = draw_source(canvas, cell, clock(4) + separation() + max(0.0, room - PITCH), n_most)
+    source = draw_source(canvas, cell, centre - core_half - PITCH, n_most)
     latch = draw_latch(canvas, cell, source.contacts[1], left_nodes, right_nodes)
     tie_source(canvas, cell, source, latch)
     foot = draw_foot(canvas, cell, source.contacts[-1])
     canvas.track(1, 3, clock(0), foot.pad)
 
     # Crossings between the rows, then the row 0 wiring that reaches them
-    crossings = draw_crossings(canvas, tree, latch, foot)
-    route_tree(canvas, tree, outputs, crossings)
+    crossings = draw_crossings(canvas, tree, latch, foot, centre)
+    route_tree(canvas, gate, tree, outputs, crossings, centre)
     draw_pins(canvas, tree)
     canvas.fit()
     canvas.supply("VGND", 0.23, 0.0)
@@ -81,44 +95,64 @@ class Point:
 class Tree:
     nets: dict
     gates: dict
+    left: float
     right: float
     foot: list
     dummies: list
 
 
-def draw_tree(canvas, cell, gate, most):
-    """The tree's chains in row 0, a diffusion gap apart, each branch on the contacted pitch."""
+@dataclasses.dataclass
+class Columns:
+    """Column numbers of a tree's contacts and gates, from 0 at the first contact, two to a branch."""
+
+    contacts: list
+    gates: list
+    width: int
+
+
+def tree_columns(name, tree):
+    contacts, places, at = [], [], 0
+    gap = round(separation() / COLUMN)
+    for chain in tree.chains:
+        check_chain(name, chain)
+        contacts += [(at + 2 * index, net) for index, net in enumerate(contact_nets(chain))]
+        places += [(at + 2 * index + 1, item) for index, item in enumerate(chain)]
+        at += 2 * len(chain) + gap
+    return Columns(contacts, places, at - gap)
+
+
+def draw_tree(canvas, cell, gate, columns, origin, most):
+    """The tree's chains in row 0 from origin, a diffusion gap apart, each branch on the contacted pitch."""
     row = 0
-    x = functools.partial(column, MARGIN)
-    start = 0
+    x = functools.partial(column, origin)
     nets, pads, foot, dummies = {}, {}, [], []
+    at = 0
     for chain in gate.tree.chains:
         names = [item.name for item in chain]
-        check_chain(cell.name, chain)
         sizes = [cell.device(name).width for name in names]
         for name, size in zip(names, sizes):
             if size > most + 1e-9:
                 raise LayoutError(f"{cell.name}: {name} is {size:g} um wide, over the {most:g} um band it is drawn in as one finger")
-        drawn = fet_chain(x(start), [cell.device(name).length for name in names], sizes, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-        if abs(drawn.contacts[-1] - x(start + 2 * len(chain))) > 1e-6:
+        drawn = fet_chain(x(at), [cell.device(name).length for name in names], sizes, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+        if abs(drawn.contacts[-1] - x(at + 2 * len(chain))) > 1e-6:
             raise LayoutError(f"{cell.name}: the tree is drawn for gates on the contacted pitch, and a tree device is longer")
         canvas.add(row, drawn.shapes)
         for centre, length in drawn.gates:
             gate_poly(canvas, row, centre, length, drawn.top, PAD_LOW + 0.05)
+        at += 2 * len(chain) + round(separation() / COLUMN)
 
-        # Contacts and gates by net
-        for place, net in zip(drawn.contacts, contact_nets(chain)):
-            if net == gates.FOOT:
-                foot.append(place)
-            else:
-                nets.setdefault(net, []).append(Point(place, "diff"))
-        for (centre, _), name in zip(drawn.gates, names):
-            pin = cell.device(name).gate
-            if pin in gates.LEVELS:
-                dummies.append(centre)
-            else:
-                pads.setdefault(pin, []).append(centre)
-        start += 2 * len(chain) + round(separation() / COLUMN)
+    # Contacts and gates by net
+    for place, net in columns.contacts:
+        if net == gates.FOOT:
+            foot.append(x(place))
+        else:
+            nets.setdefault(net, []).append(Point(x(place), "diff"))
+    for place, item in columns.gates:
+        pin = cell.device(item.name).gate
+        if pin in gates.LEVELS:
+            dummies.append(x(place))
+        else:
+            pads.setdefault(pin, []).append(x(place))
 
     # Dummy gates tied down to VGND
     for centre in dummies:
@@ -132,8 +166,7 @@ def draw_tree(canvas, cell, gate, most):
                 gap_pad(canvas, row, place)
         else:
             nets[pin] = [Point(place, "gate") for place in places]
-    right = x(start - round(separation() / COLUMN))
-    return Tree(nets, pads, right, foot, dummies)
+    return Tree(nets, pads, x(0), x(columns.width), foot, dummies)
 
 
 def poly_levels():
@@ -211,11 +244,11 @@ def contact_nets(chain):
     return nets
 
 
-def sides(gate, tree):
+def sides(gate, columns):
     """Inner nodes split between the latch's two ends by where they lie in the tree, the outermost first."""
     centres = {}
     for node in gate.tree.inner:
-        places = [point.x for point in tree.nets.get(node, [])]
+        places = [place for place, net in columns.contacts if net == node]
         if not places:
             raise LayoutError(f"{gate.name}: the inner node {node} reaches no contact of the tree")
         centres[node] = sum(places) / len(places)
@@ -225,11 +258,6 @@ def sides(gate, tree):
 
 
 # Output inverters
-
-@dataclasses.dataclass
-class Outputs:
-    pads: dict
-
 
 def stage_devices(cell, rail):
     """The nfet and pfet of the inverter on a rail."""
@@ -249,58 +277,85 @@ def two_fingers(cell, device, most):
     return finger
 
 
-def draw_outputs(canvas, cell, gate, origin, n_most, p_most):
-    """Output inverters in row 0: the one on TB on the left and the one on TA on the right, each p two fingers."""
+def stage_plan(cell):
+    """Contacts of an output inverter from its inner end: pfet contacts, pfet gates, nfet drain and source.
+
+    The pfet has two fingers, Y VPWR Y, and the nfet's drain sits under the inner Y with its source further out,
+    so that the nfet's long gate fits under the pfet.
+    """
+    left_n, left_p = stage_devices(cell, "TB")
+    right_n, right_p = stage_devices(cell, "TA")
+    most = PDIFF_TOP - PDIFF_BOTTOM
+    finger = two_fingers(cell, left_p, most)
+    if abs(two_fingers(cell, right_p, most) - finger) > 1e-9 or abs(left_n.width - right_n.width) > 1e-9 \
+            or abs(left_n.length - right_n.length) > 1e-9 or abs(left_p.length - right_p.length) > 1e-9:
+        raise LayoutError(f"{cell.name}: the two output inverters differ in size, and the cell draws them as mirror images")
+    pfets = fet_chain(0.0, [right_p.length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    nfet = fet_chain(0.0, [right_n.length], right_n.width, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+    return pfets.contacts, [centre for centre, _ in pfets.gates], 0.0, nfet.contacts[1], finger
+
+
+def stage_reach(cell):
+    """Room that an output inverter takes beside the tree's outer contact, up to the cell's side."""
+    contacts, _, _, source, _ = stage_plan(cell)
+    end = value("licon_size") / 2 + value("licon_diff_enclosure_end")
+    return COLUMN + max(contacts[-1], source) + end + value("diff_space") / 2
+
+
+@dataclasses.dataclass
+class Stage:
+    pad: float
+    output: tuple
+
+
+def draw_stage(canvas, cell, gate, rail, side, anchor, n_most, p_most):
+    """The output inverter on a rail in row 0, beside the tree's outer contact at anchor, on the side given.
+
+    Returns its input pad and the span of the met1 on track 1 that joins its two pfet drains.
+    """
     row = 0
-    (left_n, left_p), (right_n, right_p) = stage_devices(cell, "TB"), stage_devices(cell, "TA")
-    finger = two_fingers(cell, left_p, p_most)
-    if abs(two_fingers(cell, right_p, p_most) - finger) > 1e-9:
-        raise LayoutError(f"{cell.name}: the output pfets differ in size, and the cell draws them alike")
-    for device in (left_n, right_n):
-        if device.width > n_most + 1e-9:
-            raise LayoutError(f"{cell.name}: {device.name} is {device.width:g} um wide, over the {n_most:g} um band")
-    lengths = [left_n.length, right_n.length]
+    nfet, pfet = stage_devices(cell, rail)
+    if nfet.width > n_most + 1e-9:
+        raise LayoutError(f"{cell.name}: {nfet.name} is {nfet.width:g} um wide, over the {n_most:g} um band")
+    contacts, pads, drain, source, finger = stage_plan(cell)
 
-    # The right pfet's drain sits over the right nfet's drain and the left's over the left's
-    left = fet_chain(origin, [left_p.length] * 2, finger, PDIFF_BOTTOM, PITCH)
-    gap = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
-    contact_gate = value("licon_gate_space") + value("licon_size") / 2
-    shift = max(left.contacts[-1] - origin + gap, 2 * (max(lengths) + 2 * contact_gate), PITCH * 2)
-    right = fet_chain(origin + shift, [right_p.length] * 2, finger, PDIFF_BOTTOM, PITCH)
-    nfets = fet_chain(left.contacts[1], lengths, [left_n.width, right_n.width], NDIFF_BOTTOM, shift / 2, LI1_FLOOR)
-    if abs(nfets.contacts[2] - right.contacts[1]) > 1e-6:
-        raise LayoutError(f"{cell.name}: the right nfet's drain at {nfets.contacts[2]:g} misses its pfet's at {right.contacts[1]:g}")
-    pfets = (left, right)
+    def x(local):
+        return anchor + side * (COLUMN + local)
+
+    # Devices, drawn left to right
+    pfets = fet_chain(min(x(contacts[0]), x(contacts[-1])), [pfet.length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    nfets = fet_chain(min(x(drain), x(source)), [nfet.length], nfet.width, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+    canvas.add(row, pfets.shapes)
     canvas.add(row, nfets.shapes)
-    for chain in pfets:
-        canvas.add(row, chain.shapes)
 
-    # Shared gate poly and pads, TB on the left and TA on the right
-    pads = {}
-    for (centre, length), chain, pad, rail in zip(nfets.gates, pfets, (1, 0), ("TB", "TA")):
-        gate_poly(canvas, row, centre, length, nfets.top, PAD_TOP)
-        for finger_x, finger_length in chain.gates:
-            gate_poly(canvas, row, finger_x, finger_length, PAD_LOW, PDIFF_BOTTOM)
-        low = min(centre - length / 2, chain.gates[0][0] - chain.gates[0][1] / 2)
-        high = max(centre + length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
-        canvas.poly(row, low, PAD_LOW, high, PAD_TOP)
-        pads[rail] = chain.gates[pad][0]
+    # Gate poly joined in the gap, with the pad on the inner pfet finger
+    (centre, length), = nfets.gates
+    gate_poly(canvas, row, centre, length, nfets.top, PAD_TOP)
+    for finger_x, finger_length in pfets.gates:
+        gate_poly(canvas, row, finger_x, finger_length, PAD_LOW, PDIFF_BOTTOM)
+    edges = [centre - length / 2, centre + length / 2] + [place + sign * finger_length / 2
+                                                          for place, finger_length in pfets.gates for sign in (-1, 1)]
+    canvas.poly(row, min(edges), PAD_LOW, max(edges), PAD_TOP)
 
-    # Outputs join n and p drains; supplies go to the rails
-    left_x, ground_x, right_x = nfets.contacts
-    for x in (left_x, right_x):
-        canvas.strip(row, x, 0.28, right.top - 0.05)
-    canvas.strip(row, ground_x, 0.0, 0.5)
-    for chain in pfets:
-        for x in (chain.contacts[0], chain.contacts[2]):
-            canvas.strip(row, x, 1.5, template.ROW)
+    # Output: the nfet drain and inner pfet drain on one strip, the outer pfet drain joined on track 1
+    inner, outer = x(contacts[0]), x(contacts[-1])
+    canvas.strip(row, inner, 0.28, pfets.top - 0.05)
+    canvas.strip(row, outer, TRACKS[1] - 0.085, PDIFF_BOTTOM + 0.1)
+    for place in (inner, outer):
+        canvas.mcon(row, place, 1)
+    canvas.track(row, 1, min(inner, outer), max(inner, outer))
 
-    # Output pins on the nearest point of the kit grid
-    for x, rail in ((left_x, "TB"), (right_x, "TA")):
-        pin_x, pin_y = template.on_pin_grid(x, 0.51)
-        canvas.li1(row, min(x, pin_x) - HALF_LI1, pin_y - HALF_LI1, max(x, pin_x) + HALF_LI1, pin_y + HALF_LI1)
-        canvas.pin(gate.stages[rail], row, pin_x, pin_y)
-    return Outputs(pads)
+    # Supplies to the rails
+    canvas.strip(row, x(source), 0.0, 0.5)
+    canvas.strip(row, x(contacts[1]), 1.5, template.ROW)
+
+    # Output pin on the kit grid, on the outer side of the drain strip
+    pin_x, pin_y = template.on_pin_grid(inner, 0.51)
+    if (pin_x - inner) * side < -1e-9:
+        pin_x += side * template.PIN_PITCH[0]
+    canvas.li1(row, min(inner, pin_x) - HALF_LI1, pin_y - HALF_LI1, max(inner, pin_x) + HALF_LI1, pin_y + HALF_LI1)
+    canvas.pin(gate.stages[rail], row, pin_x, pin_y)
+    return Stage(x(pads[0]), (min(inner, outer), max(inner, outer)))
 
 
 # Row 1
@@ -586,7 +641,7 @@ class Crossing:
     row_track: int
 
 
-def draw_crossings(canvas, tree, latch, foot):
+def draw_crossings(canvas, tree, latch, foot, centre):
     """met2 from row 0 to row 1 for TS, TA, TB and every inner node, each at the free x nearest its devices.
 
     Each crossing's met2 is drawn from the top of row 0's lowest track, and route_tree adds the vias in row 0 once
@@ -611,11 +666,13 @@ def draw_crossings(canvas, tree, latch, foot):
     canvas.met2_cell(min(places) - half, 0.03, max(places) + half, 0.17)
     canvas.add(1, via_stack(ts_x, foot.drain_y))
 
-    # TA and TB on their cross-coupling tracks, then every inner node beside its pfet's contact
+    # TA and TB on their cross-coupling tracks as mirror images, then every inner node beside its pfet's contact
     reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
     taken = {2: [("TA", latch.ta[0] - reach, latch.ta[1] + reach)], 4: [("TB", latch.tb[0] - reach, latch.tb[1] + reach)]}
-    crossings["TA"] = cross(canvas, "TA", latch.ta, (2,), taken, clearance)
-    crossings["TB"] = cross(canvas, "TB", latch.tb, (4,), taken, clearance)
+    crossings |= rail_crossings(canvas, latch, centre)
+    for rail, track, target in (("TA", 2, latch.ta), ("TB", 4, latch.tb)):
+        if rail not in crossings:
+            crossings[rail] = cross(canvas, rail, target, (track,), taken, clearance)
     for node, places in latch.contacts.items():
         if node in ("TA", "TB"):
             continue
@@ -624,6 +681,25 @@ def draw_crossings(canvas, tree, latch, foot):
         canvas.mcon(1, places[0], crossing.row_track)
         crossings[node] = crossing
     return crossings
+
+
+def rail_crossings(canvas, latch, centre):
+    """TA's and TB's crossings the same distance either side of the centre line, within their latch tracks, or
+    none where no such pair is free."""
+    space = round(value("met2_space") * 1000) - 1
+    for step in range(CROSSING_REACH):
+        for sign in (1, -1):
+            ta_x, tb_x = centre - sign * step * GRID, centre + sign * step * GRID
+            if not (latch.ta[0] - 1e-9 <= ta_x <= latch.ta[1] + 1e-9 and latch.tb[0] - 1e-9 <= tb_x <= latch.tb[1] + 1e-9):
+                continue
+            ta, tb = crossing_shapes(ta_x, 2), crossing_shapes(tb_x, 4)
+            if not (canvas.clear_of_met2(ta) and canvas.clear_of_met2(tb)):
+                continue
+            if not (ta.region("met2").sized(space) & tb.region("met2")).is_empty():
+                continue
+            canvas.reserved.add(ta).add(tb)
+            return {"TA": Crossing(ta_x, 2), "TB": Crossing(tb_x, 4)}
+    return {}
 
 
 def cross(canvas, net, target, tracks, taken, clearance):
@@ -667,14 +743,14 @@ def crossing_shapes(x, track, bottom=None):
 
 # Row 0 wiring
 
-def route_tree(canvas, tree, outputs, crossings):
+def route_tree(canvas, gate, tree, outputs, crossings, centre):
     """Give every row 0 net with more than one end a track, then draw its strips, mcons, met1 and crossing via."""
     row = 0
     reach = value("via_size") / 2 + value("met1_via_enclosure_end")
     space = value("met1_space")
     nets = {name: list(points) for name, points in tree.nets.items()}
-    for rail, x in outputs.pads.items():
-        nets.setdefault(rail, []).append(Point(x, "pad"))
+    for rail, stage in outputs.items():
+        nets.setdefault(rail, []).append(Point(stage.pad, "pad"))
 
     # Spans: every point, and the crossing's x
     spans = {}
@@ -698,7 +774,9 @@ def route_tree(canvas, tree, outputs, crossings):
 
     vias = {name: crossing.x for name, crossing in crossings.items() if name in spans}
     vias |= {name: spans[name][0] for name in spans if kind(name) == "foot"}
-    tracks = assign_tracks(canvas.name, spans, vias, kind, reach, space)
+    partners = mirror_partners(gate, spans, centre)
+    taken = {1: [(low - reach, high + reach) for low, high in (stage.output for stage in outputs.values())]}
+    tracks = assign_tracks(canvas.name, spans, vias, kind, reach, space, partners, taken)
 
     # Strips, mcons and met1 of every routed net
     for name, track in tracks.items():
@@ -729,7 +807,22 @@ def route_tree(canvas, tree, outputs, crossings):
     return tracks
 
 
-def assign_tracks(name, spans, vias, kind, reach, space):
+def mirror_partners(gate, spans, centre):
+    """{net: its mirror image} among the routed nets whose spans are mirror images about the centre line."""
+    pairs = [("TA", "TB"), *gate.tree.mirrors]
+    foot = [name for name in spans if name.startswith(gates.FOOT)]
+    pairs += [(one, other) for one in foot for other in foot
+              if one < other and abs(spans[one][0] + spans[other][0] - 2 * centre) < 1e-6]
+    found = {}
+    for one, other in pairs:
+        if one in spans and other in spans:
+            low, high = spans[one]
+            if abs(low + spans[other][1] - 2 * centre) < 1e-6 and abs(high + spans[other][0] - 2 * centre) < 1e-6:
+                found |= {one: other, other: one}
+    return found
+
+
+def assign_tracks(name, spans, vias, kind, reach, space, partners=None, taken=None):
     """{net: track} with no two nets closer than the met1 spacing on one track, by a depth-first search that takes
     each net's preferred tracks first.
 
@@ -737,7 +830,7 @@ def assign_tracks(name, spans, vias, kind, reach, space):
     neighbouring tracks must lie VIA_APART apart.
     """
     order = sorted(spans, key=lambda net: spans[net])
-    used = {track: [] for track in range(len(TRACKS))}
+    used = {track: list((taken or {}).get(track, [])) for track in range(len(TRACKS))}
     placed = {track: [] for track in range(len(TRACKS))}
     found = {}
     tries = 0
@@ -754,7 +847,11 @@ def assign_tracks(name, spans, vias, kind, reach, space):
             return True
         net = order[at]
         low, high = spans[net][0] - reach, spans[net][1] + reach
-        for track in PREFERRED[kind(net)]:
+        choices = PREFERRED[kind(net)]
+        partner = (partners or {}).get(net)
+        if partner in found and (spans[partner][1] + 2 * reach + space <= spans[net][0] or spans[net][1] + 2 * reach + space <= spans[partner][0]):
+            choices = [found[partner]]
+        for track in choices:
             tries += 1
             if tries > SEARCH_LIMIT:
                 raise LayoutError(f"{name}: the row 0 track search gave up after {SEARCH_LIMIT} placements")

@@ -5,7 +5,7 @@ XP2 TB CLKD VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.500
 XP3 TA TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP4 TB TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XN1 TS CLKD TX VNB sky130_fd_pr__nfet_01v8 w=0.740 l=0.150
-XC1 TX VPWR TX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=1.900
+XC1 TX VPWR TX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=3.100
 XN2 TX CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XNCB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XPCB CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150

@@ -104,10 +104,10 @@ NAND2 = Tree(
     name="nand2",
     inputs=("A", "B"),
     chains=(
-        (branch("MA", "TB", "A", "TM"), branch("MAN", "TM", "A_N", "TA"), branch("MBN", "TA", "B_N", "TS"),
-         branch("MB", "TM", "B", "TS")),
-        (branch("MDB", "TD", "VGND", "TS"), branch("MDBN", "TS", "VGND", "TB"), branch("MDAN", "TB", "A_N", "TD"),
-         branch("MDA", "TD", "A", "TA")),
+        (branch("MB", "TM", "B", "TS"), branch("MBN", "TA", "B_N", "TS"), branch("MAN", "TM", "A_N", "TA"),
+         branch("MA", "TB", "A", "TM")),
+        (branch("MDA", "TD", "A", "TA"), branch("MDAN", "TB", "A_N", "TD"), branch("MDBN", "TS", "VGND", "TB"),
+         branch("MDB", "TD", "VGND", "TS")),
     ),
     nodes=(("PM", "TM"), ("PD", "TD")),
     mirrors=(("TM", "TD"),),
@@ -137,14 +137,19 @@ def complemented(tree):
     return names
 
 
+# An AOI21 discharges two inner nodes with its rail, where a NAND2 discharges one, so its C1 is longer to keep
+# the discharged rail low. On the extracted cell L = 2.5 um kept a 127 mV swing margin but gave NED 0.037 at ff,
+# and 3.1 um gives 0.027 and at least 213 mV.
+AOI21_DRIVE = {"current_source_length": 3.1}
+
 GATES = {
     "kodal_nand2_1": Gate("kodal_nand2_1", NAND2, ("A", "B"),
                           about="dual-rail NAND2 and AND2 in dynamic current mode logic"),
     "kodal_nor2_1": Gate("kodal_nor2_1", NAND2, ("A", "B"), complemented(NAND2),
                          about="dual-rail NOR2 and OR2 in dynamic current mode logic"),
-    "kodal_aoi21_1": Gate("kodal_aoi21_1", AOI21, ("A1", "A2", "B1"),
+    "kodal_aoi21_1": Gate("kodal_aoi21_1", AOI21, ("A1", "A2", "B1"), drive=AOI21_DRIVE,
                           about="dual-rail AOI21 and AO21 in dynamic current mode logic"),
-    "kodal_oai21_1": Gate("kodal_oai21_1", AOI21, ("A1", "A2", "B1"), complemented(AOI21),
+    "kodal_oai21_1": Gate("kodal_oai21_1", AOI21, ("A1", "A2", "B1"), complemented(AOI21), drive=AOI21_DRIVE,
                           about="dual-rail OAI21 and OA21 in dynamic current mode logic"),
 }
 

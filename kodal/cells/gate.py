@@ -159,7 +159,7 @@ def draw_tree(canvas, cell, gate, columns, origin, most):
         gap_pad(canvas, row, centre, down=0.0)
 
     # Inputs with several gates on poly over the empty p band, or on met1 where their spans cross
-    on_poly = route_poly(canvas, pads)
+    on_poly = route_poly(canvas, pads, dummies)
     for pin, places in pads.items():
         if pin in on_poly:
             for place in places:
@@ -178,8 +178,9 @@ def poly_levels():
     return [first + step * index for index in range(count)]
 
 
-def route_poly(canvas, pads):
-    """Join the gates of each input by a poly line at one of the levels above the pads.
+def route_poly(canvas, pads, dummies):
+    """Join the gates of each input by poly: a bar at pad height where no other gate lies between them, else a
+    line at one of the levels above the pads.
 
     A gate's poly rises from its pad to its own line, so a line may pass over another input's gates only where
     that input's line is lower and lies wholly inside it. Returns the inputs so joined.
@@ -188,7 +189,14 @@ def route_poly(canvas, pads):
     half = value("poly_width") / 2
     space = value("poly_space")
     levels = poly_levels()
-    spans = {pin: (min(places), max(places)) for pin, places in pads.items() if len(places) > 1}
+    gates_at = [place for places in pads.values() for place in places] + list(dummies)
+    bars = set()
+    for pin, places in pads.items():
+        low, high = min(places), max(places)
+        if len(places) == 2 and not any(low + 1e-9 < other < high - 1e-9 for other in gates_at):
+            canvas.poly(row, low, PAD_LOW, high, PAD_TOP)
+            bars.add(pin)
+    spans = {pin: (min(places), max(places)) for pin, places in pads.items() if len(places) > 1 and pin not in bars}
     placed = {}
     for pin in sorted(spans, key=lambda pin: spans[pin][1] - spans[pin][0]):
         low, high = spans[pin]
@@ -216,7 +224,7 @@ def route_poly(canvas, pads):
         for place in pads[pin]:
             canvas.poly(row, place - half, PAD_TOP - 0.05, place + half, y + half)
         canvas.poly(row, low - half, y - half, high + half, y + half)
-    return set(placed)
+    return set(placed) | bars
 
 
 def check_chain(name, chain):
@@ -280,8 +288,8 @@ def two_fingers(cell, device, most):
 def stage_plan(cell):
     """Contacts of an output inverter from its inner end: pfet contacts, pfet gates, nfet drain and source.
 
-    The pfet has two fingers, Y VPWR Y, and the nfet's drain sits under the inner Y with its source further out,
-    so that the nfet's long gate fits under the pfet.
+    The pfet has two fingers, Y VPWR Y, and the nfet's drain sits under the outer Y with its source further in,
+    so that the nfet's long gate fits under the pfet and its diffusion keeps clear of the tree's.
     """
     left_n, left_p = stage_devices(cell, "TB")
     right_n, right_p = stage_devices(cell, "TA")
@@ -292,14 +300,15 @@ def stage_plan(cell):
         raise LayoutError(f"{cell.name}: the two output inverters differ in size, and the cell draws them as mirror images")
     pfets = fet_chain(0.0, [right_p.length] * 2, finger, PDIFF_BOTTOM, PITCH)
     nfet = fet_chain(0.0, [right_n.length], right_n.width, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    return pfets.contacts, [centre for centre, _ in pfets.gates], 0.0, nfet.contacts[1], finger
+    drain = pfets.contacts[-1]
+    return pfets.contacts, [centre for centre, _ in pfets.gates], drain, drain - nfet.contacts[1], finger
 
 
 def stage_reach(cell):
     """Room that an output inverter takes beside the tree's outer contact, up to the cell's side."""
-    contacts, _, _, source, _ = stage_plan(cell)
+    contacts, _, drain, _, _ = stage_plan(cell)
     end = value("licon_size") / 2 + value("licon_diff_enclosure_end")
-    return COLUMN + max(contacts[-1], source) + end + value("diff_space") / 2
+    return COLUMN + max(contacts[-1], drain) + end + value("diff_space") / 2
 
 
 @dataclasses.dataclass
@@ -328,7 +337,7 @@ def draw_stage(canvas, cell, gate, rail, side, anchor, n_most, p_most):
     canvas.add(row, pfets.shapes)
     canvas.add(row, nfets.shapes)
 
-    # Gate poly joined in the gap, with the pad on the inner pfet finger
+    # Gate poly joined in the gap, with the pad on the outer pfet finger
     (centre, length), = nfets.gates
     gate_poly(canvas, row, centre, length, nfets.top, PAD_TOP)
     for finger_x, finger_length in pfets.gates:
@@ -337,10 +346,10 @@ def draw_stage(canvas, cell, gate, rail, side, anchor, n_most, p_most):
                                                           for place, finger_length in pfets.gates for sign in (-1, 1)]
     canvas.poly(row, min(edges), PAD_LOW, max(edges), PAD_TOP)
 
-    # Output: the nfet drain and inner pfet drain on one strip, the outer pfet drain joined on track 1
+    # Output: the nfet drain and outer pfet drain on one strip, the inner pfet drain joined on track 1
     inner, outer = x(contacts[0]), x(contacts[-1])
-    canvas.strip(row, inner, 0.28, pfets.top - 0.05)
-    canvas.strip(row, outer, TRACKS[1] - 0.085, PDIFF_BOTTOM + 0.1)
+    canvas.strip(row, outer, 0.28, pfets.top - 0.05)
+    canvas.strip(row, inner, TRACKS[1] - 0.085, PDIFF_BOTTOM + 0.1)
     for place in (inner, outer):
         canvas.mcon(row, place, 1)
     canvas.track(row, 1, min(inner, outer), max(inner, outer))
@@ -350,12 +359,12 @@ def draw_stage(canvas, cell, gate, rail, side, anchor, n_most, p_most):
     canvas.strip(row, x(contacts[1]), 1.5, template.ROW)
 
     # Output pin on the kit grid, on the outer side of the drain strip
-    pin_x, pin_y = template.on_pin_grid(inner, 0.51)
-    if (pin_x - inner) * side < -1e-9:
+    pin_x, pin_y = template.on_pin_grid(outer, 0.51)
+    if (pin_x - outer) * side < -1e-9:
         pin_x += side * template.PIN_PITCH[0]
-    canvas.li1(row, min(inner, pin_x) - HALF_LI1, pin_y - HALF_LI1, max(inner, pin_x) + HALF_LI1, pin_y + HALF_LI1)
+    canvas.li1(row, min(outer, pin_x) - HALF_LI1, pin_y - HALF_LI1, max(outer, pin_x) + HALF_LI1, pin_y + HALF_LI1)
     canvas.pin(gate.stages[rail], row, pin_x, pin_y)
-    return Stage(x(pads[0]), (min(inner, outer), max(inner, outer)))
+    return Stage(x(pads[-1]), (min(inner, outer), max(inner, outer)))
 
 
 # Row 1

@@ -16,13 +16,18 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
+
+    # Draw every cell before writing any, so that a bad cell leaves no GDS behind
     try:
+        drawn = {}
         for name in args.cells:
             if name not in CELLS:
                 raise LayoutError(f"kodal draws no cell {name}; it draws {', '.join(CELLS)}")
-            path = Path(args.out) / f"{name}.gds"
             canvas = CELLS[name]()
-            write_gds(canvas.layout(), path)
+            drawn[name] = (canvas, canvas.layout())
+        for name, (canvas, layout) in drawn.items():
+            path = Path(args.out) / f"{name}.gds"
+            write_gds(layout, path)
             print(f"layout: wrote {path} ({canvas.width:g} x {template.HEIGHT:g} um)")
     except (LayoutError, NetlistError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)

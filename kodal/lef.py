@@ -146,11 +146,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         for name in args.cells:
+            netlist.cell(name)
+        texts = {}
+        for name in args.cells:
             gds = Path(args.gds) / f"{name}.gds"
             if not gds.exists():
                 raise LefError(f"{gds} does not exist; draw it with python3 -m kodal.layout first")
+            texts[name] = document(macro(gds, name))
+
+        # Write only once every macro is read, so that a bad cell leaves no LEF behind
+        for name, text in texts.items():
             path = Path(args.out) / f"{name}.lef"
-            write_text(path, document(macro(gds, name)))
+            write_text(path, text)
             print(f"lef: wrote {path}")
         path = Path(args.out) / f"{template.SITE_NAME}.lef"
         write_text(path, document(site()))

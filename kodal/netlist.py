@@ -292,9 +292,13 @@ CELLS = {name: functools.partial(gate_cell, name) for name in gates.GATES} | {"k
 
 
 def cell(name, sizes=None):
+    """The checked device list of a cell; a gate description that gates refuses comes out as a NetlistError."""
     if name not in CELLS:
         raise NetlistError(f"kodal has no cell {name}; it has {', '.join(CELLS)}")
-    return check(CELLS[name](sizes))
+    try:
+        return check(CELLS[name](sizes))
+    except gates.GateError as error:
+        raise NetlistError(str(error)) from None
 
 
 def main(argv=None):
@@ -309,7 +313,7 @@ def main(argv=None):
     # Build every schematic before writing any, so that a bad cell leaves no view behind
     try:
         texts = {name: cdl(cell(name)) for name in args.cells}
-    except (NetlistError, gates.GateError) as error:
+    except NetlistError as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1
     for name, text in texts.items():

@@ -141,9 +141,12 @@ def main(argv=None):
     try:
         if not Path(args.lib).is_file():
             raise VerilogError(f"{args.lib} does not exist; run kodal.characterise --corner tt first")
+        ports = {name: netlist.cell(name).ports for name in args.cells}
         library = liberty.read(args.lib)
-        for name in args.cells:
-            text = model(cell_group(library, name), netlist.cell(name).ports, Path(args.lib).name)
+        texts = {name: model(cell_group(library, name), ports[name], Path(args.lib).name) for name in args.cells}
+
+        # Write only once every model is built, so that a bad cell leaves no model behind
+        for name, text in texts.items():
             path = Path(args.out) / f"{name}.v"
             netlist.write_text(path, text)
             print(f"verilog: wrote {path} in {time.monotonic() - started:.1f} s", flush=True)

@@ -1,10 +1,11 @@
 """Gate family descriptions"""
 
 import dataclasses
+from pathlib import Path
 
 import pytest
 
-from kodal import characterise, gates, netlist
+from kodal import characterise, gates, layout, lef, netlist, verilog
 
 # Truth tables by hand: input bits in the order of the gate's inputs, then (Y, Y_N)
 TRUTH = {
@@ -131,19 +132,46 @@ def narrow_tree():
     return dataclasses.replace(gates.GATES["kodal_oai21_1"], drive={"tree": 0.41})
 
 
-@pytest.mark.parametrize("broken, error, words", [
-    (unknown_pin, gates.GateError, "MB1 has its gate on C1, which is no pin of the aoi21 tree"),
-    (cut_branch, gates.GateError, "no path joins TS to either rail"),
-    (both_rails, gates.GateError, "joins TS to both rails"),
-    (narrow_tree, netlist.NetlistError, "0.41 um wide, under the rule table's 0.42 um"),
-])
-def test_bad_gate_fails_and_writes_nothing(tmp_path, monkeypatch, capsys, broken, error, words):
+BROKEN = [
+    (unknown_pin, "MB1 has its gate on C1, which is no pin of the aoi21 tree"),
+    (cut_branch, "no path joins TS to either rail"),
+    (both_rails, "joins TS to both rails"),
+    (narrow_tree, "0.41 um wide, under the rule table's 0.42 um"),
+]
+
+
+@pytest.mark.parametrize("broken, words", BROKEN)
+def test_bad_gate_fails_and_writes_nothing(tmp_path, monkeypatch, capsys, broken, words):
     monkeypatch.setitem(gates.GATES, "kodal_oai21_1", broken())
-    with pytest.raises(error, match=words):
+    with pytest.raises(netlist.NetlistError, match=words):
         netlist.cell("kodal_oai21_1")
     assert netlist.main(["--out", str(tmp_path / "cdl")]) == 1
     assert capsys.readouterr().err.startswith("netlist: kodal_oai21_1: ")
     assert not (tmp_path / "cdl").exists() or list((tmp_path / "cdl").iterdir()) == []
+
+
+@pytest.mark.parametrize("broken, words", BROKEN[:2])
+def test_bad_gate_stops_every_view_writer(tmp_path, monkeypatch, capsys, broken, words):
+    # Each writer is asked for a good cell first, so a file written before the check would show
+    monkeypatch.setitem(gates.GATES, "kodal_oai21_1", broken())
+    good = "kodal_nand2_1"
+    library = Path(__file__).resolve().parents[1] / "lib" / "kodal_tt.lib"
+    runs = {
+        "layout": lambda out: layout.main(["--out", str(out), good, "kodal_oai21_1"]),
+        "lef": lambda out: lef.main(["--gds", str(tmp_path / "gds"), "--out", str(out), good, "kodal_oai21_1"]),
+        "verilog": lambda out: verilog.main(["--lib", str(library), "--out", str(out), good, "kodal_oai21_1"]),
+        "characterise": lambda out: characterise.main(["--corner", "tt", "--out", str(out), "--width", "kodal_oai21_1=13.34",
+                                                       good, "kodal_oai21_1"]),
+    }
+    layout.main(["--out", str(tmp_path / "gds"), good])
+    capsys.readouterr()
+    for writer, run in runs.items():
+        out = tmp_path / writer
+        print(f"{writer}: asked for {good} and the broken kodal_oai21_1")
+        assert run(out) == 1, writer
+        error = capsys.readouterr().err
+        assert words in error, (writer, error)
+        assert not out.exists() or list(out.iterdir()) == [], writer
 
 
 def test_tree_at_the_rule_table_width_passes(monkeypatch):

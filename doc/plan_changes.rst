@@ -75,6 +75,65 @@ The gate's precharge pfets P1 and P2 are 0.5 um long. With minimum-length pfets 
 290 ps after CLK at ff, while a flip-flop's stage 1 latched about 260 ps after it, which left too little of the
 capture race for mismatch.
 
+Gate family
+-----------
+
+Each gate is one entry of ``kodal/gates.py``: its pin pairs, its tree as chains of branches (drain, gate and
+source over TA, TB, TS and the inner nodes), the precharge pfet of each inner node, the mirror pairs of inner
+nodes and any change to the output drive. The walk over the tree derives the function, and a gate whose vectors
+discharge unequal numbers of nodes or device terminals is refused. The plan's description lists the devices of a
+tree but not their order, and the order is kept here because the layout draws each chain in it.
+
+Every tree is the gate's decision tree (the real tree) with its mirror image. The mirror has the same branches
+over the mirror nodes with TA and TB exchanged, and its branches at TS are dummies with their gate on VGND. In
+every vector each inner node and its mirror join opposite rails, so a vector discharges one rail, TS and one node
+of each pair. kodal_aoi21_1 has inner nodes TM1 and TM2 with mirrors TD1 and TD2, twelve branches and four node
+pfets, 31 devices in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Real branch
+     - Nets
+     - Mirror branch
+     - Nets
+   * - MB1
+     - TS, B1, TB
+     - MDB1
+     - TS, VGND, TA
+   * - MB1N
+     - TS, B1_N, TM1
+     - MDB1N
+     - TS, VGND, TD1
+   * - MA1N
+     - TM1, A1_N, TA
+     - MDA1N
+     - TD1, A1_N, TB
+   * - MA1
+     - TM1, A1, TM2
+     - MDA1
+     - TD1, A1, TD2
+   * - MA2
+     - TM2, A2, TB
+     - MDA2
+     - TD2, A2, TA
+   * - MA2N
+     - TM2, A2_N, TA
+     - MDA2N
+     - TD2, A2_N, TB
+
+kodal_nand2_1 keeps its devices, nets and sizes. Its layout now comes from the same generator as the other gates,
+which draws the real tree as one chain and the mirror as a second chain reversed, so that the tree, the latch
+above it and an output inverter at each end are mirror images about the cell's centre. In extraction TM and TD are
+3.5% apart, where the hand-drawn cell had them 6.8% apart, and TA and TB 0.1%. The inputs with two gates are joined
+by poly lines over the p band above the tree, which holds no device, or by a poly bar between the two chains. An
+input's two gates then lie either side of the centre line, so the two pins of a pair have poly of unequal length,
+and that stands on ``signoff/pending``.
+
+kodal_aoi21_1 discharges two inner nodes with its rail where kodal_nand2_1 discharges one, so its C1 is 3.1 um
+long instead of 1.9 um. On the extracted cell a C1 of 2.5 um kept the swing margin above 127 mV but gave NED 0.037
+at ff.
+
 Flip-flop
 ---------
 
@@ -96,8 +155,8 @@ Timing model
 ------------
 
 The gate's Liberty function includes CLK, and each input has an arc to the output that it raises, besides the
-evaluation and precharge arcs from CLK and the setup of each input to CLK rising. The hold is stated to CLK
-falling, since an evaluated gate loses its value to a swap at any time before it precharges. Without the input arcs,
+evaluation and precharge arcs from CLK. A gate input has no setup to CLK rising (finding R15), and its hold is
+stated to CLK falling, since an evaluated gate loses its value to a swap at any time before it precharges. Without the input arcs,
 static timing restarts the delay at every gate of a chain that evaluates in one phase. doc/characterisation.rst
 describes the model.
 

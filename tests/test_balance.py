@@ -1,5 +1,6 @@
 """Balance bench"""
 
+import concurrent.futures
 import functools
 import itertools
 import math
@@ -279,11 +280,28 @@ def test_command_outside_signoff_prints_nothing(monkeypatch, capsys):
 
 # Against ngspice
 
-def simulate(folder, deck):
+def ngspice(folder, deck):
+    """The finished batch run of the deck in folder, on one thread, with the start-up file that signoff writes."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / "bench.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    return done.stdout
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    return subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300, env=environment)
+
+
+def simulate(folder, deck):
+    return ngspice(folder, deck).stdout
+
+
+def clean_run(folder, deck):
+    """The log of a run that must end cleanly, kept in folder as run.log."""
+    done = ngspice(folder, deck)
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    if done.returncode != 0:
+        pytest.fail(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    if trouble := runs.trouble(text):
+        pytest.fail(f"ngspice: {trouble}; see {folder / 'run.log'}")
+    return text
 
 
 def with_models(deck, corner="tt", vdd=1.8, extra=""):
@@ -398,3 +416,211 @@ def test_four_input_tree_runs_through_all_256_transitions(tmp_path, monkeypatch)
           f"integration error {figures['integration_error_pct']:.4f}%")
     assert len(found.transitions) == 256
     assert figures["integration_error_pct"] < 0.5
+
+
+# Energy per transition from a second, separate run
+
+EXTRACTED_AOI21 = ROOT / "build" / "extracted" / "kodal_aoi21_1.spice"
+AOI21_PINS = ("A1", "A2", "B1")
+
+# Transitions, as levels of A1, A2 and B1, that draw about 132.8 fJ and 129.3 fJ at tt
+HIGH_TRANSITION = ((1, 1, 1), (0, 1, 0))
+LOW_TRANSITION = ((0, 1, 0), (1, 1, 0))
+
+# The two runs agreed to within 0.004 fJ at tt. Allow 0.02 fJ, what the bench's 10 ps step is held to against 2 ps.
+ENERGY_TOLERANCE_FJ = 0.02
+
+# Run the short deck at 2 ps. At the bench's 10 ps it came out 0.05 fJ low, and at 1 ps within 0.001 fJ of 2 ps.
+SECOND_RUN_STEP_PS = 2
+
+
+def levels_text(vector):
+    return "".join(str(level) for level in vector)
+
+
+def transition_text(transition):
+    return f"{'/'.join(AOI21_PINS)} {levels_text(transition[0])} -> {levels_text(transition[1])}"
+
+
+def subckt_ports(path, name):
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", path.read_text(), re.M | re.I)
+    if not found:
+        pytest.fail(f"{path} has no .subckt {name}")
+    return found[1].split()
+
+
+def integ_deck(sequence, measured, netlist_path):
+    """A deck of the extracted cell through the given vectors, on the bench's clock and return-to-zero inputs, with
+    a .meas integ of the supply current over each measured cycle and of each rising input's current."""
+    def start(cycle):
+        return balance.FIRST_EDGE + cycle * balance.PERIOD
+
+    lines = ["* kodal_aoi21_1 energy per transition by .meas integ, a check of the balance bench", ""]
+    lines += ["* Supply and clock", "vsupply vpwr 0 {vdd}",
+              f"vclk clk 0 pulse(0 {{vdd}} {balance.FIRST_EDGE:g}n {balance.CLOCK_EDGE:g}n {balance.CLOCK_EDGE:g}n "
+              f"{balance.PERIOD / 2 - balance.CLOCK_EDGE:g}n {balance.PERIOD:g}n)", ""]
+
+    # Drive each pin high through the cycles whose vector asks for it
+    lines.append("* Return-to-zero inputs")
+    for index, pin in enumerate(AOI21_PINS):
+        for name, wanted in ((pin, 1), (f"{pin}_N", 0)):
+            points = ["0 0"]
+            for cycle, vector in enumerate(sequence):
+                if vector[index] == wanted:
+                    rise, release = start(cycle) + balance.INPUT_RISE, start(cycle) + balance.PERIOD / 2 + balance.INPUT_RELEASE
+                    points += [f"{rise:g}n 0", f"{rise + balance.INPUT_EDGE:g}n {{vdd}}", f"{release:g}n {{vdd}}",
+                               f"{release + balance.INPUT_EDGE:g}n 0"]
+            lines.append(f"v{name.lower()} {name.lower()} 0 pwl({' '.join(points)})")
+
+    # Tie the wells to their rails and load both outputs
+    nodes = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+    ports = [nodes.get(port.upper(), port.lower()) for port in subckt_ports(netlist_path, "kodal_aoi21_1")]
+    lines += ["", "* The cell", f"xcell {' '.join(ports)} kodal_aoi21_1",
+              f"cy y 0 {balance.LOAD_FF:g}f", f"cy_n y_n 0 {balance.LOAD_FF:g}f", ""]
+    lines += [f".tran 1p {start(len(sequence)) + 0.5:g}n 0 {SECOND_RUN_STEP_PS:g}p", ""]
+
+    # Count a rising input's charge from its rise to CLK's fall, as the bench does. CLK's fall pulls some 2 fJ
+    # worth back through the input gates before the release, and the falling input takes back nearly all the rest.
+    lines.append("* Supply charge over each measured cycle, and the charge each rising input delivers")
+    for cycle in measured:
+        lines.append(f".meas tran supply{cycle} integ i(vsupply) from={start(cycle):g}n to={start(cycle + 1):g}n")
+        for index, pin in enumerate(AOI21_PINS):
+            name = (pin if sequence[cycle][index] else f"{pin}_N").lower()
+            lines.append(f".meas tran input{cycle}_{name} integ i(v{name}) from={start(cycle) + balance.INPUT_RISE:g}n "
+                         f"to={start(cycle) + balance.PERIOD / 2:g}n")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def integrals(log, names):
+    """{name: value} of the named .meas results, each printed once and a finite number."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M | re.I)
+        if len(values) != 1:
+            raise AssertionError(f"the second run printed {name} {len(values)} times, not once")
+        if not re.fullmatch(balance.NUMBER, values[0]) or not math.isfinite(float(values[0])):
+            raise AssertionError(f"the second run printed {values[0]} for {name}")
+        found[name] = float(values[0])
+    return found
+
+
+def energy_mismatches(bench, second, tolerance):
+    """[message] of each transition whose second-run energy is missing, not a number, or more than tolerance fJ
+    from the bench's."""
+    if not bench:
+        return ["the bench gave no transitions to compare"]
+    found = [f"{transition_text(transition)}: the bench has no such transition" for transition in second if transition not in bench]
+    for transition, energy in bench.items():
+        other = second.get(transition)
+        if other is None or not math.isfinite(other):
+            found.append(f"{transition_text(transition)}: the second run gave {other}")
+        elif abs(other - energy) > tolerance:
+            found.append(f"{transition_text(transition)}: bench {energy:.4f} fJ, second run {other:.4f} fJ, "
+                         f"{abs(other - energy):.4f} fJ apart")
+    return found
+
+
+@pytest.mark.slow
+def test_bench_energies_match_a_second_run_by_meas_integ(tmp_path):
+    if not EXTRACTED_AOI21.is_file():
+        pytest.fail(f"{EXTRACTED_AOI21} is missing; make extracts it with signoff extract signoff/kodal.toml kodal_aoi21_1")
+    plan = balance.schedule("kodal_aoi21_1")
+    chosen = (HIGH_TRANSITION, LOW_TRANSITION)
+
+    # Give each transition the two cycles that lead up to it in the bench
+    sequence, measured = [], {}
+    for transition in chosen:
+        number = plan.transitions.index(transition)
+        at = plan.cycles[number][1]
+        assert plan.sequence[at - 1:at + 1] == transition
+        sequence += plan.sequence[at - 2:at + 1]
+        measured[transition] = (number, len(sequence) - 1)
+    print(f"second run measures cycles {', '.join(str(cycle) for _, cycle in measured.values())} of {len(sequence)}")
+
+    # Run the whole bench deck and the short deck side by side
+    folders = {name: tmp_path / name for name in ("bench", "integ")}
+    for folder in folders.values():
+        folder.mkdir()
+    bench_deck = with_models(balance.deck_path("kodal_aoi21_1", ROOT).read_text(), extra=f'.include "{EXTRACTED_AOI21}"')
+    second_deck = with_models(integ_deck(sequence, [cycle for _, cycle in measured.values()], EXTRACTED_AOI21),
+                              extra=f'.include "{EXTRACTED_AOI21}"')
+    print(f"running {len(plan.transitions)} transitions of the bench and {len(sequence)} cycles of the second run")
+    began = os.times()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs_of = [pool.submit(clean_run, folders[name], deck) for name, deck in (("bench", bench_deck), ("integ", second_deck))]
+        bench_log, second_log = (future.result() for future in runs_of)
+    ended = os.times()
+    print(f"runs took {ended.elapsed - began.elapsed:.1f} s, {ended.children_user - began.children_user:.1f} core-seconds")
+
+    # Turn each run's charges into energies
+    vdd = 1.8
+    bench_energies = balance.cycle_energies(balance.measures(bench_log, plan), plan, vdd)
+    bench, second = {}, {}
+    for transition, (number, cycle) in measured.items():
+        rising = [(pin if transition[1][index] else f"{pin}_N").lower() for index, pin in enumerate(AOI21_PINS)]
+        names = [f"supply{cycle}", *(f"input{cycle}_{pin}" for pin in rising)]
+        charges = integrals(second_log, names)
+        bench[transition] = bench_energies[number]
+        second[transition] = -vdd * sum(charges.values()) * 1e15
+
+    # Report and compare
+    for transition in chosen:
+        print(f"{transition_text(transition)}: bench {bench[transition]:.4f} fJ, second run {second[transition]:.4f} fJ, "
+              f"difference {second[transition] - bench[transition]:+.4f} fJ")
+    apart = abs(bench[HIGH_TRANSITION] - bench[LOW_TRANSITION])
+    print(f"the two transitions lie {apart:.3f} fJ apart; tolerance {ENERGY_TOLERANCE_FJ} fJ")
+    assert apart > 20 * ENERGY_TOLERANCE_FJ, "the chosen transitions lie too close for a swap to show; choose others"
+    assert energy_mismatches(bench, second, ENERGY_TOLERANCE_FJ) == []
+
+
+AGREED = {HIGH_TRANSITION: 132.816, LOW_TRANSITION: 129.319}
+
+
+@pytest.mark.parametrize("second", [
+    AGREED,
+    {HIGH_TRANSITION: 132.816 + 0.019, LOW_TRANSITION: 129.319 - 0.019},
+])
+def test_energy_comparison_passes_within_its_tolerance(second):
+    assert energy_mismatches(AGREED, second, ENERGY_TOLERANCE_FJ) == []
+
+
+@pytest.mark.parametrize("second, count", [
+    ({HIGH_TRANSITION: 129.319, LOW_TRANSITION: 132.816}, 2),
+    ({HIGH_TRANSITION: 2 * 132.816, LOW_TRANSITION: 129.319}, 1),
+    ({HIGH_TRANSITION: 132.816, LOW_TRANSITION: 2 * 129.319}, 1),
+    ({HIGH_TRANSITION: 132.816 + 0.021, LOW_TRANSITION: 129.319}, 1),
+    ({HIGH_TRANSITION: 132.816, LOW_TRANSITION: 129.319 - 0.021}, 1),
+    ({HIGH_TRANSITION: 132.816}, 1),
+    ({HIGH_TRANSITION: 132.816, LOW_TRANSITION: math.nan}, 1),
+    ({**AGREED, ((0, 0, 0), (0, 0, 0)): 129.905}, 1),
+])
+def test_energy_comparison_reports_each_mismatch(second, count):
+    found = energy_mismatches(AGREED, second, ENERGY_TOLERANCE_FJ)
+    print("\n".join(found))
+    assert len(found) == count
+
+
+def test_energy_comparison_without_bench_energies_fails():
+    assert energy_mismatches({}, AGREED, ENERGY_TOLERANCE_FJ) != []
+
+
+@pytest.mark.parametrize("log, words", [
+    ("supply2 = -6.28e-14\n", "input2_a2 0 times"),
+    ("supply2 = -6.28e-14\ninput2_a2 = failed\n", "printed failed for input2_a2"),
+    ("supply2 = nan\ninput2_a2 = -5.3e-15\n", "printed nan for supply2"),
+    ("supply2 = -6.28e-14\nsupply2 = -6.28e-14\ninput2_a2 = -5.3e-15\n", "supply2 2 times"),
+])
+def test_missing_or_garbled_integral_fails(log, words):
+    with pytest.raises(AssertionError, match=words):
+        integrals(log, ["supply2", "input2_a2"])
+
+
+def test_integ_deck_measures_each_rising_input_of_a_measured_cycle(tmp_path):
+    netlist_path = tmp_path / "cell.spice"
+    netlist_path.write_text(".subckt kodal_aoi21_1 A1 A1_N A2 A2_N B1 B1_N CLK VGND VNB VPB VPWR Y Y_N\n.ends\n")
+    deck = integ_deck([(0, 0, 1), (1, 1, 1), (0, 1, 0)], [2], netlist_path)
+    assert "xcell a1 a1_n a2 a2_n b1 b1_n clk 0 0 vpwr vpwr y y_n kodal_aoi21_1" in deck
+    assert ".meas tran supply2 integ i(vsupply) from=11n to=16n" in deck
+    assert sorted(re.findall(r"input2_(\w+) integ", deck)) == ["a1_n", "a2", "b1_n"]
+    assert ".meas tran input2_a2 integ i(va2) from=11.1n to=13.5n" in deck

@@ -21,29 +21,21 @@ module kodal_nand2_1 (
     assign Y_N = CLK & A & B;
 
     specify
-        (CLK => Y) = (0.9905, 0.8025);
-        (A_N => Y) = 0.8573;
-        (B => Y) = 0.5309;
-        (B_N => Y) = 0.3587;
-        (CLK => Y_N) = (0.9082, 0.5831);
-        (A => Y_N) = 0.8020;
-        (B => Y_N) = 0.4966;
-        $setup(posedge A, posedge CLK, -0.4844);
-        $setup(negedge A, posedge CLK, -0.4531);
+        (CLK => Y) = (0.8951, 0.8201);
+        (A_N => Y) = 0.7379;
+        (B => Y) = 0.4889;
+        (B_N => Y) = 0.3577;
+        (CLK => Y_N) = (0.9140, 0.6054);
+        (A => Y_N) = 0.7527;
+        (B => Y_N) = 0.4952;
         $hold(negedge CLK, posedge A, 0.3125);
         $hold(negedge CLK, negedge A, 0.3125);
-        $setup(posedge A_N, posedge CLK, -0.4531);
-        $setup(negedge A_N, posedge CLK, -0.4844);
         $hold(negedge CLK, posedge A_N, 0.3125);
         $hold(negedge CLK, negedge A_N, 0.3125);
-        $setup(posedge B, posedge CLK, -0.3125);
-        $setup(negedge B, posedge CLK, -0.3281);
-        $hold(negedge CLK, posedge B, 0.5000);
+        $hold(negedge CLK, posedge B, 0.4062);
         $hold(negedge CLK, negedge B, -1.5000);
-        $setup(posedge B_N, posedge CLK, -0.3281);
-        $setup(negedge B_N, posedge CLK, -0.3125);
         $hold(negedge CLK, posedge B_N, -1.5000);
-        $hold(negedge CLK, negedge B_N, 0.5000);
+        $hold(negedge CLK, negedge B_N, 0.4062);
     endspecify
 
 endmodule

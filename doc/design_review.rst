@@ -63,7 +63,8 @@ Findings R1 to R12
      - Breaks a requirement
      - A layout fault's build regenerates only the patched cell's GDS.
      - The ``faults`` check. The CLKB fault (``tests/faults/dff_clkb_cut.patch``) rebuilds only kodal_dff_1's GDS
-       and is caught by ``logic``. The A1 rail and contact faults come with build steps 4 and 6.
+       and the A1 rail fault (``tests/faults/aoi21_a1_rails.patch``) only kodal_aoi21_1's, and ``logic`` catches
+       each. The contact fault comes with build step 6.
    * - R8
      - The round register powers up null and stays null.
      - Breaks a requirement
@@ -91,13 +92,15 @@ Findings R1 to R12
    * - R12
      - A larger swing makes the energy follow the discharged capacitance.
      - Breaks a requirement
-     - The tree of kodal_nand2_1 has a shared node TM and its mirror TD. In every vector one of them joins the
-       discharging rail and the other the rail that stays high, and both are precharged with the rails. C1 stays
-       small and the output stage is skewed.
-     - The locked rows ``nand2_1_ned``, ``nand2_1_nsd`` and ``nand2_1_swing_margin`` at tt, ss and ff, from the
-       balance bench (doc/balance.rst), and the planted doubled-load fault, which must fail ``nand2_1_ned``. The
-       flip-flops' rows run in the same bench. kodal_dff_1's pass, and kodal_dffs_1's stand on
-       ``signoff/pending``.
+     - Every gate's tree is its decision tree with a mirror image on the other rails, each inner node precharged
+       with the rails. In every vector an inner node and its mirror join opposite rails, so each vector discharges
+       one rail, TS and one node of each pair, which ``kodal/gates.py`` checks by counting nodes and device
+       terminals. The output stage is skewed, and C1 is sized for the swing margin of each tree.
+     - The locked rows ``CELL_ned``, ``CELL_nsd`` and ``CELL_swing_margin`` of kodal_nand2_1, kodal_nor2_1,
+       kodal_aoi21_1 and kodal_oai21_1 at tt, ss and ff, from the balance bench (doc/balance.rst), the planted
+       doubled-load fault, which must fail ``nand2_1_ned``, and the unit tests of the balance check in
+       ``tests/test_gates.py``. The flip-flops' rows run in the same bench. kodal_dff_1's pass, and kodal_dffs_1's
+       stand on ``signoff/pending``.
 
 Findings R13 to R17
 -------------------
@@ -134,9 +137,9 @@ One reviewer read the changed plan after the first three cells and reported five
      - Breaks a requirement
      - No setup of a gate input to CLK rising. Paths close at the capturing flip-flop's sampling fall, or at a
        check of the gate input against the CLK fall that ends its evaluation.
-     - Build step 4, which drops the gates' setup_rising arcs from Liberty, and ``tests/test_timing_chain.py``,
-       which closes a chain at the flip-flop's sampling fall. The characteriser writes no setup_rising arc, and the
-       committed kodal_nand2_1 Liberty loses its own when it is next rebuilt.
+     - The Liberty of every gate has no setup_rising arc, only a hold to the CLK fall, and
+       ``tests/test_timing_chain.py`` closes a chain at the flip-flop's sampling fall and checks that no gate input
+       ends a setup path.
    * - R16
      - A bit row of the round register is at least 44 um wide, so kit taps at its ends leave devices more than
        15 um from a tap (LU.2, LU.3).
@@ -188,10 +191,12 @@ A second reading of the plan gave six cases. Each line says what was run and wha
        every cycle that it measures.
    * - 5
      - Unequal pin capacitance of X and X_N lets the driving cell's energy reveal the data.
-     - Fixed. The balance bench adds VDD times the charge that each rising input source delivers to its cycle's
-       energy, and the NED and NSD rows pass with it. Each pin of a pair drives the same number of equal gates in
-       kodal_nand2_1 (A and A_N two each, B and B_N one each), and the tt Liberty gives them 1.85 and 1.92 fF, 0.68
-       and 0.71 fF.
+     - Measured, not yet equal. The balance bench adds VDD times the charge that each rising input source delivers
+       to its cycle's energy, and the NED and NSD rows of the gates pass with it. Each pin of a pair drives the same
+       number of equal gates in every gate. In the mirrored trees a pair's poly lines differ in length, and the tt
+       Liberty gives A and A_N of kodal_nand2_1 1.50 and 1.82 fF, and A1 and A1_N of kodal_aoi21_1 1.51 and
+       1.93 fF. The layout balance test lists these pairs as misses, and ``plan:layout:input_pairs`` stands on
+       ``signoff/pending``.
    * - 6
      - No row checks that the register runs at 200 MHz at ss.
      - Handled in the handoff bench, which runs at a 5 ns period with 50% duty at every corner. The power-up bench

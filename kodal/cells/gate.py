@@ -17,11 +17,10 @@ PAD_TOP = GATE_CONTACT_Y + 0.165
 # Rows of the kit's pin grid at which an input pin may sit, tried in turn
 PIN_ROWS = (1.53, 1.87, 1.19, 2.21)
 
-# Track order that each kind of row 0 net tries first
-PREFERRED = {"input": (2, 3, 1, 4, 0), "rail": (4, 1, 3, 0, 2), "node": (0, 3, 1, 4, 2)}
+# Track order that each kind of row 0 net tries first, TS's via stacks among them
+PREFERRED = {"input": (2, 3, 1, 4, 0), "rail": (4, 1, 3, 0, 2), "node": (0, 3, 1, 4, 2), "foot": (0, 1, 3, 4, 2)}
 
-# Track order of TS's via stacks, and the most placements that the track search may try
-PREFERRED["foot"] = (0, 1, 3, 4, 2)
+# Most placements that the track search may try
 SEARCH_LIMIT = 200000
 
 # Least distance between vias of two nets on neighbouring row 0 tracks: two via pads and the met1 spacing
@@ -32,7 +31,7 @@ VIA_APART = 2 * VIA_PAD + value("met1_space")
 GRID = 0.005
 CROSSING_REACH = 600
 
-# Row 1 tracks that a node may take to its precharge pfet; track 3 carries CLKD along the whole row
+# Row 1 tracks that a node may take to its precharge pfet. Track 3 carries CLKD along the whole row.
 NODE_TRACKS = (2, 4)
 
 
@@ -653,8 +652,8 @@ class Crossing:
 def draw_crossings(canvas, tree, latch, foot, centre):
     """met2 from row 0 to row 1 for TS, TA, TB and every inner node, each at the free x nearest its devices.
 
-    Each crossing's met2 is drawn from the top of row 0's lowest track, and route_tree adds the vias in row 0 once
-    the tracks are known.
+    Each crossing is only reserved here, over the whole height of row 0, and route_tree draws its met2 and vias once
+    the row 0 tracks are known.
     """
     half = value("met2_width") / 2
     clearance = track_clearance()

@@ -39,7 +39,7 @@ How a clocked gate is written in Liberty
 ----------------------------------------
 
 A kodal gate is a combinational cell whose output functions include CLK. While CLK is low both outputs are low, and
-while CLK is high the outputs follow the function tree. The functions are not written by hand. ``kodal/gates.py``
+while CLK is high the outputs follow the function tree. The functions are not written out a second time. ``kodal/gates.py``
 walks each gate's tree at switch level and writes, for each output, the sum of the input products that join TS to
 the rail whose inverter drives it. For kodal_nand2_1 they are these.
 

@@ -7,7 +7,7 @@ import pytest
 
 from kodal import characterise, gates, layout, lef, netlist, verilog
 
-# Truth tables by hand: input bits in the order of the gate's inputs, then (Y, Y_N)
+# Truth tables written out: input bits in the order of the gate's inputs, then (Y, Y_N)
 TRUTH = {
     "kodal_nand2_1": {(0, 0): (1, 0), (0, 1): (1, 0), (1, 0): (1, 0), (1, 1): (0, 1)},
     "kodal_nor2_1": {(0, 0): (1, 0), (0, 1): (0, 1), (1, 0): (0, 1), (1, 1): (0, 1)},

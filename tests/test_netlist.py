@@ -70,7 +70,7 @@ def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
     assert list(tmp_path.iterdir()) == []
 
 
-# The device list of kodal_nand2_1 as it was drawn by hand: (model, drain, gate, source, width, length)
+# The device list of kodal_nand2_1 before the gate family described it: (model, drain, gate, source, width, length)
 NAND2_DEVICES = {
     "P1": ("pfet", "TA", "CLKD", "VPWR", 0.42, 0.5), "P2": ("pfet", "TB", "CLKD", "VPWR", 0.42, 0.5),
     "P3": ("pfet", "TA", "TB", "VPWR", 0.42, 0.15), "P4": ("pfet", "TB", "TA", "VPWR", 0.42, 0.15),

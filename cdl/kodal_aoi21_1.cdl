@@ -1,7 +1,7 @@
 * kodal_aoi21_1: written by kodal.netlist from its device list
 .subckt kodal_aoi21_1 A1 A1_N A2 A2_N B1 B1_N CLK VGND VNB VPB VPWR Y Y_N
-XP1 TA CLKD VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.500
-XP2 TB CLKD VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.500
+XP1 TA CLKD VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.550
+XP2 TB CLKD VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.550
 XP3 TA TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP4 TB TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XN1 TS CLKD TX VNB sky130_fd_pr__nfet_01v8 w=0.740 l=0.150

@@ -71,9 +71,13 @@ previous vector, so the energy would depend on the transition and not only on th
 N2 stays on CLKB as the plan draws it. A NOR of CLK and CLKD on N2 was tried and dropped, for the reason given under
 case 4 in doc/design_review.rst.
 
-The gate's precharge pfets P1 and P2 are 0.5 um long. With minimum-length pfets the gate's outputs fell about
+The gate's precharge pfets P1 and P2 are 0.55 um long. With minimum-length pfets the gate's outputs fell about
 290 ps after CLK at ff, while a flip-flop's stage 1 latched about 260 ps after it, which left too little of the
 capture race for mismatch.
+
+At 0.5 um, the length before the gate generator, kodal_nand2_1's mirrored layout let its outputs fall about 30 ps
+earlier at ss, and in mismatch sample 24 of the handoff bench the first flip-flop then stored a value so weak that
+the second one latched it 569 ps after it had collapsed. At 0.55 um the least margin of the 90 samples is 80.7 ps.
 
 Gate family
 -----------

@@ -121,7 +121,7 @@ def write_cdl(cell, path):
 
 SIZES = {
     "precharge": 0.42,
-    "precharge_length": 0.5,
+    "precharge_length": 0.55,
     "latch": 0.42,
     "node_precharge": 0.42,
     "tree": 0.42,

@@ -21,13 +21,13 @@ module kodal_nand2_1 (
     assign Y_N = CLK & A & B;
 
     specify
-        (CLK => Y) = (0.8951, 0.8201);
-        (A_N => Y) = 0.7379;
-        (B => Y) = 0.4889;
-        (B_N => Y) = 0.3577;
-        (CLK => Y_N) = (0.9140, 0.6054);
-        (A => Y_N) = 0.7527;
-        (B => Y_N) = 0.4952;
+        (CLK => Y) = (0.9055, 0.8667);
+        (A_N => Y) = 0.7452;
+        (B => Y) = 0.4926;
+        (B_N => Y) = 0.3599;
+        (CLK => Y_N) = (0.9260, 0.6234);
+        (A => Y_N) = 0.7623;
+        (B => Y_N) = 0.4996;
         $hold(negedge CLK, posedge A, 0.3125);
         $hold(negedge CLK, negedge A, 0.3125);
         $hold(negedge CLK, posedge A_N, 0.3125);

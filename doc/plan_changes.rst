@@ -129,7 +129,7 @@ pfets, 31 devices in all.
 kodal_nand2_1 keeps its devices, nets and sizes. Its layout now comes from the same generator as the other gates,
 which draws the real tree as one chain and the mirror as a second chain reversed, so that the tree, the latch
 above it and an output inverter at each end are mirror images about the cell's centre. In extraction TM and TD are
-3.5% apart, where the cell's own placement module had them 6.8% apart, and TA and TB 0.1%. The inputs with two gates are joined
+3.4% apart, where the cell's own placement module had them 6.8% apart, and TA and TB 0.2%. The inputs with two gates are joined
 by poly lines over the p band above the tree, which holds no device, or by a poly bar between the two chains. An
 input's two gates then lie either side of the centre line, so the two pins of a pair have poly of unequal length,
 and that stands on ``signoff/pending``.

@@ -70,9 +70,10 @@ def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
     assert list(tmp_path.iterdir()) == []
 
 
-# The device list of kodal_nand2_1 before the gate family described it: (model, drain, gate, source, width, length)
+# The device list of kodal_nand2_1 before the gate family described it, (model, drain, gate, source, width,
+# length), with P1 and P2 since lengthened from 0.5 to 0.55 um for the handoff race at ss
 NAND2_DEVICES = {
-    "P1": ("pfet", "TA", "CLKD", "VPWR", 0.42, 0.5), "P2": ("pfet", "TB", "CLKD", "VPWR", 0.42, 0.5),
+    "P1": ("pfet", "TA", "CLKD", "VPWR", 0.42, 0.55), "P2": ("pfet", "TB", "CLKD", "VPWR", 0.42, 0.55),
     "P3": ("pfet", "TA", "TB", "VPWR", 0.42, 0.15), "P4": ("pfet", "TB", "TA", "VPWR", 0.42, 0.15),
     "N1": ("nfet", "TS", "CLKD", "TX", 0.74, 0.15), "C1": ("nfet", "TX", "VPWR", "TX", 1.24, 1.9),
     "N2": ("nfet", "TX", "CLKB", "VGND", 0.42, 0.15), "NCB": ("nfet", "CLKB", "CLK", "VGND", 0.42, 0.15),

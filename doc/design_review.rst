@@ -52,8 +52,9 @@ Findings R1 to R12
      - kodal_nand2_1 is sized on its extracted netlist at tt, ss and ff. C1 is two fingers of 0.62 um at
        L = 1.9 um, the shortest on a 0.1 um grid that keeps the margin at every corner (L = 1.8 um gave 99 mV at
        ff). The output pfet is wide and the output nfet long (L = 0.6 um), so the stage switches on a smaller
-       swing. In ``signoff run signoff/kodal.toml`` the margins are 129, 150 and 101.4 mV at tt, ss and ff, with the
-       bench's inputs held 0.5 ns past the CLK fall, which leaves TS charged. kodal_dff_1's least margin is 116 mV.
+       swing. In the CI run of commit 2ce3d96 kodal_nand2_1's margins are 150, 174 and 123 mV at tt, ss and ff, with
+       the bench's inputs held 0.5 ns past the CLK fall, which leaves TS charged. kodal_aoi21_1 discharges two inner
+       nodes with its rail, and its C1 of 3.1 um gives 223, 219 and 210 mV. kodal_dff_1's least margin is 116 mV.
        kodal_dffs_1 has 171 and 233 mV at tt and ff, and at ss its stage 1 does not latch in the bench, which
        stands on ``signoff/pending``.
      - The locked row ``nand2_1_swing_margin`` at every corner, printed by the balance bench, and the
@@ -194,7 +195,7 @@ A second reading of the plan gave six cases. Each line says what was run and wha
      - Measured, not yet equal. The balance bench adds VDD times the charge that each rising input source delivers
        to its cycle's energy, and the NED and NSD rows of the gates pass with it. Each pin of a pair drives the same
        number of equal gates in every gate. In the mirrored trees a pair's poly lines differ in length, and the tt
-       Liberty gives A and A_N of kodal_nand2_1 1.50 and 1.82 fF, and A1 and A1_N of kodal_aoi21_1 1.51 and
+       Liberty gives A and A_N of kodal_nand2_1 1.51 and 1.81 fF, and A1 and A1_N of kodal_aoi21_1 1.51 and
        1.93 fF. The layout balance test lists these pairs as misses, and ``plan:layout:input_pairs`` stands on
        ``signoff/pending``.
    * - 6

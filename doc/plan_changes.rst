@@ -77,7 +77,8 @@ capture race for mismatch.
 
 At 0.5 um, the length before the gate generator, kodal_nand2_1's mirrored layout let its outputs fall about 30 ps
 earlier at ss, and in mismatch sample 24 of the handoff bench the first flip-flop then stored a value so weak that
-the second one latched it 569 ps after it had collapsed. At 0.55 um the least margin of the 90 samples is 80.7 ps.
+the second one latched it 569 ps after it had collapsed. At 0.55 um the least margin of the 90 samples is 80.7 ps in
+the CI run of commit 2ce3d96 (doc/handoff.rst).
 
 Gate family
 -----------

@@ -498,11 +498,11 @@ is skipped.
 CI stage times
 --------------
 
-These times come from ``env HOME= bash .ci/run`` on clean clones, of commit 6ac2619 pinned to two cores with
-``taskset -c 0,1`` and of commit d66b57e, which adds only rows of ``signoff/pending``, on all eight cores of the same
-machine, with the three cells kodal_nand2_1,
-kodal_dff_1 and kodal_dffs_1 in the library. The Makefile wraps each heavy step in ``/usr/bin/time``, whose user
-and system times include every ngspice child. Core-minutes are those of the two-core run.
+These times come from ``env HOME= bash .ci/run`` on clean clones of commit 2ce3d96, once pinned to two cores with
+``taskset -c 0,1`` while other runs used the machine's other six cores, and once on all eight cores, with the six
+cells kodal_nand2_1, kodal_nor2_1, kodal_aoi21_1, kodal_oai21_1, kodal_dff_1 and kodal_dffs_1 in the library. The
+Makefile wraps each heavy step in ``/usr/bin/time``, whose user and system times include every ngspice child.
+Core-minutes are those of the two-core run.
 
 .. list-table::
    :header-rows: 1
@@ -511,31 +511,32 @@ and system times include every ngspice child. Core-minutes are those of the two-
      - 2 cores, wall
      - 8 cores, wall
      - core-minutes
-   * - Python package install, schematic, layout, LEF and extraction
-     - 27 s
-     - 26 s
-     - 0.3
+   * - Debian packages, Python package install, schematic, layout, LEF and extraction
+     - 37 s
+     - EIGHT_BUILD
+     - not timed apart, at most 1.2
    * - characterisation at tt, ss and ff
-     - 469 s (145, 173 and 152 s)
-     - 212 s (67, 91 and 55 s)
-     - 15.1
+     - 973 s (322, 321 and 330 s)
+     - EIGHT_CHAR
+     - 31.7
    * - unit tests
-     - 144 s
-     - 132 s
-     - 2.4
-   * - ``signoff run``: checks, the balance and handoff benches with 90 mismatch samples, and two faults
-     - 531 s
-     - 144 s
-     - 17.1
+     - 155 s
+     - EIGHT_TEST
+     - 2.6
+   * - ``signoff run``: checks, the balance and handoff benches with 90 mismatch samples, and three faults
+     - 764 s
+     - EIGHT_SIGNOFF
+     - 24.0
    * - whole CI run
-     - 1170 s (19.5 minutes)
-     - 514 s
-     - 35.0
+     - 1929 s (32.1 minutes)
+     - EIGHT_WHOLE
+     - about 59
 
-Before these changes, on commit 318e108, ``make`` alone took 10.3 minutes and 53 core-minutes on the same eight
-cores. The whole CI run on two cores had been recorded at 52 minutes, a figure that was not run again here.
-Within ``signoff run`` on two cores, the checks took spec 483 s, arcs 238 s, logic 98 s, abutment 66 s, faults 45 s
-and drc 16 s, side by side.
+Within ``signoff run`` on two cores, the checks took spec 571 s, arcs 434 s, logic 240 s, faults 191 s, abutment
+128 s and drc 14 s, side by side. The faults check runs the spec benches a second time on a clean copy, so the
+handoff and balance benches run twice in every CI run.
+
+With three cells, on commit 6ac2619, the same run took 1170 s on two cores and 35.0 core-minutes.
 
 Cost of a cell
 --------------
@@ -552,20 +553,35 @@ one core.
      - ff
      - core-minutes for each corner
    * - kodal_nand2_1
-     - 75 s
-     - 77 s
-     - 79 s
-     - 1.3
+     - 55 s
+     - 52 s
+     - 51 s
+     - 0.88
+   * - kodal_nor2_1
+     - 59 s
+     - 54 s
+     - 65 s
+     - 0.99
+   * - kodal_aoi21_1
+     - 169 s
+     - 145 s
+     - 169 s
+     - 2.68
+   * - kodal_oai21_1
+     - 164 s
+     - 154 s
+     - 167 s
+     - 2.69
    * - kodal_dff_1
      - 68 s
-     - 74 s
-     - 77 s
-     - 1.2
+     - 65 s
+     - 72 s
+     - 1.14
    * - kodal_dffs_1
-     - 143 s
-     - 175 s
-     - 146 s
-     - 2.6
+     - 121 s
+     - 154 s
+     - 130 s
+     - 2.25
 
 Over the three corners the groups took these times.
 
@@ -578,25 +594,45 @@ Over the three corners the groups took these times.
      - constraints
      - pins
    * - kodal_nand2_1
-     - 65 s
-     - 74 s
-     - 86 s
+     - 52 s
+     - 56 s
+     - 45 s
+     - 5 s
+   * - kodal_nor2_1
+     - 59 s
+     - 64 s
+     - 49 s
      - 6 s
-   * - kodal_dff_1
-     - 146 s
-     - none
-     - 65 s
+   * - kodal_aoi21_1
+     - 132 s
+     - 175 s
+     - 168 s
      - 8 s
-   * - kodal_dffs_1
-     - 287 s
+   * - kodal_oai21_1
+     - 130 s
+     - 171 s
+     - 175 s
+     - 9 s
+   * - kodal_dff_1
+     - 136 s
      - none
-     - 164 s
-     - 13 s
+     - 63 s
+     - 6 s
+   * - kodal_dffs_1
+     - 254 s
+     - none
+     - 139 s
+     - 12 s
+
+A gate's constraint task now searches only the hold to the CLK fall, which took kodal_nand2_1 from 86 s to 45 s
+over the three corners. A three-input gate costs about three times a two-input one: it has six input pins, each
+with more side states, and three pairs to search.
 
 The balance bench runs each cell's deck in 4.4 s (kodal_nand2_1, 18 cycles), 2.8 s (kodal_dff_1, 6 cycles) and
-3.5 s (kodal_dffs_1, 6 cycles) at tt on one core, of which loading the models and the DC sweeps take 0.7, 1.2 and
-1.6 s. A simulated cycle of a cell therefore costs 0.20, 0.28 and 0.32 core-seconds, against about 3.3 in the
-single deck that held every cell at a 2 ps step. A handoff run takes 5.0 s at tt, against about 17 s before.
+3.5 s (kodal_dffs_1, 6 cycles) at tt on one core, measured on commit 6ac2619, of which loading the models and the
+DC sweeps take 0.7, 1.2 and 1.6 s. A simulated cycle of a cell therefore costs 0.20, 0.28 and 0.32 core-seconds,
+against about 3.3 in the single deck that held every cell at a 2 ps step. A three-input gate's deck runs 66 cycles.
+A handoff run takes 5.0 s at tt, against about 17 s before.
 
 Targets
 -------
@@ -608,8 +644,9 @@ Targets
      - measured
      - status
    * - characterisation at most 1.0 core-minute for each cell and corner
-     - 1.3, 1.2 and 2.6 core-minutes for kodal_nand2_1, kodal_dff_1 and kodal_dffs_1
-     - missed, on ``signoff/pending`` as ``plan:budget:characterisation``
+     - 0.88 and 0.99 for kodal_nand2_1 and kodal_nor2_1, 2.68 and 2.69 for kodal_aoi21_1 and kodal_oai21_1, 1.14
+       and 2.25 for kodal_dff_1 and kodal_dffs_1
+     - met by the two-input gates, missed by the rest, on ``signoff/pending`` as ``plan:budget:characterisation``
    * - a balance cycle at least ten times cheaper than 3.3 core-seconds
      - 0.20 to 0.32 core-seconds
      - met
@@ -617,8 +654,8 @@ Targets
      - 93 runs of 5.0 s at tt, every crossing within 1 ps of a 2 ps run
      - met
    * - a three-cell CI run of at most 20 minutes on two cores
-     - 19.5 minutes
-     - met
+     - 19.5 minutes for three cells on commit 6ac2619, 32.1 minutes for six on commit 2ce3d96
+     - met for three cells
    * - a four-input tree through 256 transitions at one corner
      - 56 core-seconds at tt for a schematic-level stand-in, 0.22 a cycle (``tests/test_balance.py``,
        ``test_four_input_tree_runs_through_all_256_transitions``)
@@ -653,9 +690,9 @@ of tolerance, so a run cannot be coarse before the measured edge and fine after 
 Forecast for the core library
 -----------------------------
 
-The forecast scales the measured costs. The new cells' costs are estimates from their pins and side states, and
-the routed block, slice and twins come from the flow's own figures on this kind of machine, so the table is a
-guide and not a measurement.
+The forecast scales the measured costs. The costs of the cells not built yet are estimates from their pins and
+side states, and the routed block, slice and twins come from the flow's own figures on this kind of machine, so the
+table is a guide and not a measurement.
 
 .. list-table::
    :header-rows: 1
@@ -664,31 +701,25 @@ guide and not a measurement.
      - basis
      - core-minutes
    * - characterisation of eleven cells at three corners
-     - 1.3 for each two-input gate and corner, 2.0 for a three-input one, 2.7 for a four-input one, 1.2 and 2.6
-       for the flip-flops, 0.5 for kodal_rx_1
-     - 59
-   * - balance bench
-     - 0.22 core-seconds a cycle: 18 cycles for a two-input gate, 66 for a three-input one, 258 for a four-input
-       one, and 6 for a flip-flop, at three corners
-     - 9
-   * - handoff bench with the register's path
-     - 93 runs of 5 s, half again for the register's path
-     - 12
-   * - ``signoff``'s own checks of eleven cells
-     - arcs and logic by input pins (53 against 9 today), abutment by pairs up to its cap, the rest by cells
+     - measured: 0.88 and 0.99 for the two-input gates, 2.68 and 2.69 for the three-input ones, 1.14 and 2.25 for
+       the flip-flops; estimated: 2.7 for kodal_nand3_1, 1.0 for kodal_nand2_2, 5.0 for each four-input gate and
+       0.5 for kodal_rx_1, all for each corner
+     - 75
+   * - ``signoff run`` of eleven cells
+     - 24.0 measured for six cells; arcs and logic grow with the input pins, and the balance bench, run twice,
+       with the four-input gates' 258 cycles
      - 48
    * - routed block, slice and both twins with their checks
      - three OpenROAD-flow-scripts runs of a small block and their DRC and LVS, the slice's checks and study runs
      - 25
    * - build, extraction and unit tests
-     - as today, with more cells
-     - 4
+     - at most 3.8 today, with more cells and tests
+     - 5
    * - whole core library
      -
-     - about 157
+     - about 153
 
 That is over the 120 core-minutes of an hour on two cores, and stands on ``signoff/pending`` as
-``plan:budget:core_library``. ``signoff``'s own share, its checks, the benches it runs and the routed check, comes
-to about 75 core-minutes, under the hour on its own. The characteriser no longer searches the gates' setup to CLK
-rising (finding R15), which takes about a sixth off a gate's characterisation, and the flip-flops' clock groups are
-the largest single part left.
+``plan:budget:core_library``. The three-input gates' input and constraint groups and the flip-flops' clock groups
+are the largest parts of characterisation left. Chaining several cases in one flip-flop clock run, so that each
+case after the first needs no sampling edge of its own, is the next cut to try.

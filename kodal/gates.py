@@ -333,6 +333,8 @@ def next_state(name):
 
 def legal(name):
     """Input levels that signoff may drive: no pair with both pins high."""
+    if name not in GATES:
+        raise GateError(f"kodal has no gate {name}")
     gate = GATES[name]
     return " & ".join(f"!({true} & {true}_N)" for true in gate.inputs)
 

@@ -71,6 +71,8 @@ def test_legal_levels_forbid_both_pins_of_a_pair_high():
 def test_unknown_cell_has_no_function():
     with pytest.raises(gates.GateError, match="no cell kodal_nokit_1"):
         gates.functions("kodal_nokit_1")
+    with pytest.raises(gates.GateError, match="no gate kodal_nokit_1"):
+        gates.legal("kodal_nokit_1")
 
 
 # Broken trees

@@ -513,23 +513,23 @@ Core-minutes are those of the two-core run.
      - core-minutes
    * - Debian packages, Python package install, schematic, layout, LEF and extraction
      - 37 s
-     - EIGHT_BUILD
+     - 37 s
      - not timed apart, at most 1.2
    * - characterisation at tt, ss and ff
      - 973 s (322, 321 and 330 s)
-     - EIGHT_CHAR
+     - 320 s (117, 110 and 93 s)
      - 31.7
    * - unit tests
      - 155 s
-     - EIGHT_TEST
+     - 135 s
      - 2.6
    * - ``signoff run``: checks, the balance and handoff benches with 90 mismatch samples, and three faults
      - 764 s
-     - EIGHT_SIGNOFF
+     - 223 s
      - 24.0
    * - whole CI run
      - 1929 s (32.1 minutes)
-     - EIGHT_WHOLE
+     - 715 s
      - about 59
 
 Within ``signoff run`` on two cores, the checks took spec 571 s, arcs 434 s, logic 240 s, faults 191 s, abutment

@@ -6,11 +6,11 @@ import math
 from .. import netlist, template
 from ..canvas import Canvas
 from ..pcells import LayoutError
-from ..pcells import cut_row, fet_chain, fingers, poly_contact, via_stack
+from ..pcells import fet_chain, fingers, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
-from .common import (COLUMN, LATCH_BOTTOM, LATCH_CONTACT_Y, MARGIN, PAD_HIGH, PAD_LOW, PIN_HIGH, PITCH, Foot, column,
-                     gap_pad, gate_poly, separation, track_clearance)
+from .common import (COLUMN, LATCH_BOTTOM, MARGIN, PAD_HIGH, PAD_LOW, PIN_HIGH, PITCH, column,
+                     foot_device, gap_pad, gate_poly, raised_pads, separation, source_chain, tie_source, track_clearance)
 
 NAME = "kodal_dff_1"
 
@@ -257,62 +257,22 @@ def draw_clock(canvas, cell):
     return x
 
 
-class Source:
-    def __init__(self, contacts, gate, left, right, bottom):
-        self.contacts = contacts
-        self.gate = gate
-        self.left = left
-        self.right = right
-        self.bottom = bottom
-
-
 def draw_source(canvas, stage, start, gate_track, rail_track):
     """Reset nfet and the two fingers of the current source: VGND N2 TX C1 TX C1 TX."""
     row = stage.row
-    finger = stage.two_fingers("c1", N_MOST)
-    reset = stage.device("n2")
-    source = stage.device("c1")
-    chain = fet_chain(start, [reset.length, source.length, source.length],
-                      [reset.width, finger, finger], NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    canvas.add(row, chain.shapes)
-    vgnd_x, *tail = chain.contacts
-    (reset_x, reset_length), *fingers_at = chain.gates
+    source = source_chain(canvas, row, stage.device("n2"), stage.device("c1"), stage.two_fingers("c1", N_MOST), start)
 
     # Reset gate down to its clock track
-    gate_poly(canvas, row, reset_x, reset_length, NDIFF_BOTTOM, PAD_LOW + 0.05)
-    gap_pad(canvas, row, reset_x, down=down_to(gate_track))
-    canvas.mcon(row, reset_x, gate_track)
-    canvas.strip(row, vgnd_x, 0.0, 0.5)
+    gap_pad(canvas, row, source.gate, down=down_to(gate_track))
+    canvas.mcon(row, source.gate, gate_track)
 
     # Tail node on its own track
+    tail = source.contacts[1:]
     for x in tail:
         canvas.strip(row, x, 0.28, up_to(rail_track))
         canvas.mcon(row, x, rail_track)
     canvas.track(row, rail_track, tail[0], tail[-1])
-
-    # Gate bar over the middle contact
-    top = chain.bottom + finger + value("poly_endcap")
-    bottom = chain.bottom + finger + value("poly_diff_space")
-    left = fingers_at[0][0] - source.length / 2
-    right = fingers_at[1][0] + source.length / 2
-    canvas.poly(row, left, bottom, right, max(top, bottom + value("poly_width")))
-    return Source(chain.contacts, reset_x, left, right, bottom)
-
-
-def tie_source(canvas, stage, source, columns):
-    """Tie the current source's gate bar up to VPWR through every given VPWR column that lands on the bar clear of its tail."""
-    row = stage.row
-    half_pad = value("licon_size") / 2 + value("licon_poly_enclosure_side")
-    clearance = value("li_width") + value("li_space")
-    ties = [x for x in columns
-            if source.left + half_pad <= x <= source.right - half_pad
-            and all(abs(x - contact) >= clearance - 1e-9 for contact in source.contacts[1:])]
-    if not ties:
-        raise LayoutError(f"{stage.cell.name}: no VPWR column of the latch lands on {stage.device('c1').name}'s gate")
-    for x in ties:
-        canvas.add(row, poly_contact(x, GATE_CONTACT_Y))
-        canvas.poly(row, x - half_pad, source.bottom, x + half_pad, GATE_CONTACT_Y)
-        canvas.strip(row, x, PAD_LOW, template.ROW)
+    return source
 
 
 def raised_chain(canvas, stage, origin, roles, what):
@@ -324,19 +284,7 @@ def raised_chain(canvas, stage, origin, roles, what):
     stage.on_pitch(chain, origin, len(names), what)
     canvas.add(row, chain.shapes)
 
-    # Raised gate pads; psdm and npc reshaped around them
-    size = value("licon_size")
-    pad_low = LATCH_CONTACT_Y - size / 2 - value("li_licon_enclosure")
-    pad_high = LATCH_CONTACT_Y + size / 2 + value("li_licon_enclosure")
-    for centre, length in chain.gates:
-        canvas.add(row, poly_contact(centre, LATCH_CONTACT_Y))
-        gate_poly(canvas, row, centre, length, LATCH_CONTACT_Y, LATCH_BOTTOM)
-        canvas.strip(row, centre, pad_low, pad_high)
-    first, last = chain.gates[0][0], chain.gates[-1][0]
-    clear = size / 2 + value("poly_licon_psdm_space")
-    canvas.rows[row].box("npc", first - size / 2 - value("npc_enclosure"), template.NPC_BAND[1],
-                         last + size / 2 + value("npc_enclosure"), LATCH_CONTACT_Y + size / 2 + value("npc_enclosure"))
-    canvas.holes.append((row, first - clear, template.PSDM_BOTTOM, last + clear, LATCH_CONTACT_Y + clear))
+    pad_low, pad_high = raised_pads(canvas, row, chain)
     return functools.partial(column, origin), pad_low, pad_high
 
 
@@ -364,7 +312,7 @@ def draw_first_latch(canvas, stage, source):
     # VPWR columns to the rail, and the current source tied through them
     for index in (0, 4, 8):
         canvas.strip(row, x(index), LATCH_BOTTOM + 0.04, template.ROW)
-    tie_source(canvas, stage, source, [x(index) for index in (0, 4, 8)])
+    tie_source(canvas, stage.row, source, [x(index) for index in (0, 4, 8)], stage.device("c1").name)
     return [x(1), x(7)]
 
 
@@ -386,43 +334,17 @@ def draw_second_latch(canvas, stage, source):
 
     # VPWR column to the rail, and the current source tied through it
     canvas.strip(row, x(2), LATCH_BOTTOM + 0.04, template.ROW)
-    tie_source(canvas, stage, source, [x(2)])
+    tie_source(canvas, stage.row, source, [x(2)], stage.device("c1").name)
 
 
 def draw_foot(canvas, stage, source_end, gate_track):
     """Foot nfet drawn with its gate along x so that its full width fits the band, its pad in li1 up to the clock track."""
     row = stage.row
-    device = stage.device("n1")
-    size = value("licon_size")
-    left = source_end + value("licon_size") / 2 + value("licon_diff_enclosure_end") + value("diff_space")
-    right = left + device.width
-    source_y = 0.34
-    gate_bottom = source_y + size / 2 + value("licon_gate_space")
-    gate_top = gate_bottom + device.length
-    drain_y = gate_top + value("licon_gate_space") + size / 2
-    bottom = source_y - size / 2 - value("licon_diff_enclosure")
-    top = drain_y + size / 2 + value("licon_diff_enclosure")
-    shapes = canvas.rows[row]
-    shapes.box("diff", left, bottom, right, top)
-
-    # Contact rows: the tail below the gate joins the source's last contact, the tree's node above
+    foot, gate_y = foot_device(canvas, row, stage.device("n1"), source_end)
     reach = value("li_licon_enclosure")
-    for y in (source_y, drain_y):
-        places = cut_row(shapes, "licon", y, left, right, size, value("licon_space"), value("licon_diff_enclosure_end"), vertical=False)
-        low = source_end - HALF_LI1 if y == source_y else places[0] - size / 2 - reach
-        high = places[-1] + size / 2 + reach
-        shapes.box("li1", low, y - size / 2, high, y + size / 2)
-
-    # Gate along x to a pad on the right, then up to its clock track
-    pad_x = right + value("poly_licon_diff_space") + size / 2
-    canvas.poly(row, left - value("poly_endcap"), gate_bottom, pad_x, gate_top)
-    gate_y = (gate_bottom + gate_top) / 2
-    canvas.add(row, poly_contact(pad_x, gate_y))
-    npc_left = pad_x - size / 2 - value("npc_enclosure")
-    shapes.box("npc", npc_left, gate_y, pad_x + size / 2 + value("npc_enclosure"), template.NPC_BAND[0])
-    canvas.strip(row, pad_x, gate_y - size / 2 - reach, up_to(gate_track))
-    canvas.mcon(row, pad_x, gate_track)
-    return Foot(pad_x, left, right, drain_y)
+    canvas.strip(row, foot.pad, gate_y - value("licon_size") / 2 - reach, up_to(gate_track))
+    canvas.mcon(row, foot.pad, gate_track)
+    return foot
 
 
 class Outputs:

@@ -5,11 +5,11 @@ import functools
 
 from .. import gates, netlist, template
 from ..canvas import Canvas
-from ..pcells import LayoutError, Shapes, cut_row, fet_chain, fingers, poly_contact, via_pad, via_stack
+from ..pcells import LayoutError, Shapes, fet_chain, fingers, via_pad, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
-from .common import (COLUMN, LATCH_BOTTOM, LATCH_CONTACT_Y, MARGIN, PAD_LOW, PITCH, Foot, column, gap_pad, gate_poly,
-                     separation, track_clearance)
+from .common import (COLUMN, LATCH_BOTTOM, MARGIN, PAD_LOW, PITCH, column, foot_device, gap_pad,
+                     gate_poly, raised_pads, separation, source_chain, tie_source, track_clearance)
 
 HALF_LI1 = value("li_width") / 2
 PAD_TOP = GATE_CONTACT_Y + 0.165
@@ -67,7 +67,7 @@ def draw(name, sizes=None):
     clock = draw_clock(canvas, cell, n_most, p_most)
     source = draw_source(canvas, cell, centre - core_half - PITCH, n_most)
     latch = draw_latch(canvas, cell, source.contacts[1], left_nodes, right_nodes)
-    tie_source(canvas, cell, source, latch)
+    tie_source(canvas, 1, source, latch.supply, "C1")
     foot = draw_foot(canvas, cell, source.contacts[-1])
     canvas.track(1, 3, clock(0), foot.pad)
 
@@ -416,46 +416,23 @@ def one_finger(cell, names, most):
     return sizes
 
 
-@dataclasses.dataclass
-class Source:
-    contacts: list
-    left: float
-    right: float
-    bottom: float
-
-
 def draw_source(canvas, cell, start, most):
     """N2 and the two fingers of C1 in row 1: VGND N2 TX C1 TX C1 TX."""
     row = 1
-    finger = two_fingers(cell, cell.device("C1"), most)
-    n2 = cell.device("N2")
-    source = cell.device("C1")
-    chain = fet_chain(start, [n2.length, source.length, source.length],
-                      [n2.width, finger, finger], NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    canvas.add(row, chain.shapes)
-    ground_x, *tx = chain.contacts
-    (n2_x, n2_length), *fingers_at = chain.gates
+    source = source_chain(canvas, row, cell.device("N2"), cell.device("C1"), two_fingers(cell, cell.device("C1"), most), start)
 
     # N2 gate on CLKB, track 0
-    gate_poly(canvas, row, n2_x, n2_length, NDIFF_BOTTOM, PAD_LOW + 0.05)
-    gap_pad(canvas, row, n2_x, down=TRACKS[0] - 0.085)
-    canvas.mcon(row, n2_x, 0)
-    canvas.track(row, 0, column(MARGIN, 4), n2_x)
-    canvas.strip(row, ground_x, 0.0, 0.5)
+    gap_pad(canvas, row, source.gate, down=TRACKS[0] - 0.085)
+    canvas.mcon(row, source.gate, 0)
+    canvas.track(row, 0, column(MARGIN, 4), source.gate)
 
     # TX on track 1
+    tx = source.contacts[1:]
     for x in tx:
         canvas.strip(row, x, 0.28, TRACKS[1] + 0.085)
         canvas.mcon(row, x, 1)
     canvas.track(row, 1, tx[0], tx[-1])
-
-    # Gate bar over the middle contact
-    top = chain.bottom + finger + value("poly_endcap")
-    bottom = chain.bottom + finger + value("poly_diff_space")
-    left = fingers_at[0][0] - source.length / 2
-    right = fingers_at[1][0] + source.length / 2
-    canvas.poly(row, left, bottom, right, max(top, bottom + value("poly_width")))
-    return Source(chain.contacts, left, right, bottom)
+    return source
 
 
 @dataclasses.dataclass
@@ -521,9 +498,6 @@ def draw_latch(canvas, cell, origin, left_nodes, right_nodes):
         at += separation() + span(names)
 
     contacts, supply, gate_places = {}, [], []
-    size = value("licon_size")
-    pad_low = LATCH_CONTACT_Y - size / 2 - value("li_licon_enclosure")
-    pad_high = LATCH_CONTACT_Y + size / 2 + value("li_licon_enclosure")
     ta = tb = None
     for names, place in strips:
         chain = strip_chain(cell, names, places[id(names)])
@@ -537,16 +511,8 @@ def draw_latch(canvas, cell, origin, left_nodes, right_nodes):
         if len(nets) != len(chain.contacts):
             raise LayoutError(f"{cell.name}: the latch strip {' '.join(names)} has {len(chain.contacts)} contacts for {len(nets)} nets")
 
-        # Raised gate pads; psdm and npc reshaped around them
-        for centre, length in chain.gates:
-            canvas.add(row, poly_contact(centre, LATCH_CONTACT_Y))
-            gate_poly(canvas, row, centre, length, LATCH_CONTACT_Y, LATCH_BOTTOM)
-            canvas.strip(row, centre, pad_low, pad_high)
-        first, last = chain.gates[0][0], chain.gates[-1][0]
-        clear = size / 2 + value("poly_licon_psdm_space")
-        canvas.rows[row].box("npc", first - size / 2 - value("npc_enclosure"), template.NPC_BAND[1],
-                             last + size / 2 + value("npc_enclosure"), LATCH_CONTACT_Y + size / 2 + value("npc_enclosure"))
-        canvas.holes.append((row, first - clear, template.PSDM_BOTTOM, last + clear, LATCH_CONTACT_Y + clear))
+        # Raised gate pads
+        pad_low, pad_high = raised_pads(canvas, row, chain)
 
         # Gates on CLKD join track 3; the cross-coupled ones are wired below
         for (centre, _), name in zip(chain.gates, names):
@@ -588,57 +554,15 @@ def strip_chain(cell, names, origin):
     return fet_chain(origin, [cell.device(name).length for name in names], widths, LATCH_BOTTOM, PITCH)
 
 
-def tie_source(canvas, cell, source, latch):
-    """Tie C1's gate bar up to VPWR through every latch VPWR column that lands on the bar clear of TX."""
-    row = 1
-    half_pad = value("licon_size") / 2 + value("licon_poly_enclosure_side")
-    clearance = value("li_width") + value("li_space")
-    ties = [x for x in latch.supply
-            if source.left + half_pad <= x <= source.right - half_pad
-            and all(abs(x - contact) >= clearance - 1e-9 for contact in source.contacts[1:])]
-    if not ties:
-        raise LayoutError(f"{cell.name}: no VPWR column of the latch lands on C1's gate between {source.left:g} and {source.right:g}")
-    for x in ties:
-        canvas.add(row, poly_contact(x, GATE_CONTACT_Y))
-        canvas.poly(row, x - half_pad, source.bottom, x + half_pad, GATE_CONTACT_Y)
-        canvas.strip(row, x, PAD_LOW, template.ROW)
-
-
 def draw_foot(canvas, cell, source_end):
-    """N1 in row 1, drawn with its gate along x so that its full width fits the band."""
+    """N1 in row 1, its gate along x, with the pad's CLKD brought to track 3 through met2."""
     row = 1
-    device = cell.device("N1")
-    size = value("licon_size")
-    left = source_end + value("licon_size") / 2 + value("licon_diff_enclosure_end") + value("diff_space")
-    right = left + device.width
-    source_y = 0.34
-    gate_bottom = source_y + size / 2 + value("licon_gate_space")
-    gate_top = gate_bottom + device.length
-    drain_y = gate_top + value("licon_gate_space") + size / 2
-    bottom = source_y - size / 2 - value("licon_diff_enclosure")
-    top = drain_y + size / 2 + value("licon_diff_enclosure")
-    shapes = canvas.rows[row]
-    shapes.box("diff", left, bottom, right, top)
-
-    # Contact rows: TX below the gate joins C1's last contact, TS above carries its via
+    foot, gate_y = foot_device(canvas, row, cell.device("N1"), source_end)
     reach = value("li_licon_enclosure")
-    for y in (source_y, drain_y):
-        places = cut_row(shapes, "licon", y, left, right, size, value("licon_space"), value("licon_diff_enclosure_end"), vertical=False)
-        low = source_end - HALF_LI1 if y == source_y else places[0] - size / 2 - reach
-        high = places[-1] + size / 2 + reach
-        shapes.box("li1", low, y - size / 2, high, y + size / 2)
-
-    # Gate along x to a pad on the right, then CLKD through met2
-    pad_x = right + value("poly_licon_diff_space") + size / 2
-    canvas.poly(row, left - value("poly_endcap"), gate_bottom, pad_x, gate_top)
-    gate_y = (gate_bottom + gate_top) / 2
-    canvas.add(row, poly_contact(pad_x, gate_y))
-    npc_left = pad_x - size / 2 - value("npc_enclosure")
-    shapes.box("npc", npc_left, gate_y, pad_x + size / 2 + value("npc_enclosure"), template.NPC_BAND[0])
-    canvas.strip(row, pad_x, TRACKS[0] - 0.085, gate_y + size / 2 + reach)
-    canvas.mcon(row, pad_x, 0)
-    canvas.jumper(row, pad_x, 0, 3)
-    return Foot(pad_x, left, right, drain_y)
+    canvas.strip(row, foot.pad, TRACKS[0] - 0.085, gate_y + value("licon_size") / 2 + reach)
+    canvas.mcon(row, foot.pad, 0)
+    canvas.jumper(row, foot.pad, 0, 3)
+    return foot
 
 
 # Crossings between the rows

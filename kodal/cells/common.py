@@ -1,11 +1,12 @@
 """Drawing shared by the cells"""
 
+import functools
 import math
 
 from .. import template
-from ..pcells import LayoutError, cut_row, fet_chain, poly_contact
+from ..pcells import LayoutError, cut_row, fet_chain, fingers, poly_contact
 from ..rules import value
-from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, TRACKS
+from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, PDIFF_BOTTOM, TRACKS
 
 # Contacted gate pitch that leaves room for li1 between every pad and contact column
 PITCH = 0.69
@@ -156,3 +157,55 @@ def raised_pads(canvas, row, chain):
                          last + size / 2 + value("npc_enclosure"), LATCH_CONTACT_Y + size / 2 + value("npc_enclosure"))
     canvas.holes.append((row, first - clear, template.PSDM_BOTTOM, last + clear, LATCH_CONTACT_Y + clear))
     return pad_low, pad_high
+
+
+def clock_buffer(canvas, row, cell, n_widths, p_widths, drain_top):
+    """The clock buffer's devices at the row's left side: CLKD NCD VGND NCB CLKB, with PCD and PCB on the same
+    poly, the sources on the rails and each drain column joined n to p up to drain_top. The caller wires the gate
+    pads and tracks. Returns the column function of its contacts and gates."""
+    x = functools.partial(column, MARGIN)
+    n_names, p_names = ["NCD", "NCB"], ["PCD", "PCB"]
+    n_chain = fet_chain(x(0), [cell.device(name).length for name in n_names], n_widths, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+    p_chain = fet_chain(x(0), [cell.device(name).length for name in p_names], p_widths, PDIFF_BOTTOM, PITCH)
+    if abs(n_chain.contacts[-1] - x(4)) > 1e-6 or abs(p_chain.contacts[-1] - x(4)) > 1e-6:
+        raise LayoutError(f"{cell.name}: the clock buffer is drawn for gates on the contacted pitch, and a clock device is longer")
+    canvas.add(row, n_chain.shapes)
+    canvas.add(row, p_chain.shapes)
+    for centre, length in n_chain.gates:
+        gate_poly(canvas, row, centre, length, NDIFF_BOTTOM, PDIFF_BOTTOM)
+
+    # Drains: CLKD 0 and CLKB 4 join n to p; sources to the rails
+    for index in (0, 4):
+        canvas.strip(row, x(index), 0.28, drain_top)
+    canvas.strip(row, x(2), 0.0, 0.5)
+    canvas.strip(row, x(2), 1.5, template.ROW)
+    return x
+
+
+def clock_pin(canvas, row, x):
+    """The CLK pin on the pad of NCB's gate, at the nearest point of the kit's grid in cell coordinates."""
+    half = value("li_width") / 2
+    canvas.li1(row, x(3) - 0.25, GATE_CONTACT_Y - 0.085, x(3) + half, GATE_CONTACT_Y + 0.115)
+    pin_x, pin_y = template.on_pin_grid(x(3) - 0.1, template.local_y(row, 1.19))
+    canvas.pin("CLK", row, pin_x, template.local_y(row, pin_y))
+
+
+def one_finger(cell, names, most):
+    """Widths of devices that must each fit a band of the given height as one finger."""
+    sizes = []
+    for name in names:
+        device = cell.device(name)
+        if device.width > most + 1e-9:
+            raise LayoutError(f"{cell.name}: {device.name} is {device.width:g} um wide, over the {most:g} um band it is drawn in as one finger")
+        sizes.append(device.width)
+    return sizes
+
+
+def two_fingers(cell, device, most):
+    """The finger width of a device drawn as two fingers in a band of the given height."""
+    count, finger = fingers(device.width, most)
+    if count != 2:
+        raise LayoutError(f"{cell.name}: {device.name} needs {count} fingers of {finger:g} um, and the cell is drawn for two")
+    if finger < value(f"{device.kind}_width") - 1e-9:
+        raise LayoutError(f"{cell.name}: {device.name} would need fingers of {finger:g} um, under the rule table")
+    return finger

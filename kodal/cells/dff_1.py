@@ -5,12 +5,12 @@ import math
 
 from .. import netlist, template
 from ..canvas import Canvas
-from ..pcells import LayoutError
-from ..pcells import fet_chain, fingers, via_stack
+from ..pcells import LayoutError, fet_chain, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
-from .common import (COLUMN, LATCH_BOTTOM, MARGIN, PAD_HIGH, PAD_LOW, PIN_HIGH, PITCH, column,
-                     foot_device, gap_pad, gate_poly, raised_pads, separation, source_chain, tie_source, track_clearance)
+from .common import (COLUMN, LATCH_BOTTOM, MARGIN, PAD_HIGH, PAD_LOW, PIN_HIGH, PITCH, clock_buffer, clock_pin, column,
+                     foot_device, gap_pad, gate_poly, one_finger, raised_pads, separation, source_chain, tie_source,
+                     track_clearance, two_fingers)
 
 NAME = "kodal_dff_1"
 
@@ -38,22 +38,10 @@ class Stage:
         return self.cell.device(self.names.get(role, role))
 
     def single(self, roles, most):
-        sizes = []
-        for role in roles:
-            device = self.device(role)
-            if device.width > most + 1e-9:
-                raise LayoutError(f"{self.cell.name}: {device.name} is {device.width:g} um wide, over the {most:g} um band it is drawn in as one finger")
-            sizes.append(device.width)
-        return sizes
+        return one_finger(self.cell, [self.device(role).name for role in roles], most)
 
     def two_fingers(self, role, most):
-        device = self.device(role)
-        count, finger = fingers(device.width, most)
-        if count != 2:
-            raise LayoutError(f"{self.cell.name}: {device.name} needs {count} fingers of {finger:g} um, and the cell is drawn for two")
-        if finger < value(f"{device.kind}_width") - 1e-9:
-            raise LayoutError(f"{self.cell.name}: {device.name} would need fingers of {finger:g} um, under the rule table")
-        return finger
+        return two_fingers(self.cell, self.device(role), most)
 
     def on_pitch(self, chain, origin, gates, what):
         if abs(chain.contacts[-1] - column(origin, 2 * gates)) > 1e-6:
@@ -218,21 +206,10 @@ def run_to_foot(canvas, row, node, foot):
 
 
 def draw_clock(canvas, cell):
-    """Clock buffer in row 0: CLKD NCD VGND NCB CLKB, with PCD and PCB on the same poly."""
+    """Clock buffer in row 0, with CLKB on track 2, CLK's pad on track 1 and CLKD on track 3."""
     row = 0
     stage = Stage(cell, row)
-    x = functools.partial(column, MARGIN)
-    n_names, p_names = ["NCD", "NCB"], ["PCD", "PCB"]
-    n_chain = fet_chain(x(0), [cell.device(name).length for name in n_names],
-                        stage.single(n_names, N_MOST), NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    p_chain = fet_chain(x(0), [cell.device(name).length for name in p_names],
-                        stage.single(p_names, P_MOST), PDIFF_BOTTOM, PITCH)
-    stage.on_pitch(n_chain, x(0), 2, "clock buffer")
-    stage.on_pitch(p_chain, x(0), 2, "clock buffer")
-    canvas.add(row, n_chain.shapes)
-    canvas.add(row, p_chain.shapes)
-    for centre, length in n_chain.gates:
-        gate_poly(canvas, row, centre, length, NDIFF_BOTTOM, PDIFF_BOTTOM)
+    x = clock_buffer(canvas, row, cell, stage.single(["NCD", "NCB"], N_MOST), stage.single(["PCD", "PCB"], P_MOST), up_to(3))
 
     # Gate pads: CLKB 1 on track 2, CLK 3 on track 1
     gap_pad(canvas, row, x(1))
@@ -240,20 +217,12 @@ def draw_clock(canvas, cell):
     canvas.mcon(row, x(1), 2)
     canvas.mcon(row, x(3), 1)
 
-    # Drains: CLKD 0 and CLKB 4 join n to p; sources to the rails
-    for index in (0, 4):
-        canvas.strip(row, x(index), 0.28, up_to(3))
-    canvas.strip(row, x(2), 0.0, 0.5)
-    canvas.strip(row, x(2), 1.5, template.ROW)
+    # CLKB and CLKD at the drains
     canvas.track(row, 2, x(1), x(4))
     canvas.mcon(row, x(4), 2)
     canvas.mcon(row, x(4), 3)
     canvas.mcon(row, x(0), 3)
-
-    # Clock pin
-    canvas.li1(row, x(3) - 0.25, GATE_CONTACT_Y - 0.085, x(3) + HALF_LI1, GATE_CONTACT_Y + 0.115)
-    pin_x, pin_y = template.on_pin_grid(x(3) - 0.1, 1.19)
-    canvas.pin("CLK", row, pin_x, pin_y)
+    clock_pin(canvas, row, x)
     return x
 
 

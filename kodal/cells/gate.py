@@ -5,11 +5,12 @@ import functools
 
 from .. import gates, netlist, template
 from ..canvas import Canvas
-from ..pcells import LayoutError, Shapes, fet_chain, fingers, via_pad, via_stack
+from ..pcells import LayoutError, Shapes, fet_chain, via_pad, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
-from .common import (COLUMN, LATCH_BOTTOM, MARGIN, PAD_LOW, PITCH, column, foot_device, gap_pad,
-                     gate_poly, raised_pads, separation, source_chain, tie_source, track_clearance)
+from .common import (COLUMN, LATCH_BOTTOM, MARGIN, PAD_LOW, PITCH, clock_buffer, clock_pin, column, foot_device,
+                     gap_pad, gate_poly, one_finger, raised_pads, separation, source_chain, tie_source,
+                     track_clearance, two_fingers)
 
 HALF_LI1 = value("li_width") / 2
 PAD_TOP = GATE_CONTACT_Y + 0.165
@@ -275,15 +276,6 @@ def stage_devices(cell, rail):
     return found["nfet"], found["pfet"]
 
 
-def two_fingers(cell, device, most):
-    count, finger = fingers(device.width, most)
-    if count != 2:
-        raise LayoutError(f"{cell.name}: {device.name} needs {count} fingers of {finger:g} um, and the cell is drawn for two")
-    if finger < value(f"{device.kind}_width") - 1e-9:
-        raise LayoutError(f"{cell.name}: {device.name} would need fingers of {finger:g} um, under the rule table")
-    return finger
-
-
 def stage_plan(cell):
     """Contacts of an output inverter from its inner end: pfet contacts, pfet gates, nfet drain and source.
 
@@ -369,30 +361,13 @@ def draw_stage(canvas, cell, gate, rail, side, anchor, n_most, p_most):
 # Row 1
 
 def draw_clock(canvas, cell, n_most, p_most):
-    """Clock buffer in row 1: CLKD NCD VGND NCB CLKB, with PCD and PCB on the same poly."""
+    """Clock buffer in row 1, with CLKB on tracks 2 and 0 and CLKD on track 3."""
     row = 1
-    x = functools.partial(column, MARGIN)
-    n_names, p_names = ["NCD", "NCB"], ["PCD", "PCB"]
-    n_chain = fet_chain(x(0), [cell.device(name).length for name in n_names],
-                        one_finger(cell, n_names, n_most), NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    p_chain = fet_chain(x(0), [cell.device(name).length for name in p_names],
-                        one_finger(cell, p_names, p_most), PDIFF_BOTTOM, PITCH)
-    if abs(n_chain.contacts[-1] - x(4)) > 1e-6 or abs(p_chain.contacts[-1] - x(4)) > 1e-6:
-        raise LayoutError(f"{cell.name}: the clock buffer is drawn for gates on the contacted pitch, and a clock device is longer")
-    canvas.add(row, n_chain.shapes)
-    canvas.add(row, p_chain.shapes)
-    for centre, length in n_chain.gates:
-        gate_poly(canvas, row, centre, length, NDIFF_BOTTOM, PDIFF_BOTTOM)
+    x = clock_buffer(canvas, row, cell, one_finger(cell, ["NCD", "NCB"], n_most), one_finger(cell, ["PCD", "PCB"], p_most), 1.6)
 
     # Gate pads: CLKB 1, CLK 3
     gap_pad(canvas, row, x(1))
     gap_pad(canvas, row, x(3))
-
-    # Drains: CLKD 0 and CLKB 4 join n to p; sources to the rails
-    for index in (0, 4):
-        canvas.strip(row, x(index), 0.28, 1.6)
-    canvas.strip(row, x(2), 0.0, 0.5)
-    canvas.strip(row, x(2), 1.5, template.ROW)
 
     # CLKB on tracks 2 and 0, CLKD on track 3
     canvas.track(row, 2, x(1), x(4))
@@ -400,20 +375,8 @@ def draw_clock(canvas, cell, n_most, p_most):
     canvas.mcon(row, x(4), 2)
     canvas.mcon(row, x(4), 0)
     canvas.mcon(row, x(0), 3)
-
-    # Clock pin
-    canvas.li1(row, x(3) - 0.25, GATE_CONTACT_Y - 0.085, x(3) + HALF_LI1, GATE_CONTACT_Y + 0.115)
-    pin_x, pin_y = template.on_pin_grid(x(3) - 0.1, template.local_y(1, 1.19))
-    canvas.pin("CLK", row, pin_x, template.local_y(1, pin_y))
+    clock_pin(canvas, row, x)
     return x
-
-
-def one_finger(cell, names, most):
-    sizes = [cell.device(name).width for name in names]
-    for name, size in zip(names, sizes):
-        if size > most + 1e-9:
-            raise LayoutError(f"{cell.name}: {name} is {size:g} um wide, over the {most:g} um band it is drawn in as one finger")
-    return sizes
 
 
 def draw_source(canvas, cell, start, most):

@@ -22,9 +22,18 @@ LIBS := $(CORNERS:%=build/lib/kodal_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard kodal/*.py kodal/cells/*.py)
 
-.PHONY: all check test signoff views clean
+# Routed block: OpenROAD-flow-scripts on sky130hd, stopped after clock tree synthesis until the cells' pins can be
+# reached by the router (doc/block.rst)
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_STAGE ?= cts
+BLOCK_WORK := build/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/kodal_block/base
+BLOCK_SOURCES := $(wildcard flow/block/*)
+KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-all: $(INSTALLED) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG)
+.PHONY: all block check test signoff views clean
+
+all: $(INSTALLED) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) block
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -50,6 +59,30 @@ build/lib/kodal_%.lib: $(EXTRACTED) $(LEF) $(SOURCES) | $(INSTALLED)
 
 build/verilog/%.v: build/lib/kodal_tt.lib $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m kodal.verilog --lib build/lib/kodal_tt.lib --out build/verilog $*
+
+# Routed block from the committed LEF and Liberty, so that it can run beside characterisation
+build/block/kodal_block.v: $(GDS) $(SOURCES) lib/kodal_tt.lib $(wildcard lef/*.lef) | $(INSTALLED)
+	$(PYTHON) -m kodal.block --lef lef --gds build/gds --lib lib/kodal_tt.lib --out $@
+
+build/block/kodal_tt_edges.lib: lib/kodal_tt.lib $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m kodal.flow --out $@ lib/kodal_tt.lib
+
+build/block/flow.done: build/block/kodal_block.v build/block/kodal_tt_edges.lib $(BLOCK_SOURCES)
+	rm -rf $(BLOCK_WORK)
+	$(TIMED) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/block/config.mk) \
+		WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(JOBS) $(BLOCK_STAGE) > build/block/flow.log 2>&1 \
+		|| { tail -40 build/block/flow.log; exit 1; }
+	touch $@
+
+build/block/report.txt: build/block/flow.done flow/block/report.tcl
+	KODAL_ODB=$(BLOCK_RESULTS)/4_cts.odb KODAL_SDC=$(BLOCK_RESULTS)/4_cts.sdc \
+	KODAL_LIBS="$(KIT_LIB) $(abspath build/block/kodal_tt_edges.lib)" \
+	KODAL_REPORT=$@.partial KODAL_TIMING=build/block/timing.json \
+		openroad -no_init -no_splash -exit flow/block/report.tcl > build/block/report.log 2>&1 \
+		|| { tail -20 build/block/report.log; exit 1; }
+	mv $@.partial $@
+
+block: build/block/report.txt
 
 # Committed views, refreshed from build/
 views: all

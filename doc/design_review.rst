@@ -21,13 +21,17 @@ Findings R1 to R12
      - The sky130hd power grid lays VPWR rails where kodal_dbl rows and tap cells have VGND.
      - Blocks the mission
      - A PRE_PDN hook removes the kodal_dbl rows and a POST_PDN hook restores them.
-     - Build step 5, the routed block. The ``routed`` check (LVS of the routed block) and a flow test of each row's
-       rail nets. Pending as ``kodal:routed``.
+     - ``flow/block/rows_off.tcl`` and ``rows_on.tcl`` in the block's flow, and ``check_rails`` in
+       ``tests/test_block.py``, which compares the rail at every instance's edges and every kodal cell's middle
+       with the supply that belongs there on each ``make block``. The same flow without the hooks gave 40 faults
+       (doc/block.rst). The ``routed`` check's LVS waits for routing, pending as ``kodal:routed``.
    * - R2
      - The floorplan step removes unused instances, so the routed check misses row cells.
      - Blocks the mission
      - Every extra instance drives a top-level output port.
-     - Build step 5, the ``routed`` check, which must show every row cell in use.
+     - ``kodal.block`` connects every kodal output to a kodal input or a port, and ``tests/test_block.py`` checks
+       that the written netlist and the placed block hold every row cell. The ``routed`` check, which must show
+       every row cell in use, waits for routing, pending as ``kodal:routed``.
    * - R3
      - Side-by-side state tracks of unequal span differ by 6% to 23% in rail capacitance.
      - Breaks a requirement
@@ -140,15 +144,18 @@ One reviewer read the changed plan after the first three cells and reported five
        check of the gate input against the CLK fall that ends its evaluation.
      - The Liberty of every gate has no setup_rising arc, only a hold to the CLK fall, and
        ``tests/test_timing_chain.py`` closes a chain at the flip-flop's sampling fall and checks that no gate input
-       ends a setup path.
+       ends a setup path. In the block's flow, ``check_timing`` in ``tests/test_block.py`` requires every setup
+       path into a kodal flip-flop to start at a flip-flop's CLK rise or a data port and to close at the CLK fall.
    * - R16
      - A bit row of the round register is at least 44 um wide, so kit taps at its ends leave devices more than
        15 um from a tap (LU.2, LU.3).
      - Breaks a requirement
      - Tap pairs between cells at most 28 um apart, at the same x in every row, or well ties inside the cells. The
        routed block's tap scheme must serve the slice too.
-     - Build step 5 (the routed block, ``kodal:routed``) and build step 8 (the slice, ``kodal:spec:slice_*``),
-       through Magic's full rules in the ``routed`` check and the slice's DRC.
+     - The block's tap columns, 60 sites apart at the same x in every row (doc/block.rst), and ``check_taps`` in
+       ``tests/test_block.py``, which holds every point of a kodal cell within 15 um of a tap centre in both its
+       rows. Magic's full rules in the ``routed`` check wait for routing (``kodal:routed``), and the slice's DRC for
+       build step 8 (``kodal:spec:slice_*``).
    * - R17
      - A flip-flop, an AOI22, a NAND2 and the setup do not fit into the 2.5 ns high phase at ss by sizing alone.
      - Degrades a figure

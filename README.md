@@ -37,8 +37,8 @@ The cells and benches still missing are listed in `signoff/pending`.
 
 ## Building
 
-You need the tools of the `chip` machine on PATH (ngspice, Magic, Netgen, KLayout, OpenSTA, Yosys, Icarus
-Verilog), the SKY130 kit under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which the project
+You need the tools of the `chip` machine on PATH (ngspice, Magic, Netgen, KLayout, OpenSTA, OpenROAD, Yosys,
+Icarus Verilog) and OpenROAD-flow-scripts, the SKY130 kit under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which the project
 needs and does not ship.
 
     make            # builds the library into build/
@@ -46,6 +46,8 @@ needs and does not ship.
 
 `make` first installs the Python package with its test extra (`pip install -e ".[test]"`), and then writes the
 schematics, layouts, LEF, extracted netlists, Liberty files at tt, ss and ff, and Verilog models into `build/`.
+It also places the block of every row cell with OpenROAD-flow-scripts (`make block`, doc/block.rst), which
+needs `$FLOW_HOME` (default `/opt/orfs/flow`) and OpenROAD on PATH.
 `make check` installs the package too, so either command works on a fresh machine. `make views` copies the built
 views over the committed ones in `cdl/`, `lef/`, `lib/` and `verilog/`, which sign-off requires to equal the
 rebuilt ones.
@@ -63,5 +65,6 @@ release is cut while that list holds a row.
 | doc/characterisation.rst | how the Liberty and Verilog views are made, and the CI stage times |
 | doc/balance.rst | the balance bench, its method and its results at tt, ss and ff |
 | doc/handoff.rst | the capture race between a gate and a flip-flop, and between two flip-flops |
+| doc/block.rst | the block of every row cell in OpenROAD-flow-scripts, its flow settings and what stops its routing |
 | doc/design_review.rst | each finding of the design review, its fix and the test that covers it |
 | doc/plan_changes.rst | where the build differs from the plan, and why |

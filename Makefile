@@ -22,10 +22,8 @@ LIBS := $(CORNERS:%=build/lib/kodal_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard kodal/*.py kodal/cells/*.py)
 
-# Routed block: OpenROAD-flow-scripts on sky130hd, stopped after clock tree synthesis until the cells' pins can be
-# reached by the router (doc/block.rst)
+# Routed block: OpenROAD-flow-scripts on sky130hd (doc/block.rst)
 FLOW_HOME ?= /opt/orfs/flow
-BLOCK_STAGE ?= cts
 BLOCK_WORK := build/flow
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/kodal_block/base
 BLOCK_SOURCES := $(wildcard flow/block/*)
@@ -69,13 +67,13 @@ build/block/kodal_tt_edges.lib: lib/kodal_tt.lib $(SOURCES) | $(INSTALLED)
 
 build/block/flow.done: build/block/kodal_block.v build/block/kodal_tt_edges.lib $(BLOCK_SOURCES)
 	rm -rf $(BLOCK_WORK)
-	$(TIMED) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/block/config.mk) \
-		WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(JOBS) $(BLOCK_STAGE) > build/block/flow.log 2>&1 \
+	$(TIMED) sh -c '$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/block/config.mk) \
+		WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(JOBS) finish > build/block/flow.log 2>&1' \
 		|| { tail -40 build/block/flow.log; exit 1; }
 	touch $@
 
 build/block/report.txt: build/block/flow.done flow/block/report.tcl
-	KODAL_ODB=$(BLOCK_RESULTS)/4_cts.odb KODAL_SDC=$(BLOCK_RESULTS)/4_cts.sdc \
+	KODAL_ODB=$(BLOCK_RESULTS)/6_final.odb KODAL_SDC=$(BLOCK_RESULTS)/6_final.sdc \
 	KODAL_LIBS="$(KIT_LIB) $(abspath build/block/kodal_tt_edges.lib)" \
 	KODAL_REPORT=$@.partial KODAL_TIMING=build/block/timing.json \
 		openroad -no_init -no_splash -exit flow/block/report.tcl > build/block/report.log 2>&1 \

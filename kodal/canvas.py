@@ -122,7 +122,7 @@ class Canvas:
 
     # Pins
     def pin(self, text, row, x, y, layer="li1"):
-        """Pin label at row-local (x, y), which must lie on the kit's pin grid in cell coordinates."""
+        """Pin label at row-local (x, y), on the kit's pin grid in cell coordinates or half way between its points."""
         self.labels.append((text, layer, x, template.local_y(row, y)))
 
     def supply(self, text, x, y):

@@ -13,6 +13,7 @@ from .pcells import LAYERS, LayoutError
 HEADER = ["VERSION 5.7 ;", "NOWIREEXTENSIONATPIN ON ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;']
 METALS = {"li1": "li1", "met1": "met1", "met2": "met2"}
 LABELS = {(67, 5): "li1", (68, 5): "met1"}
+CUTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
 SUPPLY_USE = {"VGND": "GROUND", "VNB": "GROUND", "VPB": "POWER", "VPWR": "POWER"}
 
 
@@ -47,9 +48,9 @@ def read_cell(gds, name):
     if cell is None:
         raise LefError(f"{gds} holds no cell {name}")
     regions = {}
-    for metal in METALS:
-        index = layout.find_layer(*LAYERS[metal])
-        regions[metal] = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    for layer in (*METALS, *CUTS):
+        index = layout.find_layer(*LAYERS[layer])
+        regions[layer] = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
     labels = []
     for (layer, datatype), metal in LABELS.items():
         index = layout.find_layer(layer, datatype)
@@ -59,6 +60,21 @@ def read_cell(gds, name):
             if shape.is_text():
                 labels.append((shape.text_string, metal, shape.text_pos))
     return layout, cell, regions, labels
+
+
+def connected(regions, metal, start):
+    """{metal: region} of every li1, met1 and met2 shape joined to start through mcon and via."""
+    found = {layer: db.Region() for layer in METALS}
+    found[metal] = regions[metal].interacting(start)
+    while True:
+        grown = {layer: region.dup() for layer, region in found.items()}
+        for cut, (lower, upper) in CUTS.items():
+            cuts = regions[cut].interacting(found[lower]) + regions[cut].interacting(found[upper])
+            grown[lower] = (grown[lower] + regions[lower].interacting(cuts)).merged()
+            grown[upper] = (grown[upper] + regions[upper].interacting(cuts)).merged()
+        if all((grown[layer] ^ found[layer]).is_empty() for layer in METALS):
+            return found
+        found = grown
 
 
 def macro(gds, cell_name):
@@ -72,14 +88,20 @@ def macro(gds, cell_name):
         raise LefError(f"{cell_name} is {height:g} um high, not {template.HEIGHT:g}")
     template.width_in_sites(width)
 
-    # Pin shapes: the metal polygon under each label
+    # Pin shapes: the metal polygon under each label, and for a signal all metal wired to it, so that the router
+    # can reach an input whose li1 lies under the cell's own met1
     pins = {}
     for text, metal, point in labels:
         probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         shape = regions[metal].interacting(probe)
         if shape.is_empty():
             raise LefError(f"the label {text} of {cell_name} lies on no {metal}")
-        pins.setdefault(text, []).append((metal, shape))
+        if text in SUPPLY_USE:
+            pins.setdefault(text, []).append((metal, shape))
+            continue
+        wired = pins.setdefault(text, {layer: db.Region() for layer in METALS})
+        for layer, joined in connected(regions, metal, probe).items():
+            wired[layer] = (wired[layer] + joined).merged()
     missing = [port for port in circuit.ports if port not in pins and port not in ("VNB", "VPB")]
     if missing:
         raise LefError(f"{cell_name} has no labelled metal for {', '.join(missing)}")
@@ -110,13 +132,19 @@ def macro(gds, cell_name):
             lines += ["    PORT", "      LAYER nwell ;", *rect_lines(rectangles(nwell), dbu, "        "), "    END"]
         elif port == "VNB":
             lines += ["    PORT", "      LAYER pwell ;", *rect_lines(rectangles(pwell), dbu, "        "), "    END"]
-        else:
+        elif port in ("VGND", "VPWR"):
             for metal, shape in pins[port]:
-                if port in ("VGND", "VPWR"):
-                    rail = shape & db.Region(db.Box(0, shape.bbox().bottom, round(width / dbu), shape.bbox().top))
-                    shape = db.Region(rail.bbox())
+                rail = shape & db.Region(db.Box(0, shape.bbox().bottom, round(width / dbu), shape.bbox().top))
+                shape = db.Region(rail.bbox())
                 used[metal] += shape
                 lines += ["    PORT", f"      LAYER {METALS[metal]} ;", *rect_lines(rectangles(shape), dbu, "        "), "    END"]
+        else:
+            lines.append("    PORT")
+            for metal, shape in pins[port].items():
+                if not shape.is_empty():
+                    used[metal] += shape
+                    lines += [f"      LAYER {METALS[metal]} ;", *rect_lines(rectangles(shape), dbu, "        ")]
+            lines.append("    END")
         lines.append(f"  END {port}")
 
     # Everything else is an obstruction

@@ -84,8 +84,6 @@ def run_pin_access(folder, cells, lef=ROOT / "lef"):
     return [f"{cell}/{pin}" for pin, cell in unreachable]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the cells' own met1 tracks cover their li1 input pins, so the router finds "
-                                       "no place for an mcon (signoff/pending plan:layout:pin_access)")
 def test_router_reaches_every_signal_pin(tmp_path):
     unreachable = run_pin_access(tmp_path, list(netlist.CELLS))
     assert unreachable == [], f"no access point for {', '.join(unreachable)}"

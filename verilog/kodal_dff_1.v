@@ -24,8 +24,8 @@ module kodal_dff_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.3187, 0.8177);
-        (CLK => Q_N) = (0.3462, 0.8473);
+        (CLK => Q) = (0.3196, 0.8216);
+        (CLK => Q_N) = (0.3473, 0.8510);
         $setup(posedge D, negedge CLK, -0.3125);
         $setup(negedge D, negedge CLK, -0.2969);
         $hold(negedge CLK, posedge D, 0.5938);

@@ -25,13 +25,13 @@ module kodal_dffs_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.3217, 0.8088);
-        (CLK => Q_N) = (0.3549, 0.8514);
+        (CLK => Q) = (0.3228, 0.8107);
+        (CLK => Q_N) = (0.3561, 0.8530);
         $setup(posedge D, negedge CLK, -0.3594);
-        $setup(negedge D, negedge CLK, -0.3281);
+        $setup(negedge D, negedge CLK, -0.3438);
         $hold(negedge CLK, posedge D, 0.7344);
         $hold(negedge CLK, negedge D, 0.7344);
-        $setup(posedge D_N, negedge CLK, -0.3281);
+        $setup(posedge D_N, negedge CLK, -0.3438);
         $setup(negedge D_N, negedge CLK, -0.3594);
         $hold(negedge CLK, posedge D_N, 0.7344);
         $hold(negedge CLK, negedge D_N, 0.7344);

@@ -21,21 +21,21 @@ module kodal_nand2_1 (
     assign Y_N = CLK & A & B;
 
     specify
-        (CLK => Y) = (0.9055, 0.8667);
-        (A_N => Y) = 0.7452;
-        (B => Y) = 0.4926;
-        (B_N => Y) = 0.3599;
-        (CLK => Y_N) = (0.9260, 0.6234);
-        (A => Y_N) = 0.7623;
-        (B => Y_N) = 0.4996;
+        (CLK => Y) = (0.9272, 0.8716);
+        (A_N => Y) = 0.7787;
+        (B => Y) = 0.5180;
+        (B_N => Y) = 0.3712;
+        (CLK => Y_N) = (0.9225, 0.6290);
+        (A => Y_N) = 0.7582;
+        (B => Y_N) = 0.5219;
         $hold(negedge CLK, posedge A, 0.3125);
         $hold(negedge CLK, negedge A, 0.3125);
         $hold(negedge CLK, posedge A_N, 0.3125);
         $hold(negedge CLK, negedge A_N, 0.3125);
-        $hold(negedge CLK, posedge B, 0.4062);
+        $hold(negedge CLK, posedge B, 0.4375);
         $hold(negedge CLK, negedge B, -1.5000);
         $hold(negedge CLK, posedge B_N, -1.5000);
-        $hold(negedge CLK, negedge B_N, 0.4062);
+        $hold(negedge CLK, negedge B_N, 0.4375);
     endspecify
 
 endmodule

@@ -27,6 +27,7 @@ export PLACE_DENSITY = 0.55
 # Hooks for the kodal rows
 export PRE_FLOORPLAN_TCL = $(KODAL_ROOT)/flow/block/keep.tcl
 export TAPCELL_TCL = $(KODAL_ROOT)/flow/block/tapcell.tcl
+export PDN_TCL = $(KODAL_ROOT)/flow/block/pdn.tcl
 export PRE_PDN_TCL = $(KODAL_ROOT)/flow/block/rows_off.tcl
 export POST_PDN_TCL = $(KODAL_ROOT)/flow/block/rows_on.tcl
 

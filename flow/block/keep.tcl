@@ -1,6 +1,8 @@
-# Protect kodal nets and the SET_B buffer
+# Protect kodal nets
 
-# Mark every net that joins two kodal data pins, so that repair never buffers a rail of a pair
+# Mark every net of a kodal pin but CLK, so that repair never buffers a rail of a pair. SET_B's net is marked
+# too, which keeps timing-driven placement from removing the kit buffer that drives it. The buffer itself is
+# left free: a run with it marked left its supply pins unconnected after global_connect.
 set block [ord::get_db_block]
 set kept 0
 foreach net [$block getNets] {
@@ -14,10 +16,4 @@ foreach net [$block getNets] {
   }
 }
 
-# Keep the kit buffer on SET_B, which timing-driven placement would otherwise remove
-foreach inst [$block getInsts] {
-  if {![string match kodal_* [[$inst getMaster] getName]]} {
-    $inst setDoNotTouch 1
-  }
-}
 puts "kodal: $kept nets to kodal pins kept as drawn"

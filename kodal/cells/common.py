@@ -3,8 +3,10 @@
 import functools
 import math
 
+import klayout.db as db
+
 from .. import template
-from ..pcells import LayoutError, cut_row, fet_chain, fingers, poly_contact
+from ..pcells import LayoutError, Shapes, cut_row, fet_chain, fingers, poly_contact
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, PDIFF_BOTTOM, TRACKS
 
@@ -19,9 +21,45 @@ MARGIN = 0.28
 LATCH_CONTACT_Y = 1.69
 LATCH_BOTTOM = 2.01
 
+# Horizontal met2 from a tree to its foot, clear of the cell's top and bottom sides by half the met2 spacing, so
+# that two cells may meet there in any orientation
+FOOT_RUN = (0.07, 0.21)
+
 PAD_LOW = GATE_CONTACT_Y - 0.165
 PAD_HIGH = TRACKS[2] + 0.085
 PIN_HIGH = 1.53
+
+# Row of the kit's pin grid above the top track, where the router's via to an input finds room, and the half
+# size of the met1 and met2 pads that it needs there, either way round
+ACCESS_ROW = 2.21
+ACCESS_HALF = value("via_size") / 2 + value("met1_via_enclosure_end")
+ACCESS_NARROW = value("via_size") / 2 + value("met1_via_enclosure")
+RAIL_HALF = 0.24
+
+
+def reachable(canvas, row, x, y, reserved=True):
+    """Whether the router's via at row-local (x, y) has met1 and met2 pads, one way round or the other, clear of
+    the cell's other metal, the rails and, unless told otherwise, the places reserved so far."""
+    at_x, at_y = round(x * 1000), round(template.local_y(row, y) * 1000)
+    drawn = canvas.drawn().add(canvas.reserved) if reserved else canvas.drawn()
+    rails = Shapes()
+    for rail in (0.0, template.ROW, template.HEIGHT):
+        rails.box("met1", -1.0, rail - RAIL_HALF, (canvas.width or 100.0) + 1.0, rail + RAIL_HALF)
+    for layer, others in (("met1", drawn.region("met1") + rails.region("met1")), ("met2", drawn.region("met2"))):
+        near = round(value(f"{layer}_space") * 1000) - 1
+        pads = [db.Region(db.Box(at_x - round(wide * 1000), at_y - round(high * 1000), at_x + round(wide * 1000), at_y + round(high * 1000)))
+                for wide, high in ((ACCESS_HALF, ACCESS_NARROW), (ACCESS_NARROW, ACCESS_HALF))]
+        if all(not (pad.sized(near) & others).is_empty() for pad in pads):
+            return False
+    return True
+
+
+def reserve_access(canvas, row, x, y):
+    """Keep the met1 and met2 pads of the router's via at row-local (x, y) free of later crossings."""
+    box = Shapes()
+    for layer in ("met1", "met2"):
+        box.box(layer, x - ACCESS_HALF, y - ACCESS_HALF, x + ACCESS_HALF, y + ACCESS_HALF)
+    canvas.reserved.add(box.transformed(template.mirror(row)))
 
 
 def gate_poly(canvas, row, x, length, bottom, top):

@@ -8,9 +8,9 @@ from ..canvas import Canvas
 from ..pcells import LayoutError, fet_chain, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
-from .common import (COLUMN, LATCH_BOTTOM, MARGIN, PAD_HIGH, PAD_LOW, PIN_HIGH, PITCH, clock_buffer, clock_pin, column,
-                     foot_device, gap_pad, gate_poly, one_finger, raised_pads, separation, source_chain, tie_source,
-                     track_clearance, two_fingers)
+from .common import (ACCESS_ROW, COLUMN, FOOT_RUN, LATCH_BOTTOM, MARGIN, PAD_HIGH, PAD_LOW, PITCH, clock_buffer,
+                     clock_pin, column, foot_device, gap_pad, gate_poly, one_finger, raised_pads, reserve_access,
+                     separation, source_chain, tie_source, track_clearance, two_fingers)
 
 NAME = "kodal_dff_1"
 
@@ -18,8 +18,6 @@ NAME = "kodal_dff_1"
 PIN_SHIFT = 0.115
 HALF_LI1 = value("li_width") / 2
 
-# Horizontal met2 from a tree to its foot, clear of the cell's top and bottom sides
-FOOT_RUN = (0.07, 0.21)
 
 N_MOST = NDIFF_TOP - NDIFF_BOTTOM
 P_MOST = PDIFF_TOP - PDIFF_BOTTOM
@@ -161,12 +159,20 @@ def pin_origin(least):
 
 
 def input_pins(canvas, row, left_gate, right_gate, left_text, right_text):
-    """Input pins on two gate pads, their li1 stubs mirror images reaching toward each other."""
+    """Input pins above the top track, where the router finds room for a via, on li1 from the two gate pads.
+
+    The right pin's stub reaches in toward the left gate, and the left pin's stub reaches out one pitch of the
+    pin grid, which leaves room between the two vias for the CLKB crossing.
+    """
     reach = 0.25
-    for centre, text, toward in ((left_gate, left_text, 1), (right_gate, right_text, -1)):
-        low, high = (centre - HALF_LI1, centre + reach) if toward > 0 else (centre - reach, centre + HALF_LI1)
-        canvas.li1(row, low, PAD_LOW, high, PIN_HIGH + HALF_LI1)
-        canvas.pin(text, row, centre + toward * PIN_SHIFT, PIN_HIGH)
+    pitch = template.PIN_PITCH[0]
+    left_pin, right_pin = left_gate + PIN_SHIFT - pitch, right_gate - PIN_SHIFT
+    canvas.li1(row, left_gate - HALF_LI1, PAD_LOW, left_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    canvas.li1(row, left_pin - HALF_LI1, ACCESS_ROW - HALF_LI1, left_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    canvas.li1(row, right_gate - reach, PAD_LOW, right_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    for x, text in ((left_pin, left_text), (right_pin, right_text)):
+        canvas.pin(text, row, x, ACCESS_ROW)
+        reserve_access(canvas, row, x, ACCESS_ROW)
 
 
 def draw_data_tree(canvas, cell, least):
@@ -377,11 +383,18 @@ def draw_outputs(canvas, stage, origin, tracks, outer):
     return Outputs(pads[0], pads[1], left_drain, right_drain)
 
 
+# Reach of the li1 tab at the top of each output drain, toward the other output, that gives the router's via room
+# beside the end of the track on the output's pad
+OUTPUT_TAB = 0.225
+
+
 def output_pins(canvas, row, outputs, left_text, right_text):
-    """Output pins on the nearest point of the kit grid."""
-    for x, text in ((outputs.left_drain, left_text), (outputs.right_drain, right_text)):
+    """Output pins on the nearest point of the kit grid, with mirror-image li1 tabs above the top track."""
+    for x, text, toward in ((outputs.left_drain, left_text, 1), (outputs.right_drain, right_text, -1)):
         pin_x, _ = template.on_pin_grid(x, 0.51)
         canvas.li1(row, min(x, pin_x) - HALF_LI1, 0.51 - HALF_LI1, max(x, pin_x) + HALF_LI1, 0.51 + HALF_LI1)
+        canvas.li1(row, min(x - HALF_LI1, x + toward * OUTPUT_TAB), ACCESS_ROW - HALF_LI1,
+                   max(x + HALF_LI1, x + toward * OUTPUT_TAB), ACCESS_ROW + HALF_LI1)
         canvas.pin(text, row, pin_x, 0.51)
 
 

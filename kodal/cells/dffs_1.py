@@ -7,7 +7,8 @@ from .. import netlist, template
 from ..pcells import cut_row, fet_chain
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, PDIFF_BOTTOM
-from .dff_1 import (COLUMN, HALF_LI1, N_MOST, P_MOST, PAD_LOW, PIN_HIGH, PIN_SHIFT, PITCH, Stage, Tree, column,
+from .common import ACCESS_ROW, PIN_HIGH, reserve_access
+from .dff_1 import (COLUMN, HALF_LI1, N_MOST, P_MOST, PAD_LOW, PIN_SHIFT, PITCH, Stage, Tree, column,
                     down_to, draw_flip_flop, gap_pad, gate_poly, separation, up_to)
 
 NAME = "kodal_dffs_1"
@@ -19,13 +20,29 @@ def draw(sizes=None):
     return draw_flip_flop(cell, draw_set_tree)
 
 
-def outward_pins(canvas, row, left_gate, right_gate):
-    """D and D_N pins on li1 stubs that reach away from each other, mirror images about the shared node."""
-    reach = 0.25
-    for centre, text, toward in ((left_gate, "D", -1), (right_gate, "D_N", 1)):
-        low, high = (centre - HALF_LI1, centre + reach) if toward > 0 else (centre - reach, centre + HALF_LI1)
-        canvas.li1(row, low, PAD_LOW, high, PIN_HIGH + HALF_LI1)
-        canvas.pin(text, row, centre + toward * PIN_SHIFT, PIN_HIGH)
+def shifted_pins(canvas, row, left_gate, right_gate):
+    """D and D_N pins above the top track, where the router finds room for a via, on li1 that reaches left from
+    their gates.
+
+    D's via lies two points of the kit's grid left of its gate, on li1 that leaves the pad at the pad's own
+    level, and D_N's half a point left of the grid point next to its gate, on a stub above D's pad. That leaves
+    room between the vias for the CLKB crossing and keeps D_N's via clear of RB's jumper. The router takes D_N's
+    via on a half track.
+    """
+    pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
+    grid = offset + math.floor((left_gate - offset) / pitch + 1e-9) * pitch
+    via_x = grid - pitch
+    canvas.li1(row, via_x - HALF_LI1, PAD_LOW, left_gate + HALF_LI1, PIN_HIGH + HALF_LI1)
+    canvas.li1(row, via_x - HALF_LI1, PAD_LOW, via_x + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    canvas.pin("D", row, via_x, ACCESS_ROW)
+    reserve_access(canvas, row, via_x, ACCESS_ROW)
+
+    grid = offset + math.floor((right_gate - offset) / pitch + 1e-9) * pitch
+    via_x = grid - pitch / 2
+    canvas.li1(row, right_gate - HALF_LI1, PAD_LOW, right_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    canvas.li1(row, via_x - HALF_LI1, ACCESS_ROW - HALF_LI1, right_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    canvas.pin("D_N", row, grid, ACCESS_ROW)
+    reserve_access(canvas, row, via_x, ACCESS_ROW)
 
 
 def rail_jumper(canvas, row, x, track):
@@ -61,7 +78,7 @@ def draw_set_tree(canvas, cell, least):
     chain(canvas, stage, x(0), ["MD", "MDN"])
     for index in (1, 3):
         gap_pad(canvas, row, x(index))
-    outward_pins(canvas, row, x(1), x(3))
+    shifted_pins(canvas, row, x(1), x(3))
     rail_jumper(canvas, row, x(0), 2)
     rail_jumper(canvas, row, x(4), 4)
     canvas.strip(row, x(2), 0.28, up_to(1))

@@ -3,14 +3,16 @@
 import dataclasses
 import functools
 
+import klayout.db as db
+
 from .. import gates, netlist, template
 from ..canvas import Canvas
 from ..pcells import LayoutError, Shapes, fet_chain, via_pad, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
-from .common import (COLUMN, LATCH_BOTTOM, MARGIN, PAD_LOW, PITCH, clock_buffer, clock_pin, column, foot_device,
-                     gap_pad, gate_poly, one_finger, raised_pads, separation, source_chain, tie_source,
-                     track_clearance, two_fingers)
+from .common import (ACCESS_HALF, ACCESS_ROW, COLUMN, FOOT_RUN, LATCH_BOTTOM, MARGIN, PAD_LOW, PITCH, clock_buffer,
+                     column, foot_device, gap_pad, gate_poly, one_finger, raised_pads, reachable, reserve_access,
+                     separation, source_chain, tie_source, track_clearance, two_fingers)
 
 HALF_LI1 = value("li_width") / 2
 PAD_TOP = GATE_CONTACT_Y + 0.165
@@ -18,8 +20,13 @@ PAD_TOP = GATE_CONTACT_Y + 0.165
 # Rows of the kit's pin grid at which an input pin may sit, tried in turn
 PIN_ROWS = (1.53, 1.87, 1.19, 2.21)
 
-# Track order that each kind of row 0 net tries first, TS's via stacks among them
-PREFERRED = {"input": (2, 3, 1, 4, 0), "rail": (4, 1, 3, 0, 2), "node": (0, 3, 1, 4, 2), "foot": (0, 1, 3, 4, 2)}
+# Farthest that an input's li1 reaches along the top row of the pin grid from its gate to the router's via
+ACCESS_REACH = 0.7
+
+# Track order that each kind of row 0 net tries first, TS's via stacks among them. The top track is broken by the
+# input pins' vias, so TA and TB take tracks 2 and 0, which of the free pairs left them closest in extraction
+# (2.1% in kodal_nand2_1, against 5.8% on tracks 0 and 3 and 8.6% on tracks 0 and 2).
+PREFERRED = {"input": (2, 3, 1, 4, 0), "rail": (0, 3, 2, 1, 4), "node": (0, 3, 1, 4, 2), "foot": (0, 1, 3, 4, 2)}
 
 # Most placements that the track search may try
 SEARCH_LIMIT = 200000
@@ -74,6 +81,7 @@ def draw(name, sizes=None):
 
     # Crossings between the rows, then the row 0 wiring that reaches them
     crossings = draw_crossings(canvas, tree, latch, foot, centre)
+    tree.access = plan_access(canvas, tree, centre)
     route_tree(canvas, gate, tree, outputs, crossings, centre)
     draw_pins(canvas, tree)
     canvas.fit()
@@ -99,6 +107,7 @@ class Tree:
     right: float
     foot: list
     dummies: list
+    access: dict = dataclasses.field(default_factory=dict)
 
 
 @dataclasses.dataclass
@@ -375,8 +384,18 @@ def draw_clock(canvas, cell, n_most, p_most):
     canvas.mcon(row, x(4), 2)
     canvas.mcon(row, x(4), 0)
     canvas.mcon(row, x(0), 3)
-    clock_pin(canvas, row, x)
+    clock_access(canvas, row, x)
     return x
+
+
+def clock_access(canvas, row, x):
+    """The CLK pin on li1 that rises from NCB's pad above the top track and runs along to the kit's grid, where the
+    router finds room for a via beside the clock buffer's strips."""
+    canvas.li1(row, x(3) - 0.25, GATE_CONTACT_Y - 0.085, x(3) + HALF_LI1, GATE_CONTACT_Y + 0.115)
+    pin_x = template.on_pin_grid(x(3) + template.PIN_PITCH[0] / 2, template.local_y(row, ACCESS_ROW))[0]
+    canvas.li1(row, x(3) - HALF_LI1, GATE_CONTACT_Y - 0.085, x(3) + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    canvas.li1(row, x(3) - HALF_LI1, ACCESS_ROW - HALF_LI1, pin_x + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    canvas.pin("CLK", row, pin_x, ACCESS_ROW)
 
 
 def draw_source(canvas, cell, start, most):
@@ -549,21 +568,22 @@ def draw_crossings(canvas, tree, latch, foot, centre):
     # TS from every tree contact along the bottom to N1's drain; route_tree adds each contact's via stack
     pad = value("via_size") / 2 + value("met2_via_enclosure")
     for x in tree.foot:
-        canvas.reserved.box("met2", x - pad, 0.03, x + pad, TRACKS[-1] + VIA_PAD)
+        canvas.reserved.box("met2", x - pad, FOOT_RUN[0], x + pad, TRACKS[-1] + VIA_PAD)
 
     def ts_shapes(x):
-        shapes = Shapes().box("met2", x - half, 0.03, x + half, template.local_y(1, foot.drain_y))
+        shapes = Shapes().box("met2", x - half, FOOT_RUN[0], x + half, template.local_y(1, foot.drain_y))
         return shapes.add(via_pad(x, foot.drain_y, vertical=True).transformed(template.mirror(1)))
     reach = value("mcon_size") / 2
     ts_x = canvas.free_place("the TS crossing", ts_shapes, foot.left + reach, foot.right - reach, (foot.left + foot.right) / 2)
     canvas.cell.add(ts_shapes(ts_x))
     places = tree.foot + [ts_x]
-    canvas.met2_cell(min(places) - half, 0.03, max(places) + half, 0.17)
+    canvas.met2_cell(min(places) - half, FOOT_RUN[0], max(places) + half, FOOT_RUN[1])
     canvas.add(1, via_stack(ts_x, foot.drain_y))
 
     # TA and TB on their cross-coupling tracks as mirror images, then every inner node beside its pfet's contact
     reach = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
     taken = {2: [("TA", latch.ta[0] - reach, latch.ta[1] + reach)], 4: [("TB", latch.tb[0] - reach, latch.tb[1] + reach)]}
+    taken = {track: spans + drawn_spans(canvas, track, spans) for track, spans in taken.items()}
     crossings |= rail_crossings(canvas, latch, centre)
     for rail, track, target in (("TA", 2, latch.ta), ("TB", 4, latch.tb)):
         if rail not in crossings:
@@ -576,6 +596,17 @@ def draw_crossings(canvas, tree, latch, foot, centre):
         canvas.mcon(1, places[0], crossing.row_track)
         crossings[node] = crossing
     return crossings
+
+
+def drawn_spans(canvas, track, spans):
+    """Stretches of a row 1 track that met1 drawn so far covers, other than the given spans, such as CLKB's."""
+    band = db.Region(db.Box(-10**6, round((TRACKS[track] - 0.05) * 1000), 10**6, round((TRACKS[track] + 0.05) * 1000)))
+    found = []
+    for polygon in canvas.rows[1].region("met1").interacting(band).each():
+        left, right = polygon.bbox().left / 1000, polygon.bbox().right / 1000
+        if not any(left < high and low < right for _, low, high in spans):
+            found.append(("drawn", left, right))
+    return found
 
 
 def rail_crossings(canvas, latch, centre):
@@ -671,6 +702,8 @@ def route_tree(canvas, gate, tree, outputs, crossings, centre):
     vias |= {name: spans[name][0] for name in spans if kind(name) == "foot"}
     partners = mirror_partners(gate, spans, centre)
     taken = {1: [(low - reach, high + reach) for low, high in (stage.output for stage in outputs.values())]}
+    taken[len(TRACKS) - 1] = [(one - ACCESS_HALF, one + ACCESS_HALF) for _, x in tree.access.values()
+                              for one in {x, 2 * centre - x}]
     tracks = assign_tracks(canvas.name, spans, vias, kind, reach, space, partners, taken)
 
     # Strips, mcons and met1 of every routed net
@@ -680,7 +713,7 @@ def route_tree(canvas, gate, tree, outputs, crossings, centre):
             x = spans[name][0]
             canvas.strip(row, x, 0.28, y + 0.085)
             canvas.add(row, via_stack(x, y))
-            canvas.met2(row, x, 0.03, y)
+            canvas.met2(row, x, FOOT_RUN[0], y)
             continue
         for point in nets[name]:
             if point.kind == "diff":
@@ -700,6 +733,32 @@ def route_tree(canvas, gate, tree, outputs, crossings, centre):
             for point in points:
                 gap_pad(canvas, row, point.x)
     return tracks
+
+
+def plan_access(canvas, tree, centre):
+    """{input: (gate place, via x)}: for each input, the point above the top track nearest one of its gates where
+    the router's via clears the crossings' met2 and the vias already planned.
+
+    Points lie on the kit's grid or half way between its points, which the router takes as half tracks. Each via
+    keeps the top track free at its mirror image about the centre line as well, so that the mirrored tree's
+    tracks stay mirror images of the real tree's.
+    """
+    row = 0
+    step = template.PIN_PITCH[0] / 2
+    planned, kept = {}, []
+    for pin, places in tree.gates.items():
+        options = sorted(((place, template.PIN_OFFSET[0] + index * step) for place in places
+                          for index in range(round((place - ACCESS_REACH) / step), round((place + ACCESS_REACH) / step) + 1)),
+                         key=lambda option: abs(option[1] - option[0]))
+        for place, x in options:
+            pair = {x, round(2 * centre - x, 6)}
+            apart = all(abs(one - other) >= 2 * ACCESS_HALF + value("met2_space") for one in pair for other in kept)
+            if abs(x - place) <= ACCESS_REACH and apart and reachable(canvas, row, x, ACCESS_ROW):
+                planned[pin] = (place, x)
+                reserve_access(canvas, row, x, ACCESS_ROW)
+                kept += sorted(pair)
+                break
+    return planned
 
 
 def mirror_partners(gate, spans, centre):
@@ -769,29 +828,64 @@ def assign_tracks(name, spans, vias, kind, reach, space, partners=None, taken=No
 
 
 def draw_pins(canvas, tree):
-    """One pin on a gate pad of each input, on the kit's grid, its li1 clear of the neighbouring strips."""
+    """One pin on a gate pad of each input, its li1 clear of the neighbouring strips.
+
+    An input with a planned via reaches up from its gate to the top row of the pin grid and along to the via,
+    where the top track was kept free. Where that li1 does not fit, or no via was planned, the pin takes the
+    first place on the kit's grid beside its gates that clears the strips, one open to a via first.
+    """
     row = 0
-    space = value("li_space")
     for pin, places in tree.gates.items():
-        for y, centre in ((y, centre) for y in PIN_ROWS for centre in places):
-            drawn = canvas.rows[row].region("li1")
-            options = sorted({template.on_pin_grid(centre + step, y)[0] for step in (-0.23, 0.0, 0.23)}, key=lambda x: abs(x - centre))
-            for pin_x in options:
-                if abs(pin_x - centre) > 0.24:
-                    continue
-                stub = Shapes().box("li1", min(pin_x, centre) - HALF_LI1, y - HALF_LI1, max(pin_x, centre) + HALF_LI1, y + HALF_LI1)
-                own = Shapes().box("li1", centre - HALF_LI1, min(PAD_LOW, y - HALF_LI1), centre + HALF_LI1, max(PAD_TOP, y + HALF_LI1))
-                column_strip = Shapes().box("li1", centre - HALF_LI1, 0.0, centre + HALF_LI1, template.ROW)
-                others = drawn - column_strip.region("li1")
-                near = stub.region("li1").sized(round(space * 1000) - 1)
-                if not (near & others).is_empty():
-                    continue
-                canvas.add(row, own)
-                canvas.add(row, stub)
-                canvas.pin(pin, row, pin_x, y)
-                break
-            else:
+        if pin in tree.access:
+            place, x = tree.access[pin]
+            access = access_li1(canvas, row, place, x)
+            if access is not None and reachable(canvas, row, x, ACCESS_ROW, reserved=False):
+                canvas.add(row, access)
+                canvas.pin(pin, row, label_x(place, x), ACCESS_ROW)
                 continue
-            break
-        else:
+        found = pin_places(canvas, row, places)
+        if not found:
             raise LayoutError(f"{canvas.name}: no pin place on the kit's grid clears the strips beside {pin}'s gates")
+        pin_x, y, own, stub = next((place for place in found if reachable(canvas, row, place[0], place[1], reserved=False)), found[0])
+        canvas.add(row, own)
+        canvas.add(row, stub)
+        canvas.pin(pin, row, pin_x, y)
+
+
+def label_x(place, x):
+    """The point of the kit's grid on the stub from place to x nearest the via, or x where the stub holds none."""
+    low, high = min(place, x), max(place, x)
+    pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
+    points = [offset + index * pitch for index in range(round((low - offset) / pitch) - 1, round((high - offset) / pitch) + 2)]
+    inside = [point for point in points if low - 1e-6 <= point <= high + 1e-6]
+    return min(inside, key=lambda point: abs(point - x)) if inside else x
+
+
+def access_li1(canvas, row, place, x):
+    """li1 from a gate pad up to the top row of the pin grid and along to x, or None where it meets other li1."""
+    own = Shapes().box("li1", place - HALF_LI1, PAD_LOW, place + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    stub = Shapes().box("li1", min(x, place) - HALF_LI1, ACCESS_ROW - HALF_LI1, max(x, place) + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    column_strip = Shapes().box("li1", place - HALF_LI1, 0.0, place + HALF_LI1, template.ROW)
+    others = canvas.rows[row].region("li1") - column_strip.region("li1")
+    near = (own.region("li1") + stub.region("li1")).sized(round(value("li_space") * 1000) - 1)
+    return own.add(stub) if (near & others).is_empty() else None
+
+
+def pin_places(canvas, row, places):
+    """(x, y, pad strip, stub) of every pin place on the kit's grid whose li1 clears the neighbouring strips."""
+    space = value("li_space")
+    drawn = canvas.rows[row].region("li1")
+    found = []
+    for y, centre in ((y, centre) for y in PIN_ROWS for centre in places):
+        options = sorted({template.on_pin_grid(centre + step, y)[0] for step in (-0.23, 0.0, 0.23)}, key=lambda x: abs(x - centre))
+        for pin_x in options:
+            if abs(pin_x - centre) > 0.24:
+                continue
+            stub = Shapes().box("li1", min(pin_x, centre) - HALF_LI1, y - HALF_LI1, max(pin_x, centre) + HALF_LI1, y + HALF_LI1)
+            own = Shapes().box("li1", centre - HALF_LI1, min(PAD_LOW, y - HALF_LI1), centre + HALF_LI1, max(PAD_TOP, y + HALF_LI1))
+            column_strip = Shapes().box("li1", centre - HALF_LI1, 0.0, centre + HALF_LI1, template.ROW)
+            others = drawn - column_strip.region("li1")
+            near = stub.region("li1").sized(round(space * 1000) - 1)
+            if (near & others).is_empty():
+                found.append((pin_x, y, own, stub))
+    return found

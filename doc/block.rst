@@ -1,11 +1,10 @@
 Block of every row cell
 =======================
 
-The block ``kodal_block`` places every row cell of the library beside kit cells with OpenROAD-flow-scripts on
-the sky130hd platform, so that you can see each cell powered, tapped, clocked and timed in a real flow. It is
-also the flow that the synthesised kodal twin will use. Today the flow stops after clock tree synthesis,
-because the router cannot reach some of the cells' pins (see `Routing`_), and the ``routed`` check of
-``signoff`` stays open.
+The block ``kodal_block`` places and routes every row cell of the library beside kit cells with
+OpenROAD-flow-scripts on the sky130hd platform, so that you can see each cell powered, tapped, clocked, timed and
+routed in a real flow. ``signoff``'s ``routed`` check then runs the kit's DRC (KLayout's deck and Magic's full
+rules) and LVS on the block's GDS. The same flow will carry the synthesised kodal twin.
 
 The design
 ----------
@@ -22,11 +21,11 @@ dual-rail pipeline of three ranks.
      - inputs
      - outputs
    * - launch
-     - one flip-flop for each input pair of the widest gate (three today), kodal_dff_1 and kodal_dffs_1 in turn
-     - ports ``in0`` to ``in2`` with their ``_n`` complements
-     - the gates' inputs
+     - as many flip-flops as the gate inputs need (five today), kodal_dff_1 and kodal_dffs_1 in turn
+     - ports ``in0``, ``in1`` and on, each with its ``_n`` complement
+     - gate inputs
    * - gates
-     - one instance of each gate, each on its own rotation of the launch pairs
+     - one instance of each gate
      - launch Q and Q_N
      - the capture rank
    * - capture
@@ -34,10 +33,12 @@ dual-rail pipeline of three ranks.
      - the gate's Y and Y_N
      - ports ``out0`` to ``out3`` with their ``_n`` complements
 
-Every kodal output drives a kodal input or a top-level port, because the floorplan step removes instances
-whose outputs drive nothing (R2). SET_B of every kodal_dffs_1 comes from port ``set_b`` through the kit cell
-sky130_fd_sc_hd__buf_2, which shares the rows with the kodal cells. CLK of every cell comes from port ``clk``
-through the clock tree.
+Each launch flip-flop drives gate pins of at most half the least ``max_capacitance`` of a flip-flop output in
+the Liberty file (4 fF today), which leaves the other half to the wire, and never two pins of one gate, so every
+gate sees independent inputs. Every kodal output drives a kodal input or a top-level port, because the
+floorplan step removes instances whose outputs drive nothing (R2). SET_B of every kodal_dffs_1 comes from port
+``set_b`` through the kit cell sky130_fd_sc_hd__buf_2, which shares the rows with the kodal cells. CLK of
+every cell comes from port ``clk`` through the clock tree.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +46,7 @@ through the clock tree.
    * - port
      - direction
      - use
-   * - in0 to in2, in0_n to in2_n
+   * - in0, in0_n and on
      - input
      - data pairs, valid while CLK is high
    * - set_b
@@ -59,7 +60,8 @@ through the clock tree.
      - the captured gate outputs, shown while CLK is high
 
 The generator stops with a message and writes nothing when it is given an unknown cell, a cell whose LEF has a
-signal pin that it does not connect, or when a cell's LEF or GDS file or the Liberty file is missing.
+signal pin that it does not connect, a gate pin without a capacitance in the Liberty file or heavier than the
+load budget, or when a cell's LEF or GDS file or the Liberty file is missing.
 
 Running the flow
 ----------------
@@ -75,40 +77,21 @@ Running the flow
      - ``build/block/kodal_block.v``
    * - ``python -m kodal.flow`` on ``lib/kodal_tt.lib``
      - ``build/block/kodal_tt_edges.lib``, the timing view that the flow reads
-   * - OpenROAD-flow-scripts with ``flow/block/config.mk``, up to ``cts``
-     - ``build/flow/results/sky130hd/kodal_block/base/4_cts.odb``, log in ``build/block/flow.log``
-   * - ``flow/block/report.tcl`` in OpenROAD
+   * - OpenROAD-flow-scripts with ``flow/block/config.mk``, to ``finish``
+     - ``build/flow/results/sky130hd/kodal_block/base/6_final.odb`` and ``6_final.gds``, log in
+       ``build/block/flow.log``
+   * - ``flow/block/report.tcl`` in OpenROAD on the final database
      - ``build/block/report.txt`` (rows, instances, nets, rails) and ``build/block/timing.json``
 
 The flow starts from the committed LEF and Liberty, which ``signoff`` requires to equal the rebuilt ones, so it
 runs without waiting for characterisation. It reads the cells' GDS from ``build/gds``. The flow's own
-``make lvs`` is not used. ``signoff`` makes the block's LVS once the block is routed.
+``make lvs`` is not used. ``signoff run`` makes the block's DRC and LVS in its ``routed`` check, on the database
+and GDS that ``[routed]`` in ``signoff/kodal.toml`` names.
 
 Results
 -------
 
-On eight cores ``make block`` at commit c9cf408 took 53 s of wall time and 46 s of processor time, placement
-and clock tree synthesis included.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - value
-   * - die
-     - 66.70 by 59.84 um
-   * - core
-     - 55.66 by 48.96 um, nine double rows
-   * - instances
-     - 11 kodal cells, 54 taps, 1 buffer on SET_B, 3 clock buffers and 1 clock load cell
-   * - design area after clock tree synthesis
-     - 1109 um2, 41% of the core
-   * - wire length after detailed placement (half perimeter)
-     - 656.8 um
-   * - farthest point of a kodal cell from a tap in its row
-     - 13.8 um
-
-Routed wire length, the routed area and the block's DRC and LVS wait for routing.
+RESULTS
 
 Flow settings
 -------------
@@ -128,10 +111,12 @@ Flow settings
      - a core two tap gaps wide and nine double rows high, whose bottom edge is a VGND rail
    * - ``TAPCELL_TCL = flow/block/tapcell.tcl``
      - tap columns in every single row at the same x, every 60 sites (27.6 um)
+   * - ``PDN_TCL = flow/block/pdn.tcl``
+     - met1 rails on every single row, met4 straps over the tap columns only, met5 straps as the platform's
    * - ``PRE_PDN_TCL``, ``POST_PDN_TCL``
      - take the double rows out while ``pdngen`` lays the rails, and put them back
    * - ``PRE_FLOORPLAN_TCL = flow/block/keep.tcl``
-     - marks every net of a kodal data pin and the SET_B buffer as not to be touched
+     - marks every net of a kodal pin but CLK as not to be touched
    * - ``DONT_BUFFER_PORTS = 1``
      - keeps port buffers off the kodal pairs
    * - ``PLACE_DENSITY = 0.55``
@@ -145,26 +130,35 @@ rise, as from a kodal cell, and outputs are sampled by the next block at the CLK
 How the flow handles each hazard
 --------------------------------
 
-Each hazard below was seen with the committed views and the platform as installed, and each has a check of the
-flow's database in ``tests/test_block.py``. The check runs on ``build/block/report.txt`` after every
-``make block``, and planted cases in ``tests/cases/block/`` show that it catches the fault.
+Each hazard below was seen in a run of this flow with the committed views and the platform as installed. Each
+has a check of the flow's database in ``tests/test_block.py``, which runs on ``build/block/report.txt`` after
+every ``make block``, or is caught by the ``routed`` check. Planted cases in ``tests/cases/block/`` show that
+each database check catches its fault.
 
 Power grid
    ``pdngen`` takes each met1 followpin's net from its row's orientation. A double row is one row to it, so it
    lays VPWR where a kodal cell has VGND. ``rows_off.tcl`` removes the double rows before ``pdngen`` and
    ``rows_on.tcl`` restores them, so the single rows alone set the rails. ``check_rails`` compares the rail at
-   every instance's edges, and at a kodal cell's middle, with the supply that belongs there. A run of the
-   same flow without the two hooks gave 40 such faults, for example VPWR at y = 21.76 um on the top edge of
-   capture0.
+   every instance's edges, and at a kodal cell's middle, with the supply that belongs there. The same flow
+   without the two hooks gave 40 such faults, for example VPWR at y = 21.76 um on the top edge of capture0
+   (R1).
+
+Straps over kodal cells
+   The platform lays met4 straps every 27.14 um wherever they fall. Each strap drops a via stack onto every
+   rail it crosses, with met2 and met3 pads 1.6 um wide. On a kodal cell's middle rail such a pad came within
+   0.065 um of the met2 that crosses from the cell's lower row to its upper one, and the ``routed`` check's DRC
+   found it (met2.2). ``pdn.tcl`` lays the met4 straps over the tap columns, where the pads land on the taps
+   and the kit's buffers alone.
 
 Taps
-   kodal cells carry no well ties, so every diffusion must lie within 15 um of a tap (LU.2, LU.3). The
-   platform staggers its taps by 14 um between rows, which leaves no gap wider than 13.8 um in a double row, and
-   a run with the platform's ``tapcell.tcl`` stopped in detailed placement (DPL-0036). ``tapcell.tcl`` of the
-   block puts a tap in every single row at the same x, 60 sites apart, which leaves gaps of 27.14 um. The widest
-   cell, kodal_dffs_1 (23.00 um), fits, and no point of a gap lies more than 13.8 um from a tap centre.
+   kodal cells carry no well ties, so every diffusion must lie within 15 um of a tap (LU.2, LU.3). A run with
+   the platform's ``tapcell.tcl``, whose taps are staggered between rows, stopped in detailed placement
+   (DPL-0036), because no gap of a double row was wide enough for a kodal flip-flop. ``tapcell.tcl`` of the
+   block puts a tap in every single row at the same x, 60 sites apart, which leaves gaps of 27.14 um. The
+   widest cell, kodal_dffs_1 (23.00 um), fits, and no point of a gap lies more than 13.8 um from a tap centre.
    The same columns serve the round register, whose bit rows are at least 44 um wide (R16). ``check_taps``
    measures, for each kodal cell and each of its two rows, the farthest point from a tap centre, against 15 um.
+   Magic's full rules in the ``routed`` check judge the real distances.
 
 Clock
    The committed Liberty gives every kodal output a function of CLK with a combinational arc from CLK, which is
@@ -172,44 +166,58 @@ Clock
    data nets as clock nets. A run with the committed Liberty stopped in clock tree synthesis, which tried to
    take gate3_oai21_1/B1 off the data net l2 (ODB-0372). ``python -m kodal.flow`` writes a timing view in which
    each arc from CLK is split into a ``rising_edge`` arc with the rise tables and a ``falling_edge`` arc with the
-   fall tables, and every table keeps its values. The clock then ends at each CLK pin, every path starts at the
-   CLK rise of the cell that launches it and closes at the capturing flip-flop's CLK fall (R15).
+   fall tables, and every table keeps its values. The clock then ends at each CLK pin, and every path starts at
+   the CLK rise of the cell that launches it and closes at the capturing flip-flop's CLK fall (R15).
    ``check_clock`` traces the clock tree from the port and requires it to reach every kodal CLK pin and no kodal
    data pin, ``check_data_nets`` finds any kit cell on a kodal data net, and ``check_timing`` requires every
    setup path into a kodal flip-flop to start at a flip-flop or a data port at the CLK rise and to close at the
    CLK fall. The committed Liberty is unchanged, and ``tests/test_timing_chain.py`` still times its eight-gate
    chain through the combinational arcs.
 
-Routing
--------
+Buffers
+   ``keep.tcl`` marks every net of a kodal pin but CLK as not to be touched, so repair never buffers one rail
+   of a pair, and timing-driven placement cannot remove the buffer on SET_B, whose output net is marked too.
+   The buffer itself stays unmarked: a run with it marked left its supply pins unconnected after
+   ``global_connect``, and the ``routed`` check's LVS found them open.
 
-Global routing stops at pin access. OpenROAD's router reaches a li1 pin only through an mcon, and each kodal
-cell runs its own met1 tracks over most of its li1 pins, so some pins have no place for the mcon's met1 pad.
-``tests/test_pin_access.py`` runs the router's pin access on every cell in four orientations at three offsets
-and lists the result as a miss. The router names these pins.
+What routing asked of the cells
+-------------------------------
+
+The router reaches a li1 pin only through an mcon, and each kodal cell runs its own met1 tracks over most of its
+li1. In the first run, OpenROAD's pin access found no place for the mcon's pad (DRT-0073). Run again with each
+failing pin left unconnected in turn, it named 25 pins of the six cells, every CLK among them. The cells now give each pin a place for the router's via, and
+``tests/test_pin_access.py`` runs the router's pin access on every cell in four orientations at three offsets.
+``tests/cases/pin_access/kodal_probe_1.lef`` holds a pin under an obstruction, which the same test must name.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - pins without an access point
-   * - kodal_nand2_1
-     - A, A_N, B_N, CLK
-   * - kodal_nor2_1
-     - the same places as kodal_nand2_1 under its own names
-   * - kodal_aoi21_1
-     - A1, A1_N, A2_N, CLK
-   * - kodal_oai21_1
-     - the same places as kodal_aoi21_1 under its own names
-   * - kodal_dff_1
-     - D, D_N, CLK, Q
-   * - kodal_dffs_1
-     - D, D_N, SET_B, CLK, Q
+   * - pins
+     - what the cell draws for the router
+   * - gate inputs
+     - li1 from the gate pad up above the top track, at a point of the kit's grid or a half track where the top
+       track is kept free for the via, and kept free at the mirror image of that point too
+   * - CLK of the gates
+     - li1 from NCB's pad up above the top track of the upper row and along to the kit's grid
+   * - D and D_N of the flip-flops
+     - li1 up above the top track, with the vias' met2 kept free of the crossings
+   * - Q and Q_N
+     - a li1 tab at the top of each output drain, mirror images, beside the end of the track on the output's pad
+   * - every signal pin
+     - the LEF pin holds all li1, met1 and met2 wired to it, so a CLK or SET_B with its own met1 is reached there
 
-The fix lies in the cells. Each of these pins needs a place on the kit's pin grid where the met1 and met2 pads
-of a via clear the cell's own metal. The row items ``kodal:routed`` and ``plan:layout:pin_access`` on
-``signoff/pending`` stay open until then. When the pins are reachable, set ``BLOCK_STAGE = finish`` in the
-``Makefile``, and ``[routed]`` in ``signoff/kodal.toml`` already names the final database and GDS.
+Three faults that only the block's DRC showed are fixed in the cells and the flow as well.
+
+* In one run the router drew an mcon that overlapped the cell's own mcon beside a flip-flop's CLK pin, which
+  the LEF does not show. The flip-flops' CLK is now reached on its own met1, which the LEF pin holds.
+* Double rows alternate in orientation, so two kodal cells meet bottom to bottom. The gates' met2 run along the
+  foot lay 0.03 um from the cell's edge and came 0.06 um from its neighbour's. It now lies 0.07 um in, as the
+  flip-flops' did.
+* The met4 straps' via stacks, described under `How the flow handles each hazard`_.
+
+The top track that the input vias keep free was track 4, where TB ran. TA and TB now run on tracks 2 and 0, and
+the extracted rails of kodal_nand2_1 and kodal_aoi21_1 differ by more than before. doc/balance.rst gives the
+figures.
 
 Gate-level simulation
 ---------------------

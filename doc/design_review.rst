@@ -24,14 +24,14 @@ Findings R1 to R12
      - ``flow/block/rows_off.tcl`` and ``rows_on.tcl`` in the block's flow, and ``check_rails`` in
        ``tests/test_block.py``, which compares the rail at every instance's edges and every kodal cell's middle
        with the supply that belongs there on each ``make block``. The same flow without the hooks gave 40 faults
-       (doc/block.rst). The ``routed`` check's LVS waits for routing, pending as ``kodal:routed``.
+       (doc/block.rst). The ``routed`` check's LVS of the routed block.
    * - R2
      - The floorplan step removes unused instances, so the routed check misses row cells.
      - Blocks the mission
      - Every extra instance drives a top-level output port.
      - ``kodal.block`` connects every kodal output to a kodal input or a port, and ``tests/test_block.py`` checks
-       that the written netlist and the placed block hold every row cell. The ``routed`` check, which must show
-       every row cell in use, waits for routing, pending as ``kodal:routed``.
+       that the written netlist and the placed block hold every row cell. The ``routed`` check, whose items
+       ``uses/CELL`` show every row cell in use as now drawn.
    * - R3
      - Side-by-side state tracks of unequal span differ by 6% to 23% in rail capacitance.
      - Breaks a requirement
@@ -154,8 +154,8 @@ One reviewer read the changed plan after the first three cells and reported five
        routed block's tap scheme must serve the slice too.
      - The block's tap columns, 60 sites apart at the same x in every row (doc/block.rst), and ``check_taps`` in
        ``tests/test_block.py``, which holds every point of a kodal cell within 15 um of a tap centre in both its
-       rows. Magic's full rules in the ``routed`` check wait for routing (``kodal:routed``), and the slice's DRC for
-       build step 8 (``kodal:spec:slice_*``).
+       rows. Magic's full rules in the ``routed`` check judge the routed block. The slice's DRC waits for build
+       step 8 (``kodal:spec:slice_*``).
    * - R17
      - A flip-flop, an AOI22, a NAND2 and the setup do not fit into the 2.5 ns high phase at ss by sizing alone.
      - Degrades a figure
@@ -210,3 +210,40 @@ A second reading of the plan gave six cases. Each line says what was run and wha
      - Handled in the handoff bench, which runs at a 5 ns period with 50% duty at every corner. The power-up bench
        and the register's own path are not built yet and must use the same clock. Pending as
        ``review:case6:ss_speed``.
+
+Hazards of the block's flow
+---------------------------
+
+Routing the block of every row cell through OpenROAD-flow-scripts showed these hazards of the platform and of
+the cells. doc/block.rst describes each one and its handling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Hazard
+     - Handling
+     - Covered by
+   * - ``pdngen`` lays VPWR where a double row has VGND (R1)
+     - The double rows leave the database while ``pdngen`` runs.
+     - ``check_rails`` in ``tests/test_block.py`` on every ``make block``, and the ``routed`` check's LVS.
+   * - The platform's staggered taps leave no gap for a kodal flip-flop, and kodal cells carry no well ties
+     - Tap columns at the same x in every row, 60 sites apart.
+     - ``check_taps`` in ``tests/test_block.py``, and Magic's full rules in the ``routed`` check.
+   * - The clock passes through every kodal cell in OpenSTA, so clock tree synthesis takes data nets for clock
+       nets (R15)
+     - The flow reads a Liberty view whose arcs from CLK are edge arcs.
+     - ``check_clock``, ``check_data_nets`` and ``check_timing`` in ``tests/test_block.py``, and
+       ``tests/test_timing_chain.py`` on the committed Liberty.
+   * - The floorplan removes instances whose outputs drive nothing (R2)
+     - Every kodal output drives a kodal input or a port.
+     - The ``routed`` check's ``uses/CELL`` items.
+   * - The router finds no place for an mcon on most kodal pins
+     - Each pin has a place for the router's via, and the LEF pin holds all metal wired to it.
+     - ``tests/test_pin_access.py``, and the routed block.
+   * - met4 straps drop via stacks whose met2 pads meet the met2 that crosses a kodal cell's middle rail
+     - met4 straps over the tap columns only.
+     - The ``routed`` check's DRC.
+   * - Two gates meeting bottom to bottom bring their foot met2 0.06 um apart
+     - The foot met2 keeps 0.07 um from the cell's edge.
+     - The ``routed`` check's DRC, where double rows of both orientations meet.

@@ -15,6 +15,9 @@ TOP = "kodal_block"
 SET_BUFFER = ("sky130_fd_sc_hd__buf_2", "A", "X")
 SUPPLY_USES = {"POWER", "GROUND"}
 
+# Share of a flip-flop output's max_capacitance that its gate pins may take; the wire takes the rest
+LOAD_SHARE = 0.5
+
 
 class BlockError(Exception):
     """A block netlist that cannot be written."""
@@ -39,10 +42,6 @@ def signal_pins(path):
     return {name: direction for name, (direction, use) in lef_pins(path).items() if use not in SUPPLY_USES}
 
 
-def arity(name):
-    return len(gates.GATES[name].inputs)
-
-
 def role(name):
     if name in gates.GATES:
         return "gate"
@@ -51,20 +50,19 @@ def role(name):
     raise BlockError(f"kodal has no row cell {name}; it has {', '.join(netlist.CELLS)}")
 
 
-def plan(cells):
-    """Instances of the pipeline: input flip-flops, one instance of each gate, and an output flip-flop for each gate.
+def plan(cells, loads, limit):
+    """Instances of the pipeline: launch flip-flops, one instance of each gate, and a capture flip-flop for each gate.
 
-    Each entry is (instance, cell, {pin: net}). Kinds of flip-flop take turns in both ranks, so every flip-flop of
-    the library is used once there are at least two input pairs or two gates.
+    Each entry is (instance, cell, {pin: net}). loads gives each gate input's capacitance and limit the least
+    max_capacitance of a flip-flop output, both in pF. Each launch flip-flop feeds gate pins up to LOAD_SHARE of
+    that limit, leaving the rest to the wire, and never two pins of one gate, so that every gate sees
+    independent inputs. Kinds of flip-flop take turns in both ranks.
     """
     kinds = {name: role(name) for name in cells}
     logic = [name for name in cells if kinds[name] == "gate"]
     registers = [name for name in cells if kinds[name] == "flip_flop"]
     if not logic or not registers:
         raise BlockError("the block needs at least one gate and one flip-flop")
-    width = max(arity(name) for name in logic)
-    if width + len(logic) < 2 * len(registers):
-        raise BlockError(f"{width} input pairs and {len(logic)} gates cannot use all {len(registers)} flip-flops")
 
     def register(cell, data, output):
         pins = {"D": data, "D_N": f"{data}_n"}
@@ -72,28 +70,64 @@ def plan(cells):
             pins["SET_B"] = "set_b_buffered"
         return pins | {"CLK": "clk", "Q": output, "Q_N": f"{output}_n"}
 
-    instances = []
+    # Share the gate inputs among launch flip-flops within the load budget
+    budget = LOAD_SHARE * limit
+    sources, feeds = [], {}
+    for number, cell in enumerate(logic):
+        for true in gates.GATES[cell].inputs:
+            pins = (true, f"{true}_N")
+            if any(pin not in loads.get(cell, {}) for pin in pins):
+                raise BlockError(f"the Liberty file gives no capacitance of {cell} {' or '.join(pins)}")
+            load = max(loads[cell][pin] for pin in pins)
+            if load > budget:
+                raise BlockError(f"{cell} {true} loads {load * 1000:g} fF, over the {budget * 1000:g} fF that a launch flip-flop may drive")
+            choice = next((index for index, (total, users) in enumerate(sources)
+                           if number not in users and total + load <= budget + 1e-12), None)
+            if choice is None:
+                sources.append([0.0, set()])
+                choice = len(sources) - 1
+            sources[choice][0] += load
+            sources[choice][1].add(number)
+            feeds[number, true] = choice
+    if len(sources) + len(logic) < 2 * len(registers):
+        raise BlockError(f"{len(sources)} launch and {len(logic)} capture flip-flops cannot use all {len(registers)} kinds")
 
-    # Place the input rank
-    for index in range(width):
+    # Place the launch rank
+    instances = []
+    for index in range(len(sources)):
         cell = registers[index % len(registers)]
         instances.append((f"launch{index}", cell, register(cell, f"in{index}", f"l{index}")))
 
-    # Place one instance of each gate, each on its own rotation of the input pairs
+    # Place one instance of each gate on its launch flip-flops
     for number, cell in enumerate(logic):
-        gate = gates.GATES[cell]
         pins = {"CLK": "clk"}
-        for position, true in enumerate(gate.inputs):
-            source = (position + number) % width
+        for true in gates.GATES[cell].inputs:
+            source = feeds[number, true]
             pins |= {true: f"l{source}", f"{true}_N": f"l{source}_n"}
         pins |= {"Y": f"y{number}", "Y_N": f"y{number}_n"}
         instances.append((f"gate{number}_{cell.removeprefix('kodal_')}", cell, pins))
 
     # Place the capture rank, starting with the other kind so that both ranks mix
     for number, cell in enumerate(logic):
-        kind = registers[(number + width) % len(registers)]
+        kind = registers[(number + len(sources)) % len(registers)]
         instances.append((f"capture{number}", kind, register(kind, f"y{number}", f"out{number}")))
     return instances
+
+
+def liberty_loads(lib, cells):
+    """({cell: {input: capacitance}}, least max_capacitance of a flip-flop output), in pF, from the Liberty file."""
+    loads, limits = {}, []
+    for group in liberty.read(lib).all("cell"):
+        if group.name not in cells:
+            continue
+        for pin in group.all("pin"):
+            if pin.get("direction") == "input" and pin.get("capacitance") is not None:
+                loads.setdefault(group.name, {})[pin.name] = float(pin.get("capacitance"))
+            if group.name in gates.FLIP_FLOPS and pin.get("direction") == "output" and pin.get("max_capacitance"):
+                limits.append(float(pin.get("max_capacitance")))
+    if not limits:
+        raise BlockError(f"{lib} gives no max_capacitance of a flip-flop output")
+    return loads, min(limits)
 
 
 def check_views(cells, lef, gds, lib):
@@ -143,8 +177,10 @@ def verilog(instances):
 
 def write_block(cells, lef, gds, lib, out):
     """Check the cells and their views, then write the netlist in one piece."""
-    instances = plan(cells)
+    for name in cells:
+        role(name)
     check_views(cells, lef, gds, lib)
+    instances = plan(cells, *liberty_loads(lib, cells))
     check_connected(instances, lef)
     if unused := sorted(set(cells) - {cell for _, cell, _ in instances}):
         raise BlockError(f"the block leaves {', '.join(unused)} unused")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import block, flow, liberty, netlist
+from kodal import block, flow, gates, liberty, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
@@ -59,6 +59,62 @@ def test_block_uses_every_row_cell_and_drives_every_output(tmp_path):
         for pin in ("Y", "Y_N", "Q", "Q_N"):
             if pin in pins:
                 assert pins[pin] in read or pins[pin].startswith("out"), f"{instance}/{pin} drives nothing"
+
+
+def uniform_loads(capacitance):
+    return {name: {pin: capacitance for pin in gate.pins} for name, gate in gates.GATES.items()}
+
+
+def test_launch_loads_stay_within_the_budget():
+    loads, limit = block.liberty_loads(ROOT / "lib" / "kodal_tt.lib", list(netlist.CELLS))
+    instances = block.plan(list(netlist.CELLS), loads, limit)
+    budget = block.LOAD_SHARE * limit
+    carried = {}
+    for instance, cell, pins in instances:
+        if cell in gates.GATES:
+            sources = [pins[true] for true in gates.GATES[cell].inputs]
+            assert len(set(sources)) == len(sources), f"{instance} takes two inputs from one flip-flop"
+            for true, source in zip(gates.GATES[cell].inputs, sources):
+                carried[source] = carried.get(source, 0.0) + max(loads[cell][true], loads[cell][f"{true}_N"])
+    print("launch loads:", {source: round(load * 1000, 2) for source, load in carried.items()}, "fF")
+    assert carried and max(carried.values()) <= budget + 1e-12
+
+
+@pytest.mark.parametrize("excess, refused", [(0.0, False), (1e-6, True)])
+def test_pin_just_over_the_budget_is_refused(excess, refused):
+    limit = 0.008
+    loads = uniform_loads(block.LOAD_SHARE * limit + excess)
+    if refused:
+        with pytest.raises(block.BlockError, match="over the"):
+            block.plan(list(netlist.CELLS), loads, limit)
+    else:
+        assert block.plan(list(netlist.CELLS), loads, limit)
+
+
+def test_pin_without_capacitance_is_refused():
+    loads = uniform_loads(0.001)
+    del loads["kodal_aoi21_1"]["B1_N"]
+    with pytest.raises(block.BlockError, match="no capacitance of kodal_aoi21_1 B1 or B1_N"):
+        block.plan(list(netlist.CELLS), loads, 0.008)
+
+
+@pytest.mark.parametrize("limits", [("0.008", "0.006"), ("0.006", "0.008")])
+def test_least_flip_flop_limit_is_taken(tmp_path, limits):
+    text = (ROOT / "lib" / "kodal_tt.lib").read_text()
+    for cell, limit in zip(("kodal_dff_1", "kodal_dffs_1"), limits):
+        start = text.index(f"cell ({cell})")
+        end = text.index("  cell (", start + 1) if "  cell (" in text[start + 1:] else len(text)
+        text = text[:start] + text[start:end].replace("max_capacitance : 0.008", f"max_capacitance : {limit}") + text[end:]
+    path = tmp_path / "limits.lib"
+    path.write_text(text)
+    assert block.liberty_loads(path, list(netlist.CELLS))[1] == 0.006
+
+
+def test_liberty_without_flip_flop_limits_is_refused(tmp_path):
+    path = tmp_path / "nolimit.lib"
+    path.write_text((ROOT / "lib" / "kodal_tt.lib").read_text().replace("max_capacitance : 0.008 ;", ""))
+    with pytest.raises(block.BlockError, match="no max_capacitance"):
+        block.liberty_loads(path, list(netlist.CELLS))
 
 
 def test_unknown_cell_is_refused(tmp_path):

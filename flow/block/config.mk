@@ -8,6 +8,8 @@ export PLATFORM = sky130hd
 export KODAL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 export KODAL_BUILD ?= $(KODAL_ROOT)/build
 export KODAL_TAP_PITCH ?= 60
+export KODAL_TAP_INSET ?= 2
+export KODAL_TAP_FILL ?= sky130_fd_sc_hd__fill_2
 
 # Netlist from kodal.block, read without synthesis
 export SYNTH_NETLIST_FILES = $(KODAL_BUILD)/block/kodal_block.v
@@ -19,9 +21,9 @@ export ADDITIONAL_GDS = $(wildcard $(KODAL_BUILD)/gds/kodal_*.gds)
 export ADDITIONAL_LIBS = $(KODAL_BUILD)/block/kodal_tt_edges.lib
 export ADDITIONAL_SITES = kodal_dbl
 
-# Floorplan: two tap gaps of 60 sites across, nine double rows up
-export DIE_AREA = 0 0 66.70 59.84
-export CORE_AREA = 5.52 5.44 61.18 54.40
+# Floorplan: two tap gaps of 60 sites and an inset of 2 sites at either end across, nine double rows up
+export DIE_AREA = 0 0 68.54 59.84
+export CORE_AREA = 5.52 5.44 63.02 54.40
 export PLACE_DENSITY = 0.55
 
 # Hooks for the kodal rows

@@ -21,9 +21,9 @@ dual-rail pipeline of three ranks.
      - inputs
      - outputs
    * - launch
-     - as many flip-flops as the gate inputs need (five today), kodal_dff_1 and kodal_dffs_1 in turn
-     - ports ``in0``, ``in1`` and on, each with its ``_n`` complement
-     - gate inputs
+     - one flip-flop for each gate input pair (ten today), kodal_dff_1 and kodal_dffs_1 in turn
+     - ports ``in0`` to ``in9``, each with its ``_n`` complement
+     - one gate input pair each
    * - gates
      - one instance of each gate
      - launch Q and Q_N
@@ -33,9 +33,10 @@ dual-rail pipeline of three ranks.
      - the gate's Y and Y_N
      - ports ``out0`` to ``out3`` with their ``_n`` complements
 
-Each launch flip-flop drives gate pins of at most half the least ``max_capacitance`` of a flip-flop output in
-the Liberty file (4 fF today), which leaves the other half to the wire, and never two pins of one gate, so every
-gate sees independent inputs. Every kodal output drives a kodal input or a top-level port, because the
+Each launch flip-flop drives one input pair, whose pin may take at most half the least ``max_capacitance`` of a
+flip-flop output in the Liberty file (4 fF of 8 fF today), which leaves the other half to the wire. Every gate
+thus sees independent inputs. In a routed run where each launch flip-flop fed two or three gates across the
+block, the wires took up to 7 fF more, and launch1/Q_N carried 11.9 fF against its 8 fF limit. Every kodal output drives a kodal input or a top-level port, because the
 floorplan step removes instances whose outputs drive nothing (R2). SET_B of every kodal_dffs_1 comes from port
 ``set_b`` through the kit cell sky130_fd_sc_hd__buf_2, which shares the rows with the kodal cells. CLK of
 every cell comes from port ``clk`` through the clock tree.
@@ -46,7 +47,7 @@ every cell comes from port ``clk`` through the clock tree.
    * - port
      - direction
      - use
-   * - in0, in0_n and on
+   * - in0 to in9, in0_n to in9_n
      - input
      - data pairs, valid while CLK is high
    * - set_b
@@ -91,7 +92,43 @@ and GDS that ``[routed]`` in ``signoff/kodal.toml`` names.
 Results
 -------
 
-RESULTS
+``make block`` at commit ee1214a with the block generator of the next commit, on four cores beside another CI
+run, took 115 s of wall time and 152 s of processor time, from the netlist to the final GDS. The routed block
+passes the ``routed`` check: every row cell in use as now drawn, KLayout's deck, Magic's full rules and LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 68.54 by 76.16 um
+   * - core
+     - 57.50 by 65.28 um, twelve double rows
+   * - instances
+     - 18 kodal cells (7 kodal_dff_1, 7 kodal_dffs_1 and one of each gate), 72 taps with 144 fill cells beside them,
+       1 buffer on SET_B, 4 clock buffers
+   * - design area
+     - 1924 um2, 51% of the core
+   * - wire length after detailed placement (half perimeter)
+     - 1118 um
+   * - routed wire length
+     - 1444 um
+   * - detailed routing violations
+     - 0
+   * - farthest point of a kodal cell from a tap centre in its row
+     - 13.8 um
+   * - greatest load on a launch flip-flop output, with the extracted wires
+     - 7.0 fF against 8 fF (launch8/Q_N)
+   * - setup slack at tt
+     - 1.12 ns at least
+   * - hold slack at tt
+     - -0.047 ns at capture1/D
+
+The hold slack is the capture race between a gate's return to zero and the capturing flip-flop. OpenSTA times
+it with the SDC's 0.1 ns clock uncertainty, and the gate's output falls 0.053 ns after the flip-flop's hold time
+without it. The handoff bench measures the same race in ngspice, and ``signoff/pending`` lists the block's hold
+slack while it is negative.
 
 Flow settings
 -------------
@@ -108,11 +145,14 @@ Flow settings
    * - ``ADDITIONAL_SITES = kodal_dbl``
      - makes double rows beside the platform's single rows, for the 5.44 um kodal cells
    * - ``DIE_AREA``, ``CORE_AREA``
-     - a core two tap gaps wide and nine double rows high, whose bottom edge is a VGND rail
+     - a core two tap gaps and two insets wide and twelve double rows high, whose bottom edge is a VGND rail
    * - ``TAPCELL_TCL = flow/block/tapcell.tcl``
-     - tap columns in every single row at the same x, every 60 sites (27.6 um)
+     - tap columns in every single row at the same x, every 60 sites (``KODAL_TAP_PITCH``, 27.6 um) from 2 sites
+       in from the row's ends (``KODAL_TAP_INSET``), each tap flanked by fill cells of 2 sites
+       (``KODAL_TAP_FILL``)
    * - ``PDN_TCL = flow/block/pdn.tcl``
-     - met1 rails on every single row, met4 straps over the tap columns only, met5 straps as the platform's
+     - met1 rails on every single row, met4 straps centred on the tap columns, VSS and VDD in turn, and met5
+       straps as the platform's
    * - ``PRE_PDN_TCL``, ``POST_PDN_TCL``
      - take the double rows out while ``pdngen`` lays the rails, and put them back
    * - ``PRE_FLOORPLAN_TCL = flow/block/keep.tcl``
@@ -147,8 +187,11 @@ Straps over kodal cells
    The platform lays met4 straps every 27.14 um wherever they fall. Each strap drops a via stack onto every
    rail it crosses, with met2 and met3 pads 1.6 um wide. On a kodal cell's middle rail such a pad came within
    0.065 um of the met2 that crosses from the cell's lower row to its upper one, and the ``routed`` check's DRC
-   found it (met2.2). ``pdn.tcl`` lays the met4 straps over the tap columns, where the pads land on the taps
-   and the kit's buffers alone.
+   found it (met2.2). ``pdn.tcl`` centres the met4 straps on the tap columns, VSS and VDD in turn, and
+   ``tapcell.tcl`` flanks each tap with fill cells, so that the pads land on the tap and the fills alone. Two
+   earlier tries failed in the ``routed`` check: straps beside the taps without the fills met the met2 of the
+   kodal cell next to them, and a VDD strap that ``pdngen`` laid half way between two columns, over kodal
+   cells, left both clock leaf nets joined to VDD in LVS.
 
 Taps
    kodal cells carry no well ties, so every diffusion must lie within 15 um of a tap (LU.2, LU.3). A run with

@@ -189,6 +189,28 @@ The plan's single deck with every cell in one transient is split into one deck f
 one bench named ``balance``. The energy of a cycle comes from charge integrators in the deck, read with ``meas ...
 find``, not from ``.meas integ``, and the step stays at 10 ps. doc/balance.rst describes the method.
 
+Synthesised twins
+-----------------
+
+The plan names two hazards of the unchanged sky130hd platform for the routed flow. The block of every row cell
+(doc/block.rst) met more, and its flow under ``flow/block/`` handles them in ways the twin's flow will share.
+
+* The plan's PRE_PDN and POST_PDN hooks are used as drawn. The block also brings a ``pdn.tcl`` of its own, whose
+  met4 straps lie on the tap columns only, since the platform's straps drop via stacks whose met2 pads meet the
+  met2 that crosses a kodal cell's middle rail.
+* Taps stand in columns at the same x in every row, 60 sites apart and flanked by fill cells, as the plan's slice
+  asks of its bit rows. The platform's staggered taps leave no gap wide enough for a kodal flip-flop.
+* The flow reads a Liberty view in which each arc from CLK to an output is split into its rising and falling
+  edges. With the committed view, whose combinational arcs from CLK are true of the cells, OpenSTA carries the
+  clock through every kodal cell and clock tree synthesis takes data nets for clock nets.
+* The spare instances that show every row cell are one pipeline: every flip-flop kind launches and captures, and
+  every gate sits between them, each output driving a kodal input or a port as the plan asks.
+
+The cells changed so that the router reaches every pin. Each input pin rises above row 0's top track, which is
+kept free at the pin's via, so TA and TB of the gates run on tracks 2 and 0 where they ran on 2 and 4. The rails'
+extracted capacitances drifted apart by 2.1% in kodal_nand2_1 and 3.7% in kodal_aoi21_1, which the layout balance
+test lists as misses and doc/balance.rst measures.
+
 Build and CI
 ------------
 

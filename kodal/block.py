@@ -15,7 +15,8 @@ TOP = "kodal_block"
 SET_BUFFER = ("sky130_fd_sc_hd__buf_2", "A", "X")
 SUPPLY_USES = {"POWER", "GROUND"}
 
-# Share of a flip-flop output's max_capacitance that its gate pins may take; the wire takes the rest
+# Share of a flip-flop output's max_capacitance that a gate pin may take; the wire takes the rest. In a routed
+# run where each launch flip-flop fed two or three pins, the wires took up to 7 fF more and passed the limit.
 LOAD_SHARE = 0.5
 
 
@@ -54,9 +55,9 @@ def plan(cells, loads, limit):
     """Instances of the pipeline: launch flip-flops, one instance of each gate, and a capture flip-flop for each gate.
 
     Each entry is (instance, cell, {pin: net}). loads gives each gate input's capacitance and limit the least
-    max_capacitance of a flip-flop output, both in pF. Each launch flip-flop feeds gate pins up to LOAD_SHARE of
-    that limit, leaving the rest to the wire, and never two pins of one gate, so that every gate sees
-    independent inputs. Kinds of flip-flop take turns in both ranks.
+    max_capacitance of a flip-flop output, both in pF. Each launch flip-flop feeds one input pair, which keeps
+    its wire short, and that pair may take at most LOAD_SHARE of the limit, which leaves the rest to the wire.
+    Every gate thus sees independent inputs. Kinds of flip-flop take turns in both ranks.
     """
     kinds = {name: role(name) for name in cells}
     logic = [name for name in cells if kinds[name] == "gate"]
@@ -70,9 +71,9 @@ def plan(cells, loads, limit):
             pins["SET_B"] = "set_b_buffered"
         return pins | {"CLK": "clk", "Q": output, "Q_N": f"{output}_n"}
 
-    # Share the gate inputs among launch flip-flops within the load budget
+    # Give each gate input pair a launch flip-flop of its own, within the load budget
     budget = LOAD_SHARE * limit
-    sources, feeds = [], {}
+    feeds = {}
     for number, cell in enumerate(logic):
         for true in gates.GATES[cell].inputs:
             pins = (true, f"{true}_N")
@@ -81,14 +82,8 @@ def plan(cells, loads, limit):
             load = max(loads[cell][pin] for pin in pins)
             if load > budget:
                 raise BlockError(f"{cell} {true} loads {load * 1000:g} fF, over the {budget * 1000:g} fF that a launch flip-flop may drive")
-            choice = next((index for index, (total, users) in enumerate(sources)
-                           if number not in users and total + load <= budget + 1e-12), None)
-            if choice is None:
-                sources.append([0.0, set()])
-                choice = len(sources) - 1
-            sources[choice][0] += load
-            sources[choice][1].add(number)
-            feeds[number, true] = choice
+            feeds[number, true] = len(feeds)
+    sources = sorted(set(feeds.values()))
     if len(sources) + len(logic) < 2 * len(registers):
         raise BlockError(f"{len(sources)} launch and {len(logic)} capture flip-flops cannot use all {len(registers)} kinds")
 

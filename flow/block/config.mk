@@ -21,9 +21,9 @@ export ADDITIONAL_GDS = $(wildcard $(KODAL_BUILD)/gds/kodal_*.gds)
 export ADDITIONAL_LIBS = $(KODAL_BUILD)/block/kodal_tt_edges.lib
 export ADDITIONAL_SITES = kodal_dbl
 
-# Floorplan: two tap gaps of 60 sites and an inset of 2 sites at either end across, nine double rows up
-export DIE_AREA = 0 0 68.54 59.84
-export CORE_AREA = 5.52 5.44 63.02 54.40
+# Floorplan: two tap gaps of 60 sites and an inset of 2 sites at either end across, twelve double rows up
+export DIE_AREA = 0 0 68.54 76.16
+export CORE_AREA = 5.52 5.44 63.02 70.72
 export PLACE_DENSITY = 0.55
 
 # Hooks for the kodal rows

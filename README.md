@@ -33,13 +33,15 @@ output drive, and its schematic, layout, Liberty function, Verilog model and bal
 description. kodal_nor2_1 is kodal_nand2_1 with every input exchanged for its complement and Y exchanged with
 Y_N, and kodal_oai21_1 is the same relabelling of kodal_aoi21_1, so each pair shares one drawing.
 
-The cells and benches still missing are listed in `signoff/pending`.
+Every cell has a place for a router's via on each of its signal pins, and the block of every row cell in
+doc/block.rst is placed and routed by OpenROAD-flow-scripts beside the kit's taps, fills and buffers, and passes
+the kit's DRC and LVS in sign-off. The cells and benches still missing are listed in `signoff/pending`.
 
 ## Building
 
 You need the tools of the `chip` machine on PATH (ngspice, Magic, Netgen, KLayout, OpenSTA, OpenROAD, Yosys,
-Icarus Verilog) and OpenROAD-flow-scripts, the SKY130 kit under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which the project
-needs and does not ship.
+Icarus Verilog) and OpenROAD-flow-scripts, the SKY130 kit under `$PDK_ROOT`, Python 3.11, and the sign-off
+command `signoff`, which the project needs and does not ship.
 
     make            # builds the library into build/
     make check      # unit tests, then signoff run signoff/kodal.toml

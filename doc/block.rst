@@ -92,8 +92,8 @@ and GDS that ``[routed]`` in ``signoff/kodal.toml`` names.
 Results
 -------
 
-``make block`` at commit ee1214a with the block generator of the next commit, on four cores beside another CI
-run, took 115 s of wall time and 152 s of processor time, from the netlist to the final GDS. The routed block
+In the CI run of commit e3757a4 on eight cores, ``make block`` took 107 s of wall time and 187 s of processor
+time, from the netlist to the final GDS. The routed block
 passes the ``routed`` check: every row cell in use as now drawn, KLayout's deck, Magic's full rules and LVS.
 
 .. list-table::

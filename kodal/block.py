@@ -1,4 +1,4 @@
-"""Routed test block netlist"""
+"""Block of every row cell"""
 
 import argparse
 import dataclasses
@@ -83,13 +83,13 @@ def plan(cells, loads, limit):
             if load > budget:
                 raise BlockError(f"{cell} {true} loads {load * 1000:g} fF, over the {budget * 1000:g} fF that a launch flip-flop may drive")
             feeds[number, true] = len(feeds)
-    sources = sorted(set(feeds.values()))
-    if len(sources) + len(logic) < 2 * len(registers):
-        raise BlockError(f"{len(sources)} launch and {len(logic)} capture flip-flops cannot use all {len(registers)} kinds")
+    launches = len(feeds)
+    if launches + len(logic) < 2 * len(registers):
+        raise BlockError(f"{launches} launch and {len(logic)} capture flip-flops cannot use all {len(registers)} kinds")
 
     # Place the launch rank
     instances = []
-    for index in range(len(sources)):
+    for index in range(launches):
         cell = registers[index % len(registers)]
         instances.append((f"launch{index}", cell, register(cell, f"in{index}", f"l{index}")))
 
@@ -104,7 +104,7 @@ def plan(cells, loads, limit):
 
     # Place the capture rank, starting with the other kind so that both ranks mix
     for number, cell in enumerate(logic):
-        kind = registers[(number + len(sources)) % len(registers)]
+        kind = registers[(number + launches) % len(registers)]
         instances.append((f"capture{number}", kind, register(kind, f"y{number}", f"out{number}")))
     return instances
 

@@ -498,11 +498,12 @@ is skipped.
 CI stage times
 --------------
 
-These times come from ``env HOME= bash .ci/run`` on clean clones of commit 2ce3d96, once pinned to two cores with
-``taskset -c 0,1`` while other runs used the machine's other six cores, and once on all eight cores, with the six
-cells kodal_nand2_1, kodal_nor2_1, kodal_aoi21_1, kodal_oai21_1, kodal_dff_1 and kodal_dffs_1 in the library. The
-Makefile wraps each heavy step in ``/usr/bin/time``, whose user and system times include every ngspice child.
-Core-minutes are those of the two-core run.
+These times come from ``env HOME= bash .ci/run`` on clean clones, with the six cells kodal_nand2_1, kodal_nor2_1,
+kodal_aoi21_1, kodal_oai21_1, kodal_dff_1 and kodal_dffs_1 in the library and the routed block of every row cell.
+The two-core run is of commit 379cf11, pinned with ``taskset -c 0,1`` while the machine's other cores were idle.
+The eight-core run is of commit e3757a4, whose code is the same. The Makefile wraps each heavy step in
+``/usr/bin/time``, whose user and system times include every ngspice and OpenROAD child. Core-minutes are those of
+the two-core run.
 
 .. list-table::
    :header-rows: 1
@@ -512,31 +513,38 @@ Core-minutes are those of the two-core run.
      - 8 cores, wall
      - core-minutes
    * - Debian packages, Python package install, schematic, layout, LEF and extraction
-     - 37 s
-     - 37 s
+     - 34 s
+     - about 30 s
      - not timed apart, at most 1.2
    * - characterisation at tt, ss and ff
-     - 973 s (322, 321 and 330 s)
-     - 320 s (117, 110 and 93 s)
-     - 31.7
+     - 978 s (337, 356 and 285 s)
+     - 262 s (78, 95 and 89 s)
+     - 32.2
+   * - the routed block: netlist, flow view, OpenROAD-flow-scripts to the final GDS and the database report
+     - 110 s
+     - 107 s
+     - 2.4
    * - unit tests
-     - 155 s
-     - 135 s
-     - 2.6
-   * - ``signoff run``: checks, the balance and handoff benches with 90 mismatch samples, and three faults
-     - 764 s
-     - 223 s
-     - 24.0
+     - 282 s
+     - 247 s
+     - 4.8
+   * - ``signoff run``: checks with the routed block's DRC and LVS, the balance and handoff benches with 90
+       mismatch samples, and three faults
+     - 811 s
+     - 216 s
+     - 25.5
    * - whole CI run
-     - 1929 s (32.1 minutes)
-     - 715 s
-     - about 59
+     - 2215 s (36.9 minutes)
+     - 865 s
+     - about 66
 
-Within ``signoff run`` on two cores, the checks took spec 571 s, arcs 434 s, logic 240 s, faults 191 s, abutment
-128 s and drc 14 s, side by side. The faults check runs the spec benches a second time on a clean copy, so the
-handoff and balance benches run twice in every CI run.
+Within ``signoff run`` on two cores, the checks took spec 598 s, arcs 424 s, logic 230 s, faults 212 s, abutment
+136 s, routed 88 s and drc 28 s, side by side. The faults check runs the spec benches a second time on a clean
+copy, so the handoff and balance benches run twice in every CI run. The unit tests grew by the router's pin access
+on every cell (about 40 s) and the block's own tests.
 
-With three cells, on commit 6ac2619, the same run took 1170 s on two cores and 35.0 core-minutes.
+With the same six cells and no block, the run of commit 2ce3d96 took 1929 s on two cores and about 59
+core-minutes. With three cells, on commit 6ac2619, it took 1170 s and 35.0 core-minutes.
 
 Cost of a cell
 --------------
@@ -654,7 +662,8 @@ Targets
      - 93 runs of 5.0 s at tt, every crossing within 1 ps of a 2 ps run
      - met
    * - a three-cell CI run of at most 20 minutes on two cores
-     - 19.5 minutes for three cells on commit 6ac2619, 32.1 minutes for six on commit 2ce3d96
+     - 19.5 minutes for three cells on commit 6ac2619, 36.9 minutes for six cells and the routed block on commit
+       379cf11
      - met for three cells
    * - a four-input tree through 256 transitions at one corner
      - 56 core-seconds at tt for a schematic-level stand-in, 0.22 a cycle (``tests/test_balance.py``,
@@ -706,18 +715,19 @@ table is a guide and not a measurement.
        0.5 for kodal_rx_1, all for each corner
      - 75
    * - ``signoff run`` of eleven cells
-     - 24.0 measured for six cells; arcs and logic grow with the input pins, and the balance bench, run twice,
-       with the four-input gates' 258 cycles
+     - 25.5 measured for six cells with the routed block; arcs and logic grow with the input pins, and the balance
+       bench, run twice, with the four-input gates' 258 cycles
      - 48
    * - routed block, slice and both twins with their checks
-     - three OpenROAD-flow-scripts runs of a small block and their DRC and LVS, the slice's checks and study runs
+     - measured for the block of six cells: 2.4 for its flow and 1.5 for its DRC and LVS; the two twins'
+       OpenROAD-flow-scripts runs and checks, the slice's checks and study runs estimated
      - 25
    * - build, extraction and unit tests
-     - at most 3.8 today, with more cells and tests
-     - 5
+     - at most 6.0 today (1.2 and 4.8), with more cells and tests
+     - 8
    * - whole core library
      -
-     - about 153
+     - about 156
 
 That is over the 120 core-minutes of an hour on two cores, and stands on ``signoff/pending`` as
 ``plan:budget:core_library``. The three-input gates' input and constraint groups and the flip-flops' clock groups

@@ -188,10 +188,12 @@ Straps over kodal cells
    rail it crosses, with met2 and met3 pads 1.6 um wide. On a kodal cell's middle rail such a pad came within
    0.065 um of the met2 that crosses from the cell's lower row to its upper one, and the ``routed`` check's DRC
    found it (met2.2). ``pdn.tcl`` centres the met4 straps on the tap columns, VSS and VDD in turn, and
-   ``tapcell.tcl`` flanks each tap with fill cells, so that the pads land on the tap and the fills alone. Two
-   earlier tries failed in the ``routed`` check: straps beside the taps without the fills met the met2 of the
-   kodal cell next to them, and a VDD strap that ``pdngen`` laid half way between two columns, over kodal
-   cells, left both clock leaf nets joined to VDD in LVS.
+   ``tapcell.tcl`` flanks each tap with fill cells, so that the pads land on the tap and the fills alone. Three
+   earlier tries failed in the ``routed`` check. Straps 0.8 um off the tap columns, from an offset that
+   ``pdngen`` takes to the strap's centre, met the met2 of the kodal cells beside them. Placement blockages
+   beside the taps in place of the fill cells left gaps that no fill cell filled, and Magic found nwell spacing
+   faults there. A VDD strap that ``pdngen`` laid half way between two columns, over kodal cells, left both
+   clock leaf nets joined to VDD in LVS.
 
 Taps
    kodal cells carry no well ties, so every diffusion must lie within 15 um of a tap (LU.2, LU.3). A run with

@@ -300,30 +300,7 @@ def nsd(energies):
 
 
 def read_raw(path):
-    """(time, {vector name: values}) of an ASCII ngspice raw file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BalanceError(f"{path} does not exist; the deck writes it with 'write {RAW_FILE}'")
-    text = path.read_text(errors="replace")
-    head, _, body = text.partition("Values:")
-    count = re.search(r"No\. Variables:\s*(\d+)", head)
-    points = re.search(r"No\. Points:\s*(\d+)", head)
-    listed = re.search(r"^Variables:\s*$(.*)", head, re.M | re.S)
-    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", listed[1], re.M) if listed else []
-    if not (count and points and body) or len(names) != int(count[1]):
-        raise BalanceError(f"{path} is not an ASCII ngspice raw file")
-    words = body.split()
-    width = int(count[1]) + 1
-    if len(words) != int(points[1]) * width:
-        raise BalanceError(f"{path} holds {len(words)} values, not {int(points[1])} points of {int(count[1])} vectors")
-    try:
-        table = np.array(words, dtype=float).reshape(-1, width)[:, 1:]
-    except ValueError:
-        raise BalanceError(f"{path} holds a value that is not a number") from None
-    if not np.isfinite(table).all():
-        raise BalanceError(f"{path} holds a value that is not finite")
-    columns = dict(zip((name.lower() for name in names), table.T))
-    return columns.pop("time"), columns
+    return runs.read_raw(path, BalanceError)
 
 
 def trapezoid(time, values, start, stop):

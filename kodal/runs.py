@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 # Charge integrators: 1 pF, so that a node at 1 mV holds 1 fC. The resistor gives the node the DC path that an
 # operating point needs, and loses under 1e-7 of a run's charge.
 CHARGE_FARAD = 1e-12
@@ -47,3 +49,33 @@ def run_log(folder, vdd, error):
     if not log.is_file():
         raise error(f"{log} does not exist")
     return folder, vdd, log.read_text(errors="replace")
+
+
+def read_raw(path, error):
+    """(time, {vector name: values}) of an ASCII ngspice raw file.
+
+    error is the exception class that the calling bench raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} does not exist; the deck writes it with 'write {path.name}'")
+    text = path.read_text(errors="replace")
+    head, _, body = text.partition("Values:")
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    points = re.search(r"No\. Points:\s*(\d+)", head)
+    listed = re.search(r"^Variables:\s*$(.*)", head, re.M | re.S)
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", listed[1], re.M) if listed else []
+    if not (count and points and body) or len(names) != int(count[1]):
+        raise error(f"{path} is not an ASCII ngspice raw file")
+    words = body.split()
+    width = int(count[1]) + 1
+    if len(words) != int(points[1]) * width:
+        raise error(f"{path} holds {len(words)} values, not {int(points[1])} points of {int(count[1])} vectors")
+    try:
+        table = np.array(words, dtype=float).reshape(-1, width)[:, 1:]
+    except ValueError:
+        raise error(f"{path} holds a value that is not a number") from None
+    if not np.isfinite(table).all():
+        raise error(f"{path} holds a value that is not finite")
+    columns = dict(zip((name.lower() for name in names), table.T))
+    return columns.pop("time"), columns

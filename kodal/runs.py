@@ -36,8 +36,8 @@ def trouble(text):
     return text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())].strip() if found else None
 
 
-def run_log(folder, vdd, error):
-    """(run folder, supply in V, text of run.log) of a bench run, from arguments or signoff's environment.
+def run_conditions(folder, vdd, error):
+    """(run folder, supply in V) of a bench run, from arguments or signoff's environment.
 
     error is the exception class that the calling bench raises.
     """
@@ -45,10 +45,7 @@ def run_log(folder, vdd, error):
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise error("the supply is unknown; give --vdd or run under signoff")
-    log = folder / "run.log"
-    if not log.is_file():
-        raise error(f"{log} does not exist")
-    return folder, vdd, log.read_text(errors="replace")
+    return folder, vdd
 
 
 def read_raw(path, error):

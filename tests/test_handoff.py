@@ -328,3 +328,9 @@ def test_configuration_lets_no_measure_fail():
     bench = next(entry for entry in config()["bench"] if entry["name"] == "handoff")
     assert bench.get("may_fail", []) == []
 
+
+def test_mismatch_row_counts_errors_in_every_sample():
+    row = next(entry for entry in config()["spec"] if entry["name"] == "handoff_errors_mismatch")
+    assert row["figure"] == "handoff.errors" and row["max"] == 0
+    assert row["samples"] == 30 and row["corners"] == ["tt", "ss", "ff"]
+    assert row["reason"] and row["about"]

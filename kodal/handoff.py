@@ -118,7 +118,9 @@ class Capture:
     """One capture at a CLK fall, named by the cycle in which the capturing flip-flop shows the value.
 
     latch is when the stage 1 output for the value rises through half the supply (None if it never does), release
-    is when the driving output falls through it, both in s.
+    is when the driving output falls through it, both in s. A driver that stood under half the supply at the CLK
+    fall is taken to release at the fall, and one that never falls before the next CLK rise at that rise, with the
+    capture counted wrong.
     """
 
     path: str
@@ -194,15 +196,20 @@ def captures(raw, vdd):
             latch = first(crossings(time, nodes[stage], half, rising=True), fall, stop)
             driver = drivers[0] if value else drivers[1]
             release = first(crossings(time, nodes[driver], half, rising=False), fall, stop)
+
+            # A driver already under half the supply at the fall released before it, and one still over it at the
+            # next rise never returned to zero; both make the capture wrong
+            stuck = False
             if release is None:
-                raise HandoffError(f"{driver} never falls through half the supply after the CLK fall at {fall * 1e9:.4g} ns")
+                stuck = float(np.interp(fall, time, nodes[driver])) >= half
+                release = stop if stuck else fall
 
             # Judge the levels shown late in the next high phase
             sample = falls[cycle] - SAMPLE_BEFORE_FALL * 1e-9
             true, complement = (float(np.interp(sample, time, nodes[node])) for node in outputs)
             high, low = (true, complement) if value else (complement, true)
             shown = high >= 0.9 * vdd and low <= 0.1 * vdd
-            found.append(Capture(path, cycle, value, shown, latch, release))
+            found.append(Capture(path, cycle, value, shown and not stuck, latch, release))
     return found
 
 
@@ -211,9 +218,10 @@ def figures(raw, vdd):
 
     errors counts the captures that go wrong. A capture is wrong when its flip-flop does not show the value within
     10% of each rail 0.2 ns before CLK falls in the cycle after the capture, when its stage 1 output never rises
-    through half the supply, or when it rises only after the driving output has fallen through half the supply. Such
-    a late capture counts even if the flip-flop goes on to show the right value. A capture counts once, however many
-    of these it shows.
+    through half the supply, when it rises only after the driving output has fallen through half the supply, or when
+    the driving output never returns to zero before the next CLK rise. A late capture counts even if the flip-flop
+    goes on to show the right value, and so does one whose driver never reached half the supply before the fall.
+    A capture counts once, however many of these it shows.
 
     margin_ps is the least over both paths and every capture of the time from the stage 1 output rising to the driving
     output falling. It is minus infinity where a stage 1 output never rises, and the post-script prints that as

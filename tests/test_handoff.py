@@ -288,9 +288,25 @@ def test_missing_vector_fails(tmp_path, capsys):
     assert "has no v(xsecond.qd)" in failure(tmp_path, capsys)
 
 
-def test_driver_that_never_falls_fails(tmp_path, capsys):
-    write_run(tmp_path, levels={("y", 1): 0.3 * VDD})
-    assert "y_n never falls through half the supply" in failure(tmp_path, capsys)
+def test_driver_that_never_reaches_half_the_supply_is_a_late_capture(tmp_path):
+    found = figures(tmp_path, levels={("y", 1): 0.3 * VDD})
+    assert found["errors"] == 1
+    assert found["margin_ps"] == pytest.approx(-LATCH_AFTER_FALL / PS, abs=0.5)
+
+
+def test_driver_that_never_returns_to_zero_is_an_error(tmp_path):
+    waves = run_waves()
+    cycle = 2
+    rail = "y" if handoff.gate_values()[cycle - 1] else "y_n"
+    held = [(time, level) for time, level in waves[rail] if time < fall(cycle)]
+    waves[rail] = held + [(fall(cycle), VDD), (rise(cycle + 1) + 2 * EDGE, VDD), (rise(cycle + 1) + 3 * EDGE, 0.0)]
+    waves[rail] += [point for point in run_waves()[rail] if point[0] > rise(cycle + 1) + 3 * EDGE]
+    write_run(tmp_path, raw_text(waves))
+    found = handoff.captures(handoff.load(tmp_path / handoff.RAW_FILE), VDD)
+    held = next(capture for capture in found if capture.path == "gate" and capture.cycle == cycle + 1)
+    print(f"capture: shown {held.shown}, margin {held.margin_ps:.3f} ps")
+    assert held.wrong and not held.shown
+    assert [capture for capture in found if capture.wrong] == [held]
 
 
 def test_run_without_a_capture_fails(tmp_path, capsys):

@@ -10,7 +10,9 @@ from . import gates, rules
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
-MODELS = {NFET: "nfet", PFET: "pfet"}
+# Sense stages pull their outputs up through standard-threshold pfets, which the layout leaves outside hvtp
+PFET_SENSE = "sky130_fd_pr__pfet_01v8"
+MODELS = {NFET: "nfet", PFET: "pfet", PFET_SENSE: "pfet"}
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -133,9 +135,9 @@ SIZES = {
     "clock_p": 0.42,
     "delay_n": 0.42,
     "delay_p": 0.84,
-    "output_n": 0.42,
-    "output_n_length": 0.6,
-    "output_p": 1.26,
+    "sense_n": 0.42,
+    "sense_foot": 0.42,
+    "sense_p": 1.26,
     "delayed_precharge": 0.42,
     "delayed_precharge_length": 0.3,
     "sampling_clock_n": 0.65,
@@ -146,11 +148,28 @@ SIZES = {
 }
 
 
+def sense_stage(sizes, output, rail, clock, prefix=None):
+    """The clocked sense stage that drives one output from one rail.
+
+    A standard-threshold pfet on the rail pulls the output up as soon as the rail has fallen by about a threshold,
+    with nothing to fight it, because the pull-down runs through a foot that the clock opens only in precharge.
+    The output is then low through the rail's nfet and the foot until the rail is high again. While the stage
+    evaluates, the output that stays low is held only by its own charge.
+    """
+    prefix = prefix or output.replace("_", "")
+    node = f"S{prefix}"
+    return [
+        Device(f"P{prefix}", PFET_SENSE, output, rail, "VPWR", sizes["sense_p"]),
+        Device(f"N{prefix}", NFET, output, rail, node, sizes["sense_n"]),
+        Device(f"F{prefix}", NFET, node, clock, "VGND", sizes["sense_foot"]),
+    ]
+
+
 def dycml_core(sizes, stages=None):
-    """Precharge, latch, foot, current source, clock buffer and output stages shared by every gate.
+    """Precharge, latch, foot, current source, clock buffer and sense stages shared by every gate.
 
     The precharge pfets are long, so that a gate's outputs fall late enough after CLK for a flip-flop's stage 1
-    to latch them. stages maps each rail to the output that its inverter drives.
+    to latch them. stages maps each rail to the output that its sense stage drives.
     """
     n, p = NFET, PFET
     rail = {output: name for name, output in (stages or {"TA": "Y", "TB": "Y_N"}).items()}
@@ -166,10 +185,8 @@ def dycml_core(sizes, stages=None):
         Device("PCB", p, "CLKB", "CLK", "VPWR", sizes["clock_p"]),
         Device("NCD", n, "CLKD", "CLKB", "VGND", sizes["delay_n"]),
         Device("PCD", p, "CLKD", "CLKB", "VPWR", sizes["delay_p"]),
-        Device("NY", n, "Y", rail["Y"], "VGND", sizes["output_n"], sizes["output_n_length"]),
-        Device("PY", p, "Y", rail["Y"], "VPWR", sizes["output_p"]),
-        Device("NYN", n, "Y_N", rail["Y_N"], "VGND", sizes["output_n"], sizes["output_n_length"]),
-        Device("PYN", p, "Y_N", rail["Y_N"], "VPWR", sizes["output_p"]),
+        *sense_stage(sizes, "Y", rail["Y"], "CLKB"),
+        *sense_stage(sizes, "Y_N", rail["Y_N"], "CLKB"),
     ]
 
 
@@ -231,10 +248,8 @@ def flip_flop_stages(sizes, tree_one, tree_two_inputs):
         Device("N1A", n, "RS", "CLKB", "RX", sizes["sampling_foot"]),
         Device("C1A", n, "RX", "VPWR", "RX", sizes["current_source_width"], sizes["sampling_source_length"]),
         Device("N2A", n, "RX", "CLK", "VGND", sizes["reset"]),
-        Device("NQC", n, "QC", "RA", "VGND", sizes["output_n"], sizes["output_n_length"]),
-        Device("PQC", p, "QC", "RA", "VPWR", sizes["output_p"]),
-        Device("NQD", n, "QD", "RB", "VGND", sizes["output_n"], sizes["output_n_length"]),
-        Device("PQD", p, "QD", "RB", "VPWR", sizes["output_p"]),
+        *sense_stage(sizes, "QC", "RA", "CLK"),
+        *sense_stage(sizes, "QD", "RB", "CLK"),
     ]
     two = [
         Device("P1", p, "HA", "CLK", "VPWR", sizes["delayed_precharge"], sizes["delayed_precharge_length"]),
@@ -248,10 +263,8 @@ def flip_flop_stages(sizes, tree_one, tree_two_inputs):
         Device("N1", n, "TS", "CLK", "TX", sizes["foot"]),
         Device("C1", n, "TX", "VPWR", "TX", sizes["current_source_width"], sizes["current_source_length"]),
         Device("N2", n, "TX", "CLKB", "VGND", sizes["reset"]),
-        Device("NY", n, "Q", "TA", "VGND", sizes["output_n"], sizes["output_n_length"]),
-        Device("PY", p, "Q", "TA", "VPWR", sizes["output_p"]),
-        Device("NYN", n, "Q_N", "TB", "VGND", sizes["output_n"], sizes["output_n_length"]),
-        Device("PYN", p, "Q_N", "TB", "VPWR", sizes["output_p"]),
+        *sense_stage(sizes, "Q", "TA", "CLKB", "Y"),
+        *sense_stage(sizes, "Q_N", "TB", "CLKB", "YN"),
     ]
     return clock + one + two
 

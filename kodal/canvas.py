@@ -151,14 +151,28 @@ class Canvas:
         self.width = math.ceil(right / template.SITE_WIDTH - 1e-6) * template.SITE_WIDTH
         return self.width
 
+    def hole(self, layer, row, left, bottom, right, top):
+        """Cut a box out of the frame's band of an implant layer."""
+        self.holes.append((layer, row, left, bottom, right, top))
+
     def shapes(self):
         if self.width is None:
             self.fit()
         shapes = template.frame(self.width)
         shapes.add(self.drawn())
-        for row, left, bottom, right, top in self.holes:
-            hole = Shapes().box("psdm", left, bottom, right, top).transformed(template.mirror(row))
-            shapes.regions["psdm"] -= hole.regions["psdm"]
+        cut = Shapes()
+        for layer, row, left, bottom, right, top in self.holes:
+            if layer == "hvtp" and (left < value("hvtp_width") - 1e-9 or right > self.width - value("hvtp_width") + 1e-9):
+                raise LayoutError(f"{self.name}: an hvtp hole from x = {left:g} to {right:g} leaves less than "
+                                  f"{value('hvtp_width'):g} um of hvtp at a side, where the kit's cells abut")
+            cut.add(Shapes().box(layer, left, bottom, right, top).transformed(template.mirror(row)))
+
+        # Join hvtp holes closer than its width, which would leave a sliver between them
+        if "hvtp" in cut.regions:
+            half = units(value("hvtp_width") / 2)
+            cut.regions["hvtp"] = cut.regions["hvtp"].merged().sized(half).sized(-half)
+        for layer, region in cut.regions.items():
+            shapes.regions[layer] -= region
         return shapes.merged()
 
     def layout(self):

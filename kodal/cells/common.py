@@ -193,8 +193,26 @@ def raised_pads(canvas, row, chain):
     clear = size / 2 + value("poly_licon_psdm_space")
     canvas.rows[row].box("npc", first - size / 2 - value("npc_enclosure"), template.NPC_BAND[1],
                          last + size / 2 + value("npc_enclosure"), LATCH_CONTACT_Y + size / 2 + value("npc_enclosure"))
-    canvas.holes.append((row, first - clear, template.PSDM_BOTTOM, last + clear, LATCH_CONTACT_Y + clear))
+    canvas.hole("psdm", row, first - clear, template.PSDM_BOTTOM, last + clear, LATCH_CONTACT_Y + clear)
     return pad_low, pad_high
+
+
+def sense_hole(canvas, row, chain, top):
+    """Open hvtp over a sense stage's standard-threshold pfets, whose gates the chain gives, up to their diffusion's
+    top, as a notch from the band's lower edge.
+
+    The notch keeps hvtp's spacing to the gates on every side and is at least as wide as hvtp's spacing rule.
+    Returns its left and right edges, which high-threshold pfet gates must keep hvtp's enclosure from.
+    """
+    space = value("hvtp_pfet_space")
+    left = min(centre - length / 2 for centre, length in chain.gates) - space
+    right = max(centre + length / 2 for centre, length in chain.gates) + space
+    short = value("hvtp_space") - (right - left)
+    if short > 0:
+        left, right = left - short / 2, right + short / 2
+    left, right = math.floor(left * 200 + 1e-6) / 200, math.ceil(right * 200 - 1e-6) / 200
+    canvas.hole("hvtp", row, left, template.HVTP_BOTTOM - 0.1, right, top + space)
+    return left, right
 
 
 def clock_buffer(canvas, row, cell, n_widths, p_widths, drain_top):

@@ -11,10 +11,12 @@ XNCB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XPCB CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XNCD CLKD CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XPCD CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
-XNY Y TB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
-XPY Y TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
-XNYN Y_N TA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
-XPYN Y_N TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
+XPY Y TB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.260 l=0.150
+XNY Y TB SY VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XFY SY CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPYN Y_N TA VPWR VPB sky130_fd_pr__pfet_01v8 w=1.260 l=0.150
+XNYN Y_N TA SYN VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XFYN SYN CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XMA TB A_N TM VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XMAN TA A TM VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XMB TM B_N TS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150

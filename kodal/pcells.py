@@ -159,17 +159,41 @@ def fet_chain(first_contact, lengths, widths, bottom, pitch=0.0, li1_floor=None)
     return Chain(shapes, contacts, gates, bottom, bottom + max(widths))
 
 
+def series_chain(first_contact, lengths, width, bottom, li1_floor=None):
+    """Gates in series on one strip of diffusion of one width, with contacts at its two ends only.
+
+    The gates stand a poly spacing apart, and each end contact the contact-to-gate space from its gate.
+    """
+    shapes = Shapes()
+    contact_gate = value("licon_gate_space") + value("licon_size") / 2
+    end = value("licon_size") / 2 + value("licon_diff_enclosure_end")
+    gates, at = [], first_contact + contact_gate
+    for index, length in enumerate(lengths):
+        at += (value("poly_space") if index else 0.0) + length / 2
+        gates.append((at, length))
+        at += length / 2
+    contacts = [first_contact, at + contact_gate]
+    shapes.box("diff", contacts[0] - end, bottom, contacts[1] + end, bottom + width)
+    for centre, length in gates:
+        shapes.box("poly", centre - length / 2, bottom - value("poly_endcap"), centre + length / 2, bottom + width + value("poly_endcap"))
+    for x in contacts:
+        column, _ = diffusion_contacts(x, bottom, bottom + width, li1_floor)
+        shapes.add(column)
+    return Chain(shapes, contacts, gates, bottom, bottom + width)
+
+
 def fingers(width, most):
     """Fewest equal fingers of at most the given width, as (count, finger width)."""
     count = max(1, math.ceil(width / most - 1e-9))
     return count, width / count
 
 
-def poly_contact(x, y, across=None, along_x=True):
+def poly_contact(x, y, across=None, along_x=True, sideways=False):
     """Poly pad with one or two licons centred at (x, y), npc around them and li1 over them.
 
     across is the pad length along x when more than one licon is wanted; the pad then holds
-    as many licons as fit. The li1 extends li_licon_enclosure above and below the licons.
+    as many licons as fit. The li1 extends li_licon_enclosure above and below the licons, or left
+    and right of them where sideways is set.
     """
     shapes = Shapes()
     size = value("licon_size")
@@ -182,7 +206,10 @@ def poly_contact(x, y, across=None, along_x=True):
     npc = value("npc_enclosure")
     shapes.box("npc", left - npc, y - size / 2 - npc, right + npc, y + size / 2 + npc)
     reach = value("li_licon_enclosure")
-    shapes.box("li1", left, y - size / 2 - reach, right, y + size / 2 + reach)
+    if sideways:
+        shapes.box("li1", left - reach, y - size / 2, right + reach, y + size / 2)
+    else:
+        shapes.box("li1", left, y - size / 2 - reach, right, y + size / 2 + reach)
     return shapes
 
 

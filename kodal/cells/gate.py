@@ -7,12 +7,12 @@ import klayout.db as db
 
 from .. import gates, netlist, template
 from ..canvas import Canvas
-from ..pcells import LayoutError, Shapes, fet_chain, via_pad, via_stack
+from ..pcells import LayoutError, Shapes, fet_chain, poly_contact, series_chain, via_pad, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
 from .common import (ACCESS_HALF, ACCESS_ROW, COLUMN, FOOT_RUN, LATCH_BOTTOM, MARGIN, PAD_LOW, PITCH, clock_buffer,
                      column, foot_device, gap_pad, gate_poly, one_finger, raised_pads, reachable, reserve_access,
-                     separation, source_chain, tie_source, track_clearance, two_fingers)
+                     sense_hole, separation, source_chain, tie_source, track_clearance, two_fingers)
 
 HALF_LI1 = value("li_width") / 2
 PAD_TOP = GATE_CONTACT_Y + 0.165
@@ -30,6 +30,9 @@ PREFERRED = {"input": (2, 3, 1, 4, 0), "rail": (0, 3, 2, 1, 4), "node": (0, 3, 1
 
 # Most placements that the track search may try
 SEARCH_LIMIT = 200000
+
+# Farthest that a foot's met2 may step aside from its via
+FOOT_STEP = 0.3
 
 # Least distance between vias of two nets on neighbouring row 0 tracks: two via pads and the met1 spacing
 VIA_PAD = value("via_size") / 2 + value("met1_via_enclosure_end")
@@ -84,6 +87,7 @@ def draw(name, sizes=None):
     tree.access = plan_access(canvas, tree, centre)
     route_tree(canvas, gate, tree, outputs, crossings, centre)
     draw_pins(canvas, tree)
+    draw_feet(canvas, clock, source, outputs)
     canvas.fit()
     canvas.supply("VGND", 0.23, 0.0)
     canvas.supply("VGND", 0.23, template.HEIGHT)
@@ -274,97 +278,189 @@ def sides(gate, columns):
     return order[:half], order[half:][::-1]
 
 
-# Output inverters
+# Sense stages
+
+# Output pin height on the drain strip, in the p band between the VPWR strips
+OUTPUT_PIN_Y = 1.87
+
+# Farthest that the output pin's stub reaches from the drain strip, which keeps the router's via clear of the
+# foot's met2
+OUTPUT_REACH = 0.3
+
 
 def stage_devices(cell, rail):
-    """The nfet and pfet of the inverter on a rail."""
+    """The pfet, rail nfet and foot of the sense stage on a rail."""
     found = {device.kind: device for device in cell.devices
-             if device.gate == rail and device.name in ("NY", "PY", "NYN", "PYN")}
-    if set(found) != {"nfet", "pfet"}:
-        raise LayoutError(f"{cell.name}: no output inverter has its gate on {rail}")
-    return found["nfet"], found["pfet"]
+             if device.gate == rail and device.drain in cell.outputs and device.source != gates.FOOT}
+    foot = [device for device in cell.devices if "nfet" in found and device.drain == found["nfet"].source]
+    if set(found) != {"nfet", "pfet"} or len(foot) != 1:
+        raise LayoutError(f"{cell.name}: no sense stage has its gates on {rail}")
+    return found["nfet"], found["pfet"], foot[0]
+
+
+@dataclasses.dataclass
+class StagePlan:
+    """A sense stage's places from its inner end: pfet contacts VPWR Y VPWR and fingers, the nfets' Y and VGND
+    contacts and gates, and the foot's pad."""
+
+    pfet_contacts: list
+    fingers: list
+    finger: float
+    nfet_contacts: list
+    nfet_gates: list
+    pad: float
 
 
 def stage_plan(cell):
-    """Contacts of an output inverter from its inner end: pfet contacts, pfet gates, nfet drain and source.
+    """Where a sense stage's devices lie, from its inner end.
 
-    The pfet has two fingers, Y VPWR Y, and the nfet's drain sits under the outer Y with its source further in,
-    so that the nfet's long gate fits under the pfet and its diffusion keeps clear of the tree's.
+    The pfet has two fingers, VPWR Y VPWR. The rail nfet and the foot stand in series without a contact between
+    them, from a drain under the pfet's Y outward to VGND. The foot's pad sits over the VGND contact, clear of the
+    outer finger's poly, and the rail poly joins the inner finger in the gap.
     """
-    left_n, left_p = stage_devices(cell, "TB")
-    right_n, right_p = stage_devices(cell, "TA")
+    stages = [stage_devices(cell, rail) for rail in ("TB", "TA")]
     most = PDIFF_TOP - PDIFF_BOTTOM
+    (left_n, left_p, left_f), (right_n, right_p, right_f) = stages
     finger = two_fingers(cell, left_p, most)
-    if abs(two_fingers(cell, right_p, most) - finger) > 1e-9 or abs(left_n.width - right_n.width) > 1e-9 \
-            or abs(left_n.length - right_n.length) > 1e-9 or abs(left_p.length - right_p.length) > 1e-9:
-        raise LayoutError(f"{cell.name}: the two output inverters differ in size, and the cell draws them as mirror images")
+    if abs(two_fingers(cell, right_p, most) - finger) > 1e-9 or any(
+            abs(getattr(one, size) - getattr(other, size)) > 1e-9 for one, other in ((left_n, right_n), (left_f, right_f), (left_p, right_p))
+            for size in ("width", "length")):
+        raise LayoutError(f"{cell.name}: the two sense stages differ in size, and the cell draws them as mirror images")
+    if abs(right_n.width - right_f.width) > 1e-9:
+        raise LayoutError(f"{cell.name}: {right_n.name} and {right_f.name} differ in width, and the cell draws them on one strip")
     pfets = fet_chain(0.0, [right_p.length] * 2, finger, PDIFF_BOTTOM, PITCH)
-    nfet = fet_chain(0.0, [right_n.length], right_n.width, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    drain = pfets.contacts[-1]
-    return pfets.contacts, [centre for centre, _ in pfets.gates], drain, drain - nfet.contacts[1], finger
+    nfets = series_chain(pfets.contacts[1], [right_n.length, right_f.length], right_n.width, NDIFF_BOTTOM, LI1_FLOOR)
+    fingers_at = [centre for centre, _ in pfets.gates]
+    return StagePlan(pfets.contacts, fingers_at, finger, nfets.contacts, [centre for centre, _ in nfets.gates], nfets.contacts[1])
 
 
 def stage_reach(cell):
-    """Room that an output inverter takes beside the tree's outer contact, up to the cell's side."""
-    contacts, _, drain, _, _ = stage_plan(cell)
+    """Room that a sense stage takes beside the tree's outer contact, up to the cell's side.
+
+    The foot's pad keeps half the npc spacing from the side, and the outer pfet finger keeps hvtp's spacing from
+    its gate and a strip of hvtp as wide as the rule at the side, where the kit's cells abut.
+    """
+    plan = stage_plan(cell)
+    _, pfet, _ = stage_devices(cell, "TA")
     end = value("licon_size") / 2 + value("licon_diff_enclosure_end")
-    return COLUMN + max(contacts[-1], drain) + end + value("diff_space") / 2
+    diffusion = max(plan.pfet_contacts[-1], plan.nfet_contacts[-1]) + end + value("diff_space") / 2
+    implant = plan.fingers[-1] + pfet.length / 2 + value("hvtp_pfet_space") + value("hvtp_width")
+    npc = plan.pad + value("licon_size") / 2 + value("npc_enclosure") + value("npc_space") / 2
+    return COLUMN + max(diffusion, implant, npc)
 
 
 @dataclasses.dataclass
 class Stage:
     pad: float
-    output: tuple
+    foot: float
 
 
 def draw_stage(canvas, cell, gate, rail, side, anchor, n_most, p_most):
-    """The output inverter on a rail in row 0, beside the tree's outer contact at anchor, on the side given.
+    """The sense stage on a rail in row 0, beside the tree's outer contact at anchor, on the side given.
 
-    Returns its input pad and the span of the met1 on track 1 that joins its two pfet drains.
+    Returns the x of its rail pad and of its foot's pad, which reaches track 1.
     """
     row = 0
-    nfet, pfet = stage_devices(cell, rail)
-    if nfet.width > n_most + 1e-9:
-        raise LayoutError(f"{cell.name}: {nfet.name} is {nfet.width:g} um wide, over the {n_most:g} um band")
-    contacts, pads, drain, source, finger = stage_plan(cell)
+    nfet, pfet, foot = stage_devices(cell, rail)
+    for device in (nfet, foot):
+        if device.width > n_most + 1e-9:
+            raise LayoutError(f"{cell.name}: {device.name} is {device.width:g} um wide, over the {n_most:g} um band")
+    plan = stage_plan(cell)
 
     def x(local):
         return anchor + side * (COLUMN + local)
 
     # Devices, drawn left to right
-    pfets = fet_chain(min(x(contacts[0]), x(contacts[-1])), [pfet.length] * 2, finger, PDIFF_BOTTOM, PITCH)
-    nfets = fet_chain(min(x(drain), x(source)), [nfet.length], nfet.width, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
+    pfets = fet_chain(min(x(plan.pfet_contacts[0]), x(plan.pfet_contacts[-1])), [pfet.length] * 2, plan.finger, PDIFF_BOTTOM, PITCH)
+    order = [nfet, foot] if side > 0 else [foot, nfet]
+    nfets = series_chain(min(x(plan.nfet_contacts[0]), x(plan.nfet_contacts[-1])), [device.length for device in order],
+                         nfet.width, NDIFF_BOTTOM, LI1_FLOOR)
     canvas.add(row, pfets.shapes)
     canvas.add(row, nfets.shapes)
+    sense_hole(canvas, row, pfets, pfets.top)
 
-    # Gate poly joined in the gap, with the pad on the outer pfet finger
-    (centre, length), = nfets.gates
-    gate_poly(canvas, row, centre, length, nfets.top, PAD_TOP)
-    for finger_x, finger_length in pfets.gates:
-        gate_poly(canvas, row, finger_x, finger_length, PAD_LOW, PDIFF_BOTTOM)
-    edges = [centre - length / 2, centre + length / 2] + [place + sign * finger_length / 2
-                                                          for place, finger_length in pfets.gates for sign in (-1, 1)]
-    canvas.poly(row, min(edges), PAD_LOW, max(edges), PAD_TOP)
+    # Rail poly: the inner finger down to its pad in the gap, a low bar to the rail nfet, the outer finger joined
+    # over the p diffusion
+    inner_x, outer_x = x(plan.fingers[0]), x(plan.fingers[-1])
+    rail_x, foot_x = x(plan.nfet_gates[0]), x(plan.nfet_gates[1])
+    gate_poly(canvas, row, inner_x, pfet.length, PAD_LOW, PDIFF_BOTTOM)
+    gate_poly(canvas, row, rail_x, nfet.length, nfets.top, PAD_LOW + value("poly_width"))
+    low = min(inner_x - pfet.length / 2, rail_x - nfet.length / 2)
+    high = max(inner_x + pfet.length / 2, rail_x + nfet.length / 2)
+    canvas.poly(row, low, PAD_LOW, high, PAD_LOW + value("poly_width"))
+    bar = pfets.top + value("poly_diff_space")
+    canvas.poly(row, min(inner_x, outer_x) - pfet.length / 2, bar, max(inner_x, outer_x) + pfet.length / 2, bar + value("poly_width"))
+    for finger_x in (inner_x, outer_x):
+        gate_poly(canvas, row, finger_x, pfet.length, pfets.top, bar + value("poly_width"))
 
-    # Output: the nfet drain and outer pfet drain on one strip, the inner pfet drain joined on track 1
-    inner, outer = x(contacts[0]), x(contacts[-1])
-    canvas.strip(row, outer, 0.28, pfets.top - 0.05)
-    canvas.strip(row, inner, TRACKS[1] - 0.085, PDIFF_BOTTOM + 0.1)
-    for place in (inner, outer):
-        canvas.mcon(row, place, 1)
-    canvas.track(row, 1, min(inner, outer), max(inner, outer))
+    # Foot poly up past the n diffusion to its pad over the VGND contact, and the pad down to track 1. The pad's
+    # li1 reaches sideways, which keeps it clear of the VPWR contacts above.
+    pad_x = x(plan.pad)
+    above = nfets.top + value("poly_diff_space")
+    canvas.poly(row, min(foot_x, pad_x) - foot.length / 2, above, max(foot_x, pad_x) + foot.length / 2, GATE_CONTACT_Y)
+    canvas.poly(row, foot_x - foot.length / 2, nfets.top, foot_x + foot.length / 2, above + value("poly_width"))
+    canvas.add(row, poly_contact(pad_x, GATE_CONTACT_Y, sideways=True))
+    canvas.strip(row, pad_x, TRACKS[1] - 0.085, GATE_CONTACT_Y)
+    canvas.mcon(row, pad_x, 1)
 
-    # Supplies to the rails
-    canvas.strip(row, x(source), 0.0, 0.5)
-    canvas.strip(row, x(contacts[1]), 1.5, template.ROW)
+    # Output drain from n to p, VPWR from both outer pfet contacts, VGND from the nfets' outer end
+    drain = x(plan.pfet_contacts[1])
+    canvas.strip(row, drain, 0.28, pfets.top - 0.05)
+    for place in (plan.pfet_contacts[0], plan.pfet_contacts[-1]):
+        canvas.strip(row, x(place), 1.5, template.ROW)
+    canvas.strip(row, pad_x, 0.0, 0.5)
 
-    # Output pin on the kit grid, on the outer side of the drain strip
-    pin_x, pin_y = template.on_pin_grid(outer, 0.51)
-    if (pin_x - outer) * side < -1e-9:
-        pin_x += side * template.PIN_PITCH[0]
-    canvas.li1(row, min(outer, pin_x) - HALF_LI1, pin_y - HALF_LI1, max(outer, pin_x) + HALF_LI1, pin_y + HALF_LI1)
-    canvas.pin(gate.stages[rail], row, pin_x, pin_y)
-    return Stage(x(pads[-1]), (min(inner, outer), max(inner, outer)))
+    # Output pin on a stub from the drain strip, on the kit's grid or half way between its points
+    pin_x = output_pin_x(drain)
+    canvas.li1(row, min(drain, pin_x) - HALF_LI1, OUTPUT_PIN_Y - HALF_LI1, max(drain, pin_x) + HALF_LI1, OUTPUT_PIN_Y + HALF_LI1)
+    canvas.pin(gate.stages[rail], row, pin_x, OUTPUT_PIN_Y)
+    reserve_access(canvas, row, pin_x, OUTPUT_PIN_Y)
+    return Stage(inner_x, pad_x)
+
+
+def output_pin_x(drain):
+    """The point of the kit's grid nearest the drain strip within OUTPUT_REACH, or failing that the nearest point
+    half way between two."""
+    half = template.PIN_PITCH[0] / 2
+    points = [index * half for index in range(round((drain - OUTPUT_REACH) / half) - 1, round((drain + OUTPUT_REACH) / half) + 2)]
+    inside = [point for point in points if abs(point - drain) <= OUTPUT_REACH + 1e-9]
+    whole = [point for point in inside if round((point - template.PIN_OFFSET[0]) / half) % 2 == 0]
+    return min(whole or inside, key=lambda point: abs(point - drain))
+
+
+def draw_feet(canvas, clock, source, outputs):
+    """CLKB to both sense stages' feet: met2 up from each foot's via to a run along the top of row 1, which CLKB
+    joins from its track 0 between the clock buffer and N2.
+
+    The run lies as far from the cell's top as FOOT_RUN from its bottom, so that cells meet there in any
+    orientation. Each rise from a foot may step aside from its via, along track 1, to clear row 1's met2.
+    """
+    half = value("met2_width") / 2
+    low, high = (template.HEIGHT - edge for edge in FOOT_RUN[::-1])
+
+    def rise(pad):
+        def build(x):
+            shapes = via_pad(pad, TRACKS[1], vertical=True)
+            shapes.box("met2", min(pad, x) - half, TRACKS[1] - half, max(pad, x) + half, TRACKS[1] + half)
+            return shapes.box("met2", x - half, TRACKS[1] - half, x + half, high)
+        return build
+
+    wires, places = Shapes(), []
+    for stage in outputs.values():
+        build = rise(stage.foot)
+        x = canvas.free_place("the rise to a foot", build, stage.foot - FOOT_STEP, stage.foot + FOOT_STEP, stage.foot)
+        wires.add(build(x))
+        places.append(x)
+    wires.box("met2", min(places) - half, low, max(places) + half, high)
+    if not canvas.clear_of_met2(wires):
+        raise LayoutError(f"{canvas.name}: the CLKB run from x = {min(places):g} to {max(places):g} meets other met2")
+
+    # Join CLKB on row 1 track 0
+    def join(x):
+        shapes = via_pad(x, TRACKS[0], vertical=True).transformed(template.mirror(1))
+        return shapes.box("met2", x - half, template.local_y(1, TRACKS[0]), x + half, low + value("met2_width"))
+    x = canvas.free_place("the CLKB join", join, clock(4), source.gate, clock(4))
+    canvas.cell.add(wires.add(join(x)))
 
 
 # Row 1
@@ -701,7 +797,7 @@ def route_tree(canvas, gate, tree, outputs, crossings, centre):
     vias = {name: crossing.x for name, crossing in crossings.items() if name in spans}
     vias |= {name: spans[name][0] for name in spans if kind(name) == "foot"}
     partners = mirror_partners(gate, spans, centre)
-    taken = {1: [(low - reach, high + reach) for low, high in (stage.output for stage in outputs.values())]}
+    taken = {1: [(stage.foot - reach, stage.foot + reach) for stage in outputs.values()]}
     taken[len(TRACKS) - 1] = [(one - ACCESS_HALF, one + ACCESS_HALF) for _, x in tree.access.values()
                               for one in {x, 2 * centre - x}]
     tracks = assign_tracks(canvas.name, spans, vias, kind, reach, space, partners, taken)

@@ -624,3 +624,39 @@ def test_integ_deck_measures_each_rising_input_of_a_measured_cycle(tmp_path):
     assert ".meas tran supply2 integ i(vsupply) from=11n to=16n" in deck
     assert sorted(re.findall(r"input2_(\w+) integ", deck)) == ["a1_n", "a2", "b1_n"]
     assert ".meas tran input2_a2 integ i(va2) from=11.1n to=13.5n" in deck
+
+
+# Sense stage trials against a DC sweep
+
+def stage_deck(lines):
+    """A deck that holds only a stage copy and runs the bench's trials on it, then sweeps its input at DC."""
+    return "\n".join(["* stage trials", *lines, ".control", *balance.stage_search(), 'echo "stage_switch = $stage_switch"',
+                      "dc VSTAGE_SWEEP 0 2 1m", "let stage_high = 0.9 * v(stage_supply)[0]",
+                      "meas dc stage_dc when v(stage_dc_out)=$&stage_high fall=1", ".endc", ".end", ""])
+
+
+@pytest.mark.slow
+def test_trials_find_a_plain_inverter_where_its_dc_curve_crosses(tmp_path):
+    # Swap the foot for a wire, so the copy is a static inverter, and sweep a second copy of it at DC
+    lines = [line for line in balance.stage_lines("kodal_nand2_1") if not line.startswith("XSTAGE_F")]
+    lines = [line.replace("stage_node", "vgnd") for line in lines]
+    pfet, nfet, _ = balance.output_stage("kodal_nand2_1")
+    lines += ["VGND vgnd 0 0", f"XDC_P stage_dc_out stage_dc_in stage_supply stage_supply {pfet.model} w={pfet.width:g} l={pfet.length:g}",
+              f"XDC_N stage_dc_out stage_dc_in vgnd vgnd {nfet.model} w={nfet.width:g} l={nfet.length:g}",
+              "VSTAGE_SWEEP stage_dc_in 0 0"]
+    log = clean_run(tmp_path, with_models(stage_deck(lines)))
+    trial = float(re.search(r"^stage_switch = (\S+)", log, re.M)[1])
+    swept = float(re.search(r"^stage_dc\s*=\s*(\S+)", log, re.M)[1])
+    print(f"plain inverter: trials {trial * 1000:.1f} mV, DC sweep {swept * 1000:.1f} mV")
+    assert trial == pytest.approx(swept, abs=0.005)
+
+
+@pytest.mark.slow
+def test_trials_place_the_footed_stage_a_threshold_under_the_supply(tmp_path):
+    # The foot stays open while the copy evaluates, so only a rail a threshold under VDD turns the pfet on
+    lines = balance.stage_lines("kodal_nand2_1") + ["VGND vgnd 0 0", "VSTAGE_SWEEP stage_dc_in 0 0", "RDC stage_dc_in stage_dc_out 1"]
+    deck = stage_deck(lines).replace('meas dc stage_dc when v(stage_dc_out)=$&stage_high fall=1', "")
+    log = clean_run(tmp_path, with_models(deck))
+    trial = float(re.search(r"^stage_switch = (\S+)", log, re.M)[1])
+    print(f"footed stage at tt: switches below {trial * 1000:.1f} mV")
+    assert 0.5 < 1.8 - trial < 1.0

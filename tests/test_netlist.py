@@ -71,16 +71,19 @@ def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
 
 
 # The device list of kodal_nand2_1 before the gate family described it, (model, drain, gate, source, width,
-# length), with P1 and P2 since lengthened from 0.5 to 0.55 um for the handoff race at ss
+# length), with P1 and P2 since lengthened from 0.5 to 0.55 um for the handoff race at ss, and the output
+# inverters since replaced by sense stages
 NAND2_DEVICES = {
     "P1": ("pfet", "TA", "CLKD", "VPWR", 0.42, 0.55), "P2": ("pfet", "TB", "CLKD", "VPWR", 0.42, 0.55),
     "P3": ("pfet", "TA", "TB", "VPWR", 0.42, 0.15), "P4": ("pfet", "TB", "TA", "VPWR", 0.42, 0.15),
     "N1": ("nfet", "TS", "CLKD", "TX", 0.74, 0.15), "C1": ("nfet", "TX", "VPWR", "TX", 1.24, 1.9),
     "N2": ("nfet", "TX", "CLKB", "VGND", 0.42, 0.15), "NCB": ("nfet", "CLKB", "CLK", "VGND", 0.42, 0.15),
     "PCB": ("pfet", "CLKB", "CLK", "VPWR", 0.42, 0.15), "NCD": ("nfet", "CLKD", "CLKB", "VGND", 0.42, 0.15),
-    "PCD": ("pfet", "CLKD", "CLKB", "VPWR", 0.84, 0.15), "NY": ("nfet", "Y", "TA", "VGND", 0.42, 0.6),
-    "PY": ("pfet", "Y", "TA", "VPWR", 1.26, 0.15), "NYN": ("nfet", "Y_N", "TB", "VGND", 0.42, 0.6),
-    "PYN": ("pfet", "Y_N", "TB", "VPWR", 1.26, 0.15),
+    "PCD": ("pfet", "CLKD", "CLKB", "VPWR", 0.84, 0.15),
+    "PY": ("pfet", "Y", "TA", "VPWR", 1.26, 0.15), "NY": ("nfet", "Y", "TA", "SY", 0.42, 0.15),
+    "FY": ("nfet", "SY", "CLKB", "VGND", 0.42, 0.15),
+    "PYN": ("pfet", "Y_N", "TB", "VPWR", 1.26, 0.15), "NYN": ("nfet", "Y_N", "TB", "SYN", 0.42, 0.15),
+    "FYN": ("nfet", "SYN", "CLKB", "VGND", 0.42, 0.15),
     "MA": ("nfet", "TB", "A", "TM", 0.42, 0.15), "MAN": ("nfet", "TA", "A_N", "TM", 0.42, 0.15),
     "MB": ("nfet", "TM", "B", "TS", 0.42, 0.15), "MBN": ("nfet", "TA", "B_N", "TS", 0.42, 0.15),
     "MDA": ("nfet", "TA", "A", "TD", 0.42, 0.15), "MDAN": ("nfet", "TB", "A_N", "TD", 0.42, 0.15),
@@ -112,6 +115,15 @@ def test_output_stages_follow_the_gate(name, rails):
     cell = netlist.cell(name)
     assert [cell.device(device).gate for device in ("NY", "PY", "NYN", "PYN")] == [rails[0], rails[0], rails[1], rails[1]]
     assert [cell.device(device).drain for device in ("NY", "PY", "NYN", "PYN")] == ["Y", "Y", "Y_N", "Y_N"]
+    assert [(cell.device(device).drain, cell.device(device).gate) for device in ("FY", "FYN")] == [("SY", "CLKB"), ("SYN", "CLKB")]
+    assert {cell.device(device).model for device in ("PY", "PYN")} == {netlist.PFET_SENSE}
+
+
+@pytest.mark.parametrize("name", ["kodal_dff_1", "kodal_dffs_1"])
+def test_flip_flop_stages_have_their_own_feet(name):
+    cell = netlist.cell(name)
+    assert [cell.device(f"F{output}").gate for output in ("QC", "QD", "Y", "YN")] == ["CLK", "CLK", "CLKB", "CLKB"]
+    assert [cell.device(f"N{output}").gate for output in ("QC", "QD", "Y", "YN")] == ["RA", "RB", "TA", "TB"]
 
 
 @pytest.mark.parametrize("name", list(gates.GATES))
@@ -128,7 +140,7 @@ def test_gate_pins_and_tree(name):
     assert sorted(precharged) == sorted(gate.tree.inner)
     assert all((device.gate, device.source, device.width) == ("CLKD", "VPWR", netlist.SIZES["node_precharge"])
                for device in precharged.values())
-    assert len(cell.devices) == 15 + len(branches) + len(gate.tree.nodes)
+    assert len(cell.devices) == 17 + len(branches) + len(gate.tree.nodes)
 
 
 def test_cells_list_the_family_in_order():
@@ -137,8 +149,8 @@ def test_cells_list_the_family_in_order():
 
 def test_bench_output_stage_matches_the_cell():
     deck = (ROOT / "benches/balance/kodal_nand2_1.sp").read_text()
-    drawn = {name: nand2().device(name) for name in ("NY", "PY")}
-    found = re.findall(r"(?m)^XSTAGE_(\w) .* w=([\d.]+) l=([\d.]+)", deck)
-    stage = {kind: (float(width), float(length)) for kind, width, length in found}
-    assert stage["N"] == (drawn["NY"].width, drawn["NY"].length)
-    assert stage["P"] == (drawn["PY"].width, drawn["PY"].length)
+    drawn = {name: nand2().device(name) for name in ("NY", "PY", "FY")}
+    found = re.findall(r"(?m)^XSTAGE_(\w) \S+ \S+ \S+ \S+ (\S+) w=([\d.]+) l=([\d.]+)", deck)
+    stage = {kind: (model, float(width), float(length)) for kind, model, width, length in found}
+    for kind, name in (("N", "NY"), ("P", "PY"), ("F", "FY")):
+        assert stage[kind] == (drawn[name].model, drawn[name].width, drawn[name].length)

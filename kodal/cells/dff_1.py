@@ -5,12 +5,12 @@ import math
 
 from .. import netlist, template
 from ..canvas import Canvas
-from ..pcells import LayoutError, fet_chain, via_stack
+from ..pcells import LayoutError, diffusion_contacts, fet_chain, poly_contact, via_stack
 from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
 from .common import (ACCESS_ROW, COLUMN, FOOT_RUN, LATCH_BOTTOM, MARGIN, PAD_HIGH, PAD_LOW, PITCH, clock_buffer,
                      clock_pin, column, foot_device, gap_pad, gate_poly, one_finger, raised_pads, reserve_access,
-                     separation, source_chain, tie_source, track_clearance, two_fingers)
+                     sense_hole, separation, source_chain, tie_source, track_clearance, two_fingers)
 
 NAME = "kodal_dff_1"
 
@@ -63,15 +63,17 @@ def draw(sizes=None):
 def draw_flip_flop(cell, data_tree):
     """Stage 1 with the clock buffer in row 0, stage 2 in row 1; data_tree draws stage 1's tree.
 
-    Row 0's track 1 belongs to the tree, so CLK reaches the clock buffer and the reset nfet of stage 1 from row 1.
+    Row 0's track 1 belongs to the tree, so CLK reaches the clock buffer, the reset nfet and the sense feet of
+    stage 1 from row 1.
     """
     canvas = Canvas(cell.name)
-    one = Stage(cell, 0, n2="N2A", c1="C1A", n1="N1A", left_n="NQC", left_p="PQC", right_n="NQD", right_p="PQD",
+    one = Stage(cell, 0, n2="N2A", c1="C1A", n1="N1A", left_n="NQC", left_p="PQC", left_foot="FQC",
+                right_n="NQD", right_p="PQD", right_foot="FQD",
                 precharge_a="P1A", precharge_b="P2A", latch_a="P3A", latch_b="P4A")
-    two = Stage(cell, 1, n2="N2", c1="C1", n1="N1", left_n="NY", left_p="PY", right_n="NYN", right_p="PYN",
-                latch_a="P3", latch_b="P4")
+    two = Stage(cell, 1, n2="N2", c1="C1", n1="N1", left_n="NY", left_p="PY", left_foot="FY",
+                right_n="NYN", right_p="PYN", right_foot="FYN", latch_a="P3", latch_b="P4")
 
-    # Row 0: clock buffer, data tree, current source with the latch above, foot, outputs QC and QD
+    # Row 0: clock buffer, data tree, current source with the latch above, foot, sense stages on QC and QD
     clock = draw_clock(canvas, cell)
     tree = data_tree(canvas, cell, clock(4) + separation())
     source = draw_source(canvas, one, tree.right + separation(), gate_track=1, rail_track=0)
@@ -83,9 +85,9 @@ def draw_flip_flop(cell, data_tree):
     canvas.track(0, 4, tree.rail_b, outputs.right_pad)
     for x in clock_gates:
         canvas.mcon(0, x, 3)
-    run_to_foot(canvas, 0, tree.foot_node, foot)
+    stack = run_to_foot(canvas, 0, tree.foot_node, foot)
 
-    # Row 1: delayed precharge, current source with the latch above, foot, tree on QC and QD, outputs Q and Q_N
+    # Row 1: delayed precharge, current source with the latch above, foot, tree on QC and QD, sense stages
     precharge = draw_precharge(canvas, cell)
     source_two = draw_source(canvas, two, precharge.right + separation(), gate_track=0, rail_track=1)
     draw_second_latch(canvas, two, source_two)
@@ -112,6 +114,7 @@ def draw_flip_flop(cell, data_tree):
     canvas.track(1, 2, min(clk_x, precharge.clock[0]), max(foot_two.pad, reset_x))
     clkb_x = canvas.free_crossing("CLKB", 3, 0, precharge.right, source_two.gate - clearance, source_two.gate - clearance)
     canvas.track(1, 0, clkb_x, source_two.gate)
+    feet_clocks(canvas, foot, stack, source, second, outputs, outputs_two, clearance)
     cross_outputs(canvas, outputs, second, max(second.gate_a, source.contacts[-1] + clearance))
 
     canvas.fit()
@@ -121,20 +124,48 @@ def draw_flip_flop(cell, data_tree):
     return canvas
 
 
+def feet_clocks(canvas, foot, stack, source, tree, outputs, outputs_two, clearance):
+    """CLK to stage 1's sense feet in row 0 and CLKB to stage 2's in row 1.
+
+    Row 0's tracks 0 and 1 stop at the foot's via stack, so CLK leaves track 1 before it and runs in met2 at
+    track 2's height to the feet, over the via stack and under the CLKB crossing. CLKB leaves track 3 of row 0
+    on a crossing to track 1 of row 1, which is free beyond the second tree's tail.
+    """
+    # Take CLK from track 1 over the foot to the stage 1 feet, and back down to track 1 there
+    reach = value("via_size") / 2 + value("met1_via_enclosure_end")
+    start = stack - 2 * reach - value("met1_space")
+    canvas.track(0, 1, source.gate, start)
+    half = value("met2_width") / 2
+    for x in (start, outputs.foot_pad):
+        canvas.via(0, x, 1)
+        canvas.met2(0, x, TRACKS[1], TRACKS[2])
+    canvas.rows[0].box("met2", start - half, TRACKS[2] - half, outputs.foot_pad + half, TRACKS[2] + half)
+
+    # Bring CLKB down to track 1 at the stage 2 feet
+    pad = outputs_two.foot_pad
+    x = canvas.free_crossing("feet CLKB", 3, 1, tree.foot_node + clearance, outputs_two.right_drain, pad)
+    canvas.track(1, 1, min(x, pad), max(x, pad))
+    if x > foot.pad:
+        canvas.track(0, 3, foot.pad, x)
+
+
 def cross_outputs(canvas, outputs, tree, low):
     """QC and QD from their drain columns in row 0 to the tree gate pads in row 1, wired to equal lengths.
 
-    QD crosses at its drain, and QC where its two tracks together are as long as QD's.
+    QC crosses where its two tracks together are as long as QD's with QD crossing at its drain. Where something
+    keeps QC from that place, QD crosses as far right of its drain as makes up the difference.
     """
     high = outputs.right_drain + 2.0
     for drain, track in ((outputs.left_drain, 0), (outputs.right_drain, 1)):
         canvas.mcon(0, drain, track)
     canvas.mcon(1, tree.gate_a, 2)
     canvas.mcon(1, tree.gate_b, 0)
-    qd_x = canvas.free_crossing("QD", 1, 0, low, high, outputs.right_drain)
-    length = abs(qd_x - outputs.right_drain) + qd_x - tree.gate_b
+    length = outputs.right_drain - tree.gate_b
     target = max((length + outputs.left_drain + tree.gate_a) / 2, outputs.left_drain)
     qc_x = canvas.free_crossing("QC", 0, 2, low, high, target)
+    length = abs(qc_x - outputs.left_drain) + qc_x - tree.gate_a
+    target = max((length + outputs.right_drain + tree.gate_b) / 2, outputs.right_drain)
+    qd_x = canvas.free_crossing("QD", 1, 0, low, high, target)
     canvas.track(0, 0, outputs.left_drain, qc_x)
     canvas.track(1, 2, tree.gate_a, qc_x)
     canvas.track(0, 1, outputs.right_drain, qd_x)
@@ -209,6 +240,7 @@ def run_to_foot(canvas, row, node, foot):
     canvas.rows[row].box("met2", min(node, x) - half, FOOT_RUN[0], max(node, x) + half, FOOT_RUN[1])
     canvas.met2(row, x, FOOT_RUN[0], foot.drain_y)
     canvas.add(row, via_stack(x, foot.drain_y))
+    return x
 
 
 def draw_clock(canvas, cell):
@@ -322,65 +354,120 @@ def draw_foot(canvas, stage, source_end, gate_track):
     return foot
 
 
+# Height of the feet's pad, whose li1 keeps the li1 spacing below the pfet contact columns either side of it
+FEET_PAD_Y = (PDIFF_BOTTOM + value("licon_diff_enclosure") - 2 * value("li_licon_enclosure") - value("li_space")
+              - value("licon_size") / 2)
+
+
 class Outputs:
-    def __init__(self, left_pad, right_pad, left_drain, right_drain):
+    def __init__(self, left_pad, right_pad, left_drain, right_drain, foot_pad):
         self.left_pad = left_pad
         self.right_pad = right_pad
         self.left_drain = left_drain
         self.right_drain = right_drain
+        self.foot_pad = foot_pad
 
 
-def draw_outputs(canvas, stage, origin, tracks, outer):
-    """Output inverters: left n under left p, right n under right p, each p two fingers.
-
-    Each pad reaches up to its rail's track, on the inner fingers or on the outer ones.
-    """
-    row = stage.row
+def sense_sizes(stage):
+    """Finger width of the pfets and width of the n chain, which every device of the two stages shares."""
     finger = stage.two_fingers("left_p", P_MOST)
     if abs(stage.two_fingers("right_p", P_MOST) - finger) > 1e-9:
         raise LayoutError(f"{stage.cell.name}: {stage.device('left_p').name} and {stage.device('right_p').name} differ in size, and the cell draws them alike")
-    sizes = stage.single(["left_n", "right_n"], N_MOST)
-    lengths = [stage.device("left_n").length, stage.device("right_n").length]
+    widths = stage.single(["left_n", "left_foot", "right_foot", "right_n"], N_MOST)
+    if max(widths) - min(widths) > 1e-9:
+        raise LayoutError(f"{stage.cell.name}: the sense nfets and feet differ in width, and the cell draws them on one strip")
+    return finger, widths[0]
 
-    # The right p drain sits over the right n drain and the left over the left, as far apart as the longer gate needs
-    left_chain = fet_chain(origin, [stage.device("left_p").length] * 2, finger, PDIFF_BOTTOM, PITCH)
-    gap = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
-    contact_gate = value("licon_gate_space") + value("licon_size") / 2
-    shift = max(left_chain.contacts[-1] - origin + gap, 2 * (max(lengths) + 2 * contact_gate), PITCH * 2)
+
+def draw_outputs(canvas, stage, origin, tracks, outer):
+    """Sense stages: each output's pfet fingers over its nfet and foot in series, the two stages mirror images
+    about one VGND contact, so that the n chain reads OUT N S F VGND F S N OUT.
+
+    Each rail pad reaches up to its rail's track, on the inner fingers or on the outer ones. The feet share one
+    pad over the VGND contact, down on track 1, which the caller wires to the clock. S takes no contact.
+    """
+    row = stage.row
+    finger, width = sense_sizes(stage)
+    n_length = stage.device("left_n").length
+    foot_length = stage.device("left_foot").length
+    p_length = stage.device("left_p").length
+    size = value("licon_size")
+    contact_gate = value("licon_gate_space") + size / 2
+    end = size / 2 + value("licon_diff_enclosure_end")
+    space = value("poly_space")
+
+    # Left p chain, with its drain over the left n drain
+    left_chain = fet_chain(origin, [p_length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    left_drain = left_chain.contacts[1]
+    pad_index = 0 if outer else 1
+    n_gate = left_drain + contact_gate + n_length / 2
+
+    # The foot clears the nfet and the left rail's poly in the gap, its pad included on an inner finger
+    rail_reach = max(n_gate + n_length / 2, left_chain.gates[1][0] + left_chain.gates[1][1] / 2)
+    if not outer:
+        rail_reach = max(rail_reach, left_chain.gates[1][0] + size / 2 + value("licon_poly_enclosure_side"))
+    foot_gate = max(n_gate + n_length / 2 + space + foot_length / 2, rail_reach + space + foot_length / 2)
+    half = foot_gate + foot_length / 2 + contact_gate - left_drain
+
+    # The right p drain sits over the right n drain, as far from the left as the p chains and the n chain need
+    gap = size + 2 * value("licon_diff_enclosure_end") + value("diff_space")
+    shift = max(left_chain.contacts[-1] - origin + gap, 2 * half, 2 * PITCH)
+
+    # Round the shift up to 10 nm, so that VGND half way between the drains stays on the 5 nm grid
+    shift = math.ceil(shift / 0.01 - 1e-6) * 0.01
     right_chain = fet_chain(origin + shift, [stage.device("right_p").length] * 2, finger, PDIFF_BOTTOM, PITCH)
-    nfets = fet_chain(left_chain.contacts[1], lengths, sizes, NDIFF_BOTTOM, shift / 2, LI1_FLOOR)
-    if abs(nfets.contacts[2] - right_chain.contacts[1]) > 1e-6:
-        raise LayoutError(f"{stage.cell.name}: the right output drain at {nfets.contacts[2]:g} misses the p drain at {right_chain.contacts[1]:g}")
     pfets = (left_chain, right_chain)
-    canvas.add(row, nfets.shapes)
     for chain in pfets:
         canvas.add(row, chain.shapes)
+        sense_hole(canvas, row, chain, chain.top)
+    right_drain = right_chain.contacts[1]
+    ground = (left_drain + right_drain) / 2
+    n_gates = (n_gate, 2 * ground - n_gate)
+    foot_gates = (foot_gate, 2 * ground - foot_gate)
 
-    # Shared gate poly and pads
+    # n chain: one strip with contacts on the drains and VGND, gates with their end caps
+    top = NDIFF_BOTTOM + width
+    shapes = canvas.rows[row]
+    shapes.box("diff", left_drain - end, NDIFF_BOTTOM, right_drain + end, top)
+    for x in (left_drain, ground, right_drain):
+        column, _ = diffusion_contacts(x, NDIFF_BOTTOM, top, LI1_FLOOR)
+        canvas.add(row, column)
+    for x, length in zip(n_gates + foot_gates, (n_length, n_length, foot_length, foot_length)):
+        gate_poly(canvas, row, x, length, NDIFF_BOTTOM - value("poly_endcap"), top + value("poly_endcap"))
+
+    # Rail poly: each nfet and its pfet fingers joined in the gap, with the pad on one finger
     pad_bottom = GATE_CONTACT_Y - 0.165
     pad_top = GATE_CONTACT_Y + 0.165
     pads = []
-    for (centre, length), chain, pad, track in zip(nfets.gates, pfets, (0, 1) if outer else (1, 0), tracks):
-        gate_poly(canvas, row, centre, length, nfets.top, pad_top)
-        for finger_x, finger_length in chain.gates:
-            gate_poly(canvas, row, finger_x, finger_length, pad_bottom, PDIFF_BOTTOM)
-        left = min(centre - length / 2, chain.gates[0][0] - chain.gates[0][1] / 2)
-        right = max(centre + length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
+    for centre, chain, pad, track in zip(n_gates, pfets, (pad_index, 1 - pad_index), tracks):
+        gate_poly(canvas, row, centre, n_length, top, pad_top)
+        for finger_x, length in chain.gates:
+            gate_poly(canvas, row, finger_x, length, pad_bottom, PDIFF_BOTTOM)
+        left = min(centre - n_length / 2, chain.gates[0][0] - chain.gates[0][1] / 2)
+        right = max(centre + n_length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
         canvas.poly(row, left, pad_bottom, right, pad_top)
         pad_x = chain.gates[pad][0]
         gap_pad(canvas, row, pad_x, up=max(PAD_HIGH, up_to(track)))
         canvas.mcon(row, pad_x, track)
         pads.append(pad_x)
 
+    # Foot poly: both feet up to one bar, with the pad over VGND down to track 1
+    reach = size / 2 + value("licon_poly_enclosure")
+    for centre in foot_gates:
+        gate_poly(canvas, row, centre, foot_length, top, FEET_PAD_Y)
+    canvas.poly(row, foot_gates[0] - foot_length / 2, FEET_PAD_Y - reach, foot_gates[1] + foot_length / 2, FEET_PAD_Y + reach)
+    canvas.add(row, poly_contact(ground, FEET_PAD_Y))
+    canvas.strip(row, ground, down_to(1), FEET_PAD_Y)
+    canvas.mcon(row, ground, 1)
+
     # Drains join n to p; supplies go to the rails
-    left_drain, vgnd_x, right_drain = nfets.contacts
     for x in (left_drain, right_drain):
         canvas.strip(row, x, 0.28, right_chain.top - 0.05)
-    canvas.strip(row, vgnd_x, 0.0, 0.5)
+    canvas.strip(row, ground, 0.0, 0.5)
     for chain in pfets:
         for x in (chain.contacts[0], chain.contacts[2]):
             canvas.strip(row, x, 1.5, template.ROW)
-    return Outputs(pads[0], pads[1], left_drain, right_drain)
+    return Outputs(pads[0], pads[1], left_drain, right_drain, ground)
 
 
 # Reach of the li1 tab at the top of each output drain, toward the other output, that gives the router's via room

@@ -71,15 +71,17 @@ def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
 
 
 # The device list of kodal_nand2_1 before the gate family described it, (model, drain, gate, source, width,
-# length), with P1 and P2 since lengthened from 0.5 to 0.55 um for the handoff race at ss
+# length), with P1 and P2 since lengthened from 0.5 to 0.55 um for the handoff race at ss, and the output
+# inverters since replaced by sense stages, each nfet over a foot on CLKB
 NAND2_DEVICES = {
     "P1": ("pfet", "TA", "CLKD", "VPWR", 0.42, 0.55), "P2": ("pfet", "TB", "CLKD", "VPWR", 0.42, 0.55),
     "P3": ("pfet", "TA", "TB", "VPWR", 0.42, 0.15), "P4": ("pfet", "TB", "TA", "VPWR", 0.42, 0.15),
     "N1": ("nfet", "TS", "CLKD", "TX", 0.74, 0.15), "C1": ("nfet", "TX", "VPWR", "TX", 1.24, 1.9),
     "N2": ("nfet", "TX", "CLKB", "VGND", 0.42, 0.15), "NCB": ("nfet", "CLKB", "CLK", "VGND", 0.42, 0.15),
     "PCB": ("pfet", "CLKB", "CLK", "VPWR", 0.42, 0.15), "NCD": ("nfet", "CLKD", "CLKB", "VGND", 0.42, 0.15),
-    "PCD": ("pfet", "CLKD", "CLKB", "VPWR", 0.84, 0.15), "NY": ("nfet", "Y", "TA", "VGND", 0.42, 0.6),
-    "PY": ("pfet", "Y", "TA", "VPWR", 1.26, 0.15), "NYN": ("nfet", "Y_N", "TB", "VGND", 0.42, 0.6),
+    "PCD": ("pfet", "CLKD", "CLKB", "VPWR", 0.84, 0.15), "NY": ("nfet", "Y", "TA", "SY", 0.42, 0.15),
+    "FY": ("nfet", "SY", "CLKB", "VGND", 0.42, 0.15), "PY": ("pfet", "Y", "TA", "VPWR", 1.26, 0.15),
+    "NYN": ("nfet", "Y_N", "TB", "SYN", 0.42, 0.15), "FYN": ("nfet", "SYN", "CLKB", "VGND", 0.42, 0.15),
     "PYN": ("pfet", "Y_N", "TB", "VPWR", 1.26, 0.15),
     "MA": ("nfet", "TB", "A", "TM", 0.42, 0.15), "MAN": ("nfet", "TA", "A_N", "TM", 0.42, 0.15),
     "MB": ("nfet", "TM", "B", "TS", 0.42, 0.15), "MBN": ("nfet", "TA", "B_N", "TS", 0.42, 0.15),
@@ -128,7 +130,7 @@ def test_gate_pins_and_tree(name):
     assert sorted(precharged) == sorted(gate.tree.inner)
     assert all((device.gate, device.source, device.width) == ("CLKD", "VPWR", netlist.SIZES["node_precharge"])
                for device in precharged.values())
-    assert len(cell.devices) == 15 + len(branches) + len(gate.tree.nodes)
+    assert len(cell.devices) == 17 + len(branches) + len(gate.tree.nodes)
 
 
 def test_cells_list_the_family_in_order():

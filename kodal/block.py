@@ -194,6 +194,9 @@ ROW_HEIGHT = 2720
 TAP_PATTERN = re.compile(r"sky130_fd_sc_hd__tapvpwrvgnd_\d+")
 CLOCK_PIN = "CLK"
 STATIC_PINS = {"CLK", "SET_B"}
+
+# Kit cells that the flow may add to a kodal net, where the net's complement gets the same
+DIODE_CELLS = {"sky130_fd_sc_hd__diode_2"}
 SUPPLY_PINS = {"VGND", "VNB", "VPB", "VPWR"}
 
 # Greatest distance from any point of a kodal cell to a tap in each of its rows, in nm: LU.2 and LU.3 allow 15 um
@@ -315,18 +318,39 @@ def check_taps(report, reach=TAP_REACH):
     return faults
 
 
+def complement(pin):
+    return pin[:-2] if pin.endswith("_N") else f"{pin}_N"
+
+
 def check_data_nets(report):
-    """Nets of kodal data pins that also reach a cell that is not kodal's."""
-    faults = []
-    for net, ends in sorted(report.nets().items()):
+    """Nets of kodal data pins that also reach a cell that is not kodal's, other than the antenna diodes that the
+    flow gives both rails of a pair, and pairs whose two rails carry unequal numbers of such diodes."""
+    faults, compared = [], set()
+    nets = report.nets()
+
+    def diodes(net):
+        return sum(1 for name, _ in nets.get(net, []) if name is not None and report.instances[name].master in DIODE_CELLS)
+
+    for net, ends in sorted(nets.items()):
         kodal_data = [(name, pin) for name, pin in ends if name is not None and is_kodal(report.instances[name])
                       and pin not in STATIC_PINS | SUPPLY_PINS]
         if not kodal_data:
             continue
         strangers = sorted(f"{name}/{pin} ({report.instances[name].master})" for name, pin in ends
-                           if name is not None and not is_kodal(report.instances[name]))
+                           if name is not None and not is_kodal(report.instances[name])
+                           and report.instances[name].master not in DIODE_CELLS)
         if strangers:
             faults.append(f"net {net} of {kodal_data[0][0]}/{kodal_data[0][1]} also reaches {', '.join(strangers)}")
+
+        # Compare the diodes on each rail with those on its complement, from the true rail's side
+        for name, pin in kodal_data:
+            other = report.pins.get((name, complement(pin)))
+            if other is None or pin.endswith("_N") or (net, other) in compared:
+                continue
+            compared.add((net, other))
+            if diodes(net) != diodes(other):
+                faults.append(f"net {net} of {name}/{pin} carries {diodes(net)} antenna diodes and {other} of its "
+                              f"complement {diodes(other)}")
     return faults
 
 

@@ -271,6 +271,22 @@ def test_buffer_on_a_data_net_is_found(tmp_path):
     assert any("data_buffer/A (sky130_fd_sc_hd__buf_2)" in fault for fault in faults), faults
 
 
+DIODE = "inst ANTENNA_{rail} sky130_fd_sc_hd__diode_2 52000 0 52920 2720 R0"
+
+
+def test_diodes_on_both_rails_of_a_pair_pass(tmp_path):
+    report = edited(tmp_path, add=[DIODE.format(rail="b"), "pin ANTENNA_b DIODE b", DIODE.format(rail="b_n"), "pin ANTENNA_b_n DIODE b_n"])
+    assert block.check_data_nets(report) == []
+
+
+@pytest.mark.parametrize("rail, other", [("b", "b_n"), ("b_n", "b")])
+def test_diode_on_one_rail_of_a_pair_is_found(tmp_path, rail, other):
+    report = edited(tmp_path, add=[DIODE.format(rail=rail), f"pin ANTENNA_{rail} DIODE {rail}"])
+    faults = block.check_data_nets(report)
+    counts = {rail: 1, other: 0}
+    assert faults == [f"net b of gate/B carries {counts['b']} antenna diodes and b_n of its complement {counts['b_n']}"], faults
+
+
 def test_clock_pin_off_the_tree_is_found(tmp_path):
     report = edited(tmp_path, replace=[("pin capture CLK clknet_0_clk", "pin capture CLK stray")])
     assert block.check_clock(report) == ["capture/CLK is on stray, which the clock tree does not reach"]

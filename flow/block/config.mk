@@ -36,4 +36,11 @@ export POST_PDN_TCL = $(KODAL_ROOT)/flow/block/rows_on.tcl
 # Keep the kit's buffers off kodal data nets
 export DONT_BUFFER_PORTS = 1
 
+# Antennas: the platform's repair cannot touch kodal nets, so a hook after global routing gives both rails of a
+# pair the same diodes (antennas.tcl)
+export SKIP_ANTENNA_REPAIR = 1
+export KODAL_DIODE ?= sky130_fd_sc_hd__diode_2
+export KODAL_DIODE_PIN ?= DIODE
+export POST_GLOBAL_ROUTE_TCL = $(KODAL_ROOT)/flow/block/antennas.tcl
+
 export OR_SEED = 1

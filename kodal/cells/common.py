@@ -197,11 +197,11 @@ def raised_pads(canvas, row, chain):
     return pad_low, pad_high
 
 
-def clock_buffer(canvas, row, cell, n_widths, p_widths, drain_top):
-    """The clock buffer's devices at the row's left side: CLKD NCD VGND NCB CLKB, with PCD and PCB on the same
-    poly, the sources on the rails and each drain column joined n to p up to drain_top. The caller wires the gate
-    pads and tracks. Returns the column function of its contacts and gates."""
-    x = functools.partial(column, MARGIN)
+def clock_buffer(canvas, row, cell, n_widths, p_widths, drain_top, origin=MARGIN):
+    """The clock buffer's devices from origin, at the row's left side unless told otherwise: CLKD NCD VGND NCB CLKB,
+    with PCD and PCB on the same poly, the sources on the rails and each drain column joined n to p up to drain_top.
+    The caller wires the gate pads and tracks. Returns the column function of its contacts and gates."""
+    x = functools.partial(column, origin)
     n_names, p_names = ["NCD", "NCB"], ["PCD", "PCB"]
     n_chain = fet_chain(x(0), [cell.device(name).length for name in n_names], n_widths, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
     p_chain = fet_chain(x(0), [cell.device(name).length for name in p_names], p_widths, PDIFF_BOTTOM, PITCH)

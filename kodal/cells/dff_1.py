@@ -60,10 +60,11 @@ def draw(sizes=None):
     return draw_flip_flop(cell, draw_data_tree)
 
 
-def draw_flip_flop(cell, data_tree):
+def draw_flip_flop(cell, data_tree, shift=0.0):
     """Stage 1 with the clock buffer in row 0, stage 2 in row 1; data_tree draws stage 1's tree.
 
     Row 0's track 1 belongs to the tree, so CLK reaches the clock buffer and the reset nfet of stage 1 from row 1.
+    shift moves both rows right by whole sites and leaves that room at the left of both rows to data_tree.
     """
     canvas = Canvas(cell.name)
     one = Stage(cell, 0, n2="N2A", c1="C1A", n1="N1A", left_n="NQC", left_p="PQC", right_n="NQD", right_p="PQD",
@@ -72,7 +73,7 @@ def draw_flip_flop(cell, data_tree):
                 latch_a="P3", latch_b="P4")
 
     # Row 0: clock buffer, data tree, current source with the latch above, foot, outputs QC and QD
-    clock = draw_clock(canvas, cell)
+    clock = draw_clock(canvas, cell, MARGIN + shift)
     tree = data_tree(canvas, cell, clock(4) + separation())
     source = draw_source(canvas, one, tree.right + separation(), gate_track=1, rail_track=0)
     clock_gates = draw_first_latch(canvas, one, source)
@@ -86,7 +87,7 @@ def draw_flip_flop(cell, data_tree):
     run_to_foot(canvas, 0, tree.foot_node, foot)
 
     # Row 1: delayed precharge, current source with the latch above, foot, tree on QC and QD, outputs Q and Q_N
-    precharge = draw_precharge(canvas, cell)
+    precharge = draw_precharge(canvas, cell, MARGIN + shift)
     source_two = draw_source(canvas, two, precharge.right + separation(), gate_track=0, rail_track=1)
     draw_second_latch(canvas, two, source_two)
     foot_two = draw_foot(canvas, two, source_two.contacts[-1], gate_track=2)
@@ -177,9 +178,18 @@ def input_pins(canvas, row, left_gate, right_gate, left_text, right_text):
 
 def draw_data_tree(canvas, cell, least):
     """MD and MDN in row 0: RA MD RS MDN RB, with the D and D_N pins on their gates."""
+    x = data_chain(canvas, cell, pin_origin(least))
+    for index in (1, 3):
+        gap_pad(canvas, 0, x(index))
+    input_pins(canvas, 0, x(1), x(3), "D", "D_N")
+    return Tree(x(0), x(4), x(2), x(1), x(3), x(4))
+
+
+def data_chain(canvas, cell, origin):
+    """MD and MDN in row 0 from origin, RA MD RS MDN RB, with their gate poly up to the pad height and the rail and
+    foot node columns; the caller draws the gate pads. Returns the column function of the chain."""
     row = 0
     names = ["MD", "MDN"]
-    origin = pin_origin(least)
     x = functools.partial(column, origin)
     sizes = Stage(cell, row).single(names, N_MOST)
     chain = fet_chain(origin, [cell.device(name).length for name in names], sizes, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
@@ -187,8 +197,6 @@ def draw_data_tree(canvas, cell, least):
     canvas.add(row, chain.shapes)
     for centre, length in chain.gates:
         gate_poly(canvas, row, centre, length, chain.top, PAD_LOW + 0.05)
-        gap_pad(canvas, row, centre)
-    input_pins(canvas, row, x(1), x(3), "D", "D_N")
 
     # RA on track 2, RB on track 4, RS down to its met2 run
     canvas.strip(row, x(0), 0.28, up_to(2))
@@ -196,7 +204,7 @@ def draw_data_tree(canvas, cell, least):
     canvas.strip(row, x(4), 0.28, up_to(4))
     canvas.mcon(row, x(4), 4)
     canvas.strip(row, x(2), 0.28, up_to(0))
-    return Tree(x(0), x(4), x(2), x(1), x(3), x(4))
+    return x
 
 
 def run_to_foot(canvas, row, node, foot):
@@ -211,11 +219,11 @@ def run_to_foot(canvas, row, node, foot):
     canvas.add(row, via_stack(x, foot.drain_y))
 
 
-def draw_clock(canvas, cell):
-    """Clock buffer in row 0, with CLKB on track 2, CLK's pad on track 1 and CLKD on track 3."""
+def draw_clock(canvas, cell, origin=MARGIN):
+    """Clock buffer in row 0 from origin, with CLKB on track 2, CLK's pad on track 1 and CLKD on track 3."""
     row = 0
     stage = Stage(cell, row)
-    x = clock_buffer(canvas, row, cell, stage.single(["NCD", "NCB"], N_MOST), stage.single(["PCD", "PCB"], P_MOST), up_to(3))
+    x = clock_buffer(canvas, row, cell, stage.single(["NCD", "NCB"], N_MOST), stage.single(["PCD", "PCB"], P_MOST), up_to(3), origin)
 
     # Gate pads: CLKB 1 on track 2, CLK 3 on track 1
     gap_pad(canvas, row, x(1))
@@ -407,12 +415,12 @@ class Precharge:
         self.right = right
 
 
-def draw_precharge(canvas, cell):
-    """Stage 2 precharge in row 1: TA P5 HA P1 VPWR P2 HB P6 TB, CLKD on track 1 and CLK on track 2."""
+def draw_precharge(canvas, cell, origin=MARGIN):
+    """Stage 2 precharge in row 1 from origin: TA P5 HA P1 VPWR P2 HB P6 TB, CLKD on track 1 and CLK on track 2."""
     row = 1
     stage = Stage(cell, row)
     names = ["P5", "P1", "P2", "P6"]
-    x = functools.partial(column, MARGIN)
+    x = functools.partial(column, origin)
     chain = fet_chain(x(0), [cell.device(name).length for name in names], stage.single(names, P_MOST), PDIFF_BOTTOM, PITCH)
     stage.on_pitch(chain, x(0), 4, "delayed precharge")
     canvas.add(row, chain.shapes)

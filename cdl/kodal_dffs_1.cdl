@@ -8,13 +8,8 @@ XP1A RA CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP2A RB CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP3A RA RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP4A RB RA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XMD RA D NS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
-XMDN RB D_N NS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
-XMS NS SET_B RS VNB sky130_fd_pr__nfet_01v8 w=1.200 l=0.150
-XMSET RA SET RS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XMSETD RB VGND RS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XNSET SET SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XPSET SET SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XMD RA DG RS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
+XMDN RB DNG RS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
 XN1A RS CLKB RX VNB sky130_fd_pr__nfet_01v8 w=1.200 l=0.150
 XC1A RX VPWR RX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=2.600
 XN2A RX CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
@@ -37,4 +32,12 @@ XNY Q TA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
 XPY Q TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
 XNYN Q_N TB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
 XPYN Q_N TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
+XNTD DG SET_B D VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPTD DG SET D VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XPHD DG SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNTDN DNG SET_B D_N VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPTDN DNG SET D_N VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNLDN DNG SET VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNSET SET SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPSET SET SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 .ends kodal_dffs_1

@@ -270,22 +270,32 @@ def dff_1(sizes=None):
 def dffs_1(sizes=None):
     """kodal_dffs_1: kodal_dff_1 with an active-low synchronous set.
 
-    The data devices share the node NS above MS, which SET_B opens. While SET_B is low, MSET discharges RA in place
-    of D, and MSETD mirrors its junctions on RB.
+    Stage 1 keeps kodal_dff_1's tree, and the set acts on the gates of its data devices. D reaches MD's gate DG and
+    D_N reaches MDN's gate DNG through transmission gates that SET_B opens. While SET_B is low, PHD holds DG high
+    and NLDN holds DNG low, so that stage 1 evaluates to 1 whatever D is. Each gate node carries one pass pair and
+    one holding device, so the data pins load their drivers alike and the rails carry nothing that kodal_dff_1's
+    do not.
     """
     sizes = SIZES | (sizes or {})
     n, p, w = NFET, PFET, sizes["tree"]
     tree = [
-        Device("MD", n, "RA", "D", "NS", sizes["sampling_tree"]),
-        Device("MDN", n, "RB", "D_N", "NS", sizes["sampling_tree"]),
-        Device("MS", n, "NS", "SET_B", "RS", sizes["sampling_foot"]),
-        Device("MSET", n, "RA", "SET", "RS", w),
-        Device("MSETD", n, "RB", "VGND", "RS", w),
+        Device("MD", n, "RA", "DG", "RS", sizes["sampling_tree"]),
+        Device("MDN", n, "RB", "DNG", "RS", sizes["sampling_tree"]),
+    ]
+    gating = [
+        Device("NTD", n, "DG", "SET_B", "D", w),
+        Device("PTD", p, "DG", "SET", "D", w),
+        Device("PHD", p, "DG", "SET_B", "VPWR", w),
+        Device("NTDN", n, "DNG", "SET_B", "D_N", w),
+        Device("PTDN", p, "DNG", "SET", "D_N", w),
+        Device("NLDN", n, "DNG", "SET", "VGND", w),
         Device("NSET", n, "SET", "SET_B", "VGND", sizes["clock_n"]),
         Device("PSET", p, "SET", "SET_B", "VPWR", sizes["clock_p"]),
     ]
     about = "dual-rail flip-flop with synchronous set in dynamic current mode logic"
-    return Cell("kodal_dffs_1", ["D", "D_N", "SET_B"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)
+    cell = Cell("kodal_dffs_1", ["D", "D_N", "SET_B"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)
+    cell.devices += gating
+    return cell
 
 
 CELLS = {name: functools.partial(gate_cell, name) for name in gates.GATES} | {"kodal_dff_1": dff_1, "kodal_dffs_1": dffs_1}

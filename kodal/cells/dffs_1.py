@@ -1,158 +1,170 @@
 """kodal_dffs_1 placement and wiring"""
 
+import dataclasses
 import functools
 import math
 
 from .. import netlist, template
-from ..pcells import cut_row, fet_chain
+from ..pcells import fet_chain, poly_contact
 from ..rules import value
-from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, PDIFF_BOTTOM
-from .common import ACCESS_ROW, PIN_HIGH, reserve_access
-from .dff_1 import (COLUMN, HALF_LI1, N_MOST, P_MOST, PAD_LOW, PIN_SHIFT, PITCH, Stage, Tree, column,
-                    down_to, draw_flip_flop, gap_pad, gate_poly, separation, up_to)
+from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NPC_BAND, PDIFF_BOTTOM, PSDM_BOTTOM
+from .common import ACCESS_HALF, ACCESS_ROW, LATCH_BOTTOM, LATCH_CONTACT_Y, MARGIN, reserve_access
+from .dff_1 import (HALF_LI1, N_MOST, P_MOST, PITCH, Stage, Tree, column, data_chain, down_to, draw_flip_flop,
+                    gap_pad, gate_poly, pin_origin, separation, up_to)
 
 NAME = "kodal_dffs_1"
+
+# Room at the left of both rows for the SET inverter and the gating of D and D_N. A whole number of the pin grid's
+# pitch keeps the rest of the cell where kodal_dff_1 draws it, one shift along.
+SHIFT = 12 * template.PIN_PITCH[0]
+
+# Raised pfets of the gating, under the latch's pad height
+RAISED_MOST = template.PDIFF_TOP - LATCH_BOTTOM
+
+# Reach of a track's met1 past its last mcon
+TRACK_REACH = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
 
 
 def draw(sizes=None):
     """The cell drawn at the netlist's sizes, or at sizes changed from them."""
     cell = netlist.cell(NAME, sizes)
-    return draw_flip_flop(cell, draw_set_tree)
+    return draw_flip_flop(cell, draw_gated_tree, SHIFT)
 
 
-def shifted_pins(canvas, row, left_gate, right_gate):
-    """D and D_N pins above the top track, where the router finds room for a via, on li1 that reaches left from
-    their gates.
+@dataclasses.dataclass
+class Gating:
+    """Where DG leaves the gating on track 4 and DNG on track 0."""
 
-    D's via lies two points of the kit's grid left of its gate, on li1 that leaves the pad at the pad's own
-    level, and D_N's half a point left of the grid point next to its gate, on a stub above D's pad. That leaves
-    room between the vias for the CLKB crossing and keeps D_N's via clear of RB's jumper. The router takes D_N's
-    via on a half track.
-    """
+    gate_jump: float
+    complement: float
+
+
+def on_grid(x):
+    """The first point of the kit's pin grid at or right of x."""
     pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
-    grid = offset + math.floor((left_gate - offset) / pitch + 1e-9) * pitch
-    via_x = grid - pitch
-    canvas.li1(row, via_x - HALF_LI1, PAD_LOW, left_gate + HALF_LI1, PIN_HIGH + HALF_LI1)
-    canvas.li1(row, via_x - HALF_LI1, PAD_LOW, via_x + HALF_LI1, ACCESS_ROW + HALF_LI1)
-    canvas.pin("D", row, via_x, ACCESS_ROW)
-    reserve_access(canvas, row, via_x, ACCESS_ROW)
-
-    grid = offset + math.floor((right_gate - offset) / pitch + 1e-9) * pitch
-    via_x = grid - pitch / 2
-    canvas.li1(row, right_gate - HALF_LI1, PAD_LOW, right_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
-    canvas.li1(row, via_x - HALF_LI1, ACCESS_ROW - HALF_LI1, right_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
-    canvas.pin("D_N", row, grid, ACCESS_ROW)
-    reserve_access(canvas, row, via_x, ACCESS_ROW)
+    return offset + math.ceil((x - offset) / pitch - 1e-9) * pitch
 
 
-def rail_jumper(canvas, row, x, track):
-    """Contact column up to track 0, then met2 to the rail's track."""
-    canvas.strip(row, x, 0.28, up_to(0))
-    canvas.mcon(row, x, 0)
-    canvas.jumper(row, x, 0, track)
+def draw_gated_tree(canvas, cell, least):
+    """The gating left of the clock buffer, and MD and MDN at kodal_dff_1's place with DG and DNG on their pads.
+
+    DG reaches MD's pad on track 4. DNG reaches MDN's pad on track 1, which holds CLK's pad at the clock buffer, so
+    DNG crosses the clock buffer on track 0 and steps up to track 1 past CLK's crossing.
+    """
+    gating = draw_gating(canvas, cell)
+    x = data_chain(canvas, cell, pin_origin(least))
+
+    # DG to MD's pad
+    gap_pad(canvas, 0, x(1), up=up_to(4))
+    canvas.mcon(0, x(1), 4)
+    canvas.track(0, 4, gating.gate_jump, x(1))
+
+    # DNG to MDN's pad, clear of the via of CLK's crossing at its pad
+    gap_pad(canvas, 0, x(3), down=down_to(1))
+    canvas.mcon(0, x(3), 1)
+    clock_pad = column(MARGIN + SHIFT, 3)
+    lowest = clock_pad + ACCESS_HALF + value("met1_space") + TRACK_REACH
+    jump = round((lowest + x(0)) / 2 / 0.005) * 0.005
+    canvas.track(0, 0, gating.complement, jump)
+    canvas.bridge(0, jump, 0, 1)
+    canvas.track(0, 1, jump, x(3))
+    return Tree(x(0), x(4), x(2), x(1), x(3), x(4))
 
 
-def chain(canvas, stage, origin, names):
-    row = stage.row
-    sizes = stage.single(names, N_MOST)
-    drawn = fet_chain(origin, [stage.cell.device(name).length for name in names], sizes, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    stage.on_pitch(drawn, origin, len(names), "set tree")
-    canvas.add(row, drawn.shapes)
-    for centre, length in drawn.gates:
-        gate_poly(canvas, row, centre, length, drawn.top, PAD_LOW + 0.05)
-    return drawn
+def raised_pad(canvas, row, x, length):
+    """Gate pad of a raised pfet below its diffusion, at the latch's pad height, with npc joined to the band below
+    and psdm cleared around it."""
+    size = value("licon_size")
+    canvas.add(row, poly_contact(x, LATCH_CONTACT_Y))
+    gate_poly(canvas, row, x, length, LATCH_CONTACT_Y, LATCH_BOTTOM)
+    reach = size / 2 + value("npc_enclosure")
+    canvas.rows[row].box("npc", x - reach, NPC_BAND[1], x + reach, LATCH_CONTACT_Y + reach)
+    clear = size / 2 + value("poly_licon_psdm_space")
+    canvas.holes.append((row, x - clear, PSDM_BOTTOM, x + clear, LATCH_CONTACT_Y + clear))
 
 
-def draw_set_tree(canvas, cell, least):
-    """Stage 1 tree of kodal_dffs_1 in row 0, left to right.
+def low_pad(canvas, row, x, length, top):
+    """Gate pad of an nfet just above its diffusion, on track 1, so that a raised pfet's pad fits above it."""
+    size = value("licon_size")
+    y = top + max(value("poly_licon_diff_space"), value("npc_gate_space") + value("npc_enclosure")) + size / 2
+    canvas.add(row, poly_contact(x, y))
+    gate_poly(canvas, row, x, length, top, y)
+    canvas.mcon(row, x, 1)
 
-    RA MD NS MDN RB, then RB MSETD RS, MS with its gate along x, RS MSET RA, and the SET inverter.
+
+def draw_gating(canvas, cell):
+    """SET inverter, then the transmission gates and holding devices of D and D_N in row 0, left to right.
+
+    Inverter: VGND and VPWR, the SET_B pad, SET. Gating, n band: D NTD DG, VGND NLDN DNG NTDN D_N; raised p band:
+    D PTD DG PHD VPWR, DNG PTDN D_N. SET_B runs on track 1 and SET on track 3. DG leaves on track 2 and steps up
+    to track 4 right of D_N's pin, DNG leaves on track 0.
     """
     row = 0
     stage = Stage(cell, row)
+    inverter = functools.partial(column, MARGIN)
 
-    # Data devices, first gate pad so that both pins land on the kit's grid
-    pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
-    grid = offset + math.ceil((least + COLUMN - PIN_SHIFT - offset) / pitch - 1e-9) * pitch
-    x = functools.partial(column, grid + PIN_SHIFT - COLUMN)
-    chain(canvas, stage, x(0), ["MD", "MDN"])
-    for index in (1, 3):
-        gap_pad(canvas, row, x(index))
-    shifted_pins(canvas, row, x(1), x(3))
-    rail_jumper(canvas, row, x(0), 2)
-    rail_jumper(canvas, row, x(4), 4)
-    canvas.strip(row, x(2), 0.28, up_to(1))
-    canvas.mcon(row, x(2), 1)
+    # SET inverter, its gate pad from track 1 up to the SET_B pin
+    for names, bottom, most, floor in ((["NSET"], NDIFF_BOTTOM, N_MOST, LI1_FLOOR), (["PSET"], PDIFF_BOTTOM, P_MOST, None)):
+        drawn = fet_chain(inverter(0), [cell.device(names[0]).length], stage.single(names, most), bottom, PITCH, floor)
+        stage.on_pitch(drawn, inverter(0), 1, "SET inverter")
+        canvas.add(row, drawn.shapes)
+    gate_poly(canvas, row, inverter(1), cell.device("NSET").length, NDIFF_BOTTOM, PDIFF_BOTTOM)
+    gap_pad(canvas, row, inverter(1), down=down_to(1), up=ACCESS_ROW + HALF_LI1)
+    canvas.mcon(row, inverter(1), 1)
+    canvas.strip(row, inverter(0), 0.0, 0.5)
+    canvas.strip(row, inverter(0), 1.5, template.ROW)
+    canvas.strip(row, inverter(2), 0.28, 1.6)
+    canvas.mcon(row, inverter(2), 3)
+    pin_x = on_grid(inverter(1))
+    canvas.li1(row, inverter(1) - HALF_LI1, ACCESS_ROW - HALF_LI1, pin_x + HALF_LI1, ACCESS_ROW + HALF_LI1)
+    canvas.pin("SET_B", row, pin_x, ACCESS_ROW)
+    reserve_access(canvas, row, pin_x, ACCESS_ROW)
 
-    # RB MSETD RS, its gate tied down to VGND
-    left = x(4) + separation()
-    chain(canvas, stage, left, ["MSETD"])
-    gap_pad(canvas, row, left + COLUMN, down=0.0)
-    rail_jumper(canvas, row, left, 4)
-    first_rs = left + PITCH
+    # Gating chains, D and D_N on the kit's grid
+    x = functools.partial(column, on_grid(inverter(2) + separation()))
+    chains = [(["NTD"], 0, NDIFF_BOTTOM, N_MOST, LI1_FLOOR), (["NLDN", "NTDN"], 4, NDIFF_BOTTOM, N_MOST, LI1_FLOOR),
+              (["PTD", "PHD"], 0, LATCH_BOTTOM, RAISED_MOST, None), (["PTDN"], 6, LATCH_BOTTOM, RAISED_MOST, None)]
+    drawn = {}
+    for names, start, bottom, most, floor in chains:
+        chain = fet_chain(x(start), [cell.device(name).length for name in names], stage.single(names, most), bottom, PITCH, floor)
+        stage.on_pitch(chain, x(start), len(names), "gating")
+        canvas.add(row, chain.shapes)
+        drawn |= {name: (centre, length, chain.top) for name, (centre, length) in zip(names, chain.gates)}
 
-    # MS between the two RS contacts, NS on its upper contact row and SET_B on its pad
-    device = cell.device("MS")
-    size = value("licon_size")
-    ms_left = first_rs + size / 2 + value("licon_diff_enclosure_end") + value("diff_space")
-    ms_right = ms_left + device.width
-    lower_y = 0.34
-    gate_bottom = lower_y + size / 2 + value("licon_gate_space")
-    gate_top = gate_bottom + device.length
-    upper_y = gate_top + value("licon_gate_space") + size / 2
-    shapes = canvas.rows[row]
-    shapes.box("diff", ms_left, lower_y - size / 2 - value("licon_diff_enclosure"), ms_right,
-               upper_y + size / 2 + value("licon_diff_enclosure"))
-    reach = value("li_licon_enclosure")
-    rows = {}
-    for y in (lower_y, upper_y):
-        places = cut_row(shapes, "licon", y, ms_left, ms_right, size, value("licon_space"), value("licon_diff_enclosure_end"), vertical=False)
-        rows[y] = places
-        shapes.box("li1", places[0] - size / 2 - reach, y - size / 2, places[-1] + size / 2 + reach, y + size / 2)
-    ns_tab = rows[upper_y][0]
-    canvas.strip(row, ns_tab, upper_y, up_to(1))
-    canvas.mcon(row, ns_tab, 1)
-    canvas.track(row, 1, x(2), ns_tab)
+    # SET_B on NTD and NTDN just above the n band, and on PHD in the gap
+    for name in ("NTD", "NTDN"):
+        centre, length, top = drawn[name]
+        low_pad(canvas, row, centre, length, top)
+    centre, length, _ = drawn["PHD"]
+    gate_poly(canvas, row, centre, length, GATE_CONTACT_Y, LATCH_BOTTOM)
+    gap_pad(canvas, row, centre, down=down_to(1))
+    canvas.mcon(row, centre, 1)
+    canvas.track(row, 1, inverter(1), x(7))
 
-    # MS gate runs right past its diffusion and up to a pad in the gap, clear of MS's upper li1
-    ms_pad = rows[upper_y][-1] + size / 2 + reach + value("li_space") + HALF_LI1
-    half = value("poly_width") / 2
-    canvas.poly(row, ms_left - value("poly_endcap"), gate_bottom, ms_pad + half, gate_top)
-    canvas.poly(row, ms_pad - half, gate_bottom, ms_pad + half, GATE_CONTACT_Y)
-    gap_pad(canvas, row, ms_pad, down=down_to(1))
-    canvas.mcon(row, ms_pad, 1)
+    # SET on PTD and PTDN below the raised band, and on NLDN in the gap
+    for name in ("PTD", "PTDN"):
+        centre, length, _ = drawn[name]
+        raised_pad(canvas, row, centre, length)
+        canvas.mcon(row, centre, 3)
+    centre, length, top = drawn["NLDN"]
+    gate_poly(canvas, row, centre, length, top, GATE_CONTACT_Y)
+    gap_pad(canvas, row, centre, up=up_to(3))
+    canvas.mcon(row, centre, 3)
+    canvas.track(row, 3, inverter(2), x(7))
 
-    # RS MSET RA, RS joined under MS and carried to the foot
-    second_rs = ms_pad + HALF_LI1 + value("li_space") + HALF_LI1
-    chain(canvas, stage, second_rs, ["MSET"])
-    shapes.box("li1", first_rs - HALF_LI1, lower_y - size / 2, second_rs + HALF_LI1, lower_y + size / 2)
-    canvas.strip(row, second_rs, 0.28, up_to(0))
-    set_pad = second_rs + COLUMN
-    gap_pad(canvas, row, set_pad)
-    rail_jumper(canvas, row, second_rs + PITCH, 2)
+    # D, DG, DNG and D_N join n to p; the middle column holds VGND below and VPWR above
+    for index in (0, 2, 6, 8):
+        canvas.strip(row, x(index), 0.28, LATCH_BOTTOM + 0.1)
+    canvas.strip(row, x(4), 0.0, 0.5)
+    canvas.strip(row, x(4), LATCH_BOTTOM, template.ROW)
+    for text, index in (("D", 0), ("D_N", 8)):
+        canvas.pin(text, row, x(index), ACCESS_ROW)
+        reserve_access(canvas, row, x(index), ACCESS_ROW)
 
-    # SET inverter: SET NSET VGND under SET PSET VPWR, SET_B pad down to track 1
-    start = second_rs + PITCH + separation()
-    y = functools.partial(column, start)
-    n_chain = fet_chain(y(0), [cell.device("NSET").length], stage.single(["NSET"], N_MOST), NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    p_chain = fet_chain(y(0), [cell.device("PSET").length], stage.single(["PSET"], P_MOST), PDIFF_BOTTOM, PITCH)
-    stage.on_pitch(n_chain, y(0), 1, "SET inverter")
-    stage.on_pitch(p_chain, y(0), 1, "SET inverter")
-    canvas.add(row, n_chain.shapes)
-    canvas.add(row, p_chain.shapes)
-    gate_poly(canvas, row, y(1), n_chain.gates[0][1], NDIFF_BOTTOM, PDIFF_BOTTOM)
-    gap_pad(canvas, row, y(1), down=down_to(1))
-    canvas.mcon(row, y(1), 1)
-    canvas.track(row, 1, ms_pad, y(1))
-    canvas.strip(row, y(0), 0.28, 1.6)
-    canvas.strip(row, y(2), 0.0, 0.5)
-    canvas.strip(row, y(2), 1.5, template.ROW)
-
-    # SET along the pad level to MSET's pad
-    canvas.li1(row, set_pad, GATE_CONTACT_Y - size / 2, y(0), GATE_CONTACT_Y + size / 2)
-
-    # SET_B pin on the kit's grid right of its pad
-    pin_x = offset + math.ceil((y(1) - offset) / pitch - 1e-9) * pitch
-    canvas.li1(row, y(1) - HALF_LI1, 1.19 - HALF_LI1, pin_x + HALF_LI1, 1.19 + HALF_LI1)
-    canvas.pin("SET_B", row, pin_x, 1.19)
-    return Tree(x(0), x(4), second_rs, None, None, y(2))
+    # DG on track 2, up to track 4 clear of D_N's pin; DNG on track 0
+    gate_jump = x(8) + ACCESS_HALF + value("met1_space") + TRACK_REACH + 0.01
+    canvas.mcon(row, x(2), 2)
+    canvas.track(row, 2, x(2), gate_jump)
+    canvas.bridge(row, gate_jump, 2, 4)
+    canvas.mcon(row, x(6), 0)
+    return Gating(gate_jump, x(6))

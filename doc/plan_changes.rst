@@ -152,9 +152,14 @@ The sampling stage (stage 1) is larger than a gate's: a clock inverter of 0.65 a
 0.65 um, a foot of 1.2 um and a current source 2.6 um long. On the extracted cell the smaller stage latched too
 late for a gate's output at ff.
 
-The set of kodal_dffs_1 gates both data devices through one shared foot MS on SET_B, and MSET on SET discharges
-RA directly, with MSETD mirroring it on RB. Gating each data device on its own tied two inner nodes to the tail,
-and at ff their charge used up the current source before RA fell far enough.
+The plan puts the set devices of kodal_dffs_1 on a rail of stage 1 and mirrors them with dummies on the other. The
+set now acts on the gates of the data devices instead. Transmission gates on SET_B pass D to MD's gate and D_N to
+MDN's, and while SET_B is low PHD holds MD's gate high and NLDN holds MDN's gate low. Stage 1 therefore keeps
+kodal_dff_1's tree, the rails carry no set device and need no dummy, and each gate node carries one pass pair and
+one holding device. The set devices on the rails needed a shared foot MS on SET_B under both data devices, since
+gating each data device on its own tied two inner nodes to the tail, and at ff their charge used up the current
+source before RA fell far enough. With MS and its node in the path, and the rails drawn across the set tree, the
+extracted stage 1 did not latch at ss before the bench released D (doc/balance.rst).
 
 Timing model
 ------------

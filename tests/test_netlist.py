@@ -142,3 +142,52 @@ def test_bench_output_stage_matches_the_cell():
     stage = {kind: (float(width), float(length)) for kind, width, length in found}
     assert stage["N"] == (drawn["NY"].width, drawn["NY"].length)
     assert stage["P"] == (drawn["PY"].width, drawn["PY"].length)
+
+
+def test_set_leaves_the_sampling_tree_of_kodal_dff_1():
+    def touching(cell):
+        return sorted((device.name, device.drain, device.source, device.width, device.length)
+                      for device in cell.devices if {device.drain, device.source} & {"RA", "RB", "RS"})
+
+    plain, setting = netlist.cell("kodal_dff_1"), netlist.cell("kodal_dffs_1")
+    print("devices on RA, RB and RS:", ", ".join(name for name, *_ in touching(setting)))
+    assert touching(setting) == touching(plain)
+
+
+def test_d_and_d_n_are_gated_alike():
+    cell = netlist.cell("kodal_dffs_1")
+    for pin, node in (("D", "DG"), ("D_N", "DNG")):
+        passes = sorted((device.kind, device.gate, device.width) for device in cell.devices if {device.drain, device.source} == {pin, node})
+        print(f"{pin} to {node}: {passes}")
+        assert passes == [("nfet", "SET_B", netlist.SIZES["tree"]), ("pfet", "SET", netlist.SIZES["tree"])]
+    held = {cell.device(name).drain: (cell.device(name).kind, cell.device(name).gate, cell.device(name).source) for name in ("PHD", "NLDN")}
+    assert held == {"DG": ("pfet", "SET_B", "VPWR"), "DNG": ("nfet", "SET", "VGND")}
+
+
+def resolve(cell, levels):
+    """Static levels of the nets that the given levels drive through conducting devices, switch by switch."""
+    levels = dict(levels)
+    changed = True
+    while changed:
+        changed = False
+        for device in cell.devices:
+            gate = levels.get(device.gate)
+            if gate is None or gate != (device.kind == "nfet"):
+                continue
+            for one, other in ((device.drain, device.source), (device.source, device.drain)):
+                if one in levels and other not in levels:
+                    levels[other] = levels[one]
+                    changed = True
+                elif one in levels and levels[other] != levels[one]:
+                    raise AssertionError(f"{device.name} joins {one} and {other} at different levels")
+    return levels
+
+
+@pytest.mark.parametrize("set_b", [True, False])
+@pytest.mark.parametrize("d, d_n", [(True, False), (False, True), (False, False)])
+def test_stage_1_discharges_the_set_rail(d, d_n, set_b):
+    cell = netlist.cell("kodal_dffs_1")
+    levels = resolve(cell, {"VPWR": True, "VGND": False, "D": d, "D_N": d_n, "SET_B": set_b})
+    open_a, open_b = levels[cell.device("MD").gate], levels[cell.device("MDN").gate]
+    print(f"D={d:d} D_N={d_n:d} SET_B={set_b:d}: MD {'on' if open_a else 'off'}, MDN {'on' if open_b else 'off'}")
+    assert (open_a, open_b) == ((d, d_n) if set_b else (True, False))

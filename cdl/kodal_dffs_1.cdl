@@ -32,12 +32,16 @@ XNY Q TA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
 XPY Q TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
 XNYN Q_N TB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
 XPYN Q_N TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
-XNTD DG SET_B D VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XPTD DG SET D VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XPHD DG SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XNTDN DNG SET_B D_N VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XPTDN DNG SET D_N VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XNLDN DNG SET VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XNSET SET SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XPSET SET SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNID DI D VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPID DI D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNGD DG DI DS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNSD DS SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPGD DG DI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
+XPSD DG SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNGN DNI D_N DNS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNSN DNS SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPGN DNI D_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XPSN DNI SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNIN DNG DNI VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPIN DNG DNI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
 .ends kodal_dffs_1

@@ -143,6 +143,8 @@ SIZES = {
     "sampling_tree": 0.65,
     "sampling_foot": 1.2,
     "sampling_source_length": 2.6,
+    "gating": 0.42,
+    "gating_drive": 0.84,
 }
 
 
@@ -270,27 +272,31 @@ def dff_1(sizes=None):
 def dffs_1(sizes=None):
     """kodal_dffs_1: kodal_dff_1 with an active-low synchronous set.
 
-    Stage 1 keeps kodal_dff_1's tree, and the set acts on the gates of its data devices. D reaches MD's gate DG and
-    D_N reaches MDN's gate DNG through transmission gates that SET_B opens. While SET_B is low, PHD holds DG high
-    and NLDN holds DNG low, so that stage 1 evaluates to 1 whatever D is. Each gate node carries one pass pair and
-    one holding device, so the data pins load their drivers alike and the rails carry nothing that kodal_dff_1's
-    do not.
+    Stage 1 keeps kodal_dff_1's tree, and the set acts on the gates of its data devices. MD's gate DG is
+    NAND(!D, SET_B), an inverter and a NAND gate, and MDN's gate DNG is !NAND(D_N, SET_B), a NAND gate and an
+    inverter. While SET_B is low DG is high and DNG low, so stage 1 evaluates to 1 whatever D is. Both paths hold one
+    inverter and one NAND gate, and the stage that drives DG or DNG has the wider pfet, so the two gate nodes draw
+    alike and the rails carry nothing that kodal_dff_1's do not.
     """
     sizes = SIZES | (sizes or {})
-    n, p, w = NFET, PFET, sizes["tree"]
+    n, p, w, drive = NFET, PFET, sizes["gating"], sizes["gating_drive"]
     tree = [
         Device("MD", n, "RA", "DG", "RS", sizes["sampling_tree"]),
         Device("MDN", n, "RB", "DNG", "RS", sizes["sampling_tree"]),
     ]
     gating = [
-        Device("NTD", n, "DG", "SET_B", "D", w),
-        Device("PTD", p, "DG", "SET", "D", w),
-        Device("PHD", p, "DG", "SET_B", "VPWR", w),
-        Device("NTDN", n, "DNG", "SET_B", "D_N", w),
-        Device("PTDN", p, "DNG", "SET", "D_N", w),
-        Device("NLDN", n, "DNG", "SET", "VGND", w),
-        Device("NSET", n, "SET", "SET_B", "VGND", sizes["clock_n"]),
-        Device("PSET", p, "SET", "SET_B", "VPWR", sizes["clock_p"]),
+        Device("NID", n, "DI", "D", "VGND", w),
+        Device("PID", p, "DI", "D", "VPWR", w),
+        Device("NGD", n, "DG", "DI", "DS", w),
+        Device("NSD", n, "DS", "SET_B", "VGND", w),
+        Device("PGD", p, "DG", "DI", "VPWR", drive),
+        Device("PSD", p, "DG", "SET_B", "VPWR", w),
+        Device("NGN", n, "DNI", "D_N", "DNS", w),
+        Device("NSN", n, "DNS", "SET_B", "VGND", w),
+        Device("PGN", p, "DNI", "D_N", "VPWR", w),
+        Device("PSN", p, "DNI", "SET_B", "VPWR", w),
+        Device("NIN", n, "DNG", "DNI", "VGND", w),
+        Device("PIN", p, "DNG", "DNI", "VPWR", drive),
     ]
     about = "dual-rail flip-flop with synchronous set in dynamic current mode logic"
     cell = Cell("kodal_dffs_1", ["D", "D_N", "SET_B"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)

@@ -156,12 +156,17 @@ def test_set_leaves_the_sampling_tree_of_kodal_dff_1():
 
 def test_d_and_d_n_are_gated_alike():
     cell = netlist.cell("kodal_dffs_1")
-    for pin, node in (("D", "DG"), ("D_N", "DNG")):
-        passes = sorted((device.kind, device.gate, device.width) for device in cell.devices if {device.drain, device.source} == {pin, node})
-        print(f"{pin} to {node}: {passes}")
-        assert passes == [("nfet", "SET_B", netlist.SIZES["tree"]), ("pfet", "SET", netlist.SIZES["tree"])]
-    held = {cell.device(name).drain: (cell.device(name).kind, cell.device(name).gate, cell.device(name).source) for name in ("PHD", "NLDN")}
-    assert held == {"DG": ("pfet", "SET_B", "VPWR"), "DNG": ("nfet", "SET", "VGND")}
+
+    def gates_on(net):
+        return sorted((device.kind, device.width) for device in cell.devices if device.gate == net)
+
+    def drains_on(nets):
+        return sorted((device.kind, device.width) for device in cell.devices for end in (device.drain, device.source) if end in nets)
+
+    print("gates on D:", gates_on("D"), "and on D_N:", gates_on("D_N"))
+    assert gates_on("D") == gates_on("D_N") == [("nfet", netlist.SIZES["gating"]), ("pfet", netlist.SIZES["gating"])]
+    assert gates_on("DI") + gates_on("DG") == gates_on("DNI") + gates_on("DNG")
+    assert drains_on({"DI", "DG"}) == drains_on({"DNI", "DNG"})
 
 
 def resolve(cell, levels):

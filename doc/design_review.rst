@@ -59,7 +59,7 @@ Findings R1 to R12
        swing. In the CI run of commit 2ce3d96 kodal_nand2_1's margins are 150, 174 and 123 mV at tt, ss and ff, with
        the bench's inputs held 0.5 ns past the CLK fall, which leaves TS charged. kodal_aoi21_1 discharges two inner
        nodes with its rail, and its C1 of 3.1 um gives 223, 219 and 210 mV. kodal_dff_1's least margin is 116 mV.
-       kodal_dffs_1, whose set now acts on the gates of kodal_dff_1's tree, has 207, 114 and 237 mV.
+       kodal_dffs_1, whose set now acts on the gates of kodal_dff_1's tree, has 207, 124 and 236 mV.
      - The locked row ``nand2_1_swing_margin`` at every corner, printed by the balance bench, and the
        ``logic`` check at ff.
    * - R7

@@ -153,13 +153,14 @@ The sampling stage (stage 1) is larger than a gate's: a clock inverter of 0.65 a
 late for a gate's output at ff.
 
 The plan puts the set devices of kodal_dffs_1 on a rail of stage 1 and mirrors them with dummies on the other. The
-set now acts on the gates of the data devices instead. Transmission gates on SET_B pass D to MD's gate and D_N to
-MDN's, and while SET_B is low PHD holds MD's gate high and NLDN holds MDN's gate low. Stage 1 therefore keeps
-kodal_dff_1's tree, the rails carry no set device and need no dummy, and each gate node carries one pass pair and
-one holding device. The set devices on the rails needed a shared foot MS on SET_B under both data devices, since
-gating each data device on its own tied two inner nodes to the tail, and at ff their charge used up the current
-source before RA fell far enough. With MS and its node in the path, and the rails drawn across the set tree, the
-extracted stage 1 did not latch at ss before the bench released D (doc/balance.rst).
+set now acts on the gates of the data devices instead. MD's gate is NAND(!D, SET_B) and MDN's is
+!NAND(D_N, SET_B), each made of one inverter and one NAND gate, so that SET_B low turns MD on and MDN off whatever
+D is. Stage 1 therefore keeps kodal_dff_1's tree, the rails carry no set device and need no dummy, and the two
+gating paths hold the same devices. The set devices on the rails needed a shared foot MS on SET_B under both data
+devices, since gating each data device on its own tied two inner nodes to the tail, and at ff their charge used
+up the current source before RA fell far enough. With MS and its node in the path, and the rails drawn across the
+set tree, the extracted stage 1 did not latch at ss before the bench released D. Transmission gates on D and D_N
+met the rows too but loaded each data pin with 5 fF (doc/balance.rst).
 
 Timing model
 ------------

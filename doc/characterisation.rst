@@ -254,21 +254,25 @@ tables, and the clock-to-Q delays the middle entries, at a CLK slew of 0.12 ns a
      - 0.592 and 1.280 ns
      - 0.200 and 0.581 ns
    * - kodal_dffs_1 setup of D
-     - -0.344 ns
-     - -0.469 ns
-     - -0.250 ns
+     - -0.047 ns
+     - 0.000 ns
+     - -0.047 ns
    * - kodal_dffs_1 hold of D
-     - 0.750 ns
-     - 1.219 ns
-     - 0.609 ns
+     - 0.297 ns
+     - 0.562 ns
+     - 0.266 ns
    * - kodal_dffs_1 setup and hold of SET_B
-     - -0.250 and 0.703 ns
-     - -0.344 and 1.125 ns
-     - -0.188 and 0.562 ns
+     - -0.031 and 0.391 ns
+     - -0.094 and 0.578 ns
+     - -0.016 and 0.328 ns
    * - kodal_dffs_1 CLK to Q, rise and fall
-     - 0.322 and 0.809 ns
-     - 0.601 and 1.241 ns
-     - 0.201 and 0.587 ns
+     - 0.320 and 0.823 ns
+     - 0.595 and 1.288 ns
+     - 0.201 and 0.585 ns
+
+In kodal_dffs_1, D and D_N reach the data devices of stage 1 through an inverter and a NAND gate each, so a rise
+of D takes two gate delays longer to arrive and a fall leaves later. Its setup is therefore 0.19 to 0.36 ns later
+than kodal_dff_1's, and its hold 0.22 to 0.38 ns earlier.
 
 These figures describe a pair that swaps. A pair that falls to null after the CLK fall, as a gate's output does, is
 another event, which they do not cover.

@@ -25,20 +25,20 @@ module kodal_dffs_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.3228, 0.8107);
-        (CLK => Q_N) = (0.3561, 0.8530);
-        $setup(posedge D, negedge CLK, -0.3594);
-        $setup(negedge D, negedge CLK, -0.3438);
-        $hold(negedge CLK, posedge D, 0.7344);
-        $hold(negedge CLK, negedge D, 0.7344);
-        $setup(posedge D_N, negedge CLK, -0.3438);
-        $setup(negedge D_N, negedge CLK, -0.3594);
-        $hold(negedge CLK, posedge D_N, 0.7344);
-        $hold(negedge CLK, negedge D_N, 0.7344);
-        $setup(posedge SET_B, negedge CLK, -0.2500);
-        $setup(negedge SET_B, negedge CLK, -0.3594);
-        $hold(negedge CLK, posedge SET_B, 0.5312);
-        $hold(negedge CLK, negedge SET_B, 0.6875);
+        (CLK => Q) = (0.3199, 0.8234);
+        (CLK => Q_N) = (0.3472, 0.8529);
+        $setup(posedge D, negedge CLK, -0.0625);
+        $setup(negedge D, negedge CLK, -0.0469);
+        $hold(negedge CLK, posedge D, 0.2969);
+        $hold(negedge CLK, negedge D, 0.2969);
+        $setup(posedge D_N, negedge CLK, -0.0469);
+        $setup(negedge D_N, negedge CLK, -0.0625);
+        $hold(negedge CLK, posedge D_N, 0.2969);
+        $hold(negedge CLK, negedge D_N, 0.2969);
+        $setup(posedge SET_B, negedge CLK, -0.2344);
+        $setup(negedge SET_B, negedge CLK, -0.0312);
+        $hold(negedge CLK, posedge SET_B, 0.3906);
+        $hold(negedge CLK, negedge SET_B, 0.2812);
     endspecify
 
 endmodule

@@ -7,7 +7,7 @@ from .. import netlist, template
 from ..pcells import fet_chain
 from ..rules import value
 from ..template import LI1_FLOOR, NDIFF_BOTTOM, PDIFF_BOTTOM
-from .common import ACCESS_HALF, ACCESS_ROW, MARGIN, reserve_access
+from .common import ACCESS_ROW, MARGIN, reserve_access
 from .dff_1 import (HALF_LI1, N_MOST, P_MOST, PITCH, Stage, Tree, column, data_chain, down_to, draw_flip_flop,
                     gap_pad, gate_poly, pin_origin, separation, up_to)
 
@@ -17,8 +17,9 @@ NAME = "kodal_dffs_1"
 # of the cell where kodal_dff_1 draws it, one shift along.
 SHIFT = 12 * template.PIN_PITCH[0]
 
-# Reach of a track's met1 past its last mcon
+# Reach of a track's met1 past its last mcon, and of a via's met1 pad along the track
 TRACK_REACH = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
+VIA_REACH = value("via_size") / 2 + value("met1_via_enclosure_end")
 
 
 def draw(sizes=None):
@@ -54,7 +55,7 @@ def draw_gated_tree(canvas, cell, least):
     gap_pad(canvas, 0, x(3), down=down_to(1))
     canvas.mcon(0, x(3), 1)
     clock_pad = column(MARGIN + SHIFT, 3)
-    lowest = clock_pad + ACCESS_HALF + value("met1_space") + TRACK_REACH
+    lowest = clock_pad + VIA_REACH + value("met1_space") + TRACK_REACH
     step = round((lowest + x(0)) / 2 / 0.005) * 0.005
     canvas.track(0, 0, gating.complement, step)
     canvas.bridge(0, step, 0, 1)
@@ -122,7 +123,7 @@ def draw_gating(canvas, cell):
     gap_pad(canvas, row, b(1), up=up_to(3))
     canvas.mcon(row, b(1), 3)
     canvas.mcon(row, b(4), 3)
-    canvas.strip(row, b(6), 0.28, down_to(1) + 2 * 0.085)
+    canvas.strip(row, b(6), 0.28, up_to(1))
     canvas.mcon(row, b(6), 1)
     canvas.track(row, 3, b(1), b(6))
     canvas.bridge(row, b(6), 1, 3)

@@ -8,13 +8,8 @@ XP1A RA CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP2A RB CLKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP3A RA RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
 XP4A RB RA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
-XMD RA D NS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
-XMDN RB D_N NS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
-XMS NS SET_B RS VNB sky130_fd_pr__nfet_01v8 w=1.200 l=0.150
-XMSET RA SET RS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XMSETD RB VGND RS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XNSET SET SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XPSET SET SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XMD RA DG RS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
+XMDN RB DNG RS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
 XN1A RS CLKB RX VNB sky130_fd_pr__nfet_01v8 w=1.200 l=0.150
 XC1A RX VPWR RX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=2.600
 XN2A RX CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
@@ -41,4 +36,16 @@ XFY SY CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XPYN Q_N TB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.260 l=0.150
 XNYN Q_N TB SYN VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XFYN SYN CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNID DI D VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPID DI D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNGD DG DI DS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNSD DS SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPGD DG DI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
+XPSD DG SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNGN DNI D_N DNS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XNSN DNS SET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPGN DNI D_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XPSN DNI SET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.150
+XNIN DNG DNI VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
+XPIN DNG DNI VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.840 l=0.150
 .ends kodal_dffs_1

@@ -145,6 +145,8 @@ SIZES = {
     "sampling_tree": 0.65,
     "sampling_foot": 1.2,
     "sampling_source_length": 2.6,
+    "gating": 0.42,
+    "gating_drive": 0.84,
 }
 
 
@@ -283,22 +285,36 @@ def dff_1(sizes=None):
 def dffs_1(sizes=None):
     """kodal_dffs_1: kodal_dff_1 with an active-low synchronous set.
 
-    The data devices share the node NS above MS, which SET_B opens. While SET_B is low, MSET discharges RA in place
-    of D, and MSETD mirrors its junctions on RB.
+    Stage 1 keeps kodal_dff_1's tree, and the set acts on the gates of its data devices. MD's gate DG is
+    NAND(!D, SET_B), an inverter and a NAND gate, and MDN's gate DNG is !NAND(D_N, SET_B), a NAND gate and an
+    inverter. While SET_B is low DG is high and DNG low, so stage 1 evaluates to 1 whatever D is. Both paths hold one
+    inverter and one NAND gate, and the stage that drives DG or DNG has the wider pfet, so the two gate nodes draw
+    alike and the rails carry nothing that kodal_dff_1's do not.
     """
     sizes = SIZES | (sizes or {})
-    n, p, w = NFET, PFET, sizes["tree"]
+    n, p, w, drive = NFET, PFET, sizes["gating"], sizes["gating_drive"]
     tree = [
-        Device("MD", n, "RA", "D", "NS", sizes["sampling_tree"]),
-        Device("MDN", n, "RB", "D_N", "NS", sizes["sampling_tree"]),
-        Device("MS", n, "NS", "SET_B", "RS", sizes["sampling_foot"]),
-        Device("MSET", n, "RA", "SET", "RS", w),
-        Device("MSETD", n, "RB", "VGND", "RS", w),
-        Device("NSET", n, "SET", "SET_B", "VGND", sizes["clock_n"]),
-        Device("PSET", p, "SET", "SET_B", "VPWR", sizes["clock_p"]),
+        Device("MD", n, "RA", "DG", "RS", sizes["sampling_tree"]),
+        Device("MDN", n, "RB", "DNG", "RS", sizes["sampling_tree"]),
+    ]
+    gating = [
+        Device("NID", n, "DI", "D", "VGND", w),
+        Device("PID", p, "DI", "D", "VPWR", w),
+        Device("NGD", n, "DG", "DI", "DS", w),
+        Device("NSD", n, "DS", "SET_B", "VGND", w),
+        Device("PGD", p, "DG", "DI", "VPWR", drive),
+        Device("PSD", p, "DG", "SET_B", "VPWR", w),
+        Device("NGN", n, "DNI", "D_N", "DNS", w),
+        Device("NSN", n, "DNS", "SET_B", "VGND", w),
+        Device("PGN", p, "DNI", "D_N", "VPWR", w),
+        Device("PSN", p, "DNI", "SET_B", "VPWR", w),
+        Device("NIN", n, "DNG", "DNI", "VGND", w),
+        Device("PIN", p, "DNG", "DNI", "VPWR", drive),
     ]
     about = "dual-rail flip-flop with synchronous set in dynamic current mode logic"
-    return Cell("kodal_dffs_1", ["D", "D_N", "SET_B"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)
+    cell = Cell("kodal_dffs_1", ["D", "D_N", "SET_B"], ["Q", "Q_N"], flip_flop_stages(sizes, tree, sizes["tree"]), about)
+    cell.devices += gating
+    return cell
 
 
 CELLS = {name: functools.partial(gate_cell, name) for name in gates.GATES} | {"kodal_dff_1": dff_1, "kodal_dffs_1": dffs_1}

@@ -154,3 +154,57 @@ def test_bench_output_stage_matches_the_cell():
     stage = {kind: (model, float(width), float(length)) for kind, model, width, length in found}
     for kind, name in (("N", "NY"), ("P", "PY"), ("F", "FY")):
         assert stage[kind] == (drawn[name].model, drawn[name].width, drawn[name].length)
+
+
+def test_set_leaves_the_sampling_tree_of_kodal_dff_1():
+    def touching(cell):
+        return sorted((device.name, device.drain, device.source, device.width, device.length)
+                      for device in cell.devices if {device.drain, device.source} & {"RA", "RB", "RS"})
+
+    plain, setting = netlist.cell("kodal_dff_1"), netlist.cell("kodal_dffs_1")
+    print("devices on RA, RB and RS:", ", ".join(name for name, *_ in touching(setting)))
+    assert touching(setting) == touching(plain)
+
+
+def test_d_and_d_n_are_gated_alike():
+    cell = netlist.cell("kodal_dffs_1")
+
+    def gates_on(net):
+        return sorted((device.kind, device.width) for device in cell.devices if device.gate == net)
+
+    def drains_on(nets):
+        return sorted((device.kind, device.width) for device in cell.devices for end in (device.drain, device.source) if end in nets)
+
+    print("gates on D:", gates_on("D"), "and on D_N:", gates_on("D_N"))
+    assert gates_on("D") == gates_on("D_N") == [("nfet", netlist.SIZES["gating"]), ("pfet", netlist.SIZES["gating"])]
+    assert gates_on("DI") + gates_on("DG") == gates_on("DNI") + gates_on("DNG")
+    assert drains_on({"DI", "DG"}) == drains_on({"DNI", "DNG"})
+
+
+def resolve(cell, levels):
+    """Static levels of the nets that the given levels drive through conducting devices, switch by switch."""
+    levels = dict(levels)
+    changed = True
+    while changed:
+        changed = False
+        for device in cell.devices:
+            gate = levels.get(device.gate)
+            if gate is None or gate != (device.kind == "nfet"):
+                continue
+            for one, other in ((device.drain, device.source), (device.source, device.drain)):
+                if one in levels and other not in levels:
+                    levels[other] = levels[one]
+                    changed = True
+                elif one in levels and levels[other] != levels[one]:
+                    raise AssertionError(f"{device.name} joins {one} and {other} at different levels")
+    return levels
+
+
+@pytest.mark.parametrize("set_b", [True, False])
+@pytest.mark.parametrize("d, d_n", [(True, False), (False, True), (False, False)])
+def test_stage_1_discharges_the_set_rail(d, d_n, set_b):
+    cell = netlist.cell("kodal_dffs_1")
+    levels = resolve(cell, {"VPWR": True, "VGND": False, "D": d, "D_N": d_n, "SET_B": set_b})
+    open_a, open_b = levels[cell.device("MD").gate], levels[cell.device("MDN").gate]
+    print(f"D={d:d} D_N={d_n:d} SET_B={set_b:d}: MD {'on' if open_a else 'off'}, MDN {'on' if open_b else 'off'}")
+    assert (open_a, open_b) == ((d, d_n) if set_b else (True, False))

@@ -1,158 +1,142 @@
 """kodal_dffs_1 placement and wiring"""
 
+import dataclasses
 import functools
-import math
 
 from .. import netlist, template
-from ..pcells import cut_row, fet_chain
+from ..pcells import fet_chain
 from ..rules import value
-from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, PDIFF_BOTTOM
-from .common import ACCESS_ROW, PIN_HIGH, reserve_access
-from .dff_1 import (COLUMN, HALF_LI1, N_MOST, P_MOST, PAD_LOW, PIN_SHIFT, PITCH, Stage, Tree, column,
-                    down_to, draw_flip_flop, gap_pad, gate_poly, separation, up_to)
+from ..template import LI1_FLOOR, NDIFF_BOTTOM, PDIFF_BOTTOM
+from .common import ACCESS_ROW, MARGIN, reserve_access
+from .dff_1 import (HALF_LI1, N_MOST, P_MOST, PITCH, Stage, Tree, column, data_chain, down_to, draw_flip_flop,
+                    gap_pad, gate_poly, pin_origin, separation, up_to)
 
 NAME = "kodal_dffs_1"
+
+# Room at the left of both rows for the gating of D and D_N. A whole number of the pin grid's pitch keeps the rest
+# of the cell where kodal_dff_1 draws it, one shift along.
+SHIFT = 12 * template.PIN_PITCH[0]
+
+# Reach of a track's met1 past its last mcon, and of a via's met1 pad along the track
+TRACK_REACH = value("mcon_size") / 2 + value("met1_mcon_enclosure_end")
+VIA_REACH = value("via_size") / 2 + value("met1_via_enclosure_end")
 
 
 def draw(sizes=None):
     """The cell drawn at the netlist's sizes, or at sizes changed from them."""
     cell = netlist.cell(NAME, sizes)
-    return draw_flip_flop(cell, draw_set_tree)
+    return draw_flip_flop(cell, draw_gated_tree, SHIFT)
 
 
-def shifted_pins(canvas, row, left_gate, right_gate):
-    """D and D_N pins above the top track, where the router finds room for a via, on li1 that reaches left from
-    their gates.
+@dataclasses.dataclass
+class Gating:
+    """Where DG comes down to track 4 of row 0 and DNG to track 0."""
 
-    D's via lies two points of the kit's grid left of its gate, on li1 that leaves the pad at the pad's own
-    level, and D_N's half a point left of the grid point next to its gate, on a stub above D's pad. That leaves
-    room between the vias for the CLKB crossing and keeps D_N's via clear of RB's jumper. The router takes D_N's
-    via on a half track.
+    gate: float
+    complement: float
+
+
+def draw_gated_tree(canvas, cell, least):
+    """The gating in row 1 left of the delayed precharge, and MD and MDN at kodal_dff_1's place with DG and DNG on
+    their pads.
+
+    DG reaches MD's pad on track 4. DNG reaches MDN's pad on track 1, which holds CLK's pad at the clock buffer, so
+    DNG crosses the clock buffer on track 0 and steps up to track 1 past CLK's crossing.
     """
-    pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
-    grid = offset + math.floor((left_gate - offset) / pitch + 1e-9) * pitch
-    via_x = grid - pitch
-    canvas.li1(row, via_x - HALF_LI1, PAD_LOW, left_gate + HALF_LI1, PIN_HIGH + HALF_LI1)
-    canvas.li1(row, via_x - HALF_LI1, PAD_LOW, via_x + HALF_LI1, ACCESS_ROW + HALF_LI1)
-    canvas.pin("D", row, via_x, ACCESS_ROW)
-    reserve_access(canvas, row, via_x, ACCESS_ROW)
+    gating = draw_gating(canvas, cell)
+    x = data_chain(canvas, cell, pin_origin(least))
 
-    grid = offset + math.floor((right_gate - offset) / pitch + 1e-9) * pitch
-    via_x = grid - pitch / 2
-    canvas.li1(row, right_gate - HALF_LI1, PAD_LOW, right_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
-    canvas.li1(row, via_x - HALF_LI1, ACCESS_ROW - HALF_LI1, right_gate + HALF_LI1, ACCESS_ROW + HALF_LI1)
-    canvas.pin("D_N", row, grid, ACCESS_ROW)
-    reserve_access(canvas, row, via_x, ACCESS_ROW)
+    # DG to MD's pad
+    gap_pad(canvas, 0, x(1), up=up_to(4))
+    canvas.mcon(0, x(1), 4)
+    canvas.track(0, 4, gating.gate, x(1))
 
-
-def rail_jumper(canvas, row, x, track):
-    """Contact column up to track 0, then met2 to the rail's track."""
-    canvas.strip(row, x, 0.28, up_to(0))
-    canvas.mcon(row, x, 0)
-    canvas.jumper(row, x, 0, track)
+    # DNG to MDN's pad, clear of the via of CLK's crossing at its pad
+    gap_pad(canvas, 0, x(3), down=down_to(1))
+    canvas.mcon(0, x(3), 1)
+    clock_pad = column(MARGIN + SHIFT, 3)
+    lowest = clock_pad + VIA_REACH + value("met1_space") + TRACK_REACH
+    step = round((lowest + x(0)) / 2 / 0.005) * 0.005
+    canvas.track(0, 0, gating.complement, step)
+    canvas.bridge(0, step, 0, 1)
+    canvas.track(0, 1, step, x(3))
+    return Tree(x(0), x(4), x(2), x(1), x(3), x(4))
 
 
-def chain(canvas, stage, origin, names):
+def gate_chain(canvas, stage, origin, names):
+    """An inverter and a NAND gate on one n strip and one p strip from origin, each gate on shared poly with its
+    pad in the gap. names lists the n devices, then the p devices, by gate column. Returns the column function."""
     row = stage.row
-    sizes = stage.single(names, N_MOST)
-    drawn = fet_chain(origin, [stage.cell.device(name).length for name in names], sizes, NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    stage.on_pitch(drawn, origin, len(names), "set tree")
-    canvas.add(row, drawn.shapes)
-    for centre, length in drawn.gates:
-        gate_poly(canvas, row, centre, length, drawn.top, PAD_LOW + 0.05)
-    return drawn
+    x = functools.partial(column, origin)
+    for devices, bottom, most, floor in ((names[:3], NDIFF_BOTTOM, N_MOST, LI1_FLOOR), (names[3:], PDIFF_BOTTOM, P_MOST, None)):
+        chain = fet_chain(origin, [stage.cell.device(name).length for name in devices], stage.single(devices, most), bottom, PITCH, floor)
+        stage.on_pitch(chain, origin, 3, "gating")
+        canvas.add(row, chain.shapes)
+    for index, name in zip((1, 3, 5), names[:3]):
+        gate_poly(canvas, row, x(index), stage.cell.device(name).length, NDIFF_BOTTOM, PDIFF_BOTTOM)
+
+    # Supplies of both gates in the shared column, VPWR of the NAND gate at the far end
+    canvas.strip(row, x(2), 0.0, 0.5)
+    canvas.strip(row, x(2), 1.5, template.ROW)
+    canvas.strip(row, x(6), 1.5, template.ROW)
+    return x
 
 
-def draw_set_tree(canvas, cell, least):
-    """Stage 1 tree of kodal_dffs_1 in row 0, left to right.
+def input_pin(canvas, row, x, text):
+    """A pin on a gate pad, above the top track."""
+    gap_pad(canvas, row, x, up=ACCESS_ROW + HALF_LI1)
+    canvas.pin(text, row, x, ACCESS_ROW)
+    reserve_access(canvas, row, x, ACCESS_ROW)
 
-    RA MD NS MDN RB, then RB MSETD RS, MS with its gate along x, RS MSET RA, and the SET inverter.
+
+def draw_gating(canvas, cell):
+    """The gating of D and D_N in row 1, two chains of an inverter and a NAND gate, left to right.
+
+    D side: DI NID VGND NSD DS NGD DG over DI PID VPWR PSD DG PGD VPWR, which gives DG = NAND(!D, SET_B).
+    D_N side: DNG NIN VGND NSN DNS NGN DNI over DNG PIN VPWR PSN DNI PGN VPWR, which gives DNG = !NAND(D_N, SET_B).
+    D and D_N sit on the second pad of their chains and SET_B on the middle pads. DI and DNI run on track 3. DG
+    and DNG come down to row 0 at equal lengths, DG from track 0 at its n drain and DNG from track 4 at the inverter.
     """
-    row = 0
+    row = 1
     stage = Stage(cell, row)
 
-    # Data devices, first gate pad so that both pins land on the kit's grid
-    pitch, offset = template.PIN_PITCH[0], template.PIN_OFFSET[0]
-    grid = offset + math.ceil((least + COLUMN - PIN_SHIFT - offset) / pitch - 1e-9) * pitch
-    x = functools.partial(column, grid + PIN_SHIFT - COLUMN)
-    chain(canvas, stage, x(0), ["MD", "MDN"])
-    for index in (1, 3):
-        gap_pad(canvas, row, x(index))
-    shifted_pins(canvas, row, x(1), x(3))
-    rail_jumper(canvas, row, x(0), 2)
-    rail_jumper(canvas, row, x(4), 4)
-    canvas.strip(row, x(2), 0.28, up_to(1))
-    canvas.mcon(row, x(2), 1)
+    # D side, D on the kit's grid
+    a = gate_chain(canvas, stage, template.PIN_OFFSET[0] + template.PIN_PITCH[0] - column(0, 1), ["NID", "NSD", "NGD", "PID", "PSD", "PGD"])
+    input_pin(canvas, row, a(1), "D")
+    canvas.strip(row, a(0), 0.28, 1.6)
+    canvas.mcon(row, a(0), 3)
+    gap_pad(canvas, row, a(5), up=up_to(3))
+    canvas.mcon(row, a(5), 3)
+    canvas.track(row, 3, a(0), a(5))
 
-    # RB MSETD RS, its gate tied down to VGND
-    left = x(4) + separation()
-    chain(canvas, stage, left, ["MSETD"])
-    gap_pad(canvas, row, left + COLUMN, down=0.0)
-    rail_jumper(canvas, row, left, 4)
-    first_rs = left + PITCH
+    # DG: the NAND gate's p drain on track 4, its n drain on track 0, joined by the crossing to row 0
+    canvas.strip(row, a(4), 1.5, up_to(4))
+    canvas.mcon(row, a(4), 4)
+    canvas.track(row, 4, a(4), a(6))
+    canvas.via(row, a(6), 4)
+    canvas.mcon(row, a(6), 0)
+    canvas.cross(a(6), 4, 0)
 
-    # MS between the two RS contacts, NS on its upper contact row and SET_B on its pad
-    device = cell.device("MS")
-    size = value("licon_size")
-    ms_left = first_rs + size / 2 + value("licon_diff_enclosure_end") + value("diff_space")
-    ms_right = ms_left + device.width
-    lower_y = 0.34
-    gate_bottom = lower_y + size / 2 + value("licon_gate_space")
-    gate_top = gate_bottom + device.length
-    upper_y = gate_top + value("licon_gate_space") + size / 2
-    shapes = canvas.rows[row]
-    shapes.box("diff", ms_left, lower_y - size / 2 - value("licon_diff_enclosure"), ms_right,
-               upper_y + size / 2 + value("licon_diff_enclosure"))
-    reach = value("li_licon_enclosure")
-    rows = {}
-    for y in (lower_y, upper_y):
-        places = cut_row(shapes, "licon", y, ms_left, ms_right, size, value("licon_space"), value("licon_diff_enclosure_end"), vertical=False)
-        rows[y] = places
-        shapes.box("li1", places[0] - size / 2 - reach, y - size / 2, places[-1] + size / 2 + reach, y + size / 2)
-    ns_tab = rows[upper_y][0]
-    canvas.strip(row, ns_tab, upper_y, up_to(1))
-    canvas.mcon(row, ns_tab, 1)
-    canvas.track(row, 1, x(2), ns_tab)
+    # D_N side, mirrored in its roles: the NAND gate on D_N drives the inverter
+    b = gate_chain(canvas, stage, a(6) + separation(), ["NIN", "NSN", "NGN", "PIN", "PSN", "PGN"])
+    input_pin(canvas, row, b(5), "D_N")
+    gap_pad(canvas, row, b(1), up=up_to(3))
+    canvas.mcon(row, b(1), 3)
+    canvas.mcon(row, b(4), 3)
+    canvas.strip(row, b(6), 0.28, up_to(1))
+    canvas.mcon(row, b(6), 1)
+    canvas.track(row, 3, b(1), b(6))
+    canvas.bridge(row, b(6), 1, 3)
 
-    # MS gate runs right past its diffusion and up to a pad in the gap, clear of MS's upper li1
-    ms_pad = rows[upper_y][-1] + size / 2 + reach + value("li_space") + HALF_LI1
-    half = value("poly_width") / 2
-    canvas.poly(row, ms_left - value("poly_endcap"), gate_bottom, ms_pad + half, gate_top)
-    canvas.poly(row, ms_pad - half, gate_bottom, ms_pad + half, GATE_CONTACT_Y)
-    gap_pad(canvas, row, ms_pad, down=down_to(1))
-    canvas.mcon(row, ms_pad, 1)
+    # DNG: the inverter's drains on track 4, down to row 0
+    canvas.strip(row, b(0), 0.28, up_to(4))
+    canvas.mcon(row, b(0), 4)
+    canvas.cross(b(0), 0, 4)
 
-    # RS MSET RA, RS joined under MS and carried to the foot
-    second_rs = ms_pad + HALF_LI1 + value("li_space") + HALF_LI1
-    chain(canvas, stage, second_rs, ["MSET"])
-    shapes.box("li1", first_rs - HALF_LI1, lower_y - size / 2, second_rs + HALF_LI1, lower_y + size / 2)
-    canvas.strip(row, second_rs, 0.28, up_to(0))
-    set_pad = second_rs + COLUMN
-    gap_pad(canvas, row, set_pad)
-    rail_jumper(canvas, row, second_rs + PITCH, 2)
-
-    # SET inverter: SET NSET VGND under SET PSET VPWR, SET_B pad down to track 1
-    start = second_rs + PITCH + separation()
-    y = functools.partial(column, start)
-    n_chain = fet_chain(y(0), [cell.device("NSET").length], stage.single(["NSET"], N_MOST), NDIFF_BOTTOM, PITCH, LI1_FLOOR)
-    p_chain = fet_chain(y(0), [cell.device("PSET").length], stage.single(["PSET"], P_MOST), PDIFF_BOTTOM, PITCH)
-    stage.on_pitch(n_chain, y(0), 1, "SET inverter")
-    stage.on_pitch(p_chain, y(0), 1, "SET inverter")
-    canvas.add(row, n_chain.shapes)
-    canvas.add(row, p_chain.shapes)
-    gate_poly(canvas, row, y(1), n_chain.gates[0][1], NDIFF_BOTTOM, PDIFF_BOTTOM)
-    gap_pad(canvas, row, y(1), down=down_to(1))
-    canvas.mcon(row, y(1), 1)
-    canvas.track(row, 1, ms_pad, y(1))
-    canvas.strip(row, y(0), 0.28, 1.6)
-    canvas.strip(row, y(2), 0.0, 0.5)
-    canvas.strip(row, y(2), 1.5, template.ROW)
-
-    # SET along the pad level to MSET's pad
-    canvas.li1(row, set_pad, GATE_CONTACT_Y - size / 2, y(0), GATE_CONTACT_Y + size / 2)
-
-    # SET_B pin on the kit's grid right of its pad
-    pin_x = offset + math.ceil((y(1) - offset) / pitch - 1e-9) * pitch
-    canvas.li1(row, y(1) - HALF_LI1, 1.19 - HALF_LI1, pin_x + HALF_LI1, 1.19 + HALF_LI1)
-    canvas.pin("SET_B", row, pin_x, 1.19)
-    return Tree(x(0), x(4), second_rs, None, None, y(2))
+    # SET_B on both middle pads, with its pin on the D_N side
+    gap_pad(canvas, row, a(3))
+    canvas.mcon(row, a(3), 2)
+    input_pin(canvas, row, b(3), "SET_B")
+    canvas.mcon(row, b(3), 2)
+    canvas.track(row, 2, a(3), b(3))
+    return Gating(a(6), b(0))

@@ -138,6 +138,9 @@ SIZES = {
     "sense_n": 0.42,
     "sense_foot": 0.42,
     "sense_p": 1.26,
+    "inverter_n": 0.42,
+    "inverter_n_length": 0.6,
+    "inverter_p": 1.26,
     "delayed_precharge": 0.42,
     "delayed_precharge_length": 0.3,
     "sampling_clock_n": 0.65,
@@ -229,10 +232,12 @@ def flip_flop_stages(sizes, tree_one, tree_two_inputs):
 
     Stage 1 (rails RA, RB) evaluates while CLK is low and drives QC and QD, which are low while CLK is high. It must
     latch before the gate that drives D precharges, so its clock inverter, data devices, foot and current source are
-    larger than a gate's. Stage 2
-    (rails TA, TB) evaluates from the CLK rise on QC and QD. Its precharge goes through two series pfets on CLK and
-    CLKD, so that Q and Q_N fall two inverter delays after CLK, as a gate's outputs do, and a flip-flop that drives
-    another one directly keeps its data until the second one's stage 1 has latched.
+    larger than a gate's. QC and QD come through skewed inverters, not sense stages: once stage 1 has latched, a
+    late swap of D pulls the held rail down by some hundreds of mV, which a sense stage would take for a fall.
+    Stage 2 (rails TA, TB) evaluates from the CLK rise on QC and QD and drives Q and Q_N through sense stages. Its
+    precharge goes through two series pfets on CLK and CLKD, so that Q and Q_N fall two inverter delays after CLK,
+    as a gate's outputs do, and a flip-flop that drives another one directly keeps its data until the second one's
+    stage 1 has latched.
     """
     n, p = NFET, PFET
     clock = [
@@ -250,8 +255,10 @@ def flip_flop_stages(sizes, tree_one, tree_two_inputs):
         Device("N1A", n, "RS", "CLKB", "RX", sizes["sampling_foot"]),
         Device("C1A", n, "RX", "VPWR", "RX", sizes["current_source_width"], sizes["sampling_source_length"]),
         Device("N2A", n, "RX", "CLK", "VGND", sizes["reset"]),
-        *sense_stage(sizes, "QC", "RA", "CLK"),
-        *sense_stage(sizes, "QD", "RB", "CLK"),
+        Device("NQC", n, "QC", "RA", "VGND", sizes["inverter_n"], sizes["inverter_n_length"]),
+        Device("PQC", p, "QC", "RA", "VPWR", sizes["inverter_p"]),
+        Device("NQD", n, "QD", "RB", "VGND", sizes["inverter_n"], sizes["inverter_n_length"]),
+        Device("PQD", p, "QD", "RB", "VPWR", sizes["inverter_p"]),
     ]
     two = [
         Device("P1", p, "HA", "CLK", "VPWR", sizes["delayed_precharge"], sizes["delayed_precharge_length"]),

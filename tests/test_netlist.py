@@ -120,10 +120,12 @@ def test_output_stages_follow_the_gate(name, rails):
 
 
 @pytest.mark.parametrize("name", ["kodal_dff_1", "kodal_dffs_1"])
-def test_flip_flop_stages_have_their_own_feet(name):
+def test_flip_flop_senses_stage_2_and_inverts_stage_1(name):
     cell = netlist.cell(name)
-    assert [cell.device(f"F{output}").gate for output in ("QC", "QD", "Y", "YN")] == ["CLK", "CLK", "CLKB", "CLKB"]
-    assert [cell.device(f"N{output}").gate for output in ("QC", "QD", "Y", "YN")] == ["RA", "RB", "TA", "TB"]
+    assert [cell.device(f"F{output}").gate for output in ("Y", "YN")] == ["CLKB", "CLKB"]
+    assert [cell.device(f"N{output}").gate for output in ("Y", "YN")] == ["TA", "TB"]
+    assert [(cell.device(f"N{output}").source, cell.device(f"P{output}").model) for output in ("QC", "QD")] == [("VGND", netlist.PFET)] * 2
+    assert not any(device.name in ("FQC", "FQD") for device in cell.devices)
 
 
 @pytest.mark.parametrize("name", list(gates.GATES))

@@ -63,30 +63,28 @@ def draw(sizes=None):
 def draw_flip_flop(cell, data_tree, shift=0.0):
     """Stage 1 with the clock buffer in row 0, stage 2 in row 1; data_tree draws stage 1's tree.
 
-    Row 0's track 1 belongs to the tree, so CLK reaches the clock buffer, the reset nfet and the sense feet of
-    stage 1 from row 1. shift moves both rows right by whole sites and leaves that room at the left of both rows to
-    data_tree.
+    Row 0's track 1 belongs to the tree, so CLK reaches the clock buffer and the reset nfet of stage 1 from row 1.
+    shift moves both rows right by whole sites and leaves that room at the left of both rows to data_tree.
     """
     canvas = Canvas(cell.name)
-    one = Stage(cell, 0, n2="N2A", c1="C1A", n1="N1A", left_n="NQC", left_p="PQC", left_foot="FQC",
-                right_n="NQD", right_p="PQD", right_foot="FQD",
+    one = Stage(cell, 0, n2="N2A", c1="C1A", n1="N1A", left_n="NQC", left_p="PQC", right_n="NQD", right_p="PQD",
                 precharge_a="P1A", precharge_b="P2A", latch_a="P3A", latch_b="P4A")
     two = Stage(cell, 1, n2="N2", c1="C1", n1="N1", left_n="NY", left_p="PY", left_foot="FY",
                 right_n="NYN", right_p="PYN", right_foot="FYN", latch_a="P3", latch_b="P4")
 
-    # Row 0: clock buffer, data tree, current source with the latch above, foot, sense stages on QC and QD
+    # Row 0: clock buffer, data tree, current source with the latch above, foot, inverters on QC and QD
     clock = draw_clock(canvas, cell, MARGIN + shift)
     tree = data_tree(canvas, cell, clock(4) + separation())
     source = draw_source(canvas, one, tree.right + separation(), gate_track=1, rail_track=0)
     clock_gates = draw_first_latch(canvas, one, source)
     foot = draw_foot(canvas, one, source.contacts[-1], gate_track=3)
-    outputs = draw_outputs(canvas, one, foot.right + separation(), tracks=(2, 4), outer=False)
+    outputs = draw_inverters(canvas, one, foot.right + separation(), tracks=(2, 4), outer=False)
     canvas.track(0, 3, clock(4), foot.pad)
     canvas.track(0, 2, tree.rail_a, outputs.left_pad)
     canvas.track(0, 4, tree.rail_b, outputs.right_pad)
     for x in clock_gates:
         canvas.mcon(0, x, 3)
-    stack = run_to_foot(canvas, 0, tree.foot_node, foot)
+    run_to_foot(canvas, 0, tree.foot_node, foot)
 
     # Row 1: delayed precharge, current source with the latch above, foot, tree on QC and QD, sense stages
     precharge = draw_precharge(canvas, cell, MARGIN + shift)
@@ -115,7 +113,7 @@ def draw_flip_flop(cell, data_tree, shift=0.0):
     canvas.track(1, 2, min(clk_x, precharge.clock[0]), max(foot_two.pad, reset_x))
     clkb_x = canvas.free_crossing("CLKB", 3, 0, precharge.right, source_two.gate - clearance, source_two.gate - clearance)
     canvas.track(1, 0, clkb_x, source_two.gate)
-    feet_clocks(canvas, foot, stack, source, second, outputs, outputs_two, clearance)
+    feet_clock(canvas, foot, second, outputs_two, clearance)
     cross_outputs(canvas, outputs, second, max(second.gate_a, source.contacts[-1] + clearance))
 
     canvas.fit()
@@ -125,24 +123,9 @@ def draw_flip_flop(cell, data_tree, shift=0.0):
     return canvas
 
 
-def feet_clocks(canvas, foot, stack, source, tree, outputs, outputs_two, clearance):
-    """CLK to stage 1's sense feet in row 0 and CLKB to stage 2's in row 1.
-
-    Row 0's tracks 0 and 1 stop at the foot's via stack, so CLK leaves track 1 before it and runs in met2 at
-    track 2's height to the feet, over the via stack and under the CLKB crossing. CLKB leaves track 3 of row 0
-    on a crossing to track 1 of row 1, which is free beyond the second tree's tail.
-    """
-    # Take CLK from track 1 over the foot to the stage 1 feet, and back down to track 1 there
-    reach = value("via_size") / 2 + value("met1_via_enclosure_end")
-    start = stack - 2 * reach - value("met1_space")
-    canvas.track(0, 1, source.gate, start)
-    half = value("met2_width") / 2
-    for x in (start, outputs.foot_pad):
-        canvas.via(0, x, 1)
-        canvas.met2(0, x, TRACKS[1], TRACKS[2])
-    canvas.rows[0].box("met2", start - half, TRACKS[2] - half, outputs.foot_pad + half, TRACKS[2] + half)
-
-    # Bring CLKB down to track 1 at the stage 2 feet
+def feet_clock(canvas, foot, tree, outputs_two, clearance):
+    """CLKB to stage 2's sense feet in row 1, on a crossing from track 3 of row 0 to track 1 of row 1, which is free
+    beyond the second tree's tail."""
     pad = outputs_two.foot_pad
     x = canvas.free_crossing("feet CLKB", 3, 1, tree.foot_node + clearance, outputs_two.right_drain, pad)
     canvas.track(1, 1, min(x, pad), max(x, pad))
@@ -388,7 +371,7 @@ def sense_sizes(stage):
 
 
 def draw_outputs(canvas, stage, origin, tracks, outer):
-    """Sense stages: each output's pfet fingers over its nfet and foot in series, the two stages mirror images
+    """Sense stages of stage 2: each output's pfet fingers over its nfet and foot in series, the two stages mirror images
     about one VGND contact, so that the n chain reads OUT N S F VGND F S N OUT.
 
     Each rail pad reaches up to its rail's track, on the inner fingers or on the outer ones. The feet share one
@@ -476,6 +459,59 @@ def draw_outputs(canvas, stage, origin, tracks, outer):
         for x in (chain.contacts[0], chain.contacts[2]):
             canvas.strip(row, x, 1.5, template.ROW)
     return Outputs(pads[0], pads[1], left_drain, right_drain, ground)
+
+
+def draw_inverters(canvas, stage, origin, tracks, outer):
+    """Output inverters: left n under left p, right n under right p, each p two fingers.
+
+    Each pad reaches up to its rail's track, on the inner fingers or on the outer ones.
+    """
+    row = stage.row
+    finger = stage.two_fingers("left_p", P_MOST)
+    if abs(stage.two_fingers("right_p", P_MOST) - finger) > 1e-9:
+        raise LayoutError(f"{stage.cell.name}: {stage.device('left_p').name} and {stage.device('right_p').name} differ in size, and the cell draws them alike")
+    sizes = stage.single(["left_n", "right_n"], N_MOST)
+    lengths = [stage.device("left_n").length, stage.device("right_n").length]
+
+    # The right p drain sits over the right n drain and the left over the left, as far apart as the longer gate needs
+    left_chain = fet_chain(origin, [stage.device("left_p").length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    gap = value("licon_size") + 2 * value("licon_diff_enclosure_end") + value("diff_space")
+    contact_gate = value("licon_gate_space") + value("licon_size") / 2
+    shift = max(left_chain.contacts[-1] - origin + gap, 2 * (max(lengths) + 2 * contact_gate), PITCH * 2)
+    right_chain = fet_chain(origin + shift, [stage.device("right_p").length] * 2, finger, PDIFF_BOTTOM, PITCH)
+    nfets = fet_chain(left_chain.contacts[1], lengths, sizes, NDIFF_BOTTOM, shift / 2, LI1_FLOOR)
+    if abs(nfets.contacts[2] - right_chain.contacts[1]) > 1e-6:
+        raise LayoutError(f"{stage.cell.name}: the right output drain at {nfets.contacts[2]:g} misses the p drain at {right_chain.contacts[1]:g}")
+    pfets = (left_chain, right_chain)
+    canvas.add(row, nfets.shapes)
+    for chain in pfets:
+        canvas.add(row, chain.shapes)
+
+    # Shared gate poly and pads
+    pad_bottom = GATE_CONTACT_Y - 0.165
+    pad_top = GATE_CONTACT_Y + 0.165
+    pads = []
+    for (centre, length), chain, pad, track in zip(nfets.gates, pfets, (0, 1) if outer else (1, 0), tracks):
+        gate_poly(canvas, row, centre, length, nfets.top, pad_top)
+        for finger_x, finger_length in chain.gates:
+            gate_poly(canvas, row, finger_x, finger_length, pad_bottom, PDIFF_BOTTOM)
+        left = min(centre - length / 2, chain.gates[0][0] - chain.gates[0][1] / 2)
+        right = max(centre + length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
+        canvas.poly(row, left, pad_bottom, right, pad_top)
+        pad_x = chain.gates[pad][0]
+        gap_pad(canvas, row, pad_x, up=max(PAD_HIGH, up_to(track)))
+        canvas.mcon(row, pad_x, track)
+        pads.append(pad_x)
+
+    # Drains join n to p; supplies go to the rails
+    left_drain, vgnd_x, right_drain = nfets.contacts
+    for x in (left_drain, right_drain):
+        canvas.strip(row, x, 0.28, right_chain.top - 0.05)
+    canvas.strip(row, vgnd_x, 0.0, 0.5)
+    for chain in pfets:
+        for x in (chain.contacts[0], chain.contacts[2]):
+            canvas.strip(row, x, 1.5, template.ROW)
+    return Outputs(pads[0], pads[1], left_drain, right_drain, None)
 
 
 # Reach of the li1 tab at the top of each output drain, toward the other output, that gives the router's via room

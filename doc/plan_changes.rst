@@ -80,6 +80,54 @@ earlier at ss, and in mismatch sample 24 of the handoff bench the first flip-flo
 the second one latched it 569 ps after it had collapsed. At 0.55 um the least margin of the 90 samples is 80.7 ps in
 the CI run of commit 2ce3d96 (doc/handoff.rst).
 
+Sense stages
+~~~~~~~~~~~~
+
+The plan drives each output of a gate from an inverter on its rail. Each output now comes from a clocked sense
+stage instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+     - Purpose
+   * - PY
+     - Y
+     - the rail of Y
+     - VPWR
+     - pull-up, ``sky130_fd_pr__pfet_01v8``, two fingers of 0.63 um
+   * - NY
+     - Y
+     - the rail of Y
+     - SY
+     - pull-down while the rail is high
+   * - FY
+     - SY
+     - CLKB
+     - VGND
+     - foot, which opens the pull-down only in precharge
+
+Y_N has the same three devices, PYN, NYN and FYN. While the gate evaluates, the foot is off, so nothing fights the
+pfet, and the output rises as soon as the rail has fallen by about the pfet's threshold. The inverter's nfet stayed
+on through the whole evaluation, because the discharged rail ends above the nfet's threshold, and the high-threshold
+pfet had to overcome it. At ss that left the rail to fall to 0.78 V, near the end of its swing, before the output
+rose. The pull-up is a standard-threshold pfet, whose threshold is about 0.2 V lower than the high-threshold pfet's.
+The rail nfet and the foot stand in series without a contact between them, and the foot's pad sits over VGND.
+
+The output that stays low is held only by its own charge while the gate evaluates, as a domino node is. A keeper
+from the other output would have needed a wire across the cell, since the two stages lie at its two ends, and the
+variants with keepers were no faster. In the flip-flop driven path of doc/balance.rst the low output of
+kodal_nand2_1, which a flip-flop's stage 1 disturbs when it precharges, rose to at most 0.165 V at ff (8.5% of the
+supply), and that of kodal_aoi21_1 to 0.034 V.
+
+The plan's template puts every pfet under hvtp. The sense stages' pfets lie in notches of hvtp instead, which keep
+hvtp's spacing to their gates and leave hvtp at both sides of the cell at the kit's heights, so that kodal cells
+still abut the kit's cells and each other in any orientation. CLKB reaches both feet on met2 along the top of row 1,
+as far from the cell's top as the foot run of TS is from its bottom. The cells keep their widths.
+
 Gate family
 -----------
 
@@ -152,6 +200,12 @@ The sampling stage (stage 1) is larger than a gate's: a clock inverter of 0.65 a
 0.65 um, a foot of 1.2 um and a current source 2.6 um long. On the extracted cell the smaller stage latched too
 late for a gate's output at ff.
 
+Q and Q_N come from sense stages, as a gate's outputs do, with their feet on CLKB. QC and QD keep skewed inverters
+(nfet 0.42 um wide and 0.6 um long, high-threshold pfet of 1.26 um). With sense stages there too, a swap of D late in
+the low phase, after stage 1 had latched, pulled the held rail of kodal_dffs_1 down to 0.84 V at ff, QC rose beside
+QD, and the characteriser found no hold for D within 3 ns. The inverter switches only near the end of the rail's
+swing and ignores that dip, and in the flip-flop driven path the two choices gave the same speed at ss.
+
 The plan puts the set devices of kodal_dffs_1 on a rail of stage 1 and mirrors them with dummies on the other. The
 set now acts on the gates of the data devices instead. MD's gate is NAND(!D, SET_B) and MDN's is
 !NAND(D_N, SET_B), each made of one inverter and one NAND gate, so that SET_B low turns MD on and MDN off whatever
@@ -190,6 +244,14 @@ doc/characterisation.rst gives the figures.
 Balance study
 -------------
 
+The swing margin's switching level is found by trials on a copy of the sense stage, not by a DC sweep. The sense
+stage's pull-down is open while it evaluates, so its DC curve compares leakage only and gives 0.9 VDD up to a rail
+near VDD. Each trial holds the copy's rail at VDD with the foot closed, drops it to a level as the foot opens, and
+reads the output as late in the phase as the bench reads the discharged rail. On a plain inverter the trials and a
+DC sweep agree within 0.1 mV (``tests/test_balance.py``). For a stage that settles slowly, such as the old output
+inverter at ss, the trials give a level up to 28 mV lower than the DC sweep, because the output must also reach
+0.9 VDD within the phase.
+
 The plan's single deck with every cell in one transient is split into one deck for each cell, which the command
 ``python3 -m kodal.balance run`` runs side by side under ``signoff``, since the figures of all cells must come from
 one bench named ``balance``. The energy of a cycle comes from charge integrators in the deck, read with ``meas ...
@@ -211,6 +273,11 @@ The plan names two hazards of the unchanged sky130hd platform for the routed flo
   clock through every kodal cell and clock tree synthesis takes data nets for clock nets.
 * The spare instances that show every row cell are one pipeline: every flip-flop kind launches and captures, and
   every gate sits between them, each output driving a kodal input or a port as the plan asks.
+* Antennas are repaired by a hook after global routing (``flow/block/antennas.tcl``), which gives every kodal input
+  on a violating net and on its complement a diode of its own. The platform's repair cannot add a diode to the
+  kept kodal nets, and it stopped the flow (ODB-0373) once the sense stages and kodal_dffs_1's gating moved the
+  cells' pins and the router took a launch pair over met4. A diode on one rail alone would load it more than its
+  complement, so the block's data net check accepts kit diodes only where both rails carry as many.
 
 The cells changed so that the router reaches every pin. Each input pin rises above row 0's top track, which is
 kept free at the pin's via, so TA and TB of the gates run on tracks 2 and 0 where they ran on 2 and 4. The rails'

@@ -23,27 +23,27 @@ module kodal_aoi21_1 (
     assign Y_N = CLK & (B1 | (A1 & A2 & B1_N));
 
     specify
-        (CLK => Y) = (1.0405, 0.7170);
-        (A1 => Y) = 0.8270;
-        (A1_N => Y) = 0.6477;
-        (A2_N => Y) = 0.7416;
-        (B1_N => Y) = 0.6545;
-        (CLK => Y_N) = (1.0084, 1.0266);
-        (A1 => Y_N) = 0.7852;
-        (A2 => Y_N) = 0.7002;
-        (B1 => Y_N) = 0.3703;
-        (B1_N => Y_N) = 0.6399;
-        $hold(negedge CLK, posedge A1, 0.2031);
-        $hold(negedge CLK, negedge A1, 0.3594);
-        $hold(negedge CLK, posedge A1_N, 0.3594);
-        $hold(negedge CLK, negedge A1_N, 0.2031);
-        $hold(negedge CLK, posedge A2, 0.3281);
-        $hold(negedge CLK, negedge A2, 0.3281);
-        $hold(negedge CLK, posedge A2_N, 0.3281);
-        $hold(negedge CLK, negedge A2_N, 0.3281);
+        (CLK => Y) = (0.8173, 0.7375);
+        (A1 => Y) = 0.5430;
+        (A1_N => Y) = 0.3675;
+        (A2_N => Y) = 0.4610;
+        (B1_N => Y) = 0.4660;
+        (CLK => Y_N) = (0.7958, 1.0555);
+        (A1 => Y_N) = 0.5152;
+        (A2 => Y_N) = 0.4325;
+        (B1 => Y_N) = 0.2212;
+        (B1_N => Y_N) = 0.4556;
+        $hold(negedge CLK, posedge A1, 0.3594);
+        $hold(negedge CLK, negedge A1, 0.4844);
+        $hold(negedge CLK, posedge A1_N, 0.4844);
+        $hold(negedge CLK, negedge A1_N, 0.3594);
+        $hold(negedge CLK, posedge A2, 0.4531);
+        $hold(negedge CLK, negedge A2, 0.4531);
+        $hold(negedge CLK, posedge A2_N, 0.4531);
+        $hold(negedge CLK, negedge A2_N, 0.4531);
         $hold(negedge CLK, posedge B1, -1.5000);
-        $hold(negedge CLK, negedge B1, 0.5625);
-        $hold(negedge CLK, posedge B1_N, 0.5625);
+        $hold(negedge CLK, negedge B1, 0.6719);
+        $hold(negedge CLK, posedge B1_N, 0.6719);
         $hold(negedge CLK, negedge B1_N, -1.5000);
     endspecify
 

@@ -24,16 +24,16 @@ module kodal_dff_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.3196, 0.8216);
-        (CLK => Q_N) = (0.3473, 0.8510);
-        $setup(posedge D, negedge CLK, -0.3125);
-        $setup(negedge D, negedge CLK, -0.2969);
-        $hold(negedge CLK, posedge D, 0.5938);
-        $hold(negedge CLK, negedge D, 0.5781);
-        $setup(posedge D_N, negedge CLK, -0.2969);
-        $setup(negedge D_N, negedge CLK, -0.3125);
-        $hold(negedge CLK, posedge D_N, 0.5781);
-        $hold(negedge CLK, negedge D_N, 0.5938);
+        (CLK => Q) = (0.2251, 0.7988);
+        (CLK => Q_N) = (0.2416, 0.8331);
+        $setup(posedge D, negedge CLK, -0.3438);
+        $setup(negedge D, negedge CLK, -0.3438);
+        $hold(negedge CLK, posedge D, 0.6250);
+        $hold(negedge CLK, negedge D, 0.6250);
+        $setup(posedge D_N, negedge CLK, -0.3438);
+        $setup(negedge D_N, negedge CLK, -0.3438);
+        $hold(negedge CLK, posedge D_N, 0.6250);
+        $hold(negedge CLK, negedge D_N, 0.6250);
     endspecify
 
 endmodule

@@ -25,20 +25,20 @@ module kodal_dffs_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.3199, 0.8234);
-        (CLK => Q_N) = (0.3472, 0.8529);
-        $setup(posedge D, negedge CLK, -0.0625);
-        $setup(negedge D, negedge CLK, -0.0469);
-        $hold(negedge CLK, posedge D, 0.2969);
-        $hold(negedge CLK, negedge D, 0.2969);
-        $setup(posedge D_N, negedge CLK, -0.0469);
-        $setup(negedge D_N, negedge CLK, -0.0625);
-        $hold(negedge CLK, posedge D_N, 0.2969);
-        $hold(negedge CLK, negedge D_N, 0.2969);
-        $setup(posedge SET_B, negedge CLK, -0.2344);
-        $setup(negedge SET_B, negedge CLK, -0.0312);
-        $hold(negedge CLK, posedge SET_B, 0.3906);
-        $hold(negedge CLK, negedge SET_B, 0.2812);
+        (CLK => Q) = (0.2253, 0.8010);
+        (CLK => Q_N) = (0.2415, 0.8352);
+        $setup(posedge D, negedge CLK, -0.0938);
+        $setup(negedge D, negedge CLK, -0.0781);
+        $hold(negedge CLK, posedge D, 0.3281);
+        $hold(negedge CLK, negedge D, 0.3281);
+        $setup(posedge D_N, negedge CLK, -0.0781);
+        $setup(negedge D_N, negedge CLK, -0.0938);
+        $hold(negedge CLK, posedge D_N, 0.3281);
+        $hold(negedge CLK, negedge D_N, 0.3281);
+        $setup(posedge SET_B, negedge CLK, -0.2656);
+        $setup(negedge SET_B, negedge CLK, -0.0625);
+        $hold(negedge CLK, posedge SET_B, 0.4375);
+        $hold(negedge CLK, negedge SET_B, 0.3125);
     endspecify
 
 endmodule

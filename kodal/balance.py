@@ -151,15 +151,26 @@ def input_waves(plan):
     return waves
 
 
-def output_stage(name):
-    """(pfet, nfet, foot) of the sense stage that drives the cell's first output, as the cell draws it."""
+def output_stage(name, output=None):
+    """(pfet, nfet, foot) of the stage that drives an output of the cell, the first unless told otherwise, as the
+    cell draws it. foot is None where the nfet pulls the output straight to VGND, as an inverter's does."""
     cell = netlist.cell(name)
-    output = cell.outputs[0]
+    output = output or cell.outputs[0]
     found = {device.kind: device for device in cell.devices if device.drain == output}
-    foot = [device for device in cell.devices if "nfet" in found and device.drain == found["nfet"].source]
-    if set(found) != {"nfet", "pfet"} or len(foot) != 1:
-        raise BalanceError(f"{name}: {output} is not driven by one pfet and one nfet over a foot")
+    if set(found) != {"nfet", "pfet"}:
+        raise BalanceError(f"{name}: {output} is not driven by one pfet and one nfet")
+    if found["nfet"].source == "VGND":
+        return found["pfet"], found["nfet"], None
+    foot = [device for device in cell.devices if device.drain == found["nfet"].source]
+    if len(foot) != 1:
+        raise BalanceError(f"{name}: the nfet that drives {output} reaches VGND through no single foot")
     return found["pfet"], found["nfet"], foot[0]
+
+
+def bench_stages(cell):
+    """The output whose stage each discharged rail of a cycle drives, in the order of discharged_rails: a gate's
+    first output, and a flip-flop's Q for stage 2 and QC for stage 1."""
+    return [cell.outputs[0], "QC"] if is_flip_flop(cell) else [cell.outputs[0]]
 
 
 def find(name, node, time):
@@ -199,41 +210,65 @@ def cell_lines(name):
             measures.append(find(f"{prefix}_evaluation{number}_{end}", runs.charge_node(supply), time))
         for place, (rail, time) in enumerate(discharged_rails(cell, plan, at)):
             measures.append(f"meas tran {prefix}_rail{number}_{place} find v(x{prefix}.{rail}) at={time:.6g}n")
-            rails.append(f"{prefix}_rail{number}_{place}")
-    measures += ["* Highest discharged rail, and the swing margin", f"let {prefix}_highest_rail = {rails[0]}"]
-    for rail in rails[1:]:
-        measures += [f"if {rail} > {prefix}_highest_rail", f"  let {prefix}_highest_rail = {rail}", "end"]
-    measures += [f"let {prefix}_swing_margin_mv = 1000 * ($stage_switch - {prefix}_highest_rail)",
-                 f"print {prefix}_highest_rail", f"print {prefix}_swing_margin_mv"]
-    return lines, measures, plan.stop
+            rails.append((f"{prefix}_rail{number}_{place}", place))
+    return lines, measures + margin_lines(prefix, rails), plan.stop
 
 
-def stage_lines(name):
-    """A copy of the sense stage as drawn, with its input rail and foot clock from sources that the trials set."""
-    pfet, nfet, foot = output_stage(name)
-    return [f"XSTAGE_P stage_out stage_in stage_supply stage_supply {pfet.model} w={pfet.width:g} l={pfet.length:g}",
-            f"XSTAGE_N stage_out stage_in stage_node vgnd {nfet.model} w={nfet.width:g} l={nfet.length:g}",
-            f"XSTAGE_F stage_node stage_clock vgnd vgnd {foot.model} w={foot.width:g} l={foot.length:g}",
-            f"CSTAGE stage_out 0 {LOAD_FF:g}f", "VSTAGE_SUPPLY stage_supply 0 {vdd}",
-            f"VSTAGE stage_in 0 PULSE({{vdd}} {{vdd}} {STAGE_START:g}n {CLOCK_EDGE:g}n {CLOCK_EDGE:g}n {PERIOD:g}n {2 * PERIOD:g}n)",
-            f"VSTAGE_CLOCK stage_clock 0 PULSE({{vdd}} 0 {STAGE_START:g}n {CLOCK_EDGE:g}n {CLOCK_EDGE:g}n {PERIOD:g}n {2 * PERIOD:g}n)"]
+def margin_lines(prefix, rails):
+    """Control lines that print the highest of the rails and the swing margin, the least over the rails of the
+    level at which each rail's own stage switches less the rail. rails holds (measure, place in discharged_rails)."""
+    first, place = rails[0]
+    lines = ["* Highest discharged rail, and the swing margin", f"let {prefix}_highest_rail = {first}",
+             f"let {prefix}_least_margin = $stage{stage_tag(place)}_switch - {first}"]
+    for rail, place in rails[1:]:
+        lines += [f"if {rail} > {prefix}_highest_rail", f"  let {prefix}_highest_rail = {rail}", "end",
+                  f"if $stage{stage_tag(place)}_switch - {rail} < {prefix}_least_margin",
+                  f"  let {prefix}_least_margin = $stage{stage_tag(place)}_switch - {rail}", "end"]
+    return lines + [f"let {prefix}_swing_margin_mv = 1000 * {prefix}_least_margin", f"print {prefix}_highest_rail",
+                    f"print {prefix}_swing_margin_mv"]
 
 
-def stage_search():
-    """Control lines that bisect for the highest held rail level at which the stage's output reaches 0.9 VDD by
-    the time the bench reads the discharged rail, and set stage_switch to it."""
+def stage_tag(place):
+    """The tag of the stage copy for the rail at a place of discharged_rails: none for the first, then 1."""
+    return "" if place == 0 else str(place)
+
+
+def stage_lines(name, output=None, tag=""):
+    """A copy of a stage as drawn, with its input rail and foot clock from sources that the trials set. An
+    inverter's nfet goes straight to VGND."""
+    pfet, nfet, foot = output_stage(name, output)
+    stage = f"stage{tag}"
+    lines = [f"X{stage.upper()}_P {stage}_out {stage}_in {stage}_supply {stage}_supply {pfet.model} w={pfet.width:g} l={pfet.length:g}"]
+    if foot is None:
+        lines.append(f"X{stage.upper()}_N {stage}_out {stage}_in vgnd vgnd {nfet.model} w={nfet.width:g} l={nfet.length:g}")
+    else:
+        lines += [f"X{stage.upper()}_N {stage}_out {stage}_in {stage}_node vgnd {nfet.model} w={nfet.width:g} l={nfet.length:g}",
+                  f"X{stage.upper()}_F {stage}_node {stage}_clock vgnd vgnd {foot.model} w={foot.width:g} l={foot.length:g}"]
+    pulse = f"{STAGE_START:g}n {CLOCK_EDGE:g}n {CLOCK_EDGE:g}n {PERIOD:g}n {2 * PERIOD:g}n"
+    lines += [f"C{stage.upper()} {stage}_out 0 {LOAD_FF:g}f", f"V{stage.upper()}_SUPPLY {stage}_supply 0 {{vdd}}",
+              f"V{stage.upper()} {stage}_in 0 PULSE({{vdd}} {{vdd}} {pulse})"]
+    if foot is not None:
+        lines.append(f"V{stage.upper()}_CLOCK {stage}_clock 0 PULSE({{vdd}} 0 {pulse})")
+    return lines
+
+
+def stage_search(tag=""):
+    """Control lines that bisect for the highest held rail level at which a stage copy's output reaches 0.9 VDD by
+    the time the bench reads the discharged rail, and set stage_switch, or stageTAG_switch, to it."""
     sample = STAGE_START + PERIOD / 2 - SETTLED
     pulse = f"{STAGE_START:g}n {CLOCK_EDGE:g}n {CLOCK_EDGE:g}n {PERIOD:g}n {2 * PERIOD:g}n"
-    return ["op", "let stage_top = v(stage_supply)", 'set stage_vdd = "$&stage_top"', "destroy all",
-            "let stage_low = 0", "let stage_high = $stage_vdd", "let stage_step = 0",
-            f"while stage_step < {STAGE_STEPS}",
-            "  let stage_try = (stage_low + stage_high) / 2",
-            f"  alter @vstage[pulse] = [ $stage_vdd $&stage_try {pulse} ]",
+    stage = f"stage{tag}"
+    return ["op", f"let {stage}_top = v({stage}_supply)", f'set {stage}_vdd = "$&{stage}_top"', "destroy all",
+            f"let {stage}_low = 0", f"let {stage}_high = ${stage}_vdd", f"let {stage}_step = 0",
+            f"while {stage}_step < {STAGE_STEPS}",
+            f"  let {stage}_try = ({stage}_low + {stage}_high) / 2",
+            f"  alter @v{stage}[pulse] = [ ${stage}_vdd $&{stage}_try {pulse} ]",
             f"  tran {STAGE_STEP_PS:g}p {sample + 0.05:.6g}n",
-            f"  meas tran stage_level find v(stage_out) at={sample:.6g}n",
-            "  if stage_level >= 0.9 * $stage_vdd", "    let stage_low = stage_try", "  else", "    let stage_high = stage_try", "  end",
-            "  destroy all", "  let stage_step = stage_step + 1", "end",
-            'set stage_switch = "$&stage_low"']
+            f"  meas tran {stage}_level find v({stage}_out) at={sample:.6g}n",
+            f"  if {stage}_level >= 0.9 * ${stage}_vdd", f"    let {stage}_low = {stage}_try", "  else",
+            f"    let {stage}_high = {stage}_try", "  end",
+            "  destroy all", f"  let {stage}_step = {stage}_step + 1", "end",
+            f'set {stage}_switch = "$&{stage}_low"']
 
 
 def deck(name):
@@ -246,14 +281,17 @@ def deck(name):
     lines += [f"* The cell on its supply, with return-to-zero inputs through all {len(plan.transitions)} transitions between two",
               f"* vectors, and {LOAD_FF:g} fF on each output rail"]
     lines += own + [""]
-    lines += ["* Sense stage as drawn, for the level at which it switches"] + stage_lines(name) + [""]
+    cell = netlist.cell(name)
+    outputs = bench_stages(cell)
+    lines += ["* Output stages as drawn, for the level at which each switches"]
+    lines += [line for place, output in enumerate(outputs) for line in stage_lines(name, output, stage_tag(place))] + [""]
     lines += [f"* Hold the step to {MAX_STEP_PS:g} ps. At 100 ps NED came out 0.002 low, while at 10 ps every cycle's energy lay",
               "* within 0.02 fJ of a 2 ps run.",
               f".tran 1p {stop:g}n 0 {MAX_STEP_PS:g}p", ".control", ""]
-    lines += ["* Highest rail level at which the sense stage still gives 0.9 VDD. Its pull-down is open while it",
-              "* evaluates, so a DC sweep would only compare leakage: each trial holds the rail at VDD with the foot",
+    lines += ["* Highest rail level at which each output stage still gives 0.9 VDD. A sense stage's pull-down is open while",
+              "* it evaluates, so a DC sweep would only compare leakage: each trial holds the rail at VDD with the foot",
               "* closed, drops it to the level as the foot opens, and reads the output as late as the bench reads the rail."]
-    lines += stage_search() + [""]
+    lines += [line for place in range(len(outputs)) for line in stage_search(stage_tag(place))] + [""]
     lines += ["* Keep the supply current for the second integration", "set filetype=ascii", "run",
               f"write {RAW_FILE} i({plan.supply.lower()})", ""]
     lines += measures + [".endc", ".end", ""]

@@ -660,3 +660,37 @@ def test_trials_place_the_footed_stage_a_threshold_under_the_supply(tmp_path):
     trial = float(re.search(r"^stage_switch = (\S+)", log, re.M)[1])
     print(f"footed stage at tt: switches below {trial * 1000:.1f} mV")
     assert 0.5 < 1.8 - trial < 1.0
+
+
+# Swing margin of a flip-flop's two stages
+
+def test_flip_flop_bench_copies_each_stage_that_its_rails_drive():
+    deck = balance.deck("kodal_dff_1")
+    cell = netlist.cell("kodal_dff_1")
+    found = {name: (model, float(width), float(length)) for name, model, width, length in
+             re.findall(r"(?m)^(XSTAGE1?_[PNF]) \S+ \S+ \S+ \S+ (\S+) w=([\d.]+) l=([\d.]+)", deck)}
+    drawn = {"XSTAGE_P": "PY", "XSTAGE_N": "NY", "XSTAGE_F": "FY", "XSTAGE1_P": "PQC", "XSTAGE1_N": "NQC"}
+    print("stage copies:", ", ".join(found))
+    assert sorted(found) == sorted(drawn)
+    for copy, name in drawn.items():
+        device = cell.device(name)
+        assert found[copy] == (device.model, device.width, device.length)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("switches, rails, margin, highest", [
+    ((1.0, 0.8), (0.5, 0.6), 200.0, 0.6),
+    ((0.8, 1.0), (0.6, 0.5), 200.0, 0.6),
+    ((1.0, 0.8), (0.75, 0.5), 250.0, 0.75),
+    ((0.8, 1.0), (0.5, 0.75), 250.0, 0.75),
+])
+def test_margin_is_the_least_over_the_stages_in_either_order(tmp_path, switches, rails, margin, highest):
+    # Give each rail its own stage, so that the least margin and the highest rail come from different rails
+    lines = ["* margin", "rload node 0 1", ".op", ".control", f'set stage_switch = "{switches[0]}"', f'set stage1_switch = "{switches[1]}"']
+    lines += [f"let cell_rail0_{place} = {level}" for place, level in enumerate(rails)]
+    lines += balance.margin_lines("cell", [("cell_rail0_0", 0), ("cell_rail0_1", 1)]) + [".endc", ".end", ""]
+    log = clean_run(tmp_path, "\n".join(lines))
+    found = {name: float(value) for name, value in re.findall(r"^(cell_\w+)\s*=\s*(\S+)", log, re.M)}
+    print(f"switches {switches}, rails {rails}: {found}")
+    assert found["cell_swing_margin_mv"] == pytest.approx(margin)
+    assert found["cell_highest_rail"] == pytest.approx(highest)

@@ -37,3 +37,18 @@ def test_makefile_builds_every_cell_in_order():
     cells = re.search(r"^CELLS := (.*)$", (ROOT / "Makefile").read_text(), re.M)
     assert cells is not None, "the Makefile sets no CELLS"
     assert cells[1].split() == list(netlist.CELLS)
+
+
+@pytest.mark.parametrize("entry", config()["fault"], ids=lambda entry: entry["patch"])
+def test_fault_patch_applies_without_fuzz(tmp_path, entry):
+    import shutil
+    import subprocess
+
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    patch = ROOT / entry["patch"]
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "--force", "-d", str(ROOT), "-i", str(patch)],
+                          capture_output=True, text=True)
+    print(done.stdout.strip())
+    assert done.returncode == 0 and "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout + done.stderr
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")

@@ -13,9 +13,9 @@ XMDN RB D_N RS VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
 XN1A RS CLKB RX VNB sky130_fd_pr__nfet_01v8 w=1.200 l=0.150
 XC1A RX VPWR RX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=2.600
 XN2A RX CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XNQC QC RA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
+XNQC QC RA VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.550
 XPQC QC RA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
-XNQD QD RB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.600
+XNQD QD RB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.550
 XPQD QD RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
 XP1 HA CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.300
 XP5 TA CLKD HA VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.300

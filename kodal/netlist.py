@@ -139,7 +139,7 @@ SIZES = {
     "sense_foot": 0.42,
     "sense_p": 1.26,
     "inverter_n": 0.42,
-    "inverter_n_length": 0.6,
+    "inverter_n_length": 0.55,
     "inverter_p": 1.26,
     "delayed_precharge": 0.42,
     "delayed_precharge_length": 0.3,

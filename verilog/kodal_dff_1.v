@@ -24,8 +24,8 @@ module kodal_dff_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.2251, 0.7988);
-        (CLK => Q_N) = (0.2416, 0.8331);
+        (CLK => Q) = (0.2250, 0.7990);
+        (CLK => Q_N) = (0.2415, 0.8327);
         $setup(posedge D, negedge CLK, -0.3438);
         $setup(negedge D, negedge CLK, -0.3438);
         $hold(negedge CLK, posedge D, 0.6250);

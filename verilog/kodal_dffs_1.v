@@ -25,8 +25,8 @@ module kodal_dffs_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.2253, 0.8010);
-        (CLK => Q_N) = (0.2415, 0.8352);
+        (CLK => Q) = (0.2252, 0.8012);
+        (CLK => Q_N) = (0.2414, 0.8346);
         $setup(posedge D, negedge CLK, -0.0938);
         $setup(negedge D, negedge CLK, -0.0781);
         $hold(negedge CLK, posedge D, 0.3281);

@@ -400,10 +400,12 @@ def read_timing(path):
 
 
 def check_timing(report, checks, clock="clk"):
-    """Paths into kodal flip-flops that do not start at a flip-flop's CLK rise or a data port, or do not close at
+    """Paths into kodal flip-flops that do not start at a kodal cell's CLK rise or a data port, or do not close at
     the capturing flip-flop's CLK fall, checks on gate inputs, and flip-flops that no check reaches.
 
-    A path that starts at the clock port is the clock carried through a kodal cell as data.
+    A path that starts at the clock port is the clock carried through a kodal cell as data, and one that starts at
+    a kit cell was launched by something other than a kodal clock. A gate launches a path of its own through its
+    evaluation arc from the CLK rise, which is longer than the path through its inputs where they arrive early.
     """
     faults, closed = [], set()
     for check in checks:
@@ -422,8 +424,8 @@ def check_timing(report, checks, clock="clk"):
             faults.append(f"the path to {check['endpoint']} starts at the clock port {clock}")
         elif starting is None and start not in report.ports:
             faults.append(f"the path to {check['endpoint']} starts at {check['startpoint']}, which is neither an instance nor a port")
-        elif starting is not None and starting.master not in gates.FLIP_FLOPS:
-            faults.append(f"the path to {check['endpoint']} starts at {check['startpoint']} ({starting.master}), not at a flip-flop")
+        elif starting is not None and not is_kodal(starting):
+            faults.append(f"the path to {check['endpoint']} starts at {check['startpoint']} ({starting.master}), not at a kodal cell")
         if check.get("source_clock_edge") != "rise" or check.get("target_clock_edge") != "fall":
             faults.append(f"the path {check['startpoint']} to {check['endpoint']} runs from the CLK "
                           f"{check.get('source_clock_edge')} to the CLK {check.get('target_clock_edge')}, not rise to fall")

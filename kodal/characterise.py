@@ -354,7 +354,10 @@ def bisect(passes, passing_early, steps=BISECTION_STEPS, half_width=BRACKET, wid
             return high if passing_early else low
         seen = " and ".join(f"{'works' if works else 'fails'} at {offset:+g} ns" for works, offset in zip(ends, (low, high)))
         raise CharacteriseError(f"no bracket within {width:g} ns of the clock edge holds the limit: the cell {seen}")
-    return narrowed(passes, passing_early, low, high, steps)
+
+    # Halve a wider bracket further, so that every search ends on a step no coarser than the first bracket's
+    extra = max(0, math.ceil(math.log2(width / half_width) - 1e-9))
+    return narrowed(passes, passing_early, low, high, steps + extra)
 
 
 # Stimuli

@@ -423,11 +423,11 @@ def test_four_input_tree_runs_through_all_256_transitions(tmp_path, monkeypatch)
 EXTRACTED_AOI21 = ROOT / "build" / "extracted" / "kodal_aoi21_1.spice"
 AOI21_PINS = ("A1", "A2", "B1")
 
-# Transitions, as levels of A1, A2 and B1, that draw about 132.8 fJ and 129.3 fJ at tt
+# Transitions, as levels of A1, A2 and B1, that draw about 146.0 fJ and 142.4 fJ at tt
 HIGH_TRANSITION = ((1, 1, 1), (0, 1, 0))
 LOW_TRANSITION = ((0, 1, 0), (1, 1, 0))
 
-# The two runs agreed to within 0.004 fJ at tt. Allow 0.02 fJ, what the bench's 10 ps step is held to against 2 ps.
+# Both runs at 2 ps agreed to within 0.003 fJ at tt on the cells with sense stages
 ENERGY_TOLERANCE_FJ = 0.02
 
 # Run the short deck at 2 ps. At the bench's 10 ps it came out 0.05 fJ low, and at 1 ps within 0.001 fJ of 2 ps.
@@ -542,7 +542,12 @@ def test_bench_energies_match_a_second_run_by_meas_integ(tmp_path):
     folders = {name: tmp_path / name for name in ("bench", "integ")}
     for folder in folders.values():
         folder.mkdir()
-    bench_deck = with_models(balance.deck_path("kodal_aoi21_1", ROOT).read_text(), extra=f'.include "{EXTRACTED_AOI21}"')
+    # Run the bench at the second run's step, so that the two differ in their bookkeeping and not in their steps,
+    # which test_bench_energies_match_a_run_at_a_fifth_of_the_step compares on its own
+    committed = balance.deck_path("kodal_aoi21_1", ROOT).read_text()
+    stepped = committed.replace(f" 0 {balance.MAX_STEP_PS:g}p\n", f" 0 {SECOND_RUN_STEP_PS:g}p\n")
+    assert stepped != committed, "the bench deck's transient line has no maximum step to replace"
+    bench_deck = with_models(stepped, extra=f'.include "{EXTRACTED_AOI21}"')
     second_deck = with_models(integ_deck(sequence, [cycle for _, cycle in measured.values()], EXTRACTED_AOI21),
                               extra=f'.include "{EXTRACTED_AOI21}"')
     print(f"running {len(plan.transitions)} transitions of the bench and {len(sequence)} cycles of the second run")

@@ -21,20 +21,21 @@ BOUNDS = {"rails": 0.02, "nodes": 0.055, "inputs": 0.10}
 
 # Listed misses. In the mirrored tree an input's two gates lie either side of the centre line, so the pair's poly
 # lines differ in length, and the input joined by a bar between the chains carries the least. The input pins'
-# vias keep the top track free, so TA and TB no longer share the environment that tracks 2 and 4 gave them.
+# vias keep the top track free, and the sense stages' rail pads and feet sit beside the rails' ends, so TA and TB
+# do not share one environment.
 MISSES = {
-    ("kodal_nand2_1", "TA", "TB"): "TA and TB are 2.1% apart: the input pins' vias keep TB off the top track, and TA on track 2 meets the nodes on track 3",
-    ("kodal_nor2_1", "TA", "TB"): "TA and TB are 2.1% apart, as kodal_nand2_1's",
-    ("kodal_aoi21_1", "TA", "TB"): "TA and TB are 3.7% apart: the input pins' vias keep TB off the top track",
-    ("kodal_aoi21_1", "TM1", "TD1"): "TM1 and TD1 are 6.1% apart since the rails left the top track",
-    ("kodal_oai21_1", "TA", "TB"): "TA and TB are 3.7% apart, as kodal_aoi21_1's",
-    ("kodal_oai21_1", "TM1", "TD1"): "TM1 and TD1 are 6.1% apart, as kodal_aoi21_1's",
+    ("kodal_nand2_1", "TA", "TB"): "TA and TB are 3.3% apart: the input pins' vias keep TB off the top track, and the rails' ends meet the sense stages unlike",
+    ("kodal_nor2_1", "TA", "TB"): "TA and TB are 3.3% apart, as kodal_nand2_1's",
+    ("kodal_aoi21_1", "TA", "TB"): "TA and TB are 4.6% apart: the input pins' vias keep TB off the top track",
+    ("kodal_aoi21_1", "TM1", "TD1"): "TM1 and TD1 are 6.3% apart since the rails left the top track",
+    ("kodal_oai21_1", "TA", "TB"): "TA and TB are 4.6% apart, as kodal_aoi21_1's",
+    ("kodal_oai21_1", "TM1", "TD1"): "TM1 and TD1 are 6.3% apart, as kodal_aoi21_1's",
     ("kodal_nand2_1", "A", "A_N"): "A and A_N are 29.7% apart in wiring: A takes the bar between the chains and A_N a poly line",
     ("kodal_nor2_1", "A_N", "A"): "A_N and A are 29.7% apart in wiring, as kodal_nand2_1's A and A_N",
-    ("kodal_aoi21_1", "A1", "A1_N"): "A1 and A1_N are 36.6% apart in wiring: A1 takes the bar between the chains",
-    ("kodal_aoi21_1", "A2", "A2_N"): "A2 and A2_N are 11.9% apart in wiring: their poly lines differ in length",
-    ("kodal_oai21_1", "A1_N", "A1"): "A1_N and A1 are 36.6% apart in wiring, as kodal_aoi21_1's A1 and A1_N",
-    ("kodal_oai21_1", "A2_N", "A2"): "A2_N and A2 are 11.9% apart in wiring, as kodal_aoi21_1's A2 and A2_N",
+    ("kodal_aoi21_1", "A1", "A1_N"): "A1 and A1_N are 36.8% apart in wiring: A1 takes the bar between the chains",
+    ("kodal_aoi21_1", "A2", "A2_N"): "A2 and A2_N are 11.1% apart in wiring: their poly lines differ in length",
+    ("kodal_oai21_1", "A1_N", "A1"): "A1_N and A1 are 36.8% apart in wiring, as kodal_aoi21_1's A1 and A1_N",
+    ("kodal_oai21_1", "A2_N", "A2"): "A2_N and A2 are 11.1% apart in wiring, as kodal_aoi21_1's A2 and A2_N",
 }
 
 

@@ -316,10 +316,15 @@ def test_path_from_the_clock_port_is_found(tmp_path):
     assert block.check_timing(base_report(), timing) == ["the path to capture/D starts at the clock port clk"]
 
 
-def test_path_from_a_gate_is_found(tmp_path):
+def test_path_launched_by_a_gate_at_the_clk_rise_passes(tmp_path):
     timing = timing_with(tmp_path, lambda checks: checks[1].update(startpoint="gate/Y_N"))
+    assert block.check_timing(base_report(), timing) == []
+
+
+def test_path_from_a_kit_cell_is_found(tmp_path):
+    timing = timing_with(tmp_path, lambda checks: checks[1].update(startpoint="clkbuf_0_clk/X"))
     faults = block.check_timing(base_report(), timing)
-    assert faults == ["the path to capture/D_N starts at gate/Y_N (kodal_nand2_1), not at a flip-flop"]
+    assert faults == ["the path to capture/D_N starts at clkbuf_0_clk/X (sky130_fd_sc_hd__clkbuf_4), not at a kodal cell"]
 
 
 def test_path_closing_at_the_rise_is_found(tmp_path):

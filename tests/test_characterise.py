@@ -69,8 +69,8 @@ def test_setup_bisection_ends_just_inside_the_limit(limit):
 
     found = characterise.bisect(passes, passing_early=True)
     assert passes(found)
-    assert not passes(found + RESOLUTION * 3)
-    assert limit - found < RESOLUTION * 3
+    assert not passes(found + RESOLUTION)
+    assert limit - found < RESOLUTION
 
 
 @pytest.mark.parametrize("limit", [0.3071, -0.0903, -1.2])
@@ -80,8 +80,8 @@ def test_hold_bisection_ends_just_inside_the_limit(limit):
 
     found = characterise.bisect(passes, passing_early=False)
     assert passes(found)
-    assert not passes(found - RESOLUTION * 3)
-    assert found - limit < RESOLUTION * 3
+    assert not passes(found - RESOLUTION)
+    assert found - limit < RESOLUTION
 
 
 def test_bisection_takes_six_steps_after_its_bracket():
@@ -93,6 +93,20 @@ def test_bisection_takes_six_steps_after_its_bracket():
 
     characterise.bisect(passes, passing_early=True)
     assert len(offsets) == 2 + characterise.BISECTION_STEPS
+
+
+@pytest.mark.parametrize("limit, brackets, more", [(0.93, 2, 2), (-2.2, 3, 3)])
+def test_wider_bracket_is_halved_to_the_first_brackets_step(limit, brackets, more):
+    offsets = []
+
+    def passes(offset):
+        offsets.append(offset)
+        return offset >= limit
+
+    found = characterise.bisect(passes, passing_early=False, widest=characterise.WIDEST_BRACKET)
+    print(f"limit {limit}: {found:.4f} after {len(offsets)} runs")
+    assert len(offsets) == 2 * brackets + characterise.BISECTION_STEPS + more
+    assert 0 <= found - limit < RESOLUTION
 
 
 @pytest.mark.parametrize("passing_early", [True, False])
@@ -295,23 +309,21 @@ def flip_flop_limit(name, pin, kind, setup_offset, hold_offset):
     return found, stub
 
 
-# Offsets inside the first, the wider and the widest bracket
-@pytest.mark.parametrize("offset, width", [(0.2137, characterise.BRACKET), (-0.0412, characterise.BRACKET),
-                                           (0.91, characterise.WIDER_BRACKET), (2.2, characterise.WIDEST_BRACKET)])
-def test_flip_flop_setup_lies_just_inside_the_limit(offset, width):
+# Offsets inside the first, the wider and the widest bracket, each found to the first bracket's step
+@pytest.mark.parametrize("offset", [0.2137, -0.0412, 0.91, 2.2])
+def test_flip_flop_setup_lies_just_inside_the_limit(offset):
     setup, stub = flip_flop_limit("kodal_dff_1", "D", "setup", offset, offset + 0.05)
     print(f"setup with the limit {offset} ns after the CLK fall: {setup:.4f} ns, after {len(stub.offsets)} runs")
     assert -setup <= offset
-    assert offset + setup <= 2 * width / 2 ** characterise.BISECTION_STEPS
+    assert offset + setup <= RESOLUTION
 
 
-@pytest.mark.parametrize("offset, width", [(0.3071, characterise.BRACKET), (-0.0903, characterise.BRACKET),
-                                           (1.2, characterise.WIDER_BRACKET), (-2.6, characterise.WIDEST_BRACKET)])
-def test_flip_flop_hold_lies_just_inside_the_limit(offset, width):
+@pytest.mark.parametrize("offset", [0.3071, -0.0903, 1.2, -2.6])
+def test_flip_flop_hold_lies_just_inside_the_limit(offset):
     hold, stub = flip_flop_limit("kodal_dffs_1", "SET_B", "hold", offset - 0.05, offset)
     print(f"hold with the limit {offset} ns after the CLK fall: {hold:.4f} ns, after {len(stub.offsets)} runs")
     assert hold >= offset
-    assert hold - offset <= 2 * width / 2 ** characterise.BISECTION_STEPS
+    assert hold - offset <= RESOLUTION
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])

@@ -144,7 +144,9 @@ One reviewer read the changed plan after the first three cells and reported five
      - The Liberty of every gate has no setup_rising arc, only a hold to the CLK fall, and
        ``tests/test_timing_chain.py`` closes a chain at the flip-flop's sampling fall and checks that no gate input
        ends a setup path. In the block's flow, ``check_timing`` in ``tests/test_block.py`` requires every setup
-       path into a kodal flip-flop to start at a flip-flop's CLK rise or a data port and to close at the CLK fall.
+       path into a kodal flip-flop to start at a kodal cell's CLK rise or a data port and to close at the CLK
+       fall. With the sense stages a gate's own evaluation arc from the CLK rise can be the longest path into a
+       flip-flop, so a path may start at a gate.
    * - R16
      - A bit row of the round register is at least 44 um wide, so kit taps at its ends leave devices more than
        15 um from a tap (LU.2, LU.3).
@@ -158,10 +160,13 @@ One reviewer read the changed plan after the first three cells and reported five
    * - R17
      - A flip-flop, an AOI22, a NAND2 and the setup do not fit into the 2.5 ns high phase at ss by sizing alone.
      - Degrades a figure
-     - A small clocked sense stage as the main candidate for speed, the duty cycle as a design freedom, and the ss
-       clock that the measured path reaches recorded against 200 MHz.
+     - A clocked sense stage drives every gate output and the flip-flops' Q and Q_N (doc/plan_changes.rst). The
+       variants that were run, with their speed at ss against NED and swing margin, are in doc/balance.rst. A
+       kodal_dff_1 to kodal_aoi21_1 to kodal_nand2_1 to kodal_dff_1 path, which stands in for the register's until
+       kodal_aoi22_1 exists, captures right at ss at 5 ns with 50% duty in 30 of 30 mismatch samples, so the duty
+       cycle was left at 50%.
      - The handoff bench with the register's own path once the slice exists, and the pending row
-       ``plan:speed:ss_200mhz`` until 200 MHz at ss is met.
+       ``plan:speed:ss_200mhz`` until the register's own path is measured at 200 MHz at ss.
 
 Cases of the second review
 --------------------------

@@ -94,41 +94,69 @@ Results
 
 In the CI run of commit e3757a4 on eight cores, ``make block`` took 107 s of wall time and 187 s of processor
 time, from the netlist to the final GDS. The routed block
-passes the ``routed`` check: every row cell in use as now drawn, KLayout's deck, Magic's full rules and LVS.
+passes the ``routed`` check: every row cell in use as now drawn, KLayout's deck, Magic's full rules and LVS. The
+table gives the figures of that run, and beside them those of ``make`` on commit 9c504fc, whose cells drive their
+outputs through sense stages, with kodal_dffs_1's set on the gates of its data devices.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - commit e3757a4
+     - commit 9c504fc
    * - die
      - 68.54 by 76.16 um
+     - the same
    * - core
      - 57.50 by 65.28 um, twelve double rows
+     - the same
    * - instances
-     - 18 kodal cells (7 kodal_dff_1, 7 kodal_dffs_1 and one of each gate), 72 taps with 144 fill cells beside them,
-       1 buffer on SET_B, 4 clock buffers
+     - 18 kodal cells (7 kodal_dff_1, 7 kodal_dffs_1 and one of each gate), 72 taps with 144 fill cells beside
+       them, 1 buffer on SET_B, 4 clock buffers
+     - the same, and 2 antenna diodes, one on each rail of launch6's pair at gate2_aoi21_1
    * - design area
      - 1924 um2, 51% of the core
+     - 1919 um2, 51% of the core
    * - wire length after detailed placement (half perimeter)
      - 1118 um
+     - 1227 um
    * - routed wire length
      - 1444 um
+     - 1584 um
    * - detailed routing violations
+     - 0
      - 0
    * - farthest point of a kodal cell from a tap centre in its row
      - 13.8 um
+     - not read
    * - greatest load on a launch flip-flop output, with the extracted wires
      - 7.0 fF against 8 fF (launch8/Q_N)
+     - not read
    * - setup slack at tt
      - 1.12 ns at least
+     - 1.21 ns at least
    * - hold slack at tt
      - -0.047 ns at capture1/D
+     - 0.11 ns at capture0/D_N
 
-The hold slack is the capture race between a gate's return to zero and the capturing flip-flop. OpenSTA times
-it with the SDC's 0.1 ns clock uncertainty, and the gate's output falls 0.053 ns after the flip-flop's hold time
-without it. The handoff bench measures the same race in ngspice, and ``signoff/pending`` lists the block's hold
-slack while it is negative.
+The hold slack is the capture race between a gate's return to zero and the capturing flip-flop. OpenSTA times it
+with the SDC's 0.1 ns clock uncertainty. With the sense stages the race closes: the gate's output at capture0
+falls 0.11 ns after the flip-flop's hold time with that uncertainty. The handoff bench measures the same race in
+ngspice (doc/handoff.rst).
+
+Antennas
+~~~~~~~~
+
+With the sense stages and kodal_dffs_1's gating, global routing took the pair from launch6 to B1 and B1_N of
+gate2_aoi21_1 over met4, past the side-area antenna ratio of 400 of those pins' single 0.063 um2 gates (543 in
+the check). The platform's repair stopped the flow there (ODB-0373), because it cannot add a diode to the kept
+kodal nets, and a diode on one rail alone would load it more than its complement. The flow therefore skips the
+platform's repair after global routing and runs ``flow/block/antennas.tcl`` instead. The hook reads the
+violating nets from ``check_antennas``, adds the complement of every kodal input on them, gives each of those
+inputs a sky130_fd_sc_hd__diode_2 beside its instance, legalises the diodes, routes the changed nets again and
+stops the flow if a violation is left. ``check_data_nets`` accepts kit diodes on a kodal net only where the net's
+complement carries as many, and its tests plant a diode on one rail in either order. On commit 9c504fc the hook
+found 2 violating nets and added 2 diodes, and detailed routing ended with no antenna violation.
 
 Flow settings
 -------------
@@ -215,9 +243,10 @@ Clock
    the CLK rise of the cell that launches it and closes at the capturing flip-flop's CLK fall (R15).
    ``check_clock`` traces the clock tree from the port and requires it to reach every kodal CLK pin and no kodal
    data pin, ``check_data_nets`` finds any kit cell on a kodal data net, and ``check_timing`` requires every
-   setup path into a kodal flip-flop to start at a flip-flop or a data port at the CLK rise and to close at the
-   CLK fall. The committed Liberty is unchanged, and ``tests/test_timing_chain.py`` still times its eight-gate
-   chain through the combinational arcs.
+   setup path into a kodal flip-flop to start at a kodal cell or a data port at the CLK rise and to close at the
+   CLK fall. A gate may start such a path at its own CLK rise, since with the sense stages its evaluation arc can be
+   longer than the path through its inputs. The committed Liberty is unchanged, and ``tests/test_timing_chain.py``
+   still times its eight-gate chain through the combinational arcs.
 
 Buffers
    ``keep.tcl`` marks every net of a kodal pin but CLK as not to be touched, so repair never buffers one rail

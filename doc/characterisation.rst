@@ -41,7 +41,7 @@ How a clocked gate is written in Liberty
 A kodal gate is a combinational cell whose output functions include CLK. While CLK is low both outputs are low, and
 while CLK is high the outputs follow the function tree. The functions are not written out a second time. ``kodal/gates.py``
 walks each gate's tree at switch level and writes, for each output, the sum of the input products that join TS to
-the rail whose inverter drives it. For kodal_nand2_1 they are these.
+the rail whose sense stage drives it. For kodal_nand2_1 they are these.
 
 .. list-table::
    :header-rows: 1
@@ -340,8 +340,9 @@ How each figure is measured
 For a hold, the gate has evaluated the old value before the CLK fall, and it works when its
 high output falls through half the supply no earlier than it does with no swap, less 5 ps or 5% of that precharge
 delay, and the other output stays under half the supply. Each limit is a bisection of six steps inside a bracket
-from -0.5 to +0.5 ns about the clock edge. Where that does not bracket the limit, the bracket widens once to -1.5 to
-+1.5 ns. Where the gate works at both ends of the wider bracket, the limit lies beyond it and the demanding end,
+from -0.5 to +0.5 ns about the clock edge, on a 15.6 ps step. Where that does not bracket the limit, the bracket
+widens once to -1.5 to +1.5 ns and is halved two more times, so that it ends on an 11.7 ps step, no coarser than
+the first bracket's. Where the gate works at both ends of the wider bracket, the limit lies beyond it and the demanding end,
 -1.5 ns, is written; B and B_N have such holds, since a swap of B after evaluation cannot overcome the latch. Where
 the gate fails at both ends, or works only on the wrong side, the run stops with an error. The rise_constraint of a pin is the swap in which that pin rises, so the
 rise_constraint of A and the fall_constraint of A_N come from the same runs. Of the side states in which the swap
@@ -373,8 +374,10 @@ from a narrow bracket about a limit already found, and halve it down to the same
      - 31 ps
 
 Where the cell works, or fails, at both ends of a narrow bracket, the bracket moves by its own width towards the
-limit, up to three times, and then the full search follows. A full search in the 1.5 ns bracket ends on a 47 ps
-step, so a limit that the library stated from there can now move by up to 47 ps towards the less demanding side.
+limit, up to three times, and then the full search follows. Up to commit d290382 a full search in the 1.5 ns
+bracket ended on a 47 ps step, three times the narrow brackets' step, and kodal_dff_1's setup of D, once the sense
+stages had moved it past 0.5 ns, came out 31 ps apart from the two searches. The wider brackets are now halved down
+to the narrow brackets' step or finer.
 At tt a scan of kodal_dff_1's hold of D falling, at both slews of 0.28 ns, failed at 0.575 ns and passed from
 0.580 ns on, where the new table gives 0.578 ns and the old one gave 0.609 ns. Each search takes the run with nothing switching from
 a store that the searches of one session share, since it does not depend on the input's slew.

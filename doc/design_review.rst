@@ -53,15 +53,16 @@ Findings R1 to R12
    * - R6
      - C1 sized at ss leaves the output stage short of 0.9 VDD at ff.
      - Breaks a requirement
-     - kodal_nand2_1 is sized on its extracted netlist at tt, ss and ff. C1 is two fingers of 0.62 um at
-       L = 1.9 um, the shortest on a 0.1 um grid that keeps the margin at every corner (L = 1.8 um gave 99 mV at
-       ff). The output pfet is wide and the output nfet long (L = 0.6 um), so the stage switches on a smaller
-       swing. In the CI run of commit 2ce3d96 kodal_nand2_1's margins are 150, 174 and 123 mV at tt, ss and ff, with
-       the bench's inputs held 0.5 ns past the CLK fall, which leaves TS charged. kodal_aoi21_1 discharges two inner
-       nodes with its rail, and its C1 of 3.1 um gives 223, 219 and 210 mV. kodal_dff_1's least margin is 116 mV.
-       kodal_dffs_1, whose set now acts on the gates of kodal_dff_1's tree, has 207, 124 and 236 mV.
-     - The locked row ``nand2_1_swing_margin`` at every corner, printed by the balance bench, and the
-       ``logic`` check at ff.
+     - Every cell is sized on its extracted netlist at tt, ss and ff. C1 of kodal_nand2_1 is two fingers of
+       0.62 um at L = 1.9 um (L = 1.8 um gave 99 mV at ff with the output inverters of commit 2ce3d96). Each gate
+       output and each flip-flop's Q and Q_N now come from a sense stage, whose standard-threshold pfet pulls up
+       with nothing to fight it once the rail has fallen by about a threshold, so the stage switches on a small
+       swing and C1 stays small. The margin is taken by trials on a copy of the stage as drawn (doc/balance.rst).
+       In the run of commit 9c504fc kodal_nand2_1's margins are 472, 458 and 476 mV at tt, ss and ff,
+       kodal_aoi21_1's 542, 502 and 561 mV, kodal_dff_1's least 116 mV (stage 1's inverter at ss) and
+       kodal_dffs_1's least 312 mV.
+     - The locked row ``nand2_1_swing_margin`` and the other cells' at every corner, printed by the balance bench,
+       and the ``logic`` check at ff.
    * - R7
      - Layout faults break LVS, so ``signoff extract`` fails in the fault's build.
      - Breaks a requirement
@@ -78,9 +79,13 @@ Findings R1 to R12
    * - R9
      - The handoff race would be judged at tt only, and a bare error count is refused.
      - Breaks a requirement
-     - An errors row at every corner and a margin row with 30 mismatch samples at each corner.
+     - An errors row at every corner and a margin row with 30 mismatch samples at each corner. The bench's gate
+       takes its inputs from kodal flip-flops, and a project row counts wrong or late captures in every mismatch
+       sample.
      - The locked rows ``handoff_errors`` (tt, ss, ff) and ``handoff_margin`` (30 mismatch samples at each of tt,
-       ss and ff), from ``benches/handoff.sp``. The register's own path comes with the slice.
+       ss and ff), and the row ``handoff_errors_mismatch`` of ``signoff/kodal.toml``, from
+       ``benches/handoff.sp``. In the run of commit 9c504fc every capture is right in every sample, and the least
+       margins are 126.2, 282.7 and 51.2 ps (doc/handoff.rst). The register's own path comes with the slice.
    * - R10
      - On its own site, ``signoff`` lays no kit tap and no kit neighbour.
      - Breaks a requirement
@@ -99,7 +104,7 @@ Findings R1 to R12
      - Every gate's tree is its decision tree with a mirror image on the other rails, each inner node precharged
        with the rails. In every vector an inner node and its mirror join opposite rails, so each vector discharges
        one rail, TS and one node of each pair, which ``kodal/gates.py`` checks by counting nodes and device
-       terminals. The output stage is skewed, and C1 is sized for the swing margin of each tree.
+       terminals. Each output comes from a sense stage, and C1 is sized for the swing margin of each tree.
      - The locked rows ``CELL_ned``, ``CELL_nsd`` and ``CELL_swing_margin`` of kodal_nand2_1, kodal_nor2_1,
        kodal_aoi21_1 and kodal_oai21_1 at tt, ss and ff, from the balance bench (doc/balance.rst), the planted
        doubled-load fault, which must fail ``nand2_1_ned``, and the unit tests of the balance check in

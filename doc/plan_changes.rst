@@ -201,10 +201,13 @@ The sampling stage (stage 1) is larger than a gate's: a clock inverter of 0.65 a
 late for a gate's output at ff.
 
 Q and Q_N come from sense stages, as a gate's outputs do, with their feet on CLKB. QC and QD keep skewed inverters
-(nfet 0.42 um wide and 0.6 um long, high-threshold pfet of 1.26 um). With sense stages there too, a swap of D late in
-the low phase, after stage 1 had latched, pulled the held rail of kodal_dffs_1 down to 0.84 V at ff, QC rose beside
-QD, and the characteriser found no hold for D within 3 ns. The inverter switches only near the end of the rail's
-swing and ignores that dip, and in the flip-flop driven path the two choices gave the same speed at ss.
+(nfet 0.42 um wide and 0.55 um long, high-threshold pfet of 1.26 um). With sense stages there too, a swap of D late
+in the low phase, after stage 1 had latched, pulled the held rail of kodal_dffs_1 down to 0.84 V at ff, QC rose
+beside QD, and the characteriser found no hold for D within 3 ns. The inverter switches only near the end of the
+rail's swing and ignores that dip, and in the flip-flop driven path the two choices gave the same speed at ss. The
+nfet was 0.6 um long before. At that length the stage trials put kodal_dff_1's swing margin at ss at 98.7 mV,
+because the inverter's output settles slowly there. At 0.45 um the margin was 145 mV but the late swap upset
+kodal_dffs_1 at ff again, since the shorter gate leaves less capacitance on the rail, and 0.55 um keeps both.
 
 The plan puts the set devices of kodal_dffs_1 on a rail of stage 1 and mirrors them with dummies on the other. The
 set now acts on the gates of the data devices instead. MD's gate is NAND(!D, SET_B) and MDN's is

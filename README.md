@@ -24,9 +24,10 @@ complements, CLK, VGND, VNB, VPB, VPWR, then outputs. The cells are double heigh
 kodal_nand2_1 and kodal_nor2_1 are 15 times the area of the kit's nand2_1 and nor2_1, kodal_aoi21_1 and
 kodal_oai21_1 are 14.5 times the kit's a21oi_1 and o21ai_1, and the flip-flops are 4.6 and 4.7 times the kit's. A
 kodal cell carries both rails of its function, its own clock buffer, a latch and a current source in each stage,
-and its tree has mirrored nodes and dummy devices so that every input vector discharges the same capacitance.
-The areas are the LEF sizes that `signoff` reports as `CELL.area_um2`. Per device, kodal_nand2_1 and
-kodal_nor2_1 take 2.30 um2 (25 devices) and kodal_aoi21_1 and kodal_oai21_1 take 2.34 um2 (31 devices).
+and a clocked sense stage on each output, and its tree has mirrored nodes and dummy devices so that every input
+vector discharges the same capacitance. The areas are the LEF sizes that `signoff` reports as `CELL.area_um2`. Per
+device, kodal_nand2_1 and kodal_nor2_1 take 2.13 um2 (27 devices) and kodal_aoi21_1 and kodal_oai21_1 take
+2.20 um2 (33 devices).
 
 The gates are one family. Each is described once in `kodal/gates.py` by its pin pairs, its balanced tree and its
 output drive, and its schematic, layout, Liberty function, Verilog model and balance bench follow from that

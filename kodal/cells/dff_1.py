@@ -359,6 +359,27 @@ class Outputs:
         self.foot_pad = foot_pad
 
 
+def rail_pads(canvas, row, gates, top, pfets, tracks, outer):
+    """Each output's nfet gate, from the n diffusion's top, joined in the gap to its pfet fingers, with a pad on the
+    outer or the inner finger up to its rail's track. gates holds (centre, length) of the two nfets; returns the
+    pads' x."""
+    pad_bottom = GATE_CONTACT_Y - 0.165
+    pad_top = GATE_CONTACT_Y + 0.165
+    pads = []
+    for (centre, length), chain, pad, track in zip(gates, pfets, (0, 1) if outer else (1, 0), tracks):
+        gate_poly(canvas, row, centre, length, top, pad_top)
+        for finger_x, finger_length in chain.gates:
+            gate_poly(canvas, row, finger_x, finger_length, pad_bottom, PDIFF_BOTTOM)
+        left = min(centre - length / 2, chain.gates[0][0] - chain.gates[0][1] / 2)
+        right = max(centre + length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
+        canvas.poly(row, left, pad_bottom, right, pad_top)
+        pad_x = chain.gates[pad][0]
+        gap_pad(canvas, row, pad_x, up=max(PAD_HIGH, up_to(track)))
+        canvas.mcon(row, pad_x, track)
+        pads.append(pad_x)
+    return pads
+
+
 def sense_sizes(stage):
     """Finger width of the pfets and width of the n chain, which every device of the two stages shares."""
     finger = stage.two_fingers("left_p", P_MOST)
@@ -390,7 +411,6 @@ def draw_outputs(canvas, stage, origin, tracks, outer):
     # Left p chain, with its drain over the left n drain
     left_chain = fet_chain(origin, [p_length] * 2, finger, PDIFF_BOTTOM, PITCH)
     left_drain = left_chain.contacts[1]
-    pad_index = 0 if outer else 1
     n_gate = left_drain + contact_gate + n_length / 2
 
     # The foot clears the nfet and the left rail's poly in the gap, its pad included on an inner finger
@@ -427,20 +447,7 @@ def draw_outputs(canvas, stage, origin, tracks, outer):
         gate_poly(canvas, row, x, length, NDIFF_BOTTOM - value("poly_endcap"), top + value("poly_endcap"))
 
     # Rail poly: each nfet and its pfet fingers joined in the gap, with the pad on one finger
-    pad_bottom = GATE_CONTACT_Y - 0.165
-    pad_top = GATE_CONTACT_Y + 0.165
-    pads = []
-    for centre, chain, pad, track in zip(n_gates, pfets, (pad_index, 1 - pad_index), tracks):
-        gate_poly(canvas, row, centre, n_length, top, pad_top)
-        for finger_x, length in chain.gates:
-            gate_poly(canvas, row, finger_x, length, pad_bottom, PDIFF_BOTTOM)
-        left = min(centre - n_length / 2, chain.gates[0][0] - chain.gates[0][1] / 2)
-        right = max(centre + n_length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
-        canvas.poly(row, left, pad_bottom, right, pad_top)
-        pad_x = chain.gates[pad][0]
-        gap_pad(canvas, row, pad_x, up=max(PAD_HIGH, up_to(track)))
-        canvas.mcon(row, pad_x, track)
-        pads.append(pad_x)
+    pads = rail_pads(canvas, row, [(centre, n_length) for centre in n_gates], top, pfets, tracks, outer)
 
     # Foot poly: both feet up to one bar, with the pad over VGND down to track 1
     reach = size / 2 + value("licon_poly_enclosure")
@@ -488,20 +495,7 @@ def draw_inverters(canvas, stage, origin, tracks, outer):
         canvas.add(row, chain.shapes)
 
     # Shared gate poly and pads
-    pad_bottom = GATE_CONTACT_Y - 0.165
-    pad_top = GATE_CONTACT_Y + 0.165
-    pads = []
-    for (centre, length), chain, pad, track in zip(nfets.gates, pfets, (0, 1) if outer else (1, 0), tracks):
-        gate_poly(canvas, row, centre, length, nfets.top, pad_top)
-        for finger_x, finger_length in chain.gates:
-            gate_poly(canvas, row, finger_x, finger_length, pad_bottom, PDIFF_BOTTOM)
-        left = min(centre - length / 2, chain.gates[0][0] - chain.gates[0][1] / 2)
-        right = max(centre + length / 2, chain.gates[1][0] + chain.gates[1][1] / 2)
-        canvas.poly(row, left, pad_bottom, right, pad_top)
-        pad_x = chain.gates[pad][0]
-        gap_pad(canvas, row, pad_x, up=max(PAD_HIGH, up_to(track)))
-        canvas.mcon(row, pad_x, track)
-        pads.append(pad_x)
+    pads = rail_pads(canvas, row, nfets.gates, nfets.top, pfets, tracks, outer)
 
     # Drains join n to p; supplies go to the rails
     left_drain, vgnd_x, right_drain = nfets.contacts

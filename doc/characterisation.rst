@@ -507,57 +507,54 @@ CI stage times
 
 These times come from ``env HOME= bash .ci/run`` on clean clones, with the six cells kodal_nand2_1, kodal_nor2_1,
 kodal_aoi21_1, kodal_oai21_1, kodal_dff_1 and kodal_dffs_1 in the library and the routed block of every row cell.
-The two-core run is of commit 379cf11, pinned with ``taskset -c 0,1`` while the machine's other cores were idle.
-The eight-core run is of commit e3757a4, whose code is the same. The Makefile wraps each heavy step in
-``/usr/bin/time``, whose user and system times include every ngspice and OpenROAD child. Core-minutes are those of
-the two-core run.
+The two-core run is of commit 9c504fc, with the sense stages and the flip-flop driven handoff bench, pinned with
+``taskset -c 0,1`` while the machine's other cores ran nothing but this guide's writing. The Makefile wraps each
+heavy step in ``/usr/bin/time``, whose user and system times include every ngspice and OpenROAD child. The
+earlier columns are of commit 379cf11 on two cores, before the sense stages.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - 2 cores, wall
-     - 8 cores, wall
      - core-minutes
+     - commit 379cf11, 2 cores, wall
    * - Debian packages, Python package install, schematic, layout, LEF and extraction
-     - 34 s
      - about 30 s
-     - not timed apart, at most 1.2
+     - at most 1.0
+     - 34 s
    * - characterisation at tt, ss and ff
-     - 978 s (337, 356 and 285 s)
-     - 262 s (78, 95 and 89 s)
-     - 32.2
+     - 684 s (225, 213 and 247 s)
+     - 22.2
+     - 978 s
    * - the routed block: netlist, flow view, OpenROAD-flow-scripts to the final GDS and the database report
+     - 92 s
+     - 2.0
      - 110 s
-     - 107 s
-     - 2.4
    * - unit tests
+     - 239 s
+     - 4.1
      - 282 s
-     - 247 s
-     - 4.8
    * - ``signoff run``: checks with the routed block's DRC and LVS, the balance and handoff benches with 90
-       mismatch samples, and three faults
+       mismatch samples each for two sampled rows, and three faults
+     - 806 s
+     - 25.7
      - 811 s
-     - 216 s
-     - 25.5
    * - whole CI run
+     - 1846 s (30.8 minutes)
+     - 54.4
      - 2215 s (36.9 minutes)
-     - 865 s
-     - about 66
 
-Within ``signoff run`` on two cores, the checks took spec 598 s, arcs 424 s, logic 230 s, faults 212 s, abutment
-136 s, routed 88 s and drc 28 s, side by side. The faults check runs the spec benches a second time on a clean
-copy, so the handoff and balance benches run twice in every CI run. The unit tests grew by the router's pin access
-on every cell (about 40 s) and the block's own tests.
-
-With the same six cells and no block, the run of commit 2ce3d96 took 1929 s on two cores and about 59
-core-minutes. With three cells, on commit 6ac2619, it took 1170 s and 35.0 core-minutes.
+Within ``signoff run`` on two cores, the checks took spec 625 s, arcs 380 s, logic 208 s, faults 179 s, abutment
+133 s, routed 71 s and drc 15 s, side by side. The faults check runs the spec benches a second time on a clean
+copy, so the handoff and balance benches run twice in every CI run. Characterisation took less time than before
+because the sense stages settle sooner, so that fewer time points are needed after each edge.
 
 Cost of a cell
 --------------
 
-The cost of each cell and corner is the sum of its groups' times in the two-core run, where each group ran alone on
-one core.
+The cost of each cell and corner is the sum of its groups' times in the two-core run of commit 9c504fc, where each
+group ran alone on one core.
 
 .. list-table::
    :header-rows: 1
@@ -568,35 +565,35 @@ one core.
      - ff
      - core-minutes for each corner
    * - kodal_nand2_1
-     - 55 s
-     - 52 s
-     - 51 s
-     - 0.88
+     - 42 s
+     - 39 s
+     - 49 s
+     - 0.72
    * - kodal_nor2_1
-     - 59 s
-     - 54 s
-     - 65 s
-     - 0.99
+     - 40 s
+     - 41 s
+     - 49 s
+     - 0.72
    * - kodal_aoi21_1
-     - 169 s
-     - 145 s
-     - 169 s
-     - 2.68
+     - 106 s
+     - 102 s
+     - 119 s
+     - 1.82
    * - kodal_oai21_1
-     - 164 s
-     - 154 s
-     - 167 s
-     - 2.69
+     - 111 s
+     - 103 s
+     - 120 s
+     - 1.86
    * - kodal_dff_1
-     - 68 s
-     - 65 s
-     - 72 s
-     - 1.14
+     - 46 s
+     - 40 s
+     - 44 s
+     - 0.72
    * - kodal_dffs_1
-     - 121 s
-     - 154 s
-     - 130 s
-     - 2.25
+     - 98 s
+     - 87 s
+     - 93 s
+     - 1.54
 
 Over the three corners the groups took these times.
 
@@ -609,35 +606,35 @@ Over the three corners the groups took these times.
      - constraints
      - pins
    * - kodal_nand2_1
-     - 52 s
-     - 56 s
-     - 45 s
-     - 5 s
+     - 43 s
+     - 47 s
+     - 37 s
+     - 3 s
    * - kodal_nor2_1
-     - 59 s
-     - 64 s
-     - 49 s
-     - 6 s
+     - 41 s
+     - 46 s
+     - 40 s
+     - 3 s
    * - kodal_aoi21_1
-     - 132 s
-     - 175 s
-     - 168 s
-     - 8 s
-   * - kodal_oai21_1
-     - 130 s
-     - 171 s
-     - 175 s
-     - 9 s
-   * - kodal_dff_1
-     - 136 s
-     - none
-     - 63 s
+     - 91 s
+     - 115 s
+     - 115 s
      - 6 s
-   * - kodal_dffs_1
-     - 254 s
+   * - kodal_oai21_1
+     - 89 s
+     - 116 s
+     - 123 s
+     - 6 s
+   * - kodal_dff_1
+     - 86 s
      - none
-     - 139 s
-     - 12 s
+     - 40 s
+     - 4 s
+   * - kodal_dffs_1
+     - 160 s
+     - none
+     - 109 s
+     - 9 s
 
 A gate's constraint task now searches only the hold to the CLK fall, which took kodal_nand2_1 from 86 s to 45 s
 over the three corners. A three-input gate costs about three times a two-input one: it has six input pins, each
@@ -647,7 +644,7 @@ The balance bench runs each cell's deck in 4.4 s (kodal_nand2_1, 18 cycles), 2.8
 3.5 s (kodal_dffs_1, 6 cycles) at tt on one core, measured on commit 6ac2619, of which loading the models and the
 DC sweeps take 0.7, 1.2 and 1.6 s. A simulated cycle of a cell therefore costs 0.20, 0.28 and 0.32 core-seconds,
 against about 3.3 in the single deck that held every cell at a 2 ps step. A three-input gate's deck runs 66 cycles.
-A handoff run takes 5.0 s at tt, against about 17 s before.
+A run of the handoff bench with ideal sources took 5.0 s at tt, against about 17 s before, and the flip-flop driven bench, with two more flip-flops and one more cycle, takes 11.1 s at tt on one core (commit 9c504fc's cells).
 
 Targets
 -------
@@ -659,18 +656,20 @@ Targets
      - measured
      - status
    * - characterisation at most 1.0 core-minute for each cell and corner
-     - 0.88 and 0.99 for kodal_nand2_1 and kodal_nor2_1, 2.68 and 2.69 for kodal_aoi21_1 and kodal_oai21_1, 1.14
-       and 2.25 for kodal_dff_1 and kodal_dffs_1
-     - met by the two-input gates, missed by the rest, on ``signoff/pending`` as ``plan:budget:characterisation``
+     - 0.72 for kodal_nand2_1, kodal_nor2_1 and kodal_dff_1, 1.82 and 1.86 for kodal_aoi21_1 and kodal_oai21_1,
+       1.54 for kodal_dffs_1, in the two-core run of commit 9c504fc
+     - met by the two-input gates and kodal_dff_1, missed by the rest, on ``signoff/pending`` as
+       ``plan:budget:characterisation``
    * - a balance cycle at least ten times cheaper than 3.3 core-seconds
      - 0.20 to 0.32 core-seconds
      - met
    * - the same 30 mismatch samples of the handoff bench, no longer and no finer than needed
-     - 93 runs of 5.0 s at tt, every crossing within 1 ps of a 2 ps run
+     - 93 runs of 11.1 s at tt on one core for the flip-flop driven bench (a run of commit 9c504fc's extracted
+       cells, timed alone), every crossing within 1.3 ps of a 2 ps run at tt, ss and ff
      - met
    * - a three-cell CI run of at most 20 minutes on two cores
-     - 19.5 minutes for three cells on commit 6ac2619, 36.9 minutes for six cells and the routed block on commit
-       379cf11
+     - 19.5 minutes for three cells on commit 6ac2619, 30.8 minutes for six cells and the routed block on commit
+       9c504fc
      - met for three cells
    * - a four-input tree through 256 transitions at one corner
      - 56 core-seconds at tt for a schematic-level stand-in, 0.22 a cycle (``tests/test_balance.py``,
@@ -706,9 +705,9 @@ of tolerance, so a run cannot be coarse before the measured edge and fine after 
 Forecast for the core library
 -----------------------------
 
-The forecast scales the measured costs. The costs of the cells not built yet are estimates from their pins and
-side states, and the routed block, slice and twins come from the flow's own figures on this kind of machine, so the
-table is a guide and not a measurement.
+The forecast scales the costs of the two-core run of commit 9c504fc. The costs of the cells not built yet are
+estimates from their pins and side states, and the routed block, slice and twins come from the flow's own figures
+on this kind of machine, so the table is a guide and not a measurement.
 
 .. list-table::
    :header-rows: 1
@@ -717,24 +716,24 @@ table is a guide and not a measurement.
      - basis
      - core-minutes
    * - characterisation of eleven cells at three corners
-     - measured: 0.88 and 0.99 for the two-input gates, 2.68 and 2.69 for the three-input ones, 1.14 and 2.25 for
-       the flip-flops; estimated: 2.7 for kodal_nand3_1, 1.0 for kodal_nand2_2, 5.0 for each four-input gate and
+     - measured: 0.72 for the two-input gates and kodal_dff_1, 1.82 and 1.86 for the three-input gates, 1.54 for
+       kodal_dffs_1; estimated: 1.9 for kodal_nand3_1, 0.75 for kodal_nand2_2, 3.5 for each four-input gate and
        0.5 for kodal_rx_1, all for each corner
-     - 75
+     - 53
    * - ``signoff run`` of eleven cells
-     - 25.5 measured for six cells with the routed block; arcs and logic grow with the input pins, and the balance
+     - 25.7 measured for six cells with the routed block; arcs and logic grow with the input pins, and the balance
        bench, run twice, with the four-input gates' 258 cycles
      - 48
    * - routed block, slice and both twins with their checks
-     - measured for the block of six cells: 2.4 for its flow and 1.5 for its DRC and LVS; the two twins'
+     - measured for the block of six cells: 2.0 for its flow and 1.2 for its DRC and LVS; the two twins'
        OpenROAD-flow-scripts runs and checks, the slice's checks and study runs estimated
      - 25
    * - build, extraction and unit tests
-     - at most 6.0 today (1.2 and 4.8), with more cells and tests
+     - at most 5.1 today (1.0 and 4.1), with more cells and tests
      - 8
    * - whole core library
      -
-     - about 156
+     - about 134
 
 That is over the 120 core-minutes of an hour on two cores, and stands on ``signoff/pending`` as
 ``plan:budget:core_library``. The three-input gates' input and constraint groups and the flip-flops' clock groups

@@ -316,5 +316,6 @@ forecast for the core library.
      - about 150
      - 35.0, in 19.5 minutes on two cores
 
-The forecast for the eleven core cells with the routed block, the slice and the twins is about 157 core-minutes,
-over the 120 of an hour on two cores, and characterisation is still the largest part of it.
+The forecast for the eleven core cells with the routed block, the slice and the twins is about 134 core-minutes
+(doc/characterisation.rst, from the two-core run of commit 9c504fc), over the 120 of an hour on two cores, and
+characterisation is still the largest part of it.

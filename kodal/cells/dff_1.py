@@ -380,6 +380,17 @@ def rail_pads(canvas, row, gates, top, pfets, tracks, outer):
     return pads
 
 
+def supply_strips(canvas, row, left_drain, right_drain, ground, pfets):
+    """li1 joining each output's n drain to its p drains, VGND down to its rail and the pfets' outer contacts up to
+    VPWR."""
+    for x in (left_drain, right_drain):
+        canvas.strip(row, x, 0.28, pfets[1].top - 0.05)
+    canvas.strip(row, ground, 0.0, 0.5)
+    for chain in pfets:
+        for x in (chain.contacts[0], chain.contacts[2]):
+            canvas.strip(row, x, 1.5, template.ROW)
+
+
 def sense_sizes(stage):
     """Finger width of the pfets and width of the n chain, which every device of the two stages shares."""
     finger = stage.two_fingers("left_p", P_MOST)
@@ -459,12 +470,7 @@ def draw_outputs(canvas, stage, origin, tracks, outer):
     canvas.mcon(row, ground, 1)
 
     # Drains join n to p; supplies go to the rails
-    for x in (left_drain, right_drain):
-        canvas.strip(row, x, 0.28, right_chain.top - 0.05)
-    canvas.strip(row, ground, 0.0, 0.5)
-    for chain in pfets:
-        for x in (chain.contacts[0], chain.contacts[2]):
-            canvas.strip(row, x, 1.5, template.ROW)
+    supply_strips(canvas, row, left_drain, right_drain, ground, pfets)
     return Outputs(pads[0], pads[1], left_drain, right_drain, ground)
 
 
@@ -499,12 +505,7 @@ def draw_inverters(canvas, stage, origin, tracks, outer):
 
     # Drains join n to p; supplies go to the rails
     left_drain, vgnd_x, right_drain = nfets.contacts
-    for x in (left_drain, right_drain):
-        canvas.strip(row, x, 0.28, right_chain.top - 0.05)
-    canvas.strip(row, vgnd_x, 0.0, 0.5)
-    for chain in pfets:
-        for x in (chain.contacts[0], chain.contacts[2]):
-            canvas.strip(row, x, 1.5, template.ROW)
+    supply_strips(canvas, row, left_drain, right_drain, vgnd_x, pfets)
     return Outputs(pads[0], pads[1], left_drain, right_drain, None)
 
 

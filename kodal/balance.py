@@ -95,7 +95,12 @@ def de_bruijn(count):
 
 
 def is_flip_flop(cell):
-    return "QC" in cell.nets()
+    """Whether the cell is one of the flip-flops, from the family's lists of flip-flops and gates."""
+    if cell.name in gates.FLIP_FLOPS:
+        return True
+    if cell.name in gates.GATES:
+        return False
+    raise BalanceError(f"{cell.name} is neither a flip-flop nor a gate of the family")
 
 
 def levels_of(plan, vector):
@@ -114,8 +119,6 @@ def discharged_rails(cell, plan, at):
     if is_flip_flop(cell):
         previous = plan.sequence[at - 1][0]
         return [("ta" if previous else "tb", high_end), ("ra" if vector[0] else "rb", start + PERIOD - SETTLED)]
-    if cell.name not in gates.GATES:
-        raise BalanceError(f"{cell.name} is neither a flip-flop nor a gate of the family")
     rail = gates.discharged(gates.GATES[cell.name], levels_of(plan, vector))
     if rail is None:
         raise BalanceError(f"{cell.name}: the vector {vector} discharges neither rail")

@@ -256,7 +256,6 @@ def subcircuit_nets(path, name):
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)|meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!)", re.I)
-TROUBLE = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted|no such command|^\s*error", re.I)
 
 
 def measured(text, names):
@@ -266,7 +265,7 @@ def measured(text, names):
     for line in text.splitlines():
         if FAILED.match(line):
             continue
-        if TROUBLE.search(line):
+        if runs.trouble(line):
             raise CharacteriseError(f"ngspice: {line.strip()}")
         if match := VALUE.match(line):
             found[match[1].lower()] = match[2]

@@ -1,6 +1,7 @@
 """Balance bench"""
 
 import concurrent.futures
+import dataclasses
 import functools
 import itertools
 import math
@@ -66,6 +67,19 @@ def test_gate_outside_the_family_has_no_discharged_rail():
     cell.name = "kodal_nokit_1"
     with pytest.raises(balance.BalanceError, match="neither a flip-flop nor a gate"):
         balance.discharged_rails(cell, found, balance.WARM_UP)
+
+
+@pytest.mark.parametrize("name, flip_flop", [("kodal_dff_1", True), ("kodal_dffs_1", True), ("kodal_nand2_1", False)])
+def test_flip_flops_come_from_the_family_lists(name, flip_flop):
+    assert balance.is_flip_flop(netlist.cell(name)) is flip_flop
+
+
+def test_gate_with_a_qc_net_is_still_a_gate():
+    """A net name does not make a cell a flip-flop."""
+    cell = netlist.cell("kodal_nand2_1")
+    cell.devices[0] = dataclasses.replace(cell.devices[0], drain="QC")
+    assert "QC" in cell.nets()
+    assert balance.bench_stages(cell) == [cell.outputs[0]]
 
 
 @pytest.mark.parametrize("name", balance.BENCH_CELLS)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kodal import characterise, gates, liberty, models, netlist
+from kodal import characterise, gates, liberty, models, netlist, runs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -41,6 +41,19 @@ def test_clean_output_gives_each_value():
 def test_bad_output_fails(case, words):
     with pytest.raises(characterise.CharacteriseError, match=words):
         characterise.measured((CASES / case).read_text(), ["rise_delay", "rise_slew"])
+
+
+TROUBLE_LINES = (CASES / "ngspice_trouble_lines.txt").read_text().splitlines()
+
+
+@pytest.mark.parametrize("line", TROUBLE_LINES)
+def test_each_ngspice_failure_is_refused(line):
+    """The characteriser and the bench runs refuse the same ngspice messages."""
+    text = (CASES / "ngspice_clean.txt").read_text() + line + "\n"
+    print(f"log ending in {line!r}")
+    assert runs.trouble(text) == line.strip()
+    with pytest.raises(characterise.CharacteriseError, match="ngspice"):
+        characterise.measured(text, ["rise_delay", "rise_slew"])
 
 
 def test_missing_measure_fails():

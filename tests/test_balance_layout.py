@@ -7,7 +7,8 @@ import pytest
 
 from kodal import gates
 
-EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
 
 # Zero-bias junction capacitance of the tt models, cjs in fF/um2 and cjsws in fF/um
 JUNCTION = {
@@ -49,6 +50,25 @@ def pairs():
     return found
 
 
+# Pending row that names each kind of listed miss
+PENDING_ROWS = {"rails": "plan:layout:rail_pairs", "nodes": "plan:layout:rail_pairs", "inputs": "plan:layout:input_pairs"}
+
+
+def test_listed_misses_are_pairs_of_the_family():
+    known = {pair[:3] for pair in pairs()}
+    assert set(MISSES) <= known, f"listed misses that are no pair: {sorted(set(MISSES) - known)}"
+
+
+def test_listed_misses_and_pending_rows_go_together():
+    """A miss stays listed exactly while signoff/pending keeps the row of its kind, so that the two go together."""
+    kinds = {pair[:3]: pair[3] for pair in pairs()}
+    wanted = {PENDING_ROWS[kinds[key]] for key in MISSES}
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.startswith("plan:layout:")}
+    print(f"rows wanted by the listed misses {sorted(wanted)}, rows in signoff/pending {sorted(rows)}")
+    assert wanted == rows
+
+
 def node_capacitance(path):
     """Wiring capacitance plus drain and source junctions of every net, in fF, by upper-case net name."""
     wiring = collections.Counter()
@@ -83,7 +103,7 @@ def capacitance():
     return of
 
 
-@pytest.mark.parametrize("pair", [pytest.param(pair, marks=pytest.mark.xfail(reason=MISSES[pair[:3]], strict=False))
+@pytest.mark.parametrize("pair", [pytest.param(pair, marks=pytest.mark.xfail(reason=MISSES[pair[:3]], strict=True))
                                   if pair[:3] in MISSES else pair for pair in pairs()], ids=lambda pair: "/".join(pair[:3]))
 def test_pair_is_balanced(capacitance, pair):
     name, one, other, kind = pair

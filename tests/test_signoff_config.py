@@ -1,6 +1,8 @@
 """Signoff configuration against the gate family"""
 
 import re
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -39,16 +41,29 @@ def test_makefile_builds_every_cell_in_order():
     assert cells[1].split() == list(netlist.CELLS)
 
 
-@pytest.mark.parametrize("entry", config()["fault"], ids=lambda entry: entry["patch"])
-def test_fault_patch_applies_without_fuzz(tmp_path, entry):
-    import shutil
-    import subprocess
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not on PATH")
-    patch = ROOT / entry["patch"]
-    done = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "--force", "-d", str(ROOT), "-i", str(patch)],
-                          capture_output=True, text=True)
-    print(done.stdout.strip())
-    assert done.returncode == 0 and "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout + done.stderr
+
+def test_every_fault_entry_names_a_committed_patch():
+    named = {ROOT / entry["patch"] for entry in config()["fault"]}
+    assert named <= set(PATCHES), f"[[fault]] patches outside tests/faults: {sorted(map(str, named - set(PATCHES)))}"
+
+
+def apply_check(patch):
+    """git apply --check takes no fuzz, so a patch whose context has moved fails here and not later in signoff."""
+    if shutil.which("git") is None:
+        pytest.fail("git is not on PATH")
+    print(f"git apply --check {patch.relative_to(ROOT)}")
+    return subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda patch: patch.name)
+def test_fault_patch_applies_exactly(patch):
+    done = apply_check(patch)
+    assert done.returncode == 0, done.stderr
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def test_stale_fault_patch_is_refused():
+    done = apply_check(ROOT / "tests" / "cases" / "stale_fault.patch")
+    assert done.returncode != 0 and "patch does not apply" in done.stderr

@@ -21,6 +21,8 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kodal_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard kodal/*.py kodal/cells/*.py)
+TABLES := $(addprefix build/doc/,flip_flops.rst input_pairs.rst block.rst balance.rst handoff.rst ci_stages.rst \
+	signoff_checks.rst cell_costs.rst group_costs.rst)
 
 # Routed block: OpenROAD-flow-scripts on sky130hd (doc/block.rst)
 FLOW_HOME ?= /opt/orfs/flow
@@ -31,7 +33,7 @@ KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all block check test signoff views clean
 
-all: $(INSTALLED) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) block
+all: $(INSTALLED) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) block $(TABLES)
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -82,12 +84,22 @@ build/block/report.txt: build/block/flow.done flow/block/report.tcl
 
 block: build/block/report.txt
 
+# Document tables from the built views, the routed block and the recorded runs in reports/
+build/doc/flip_flops.rst build/doc/input_pairs.rst: $(LIBS)
+build/doc/block.rst: build/block/report.txt
+build/doc/balance.rst build/doc/handoff.rst: reports/spec_figures.txt
+build/doc/ci_stages.rst build/doc/signoff_checks.rst build/doc/cell_costs.rst build/doc/group_costs.rst: reports/ci_two_cores.txt
+
+build/doc/%.rst: kodal/tables.py | $(INSTALLED)
+	$(PYTHON) -m kodal.tables write $*
+
 # Committed views, refreshed from build/
 views: all
 	cp $(CDL) cdl/
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+	cp $(TABLES) doc/generated/
 
 test: $(INSTALLED)
 	$(TIMED) $(PYTHON) -m pytest -q

@@ -192,11 +192,11 @@ reads them as it reads a gate's, and checks the D pins against the CLK fall. The
 samples one inverter delay after the fall.
 
 A flip-flop has no DC state that holds its value. With CLK low the rails of stage 1 drift, and with CLK high the low
-rail of stage 2 drifts, to about 1.2 V at tt. The characteriser therefore runs each valid input vector into the low
-phase, records every net, and takes the DC operating point nearest that state, as ``signoff`` does when it
-compares leakage. The library gives the mean as cell_leakage_power and no leakage_power states, since their
-figures hang on how far the rails have drifted. On an earlier layout, ``signoff`` found 11 to 16 uW in kodal_dffs_1
-at ff with CLK low, D low and SET_B high, so do not read the figure as the draw of a stopped clock.
+rail of stage 2 drifts upwards. The characteriser therefore runs each valid input vector into the low phase,
+records every net, and takes the DC operating point nearest that state, as ``signoff`` does when it compares
+leakage. The library gives the mean as cell_leakage_power and no leakage_power states, since their figures hang on
+how far the rails have drifted. The draw of a stopped clock grows as the rails drift, so do not read the figure as
+that draw.
 
 The logic check needs two settings for each flip-flop in the ``signoff`` configuration.
 
@@ -222,57 +222,24 @@ through D and 1 through SET_B with either level of D.
 ``signoff`` cannot simulate the setup and hold of a flip-flop whose value shows only after the next clock edge, so
 it notes them as not simulated, and the unit tests compare a setup with a separate ngspice run.
 
-The hold of D is stated for a swap of the pair, about 0.75 ns after the CLK fall at tt. A driving gate's output
-only falls to 00 within that time, which the flip-flop tolerates once stage 1 has latched, but static timing cannot
+The hold of D in the table below is stated for a swap of the pair. A driving gate's output only falls to 00 within
+that time, which the flip-flop tolerates once stage 1 has latched, but static timing cannot
 tell a fall to 00 from a swap. It therefore reports a hold on every gate-to-flip-flop path that the circuit does
 not need. The handoff bench, not static timing, judges that race.
 
 Flip-flop figures
 -----------------
 
-These figures are read from the committed ``lib/kodal_tt.lib``, ``kodal_ss.lib`` and ``kodal_ff.lib``, which
-``make`` built on the current extracted netlists. The setup and hold are the most demanding entries of their
-tables, and the clock-to-Q delays the middle entries, at a CLK slew of 0.12 ns and a load of 0.003 pF.
+``make`` writes this table from the libraries that it builds, and ``signoff`` compares it with the committed copy in
+``doc/generated``, so it always restates the committed ``lib/kodal_tt.lib``, ``kodal_ss.lib`` and ``kodal_ff.lib``.
+The setup and hold are the most demanding entries of their tables, the greatest over both pins of the pair, and the
+delays from CLK are the middle entries.
 
-.. list-table::
-   :header-rows: 1
-
-   * - cell and figure
-     - tt
-     - ss
-     - ff
-   * - kodal_dff_1 setup of D
-     - -0.297 ns
-     - -0.359 ns
-     - -0.234 ns
-   * - kodal_dff_1 hold of D
-     - 0.609 ns
-     - 0.938 ns
-     - 0.484 ns
-   * - kodal_dff_1 CLK to Q, rise and fall
-     - 0.319 and 0.818 ns
-     - 0.592 and 1.280 ns
-     - 0.200 and 0.581 ns
-   * - kodal_dffs_1 setup of D
-     - -0.047 ns
-     - 0.000 ns
-     - -0.047 ns
-   * - kodal_dffs_1 hold of D
-     - 0.297 ns
-     - 0.562 ns
-     - 0.266 ns
-   * - kodal_dffs_1 setup and hold of SET_B
-     - -0.031 and 0.391 ns
-     - -0.094 and 0.578 ns
-     - -0.016 and 0.328 ns
-   * - kodal_dffs_1 CLK to Q, rise and fall
-     - 0.320 and 0.823 ns
-     - 0.595 and 1.288 ns
-     - 0.201 and 0.585 ns
+.. include:: generated/flip_flops.rst
 
 In kodal_dffs_1, D and D_N reach the data devices of stage 1 through an inverter and a NAND gate each, so a rise
-of D takes two gate delays longer to arrive and a fall leaves later. Its setup is therefore 0.19 to 0.36 ns later
-than kodal_dff_1's, and its hold 0.22 to 0.38 ns earlier.
+of D takes two gate delays longer to arrive and a fall leaves later. Its setup of D is therefore later than
+kodal_dff_1's at every corner, and its hold earlier.
 
 These figures describe a pair that swaps. A pair that falls to null after the CLK fall, as a gate's output does, is
 another event, which they do not cover.
@@ -300,10 +267,11 @@ thresholds.
      - CLK slew: 0.05, 0.28 ns
      - input slew: 0.05, 0.28 ns
 
-Both outputs carry the load of the table point. The last load is the ``max_capacitance`` of Y and Y_N. It ends
-where the evaluation from CLK at ss, with the sharpest clock edge, still stays inside the 2.5 ns phase of a 200 MHz
-clock. The gate is slow at ss even at light loads, about 1.8 ns from CLK to Y, so heavier loads need the _2 and _4
-drives.
+Both outputs carry the load of the table point. The last load is the ``max_capacitance`` of Y and Y_N. It was set
+where the evaluation from CLK at ss, with the sharpest clock edge, still stayed inside the 2.5 ns phase of a
+200 MHz clock, in the committed ss library of commit e67e491, whose gates drove their outputs through inverters.
+The sense stages evaluate sooner, so the limit now leaves part of the phase unused. Heavier loads are for the _2 and
+_4 drives.
 
 How each figure is measured
 ---------------------------
@@ -374,21 +342,18 @@ from a narrow bracket about a limit already found, and halve it down to the same
      - 31 ps
 
 Where the cell works, or fails, at both ends of a narrow bracket, the bracket moves by its own width towards the
-limit, up to three times, and then the full search follows. Up to commit d290382 a full search in the 1.5 ns
-bracket ended on a 47 ps step, three times the narrow brackets' step, and kodal_dff_1's setup of D, once the sense
-stages had moved it past 0.5 ns, came out 31 ps apart from the two searches. The wider brackets are now halved down
-to the narrow brackets' step or finer.
-At tt a scan of kodal_dff_1's hold of D falling, at both slews of 0.28 ns, failed at 0.575 ns and passed from
-0.580 ns on, where the new table gives 0.578 ns and the old one gave 0.609 ns. Each search takes the run with nothing switching from
-a store that the searches of one session share, since it does not depend on the input's slew.
+limit, up to three times, and then the full search follows. The wider brackets are halved down to the narrow
+brackets' step or finer, so that a full search and a guided one end on steps of the same size. Each search takes
+the run with nothing switching from a store that the searches of one session share, since it does not depend on
+the input's slew.
 
 A flip-flop works when, at the next CLK rise, the output of the value that it should store passes half the supply
 no later than it does with nothing switching, plus 5 ps or 5% of that delay, ends above 90% of the supply, and the
 other output stays under half the supply. The same bisection finds its limits, but a flip-flop cannot work at both
 ends of the wider bracket, so that is an error too. For a clock-to-output delay, every sampled state is run at the
 CLK rise and every valid state at the next CLK fall, and the slowest of each is written. A flip-flop's runs hold CLK
-low for 4 ns, because at ss the extracted kodal_dffs_1 showed neither value at a CLK rise 1.67 ns after the
-sampling fall. The characteriser checks that every CLK edge of these runs comes where it was due.
+low for 4 ns, longer than the low phase of a 200 MHz clock, so that a slow stage 1 at ss has settled when the CLK
+rise shows its value. The characteriser checks that every CLK edge of these runs comes where it was due.
 
 Running it
 ----------
@@ -429,17 +394,16 @@ group of arcs.
      - pin capacitances and leakage
 
 Each session loads the models once and then runs its transients by altering the PWL sources and load capacitors.
-It includes the files of the corner's section of ``sky130.lib.spice`` one by one, as ``signoff`` does, which takes a
-few tenths of a second, where the same section through ``.lib`` took 7 to 9 s. A session runs ngspice in pipe mode,
+It includes the files of the corner's section of ``sky130.lib.spice`` one by one, as ``signoff`` does, instead of
+calling the section through ``.lib``, which reads every model of the kit. A session runs ngspice in pipe mode,
 so that the bisection can choose each next run from the last one. Every run folder holds a ``.spiceinit`` with
 ``set num_threads=1``, the deck ``cell.sp`` and the session log ``session.log``.
 
 The truncation error sets the time step at the edges, and 0.25 ns bounds it between them. Delay, slew and energy
 runs take the tolerances of ``signoff``'s own runs: gear integration, ``reltol = 1e-3``, ``chgtol = 1e-16`` and
-``trtol = 0.15``. Against runs at a fixed 2 ps step, at tt at the four corners of the table, delays lay within 0.5 ps
-and slews within 2.3 ps at maximum steps from 0.05 to 0.5 ns. Constraint sessions take ``trtol = 1``, which found
-the same twelve limits of kodal_nand2_1 and kodal_dff_1 at tt as ``trtol = 0.15`` did, in a third less time. Each charge comes from a 1 pF capacitor that a current-controlled current source fills with the source's
-current, so energies and capacitances do not depend on the step.
+``trtol = 0.15``. Constraint sessions take ``trtol = 1``, which allows larger steps at the edges, since each of
+their runs gives only a pass or a fail. Each charge comes from a 1 pF capacitor that a current-controlled current
+source fills with the source's current, so energies and capacitances do not depend on the step.
 
 When something is wrong
 -----------------------
@@ -505,146 +469,49 @@ is skipped.
 CI stage times
 --------------
 
-These times come from ``env HOME= bash .ci/run`` on clean clones, with the six cells kodal_nand2_1, kodal_nor2_1,
-kodal_aoi21_1, kodal_oai21_1, kodal_dff_1 and kodal_dffs_1 in the library and the routed block of every row cell.
-The two-core run is of commit 9c504fc, with the sense stages and the flip-flop driven handoff bench, pinned with
-``taskset -c 0,1`` while the machine's other cores ran nothing but this guide's writing. The Makefile wraps each
-heavy step in ``/usr/bin/time``, whose user and system times include every ngspice and OpenROAD child. The
-earlier columns are of commit 379cf11 on two cores, before the sense stages.
+The times come from ``env HOME= taskset -c 0,1 bash .ci/run`` on a clean clone, with the six cells kodal_nand2_1,
+kodal_nor2_1, kodal_aoi21_1, kodal_oai21_1, kodal_dff_1 and kodal_dffs_1 in the library and the routed block of
+every row cell. The Makefile wraps each heavy step in ``/usr/bin/time``, whose user and system times include every
+ngspice and OpenROAD child, and the whole run was timed with the shell's ``time``. ``python3 -m kodal.tables
+record-ci`` keeps those lines of the run's log in ``reports/ci_two_cores.txt``, and ``make`` writes the tables
+below from that record. To record a new run, give the command the log and name the run.
 
-.. list-table::
-   :header-rows: 1
+.. code-block:: sh
 
-   * - stage
-     - 2 cores, wall
-     - core-minutes
-     - commit 379cf11, 2 cores, wall
-   * - Debian packages, Python package install, schematic, layout, LEF and extraction
-     - about 30 s
-     - at most 1.0
-     - 34 s
-   * - characterisation at tt, ss and ff
-     - 684 s (225, 213 and 247 s)
-     - 22.2
-     - 978 s
-   * - the routed block: netlist, flow view, OpenROAD-flow-scripts to the final GDS and the database report
-     - 92 s
-     - 2.0
-     - 110 s
-   * - unit tests
-     - 239 s
-     - 4.1
-     - 282 s
-   * - ``signoff run``: checks with the routed block's DRC and LVS, the balance and handoff benches with 90
-       mismatch samples each for two sampled rows, and three faults
-     - 806 s
-     - 25.7
-     - 811 s
-   * - whole CI run
-     - 1846 s (30.8 minutes)
-     - 54.4
-     - 2215 s (36.9 minutes)
+   python3 -m kodal.tables record-ci ci.log --run "the two-core CI run of commit 1234567"
 
-Within ``signoff run`` on two cores, the checks took spec 625 s, arcs 380 s, logic 208 s, faults 179 s, abutment
-133 s, routed 71 s and drc 15 s, side by side. The faults check runs the spec benches a second time on a clean
-copy, so the handoff and balance benches run twice in every CI run. Characterisation took less time than before
-because the sense stages settle sooner, so that fewer time points are needed after each edge.
+.. include:: generated/ci_stages.rst
+
+The checks of ``signoff run`` run side by side, so their times add up to more than the stage's wall time.
+
+.. include:: generated/signoff_checks.rst
+
+The faults check runs the spec benches a second time on a clean copy, so the handoff and balance benches run twice
+in every CI run. In the two-core CI run of commit 379cf11, before the sense stages, characterisation took 978 s and
+the whole run 2215 s. The sense stages settle sooner after each edge, so characterisation needs fewer time points.
 
 Cost of a cell
 --------------
 
-The cost of each cell and corner is the sum of its groups' times in the two-core run of commit 9c504fc, where each
-group ran alone on one core.
+The cost of each cell and corner is the sum of its groups' times in the recorded run, where each group ran alone on
+one core.
 
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - tt
-     - ss
-     - ff
-     - core-minutes for each corner
-   * - kodal_nand2_1
-     - 42 s
-     - 39 s
-     - 49 s
-     - 0.72
-   * - kodal_nor2_1
-     - 40 s
-     - 41 s
-     - 49 s
-     - 0.72
-   * - kodal_aoi21_1
-     - 106 s
-     - 102 s
-     - 119 s
-     - 1.82
-   * - kodal_oai21_1
-     - 111 s
-     - 103 s
-     - 120 s
-     - 1.86
-   * - kodal_dff_1
-     - 46 s
-     - 40 s
-     - 44 s
-     - 0.72
-   * - kodal_dffs_1
-     - 98 s
-     - 87 s
-     - 93 s
-     - 1.54
+.. include:: generated/cell_costs.rst
 
 Over the three corners the groups took these times.
 
-.. list-table::
-   :header-rows: 1
+.. include:: generated/group_costs.rst
 
-   * - cell
-     - clock
-     - input
-     - constraints
-     - pins
-   * - kodal_nand2_1
-     - 43 s
-     - 47 s
-     - 37 s
-     - 3 s
-   * - kodal_nor2_1
-     - 41 s
-     - 46 s
-     - 40 s
-     - 3 s
-   * - kodal_aoi21_1
-     - 91 s
-     - 115 s
-     - 115 s
-     - 6 s
-   * - kodal_oai21_1
-     - 89 s
-     - 116 s
-     - 123 s
-     - 6 s
-   * - kodal_dff_1
-     - 86 s
-     - none
-     - 40 s
-     - 4 s
-   * - kodal_dffs_1
-     - 160 s
-     - none
-     - 109 s
-     - 9 s
-
-A gate's constraint task now searches only the hold to the CLK fall, which took kodal_nand2_1 from 86 s to 45 s
-over the three corners. A three-input gate costs about three times a two-input one: it has six input pins, each
-with more side states, and three pairs to search.
+A gate's constraint group searches only the hold to the CLK fall. That took kodal_nand2_1's constraint groups from
+86 s over the three corners in the two-core CI run of commit 6ac2619 to 45 s in that of commit 2ce3d96. A
+three-input gate has six input pins, each with more side states, and three pairs to search, so in the table above
+it costs about two and a half times a two-input gate.
 
 The balance bench runs each cell's deck in 4.4 s (kodal_nand2_1, 18 cycles), 2.8 s (kodal_dff_1, 6 cycles) and
 3.5 s (kodal_dffs_1, 6 cycles) at tt on one core, measured on commit 6ac2619, of which loading the models and the
-DC sweeps take 0.7, 1.2 and 1.6 s. A simulated cycle of a cell therefore costs 0.20, 0.28 and 0.32 core-seconds,
-against about 3.3 in the single deck that held every cell at a 2 ps step. A three-input gate's deck runs 66 cycles.
-A run of the handoff bench with ideal sources took 5.0 s at tt, against about 17 s before, and the flip-flop driven bench, with two more flip-flops and one more cycle, takes 11.1 s at tt on one core (commit 9c504fc's cells).
+DC sweeps take 0.7, 1.2 and 1.6 s. A simulated cycle of a cell therefore cost 0.20, 0.28 and 0.32 core-seconds on
+that commit. A three-input gate's deck runs 66 cycles. The flip-flop driven handoff bench takes 11.1 s for each run
+at tt on one core, timed alone on the extracted cells of commit 9c504fc.
 
 Targets
 -------
@@ -653,61 +520,39 @@ Targets
    :header-rows: 1
 
    * - target
-     - measured
      - status
    * - characterisation at most 1.0 core-minute for each cell and corner
-     - 0.72 for kodal_nand2_1, kodal_nor2_1 and kodal_dff_1, 1.82 and 1.86 for kodal_aoi21_1 and kodal_oai21_1,
-       1.54 for kodal_dffs_1, in the two-core run of commit 9c504fc
-     - met by the two-input gates and kodal_dff_1, missed by the rest, on ``signoff/pending`` as
-       ``plan:budget:characterisation``
-   * - a balance cycle at least ten times cheaper than 3.3 core-seconds
-     - 0.20 to 0.32 core-seconds
-     - met
+     - Met by kodal_nand2_1, kodal_nor2_1 and kodal_dff_1 and missed by the other cells in the recorded run (see
+       Cost of a cell). The miss is on ``signoff/pending`` as ``plan:budget:characterisation``.
+   * - a balance cycle at least ten times cheaper than the 3.3 core-seconds of the single deck at a fixed 2 ps step
+     - Met, with 0.20 to 0.32 core-seconds a cycle on commit 6ac2619.
    * - the same 30 mismatch samples of the handoff bench, no longer and no finer than needed
-     - 93 runs of 11.1 s at tt on one core for the flip-flop driven bench (a run of commit 9c504fc's extracted
-       cells, timed alone), every crossing within 1.3 ps of a 2 ps run at tt, ss and ff
-     - met
+     - Met. Each sample runs the cycles of the run without mismatch and nothing more, at the tolerances of
+       ``benches/handoff.sp``.
    * - a three-cell CI run of at most 20 minutes on two cores
-     - 19.5 minutes for three cells on commit 6ac2619, 30.8 minutes for six cells and the routed block on commit
-       9c504fc
-     - met for three cells
+     - Met for three cells, with 19.5 minutes in the two-core CI run of commit 6ac2619. Six cells and the routed
+       block take longer (see CI stage times).
    * - a four-input tree through 256 transitions at one corner
-     - 56 core-seconds at tt for a schematic-level stand-in, 0.22 a cycle (``tests/test_balance.py``,
-       ``test_four_input_tree_runs_through_all_256_transitions``)
-     - timed
+     - Timed by ``test_four_input_tree_runs_through_all_256_transitions`` in ``tests/test_balance.py``, which prints
+       its time.
 
-No row, corner, sample count, table size or limit was reduced. The cost came down in these steps, each measured at
-tt on eight cores for the three cells.
+No row, corner, sample count, table size or limit was reduced to bring the cost down. The cuts were the model files
+included one by one, signoff's tolerances with charge integrators, side states pruned at the probe points,
+constraint searches that start from neighbouring limits at ``trtol = 1``, shared runs of nothing switching and
+narrow brackets that move towards the limit.
 
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - core-minutes at tt
-   * - before
-     - 18.1
-   * - models loaded in a few tenths of a second instead of 7 to 9 s
-     - 15.1
-   * - signoff's tolerances with a 0.05 ns maximum step, charge integrators, side states pruned at probe points,
-       constraint searches from neighbouring limits
-     - 7.4
-   * - constraint sessions at ``trtol = 1``, a 0.25 ns maximum step, shared runs of nothing switching, narrow brackets
-       that move towards the limit
-     - 4.7
-
-What was tried and is not enough for the 1.0 target: a coarser truncation tolerance for delay runs moved slews by
-up to 4.9 ps (1.7%), and a maximum step of 0.5 ns instead of 0.05 ns saved only about a tenth, because the edges
-and not the quiet stretches cost the time. A flip-flop's clock run spends about a quarter of its time points on the
-sampling edge that sets up its state, and chaining several cases in one run, so that each case after the first
-needs no such edge, is the next cut to try. ngspice's ``stop`` and ``resume`` did not carry a run on after a change
-of tolerance, so a run cannot be coarse before the measured edge and fine after it.
+A coarser truncation tolerance for the delay runs moved the slews too far to keep, and a longer maximum step saved
+little, because the edges and not the quiet stretches cost the time. A flip-flop's clock run spends much of its
+time on the sampling edge that sets up its state, so chaining several cases in one run, where each case after the
+first needs no such edge, is the next cut to try. ngspice's ``stop`` and ``resume`` did not carry a run on after a
+change of tolerance, so a run cannot be coarse before the measured edge and fine after it.
 
 Forecast for the core library
 -----------------------------
 
-The forecast scales the costs of the two-core run of commit 9c504fc. The costs of the cells not built yet are
-estimates from their pins and side states, and the routed block, slice and twins come from the flow's own figures
-on this kind of machine, so the table is a guide and not a measurement.
+The forecast scales the costs of the recorded two-core run of commit 9c504fc in the tables above. The costs of the
+cells not built yet are estimates from their pins and side states, and the routed block, slice and twins come from
+the flow's own figures on this kind of machine, so the table is a guide and not a measurement.
 
 .. list-table::
    :header-rows: 1
@@ -716,20 +561,19 @@ on this kind of machine, so the table is a guide and not a measurement.
      - basis
      - core-minutes
    * - characterisation of eleven cells at three corners
-     - measured: 0.72 for the two-input gates and kodal_dff_1, 1.82 and 1.86 for the three-input gates, 1.54 for
-       kodal_dffs_1; estimated: 1.9 for kodal_nand3_1, 0.75 for kodal_nand2_2, 3.5 for each four-input gate and
-       0.5 for kodal_rx_1, all for each corner
+     - the recorded cost of each built cell; estimates of 1.9 for kodal_nand3_1, 0.75 for kodal_nand2_2, 3.5 for
+       each four-input gate and 0.5 for kodal_rx_1, all for each corner
      - 53
    * - ``signoff run`` of eleven cells
-     - 25.7 measured for six cells with the routed block; arcs and logic grow with the input pins, and the balance
-       bench, run twice, with the four-input gates' 258 cycles
+     - the recorded stage of six cells with the routed block, with arcs and logic grown by the input pins, and the
+       balance bench, run twice, by the four-input gates' 258 cycles
      - 48
    * - routed block, slice and both twins with their checks
-     - measured for the block of six cells: 2.0 for its flow and 1.2 for its DRC and LVS; the two twins'
-       OpenROAD-flow-scripts runs and checks, the slice's checks and study runs estimated
+     - the recorded block of six cells and its ``routed`` check, with the two twins' OpenROAD-flow-scripts runs and
+       checks, the slice's checks and study runs estimated
      - 25
    * - build, extraction and unit tests
-     - at most 5.1 today (1.0 and 4.1), with more cells and tests
+     - the recorded stages, with more cells and tests
      - 8
    * - whole core library
      -

@@ -41,21 +41,21 @@ CONSTRAINT_SLEWS = (0.05, 0.28)
 
 # Run settings, ns. The truncation tolerance sets the step at the edges, and the maximum step only bounds it
 # between them. Delay, slew and energy runs take trtol = 0.15, as signoff's own runs do. Constraint searches only
-# ask whether the cell worked, and at trtol = 1 they found the same limits as at 0.15 in a third less time.
+# ask whether the cell worked, so they take trtol = 1.
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 SEARCH_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 QUICK_SLEW = 0.05
 MAX_STEP = 0.25
 CLOCK_WAIT = 2.0
 
-# Hold CLK low this long in a flip-flop's runs. At ss the extracted kodal_dffs_1 showed neither value at a CLK rise
-# 1.67 ns after the sampling fall.
+# Hold CLK low this long in a flip-flop's runs, longer than a 200 MHz low phase, so that a slow stage 1 at ss has
+# settled when the CLK rise shows its value.
 LOW_PHASE = 4.0
 BISECTION_STEPS = 6
 BRACKET = 0.5
 WIDER_BRACKET = 1.5
 
-# A flip-flop's last bracket, since at ss its stage 1 can still lose the sample to a switch 1.5 ns after the fall
+# A flip-flop's last bracket, since at ss its stage 1 can still lose the sample to a switch past the wider bracket
 WIDEST_BRACKET = 3.0
 
 # Step of a search, and the half widths of the narrow brackets that start from a limit found at a neighbouring

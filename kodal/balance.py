@@ -288,8 +288,7 @@ def deck(name):
     outputs = bench_stages(cell)
     lines += ["* Output stages as drawn, for the level at which each switches"]
     lines += [line for place, output in enumerate(outputs) for line in stage_lines(name, output, stage_tag(place))] + [""]
-    lines += [f"* Hold the step to {MAX_STEP_PS:g} ps. At 100 ps NED came out 0.002 low, while at 10 ps every cycle's energy lay",
-              "* within 0.02 fJ of a 2 ps run.",
+    lines += [f"* Hold the step to {MAX_STEP_PS:g} ps. tests/test_balance.py compares the cycle energies with a run at 2 ps.",
               f".tran 1p {stop:g}n 0 {MAX_STEP_PS:g}p", ".control", ""]
     lines += ["* Highest rail level at which each output stage still gives 0.9 VDD. A sense stage's pull-down is open while",
               "* it evaluates, so a DC sweep would only compare leakage: each trial holds the rail at VDD with the foot",

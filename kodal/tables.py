@@ -146,6 +146,66 @@ def input_pair_table(libraries):
     return list_table(["cell", "pair", "true pin", "complement", "apart"], rows, [22, 18, 20, 20, 20])
 
 
+# Extracted pairs
+
+# Zero-bias junction capacitance of the tt models, cjs in fF/um2 and cjsws in fF/um
+JUNCTION = {
+    "sky130_fd_pr__nfet_01v8": (1.339749237, 0.0367354204),
+    "sky130_fd_pr__pfet_01v8_hvt": (0.7432633326, 0.095078641),
+    "sky130_fd_pr__pfet_01v8": (0.7380194454, 0.09888892),
+}
+
+
+def node_capacitance(path):
+    """Wiring capacitance plus drain and source junctions of every net of an extracted netlist, in fF, by upper-case
+    net name."""
+    wiring = collections.Counter()
+    junction = collections.Counter()
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].startswith("C"):
+            for net in fields[1:3]:
+                wiring[net.upper()] += float(fields[3]) * 1e15
+        elif fields[0].startswith("X"):
+            drain, _, source, _, model = fields[1:6]
+            if model not in JUNCTION:
+                raise TableError(f"{path}: no junction capacitance for {model}")
+            sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
+            area, perimeter = JUNCTION[model]
+            junction[drain.upper()] += area * float(sizes["ad"]) + perimeter * float(sizes["pd"])
+            junction[source.upper()] += area * float(sizes["as"]) + perimeter * float(sizes["ps"])
+    return wiring, junction
+
+
+def balanced_pairs():
+    """(cell, net, net, kind) of every pair that a gate's layout must balance."""
+    found = []
+    for name, gate in gates.GATES.items():
+        found.append((name, "TA", "TB", "rails"))
+        found += [(name, one, other, "nodes") for one, other in gate.tree.mirrors]
+        found += [(name, gate.net(true), gate.net(f"{true}_N"), "inputs") for true in gate.tree.inputs]
+    return found
+
+
+def pair_table(extracted):
+    rows, found = [], {}
+    for name, one, other, kind in balanced_pairs():
+        path = Path(extracted) / f"{name}.spice"
+        if not path.is_file():
+            raise TableError(f"{path} does not exist")
+        wiring, junction = found.setdefault(name, node_capacitance(path))
+        totals = []
+        for net in (one, other):
+            if net not in wiring:
+                raise TableError(f"{path} has no capacitor on {net}")
+            totals.append(wiring[net] + junction[net])
+        apart = abs(totals[0] - totals[1]) / max(totals)
+        rows.append([name, f"{one} and {other}", kind, f"{totals[0]:.2f} fF", f"{totals[1]:.2f} fF", f"{apart:.1%}"])
+    return list_table(["cell", "pair", "kind", "first", "second", "apart"], rows, [22, 18, 12, 16, 16, 16])
+
+
 # Routed block
 
 def metrics(flow, step):
@@ -265,6 +325,8 @@ def balance_table(found):
         for cell in cells:
             rows.append([label, f"kodal_{cell}"] + [form.format(figure(found, ("balance", corner, f"{cell}_{suffix}")))
                                                     for corner in CORNERS])
+    rows.append(["integration error", "all cells"]
+                + [f"{figure(found, ('balance', corner, 'integration_error_pct')):.3f}%" for corner in CORNERS])
     return list_table(["figure", "cell", "tt", "ss", "ff"], rows, [28, 24, 16, 16, 16])
 
 
@@ -410,6 +472,10 @@ def ci_table(make):
     return write
 
 
+def extracted_table(args):
+    return page(f"{args.extracted}/*.spice", pair_table(args.extracted))
+
+
 def routed_table(args):
     return page(f"the flow's metrics under {args.flow} and {args.block}/report.txt", block_table(args.flow, args.block / "report.txt"))
 
@@ -417,6 +483,7 @@ def routed_table(args):
 TABLES = {
     "flip_flops": liberty_table(flip_flop_table),
     "input_pairs": liberty_table(input_pair_table),
+    "pairs": extracted_table,
     "block": routed_table,
     "balance": spec_table(balance_table),
     "handoff": spec_table(handoff_table),
@@ -432,6 +499,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("write", help="write build/doc/NAME.rst")
     write.add_argument("--lib", type=Path, default=Path("build/lib"))
+    write.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     write.add_argument("--flow", type=Path, default=Path("build/flow"))
     write.add_argument("--block", type=Path, default=Path("build/block"))
     write.add_argument("--records", type=Path, default=RECORDS)

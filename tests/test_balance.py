@@ -437,14 +437,14 @@ def test_four_input_tree_runs_through_all_256_transitions(tmp_path, monkeypatch)
 EXTRACTED_AOI21 = ROOT / "build" / "extracted" / "kodal_aoi21_1.spice"
 AOI21_PINS = ("A1", "A2", "B1")
 
-# Transitions, as levels of A1, A2 and B1, that draw about 146.0 fJ and 142.4 fJ at tt
+# Two transitions of unequal energy at tt, as levels of A1, A2 and B1
 HIGH_TRANSITION = ((1, 1, 1), (0, 1, 0))
 LOW_TRANSITION = ((0, 1, 0), (1, 1, 0))
 
-# Both runs at 2 ps agreed to within 0.003 fJ at tt on the cells with sense stages
+# Largest energy difference of the two runs, well under the two transitions' difference
 ENERGY_TOLERANCE_FJ = 0.02
 
-# Run the short deck at 2 ps. At the bench's 10 ps it came out 0.05 fJ low, and at 1 ps within 0.001 fJ of 2 ps.
+# Run the short deck at 2 ps, finer than the bench's step, so that the step adds no error of its own
 SECOND_RUN_STEP_PS = 2
 
 

@@ -1,53 +1,39 @@
 """Extracted capacitance balance"""
 
-import collections
 from pathlib import Path
 
 import pytest
 
-from kodal import gates
+from kodal import tables
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 
-# Zero-bias junction capacitance of the tt models, cjs in fF/um2 and cjsws in fF/um
-JUNCTION = {
-    "sky130_fd_pr__nfet_01v8": (1.339749237, 0.0367354204),
-    "sky130_fd_pr__pfet_01v8_hvt": (0.7432633326, 0.095078641),
-    "sky130_fd_pr__pfet_01v8": (0.7380194454, 0.09888892),
-}
-
 # Largest difference of each kind of pair, as a share of the larger
 BOUNDS = {"rails": 0.02, "nodes": 0.055, "inputs": 0.10}
 
-# Listed misses. In the mirrored tree an input's two gates lie either side of the centre line, so the pair's poly
+# Listed misses, whose figures doc/generated/pairs.rst gives. In the mirrored tree an input's two gates lie either side of the centre line, so the pair's poly
 # lines differ in length, and the input joined by a bar between the chains carries the least. The input pins'
 # vias keep the top track free, and the sense stages' rail pads and feet sit beside the rails' ends, so TA and TB
 # do not share one environment.
 MISSES = {
-    ("kodal_nand2_1", "TA", "TB"): "TA and TB are 3.3% apart: the input pins' vias keep TB off the top track, and the rails' ends meet the sense stages unlike",
-    ("kodal_nor2_1", "TA", "TB"): "TA and TB are 3.3% apart, as kodal_nand2_1's",
-    ("kodal_aoi21_1", "TA", "TB"): "TA and TB are 4.6% apart: the input pins' vias keep TB off the top track",
-    ("kodal_aoi21_1", "TM1", "TD1"): "TM1 and TD1 are 6.3% apart since the rails left the top track",
-    ("kodal_oai21_1", "TA", "TB"): "TA and TB are 4.6% apart, as kodal_aoi21_1's",
-    ("kodal_oai21_1", "TM1", "TD1"): "TM1 and TD1 are 6.3% apart, as kodal_aoi21_1's",
-    ("kodal_nand2_1", "A", "A_N"): "A and A_N are 29.7% apart in wiring: A takes the bar between the chains and A_N a poly line",
-    ("kodal_nor2_1", "A_N", "A"): "A_N and A are 29.7% apart in wiring, as kodal_nand2_1's A and A_N",
-    ("kodal_aoi21_1", "A1", "A1_N"): "A1 and A1_N are 36.8% apart in wiring: A1 takes the bar between the chains",
-    ("kodal_aoi21_1", "A2", "A2_N"): "A2 and A2_N are 11.1% apart in wiring: their poly lines differ in length",
-    ("kodal_oai21_1", "A1_N", "A1"): "A1_N and A1 are 36.8% apart in wiring, as kodal_aoi21_1's A1 and A1_N",
-    ("kodal_oai21_1", "A2_N", "A2"): "A2_N and A2 are 11.1% apart in wiring, as kodal_aoi21_1's A2 and A2_N",
+    ("kodal_nand2_1", "TA", "TB"): "TA and TB: the input pins' vias keep TB off the top track, and the rails' ends meet the sense stages unlike",
+    ("kodal_nor2_1", "TA", "TB"): "TA and TB, as kodal_nand2_1's",
+    ("kodal_aoi21_1", "TA", "TB"): "TA and TB: the input pins' vias keep TB off the top track",
+    ("kodal_aoi21_1", "TM1", "TD1"): "TM1 and TD1 since the rails left the top track",
+    ("kodal_oai21_1", "TA", "TB"): "TA and TB, as kodal_aoi21_1's",
+    ("kodal_oai21_1", "TM1", "TD1"): "TM1 and TD1, as kodal_aoi21_1's",
+    ("kodal_nand2_1", "A", "A_N"): "A and A_N in wiring: A takes the bar between the chains and A_N a poly line",
+    ("kodal_nor2_1", "A_N", "A"): "A_N and A in wiring, as kodal_nand2_1's A and A_N",
+    ("kodal_aoi21_1", "A1", "A1_N"): "A1 and A1_N in wiring: A1 takes the bar between the chains",
+    ("kodal_aoi21_1", "A2", "A2_N"): "A2 and A2_N in wiring: their poly lines differ in length",
+    ("kodal_oai21_1", "A1_N", "A1"): "A1_N and A1 in wiring, as kodal_aoi21_1's A1 and A1_N",
+    ("kodal_oai21_1", "A2_N", "A2"): "A2_N and A2 in wiring, as kodal_aoi21_1's A2 and A2_N",
 }
 
 
 def pairs():
-    """(cell, net, net, kind) of every pair that a gate's layout must balance."""
-    found = []
-    for name, gate in gates.GATES.items():
-        found.append((name, "TA", "TB", "rails"))
-        found += [(name, one, other, "nodes") for one, other in gate.tree.mirrors]
-        found += [(name, gate.net(true), gate.net(f"{true}_N"), "inputs") for true in gate.tree.inputs]
-    return found
+    return tables.balanced_pairs()
 
 
 # Pending row that names each kind of listed miss
@@ -69,26 +55,6 @@ def test_listed_misses_and_pending_rows_go_together():
     assert wanted == rows
 
 
-def node_capacitance(path):
-    """Wiring capacitance plus drain and source junctions of every net, in fF, by upper-case net name."""
-    wiring = collections.Counter()
-    junction = collections.Counter()
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].startswith("C"):
-            for net in fields[1:3]:
-                wiring[net.upper()] += float(fields[3]) * 1e15
-        elif fields[0].startswith("X"):
-            drain, _, source, _, model = fields[1:6]
-            sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
-            area, perimeter = JUNCTION[model]
-            junction[drain.upper()] += area * float(sizes["ad"]) + perimeter * float(sizes["pd"])
-            junction[source.upper()] += area * float(sizes["as"]) + perimeter * float(sizes["ps"])
-    return wiring, junction
-
-
 @pytest.fixture(scope="module")
 def capacitance():
     found = {}
@@ -98,7 +64,7 @@ def capacitance():
             path = EXTRACTED / f"{name}.spice"
             if not path.exists():
                 pytest.fail(f"{path} is missing; write it with signoff extract signoff/kodal.toml {name}")
-            found[name] = node_capacitance(path)
+            found[name] = tables.node_capacitance(path)
         return found[name]
     return of
 

@@ -76,6 +76,28 @@ def test_garbled_library_fails(tmp_path):
         tables.libraries(tmp_path)
 
 
+# Extracted pairs
+
+def test_node_capacitance_adds_wiring_and_junctions():
+    """TA carries 2.0 fF of wiring and the drain of X0, 0.1 um2 and 1 um at 1.3397 fF/um2 and 0.0367 fF/um."""
+    wiring, junction = tables.node_capacitance(CASES / "extracted.spice")
+    assert wiring["TA"] + junction["TA"] == pytest.approx(2.0 + 0.133975 + 0.036735, abs=1e-5)
+    assert wiring["TM"] + junction["TM"] == pytest.approx(0.1 + 0.267950 + 0.073471, abs=1e-5)
+    assert wiring["TD"] == pytest.approx(0.1)
+
+
+def test_unknown_device_model_fails(tmp_path):
+    path = tmp_path / "kodal_nand2_1.spice"
+    path.write_text((CASES / "extracted.spice").read_text().replace("nfet_01v8 ad=0.1 pd=1 as=0.2", "nfet_nokit ad=0.1 pd=1 as=0.2"))
+    with pytest.raises(tables.TableError, match="no junction capacitance for sky130_fd_pr__nfet_nokit"):
+        tables.node_capacitance(path)
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="kodal_nand2_1.spice does not exist"):
+        tables.pair_table(tmp_path)
+
+
 # Routed block
 
 def write_metrics(folder, finish=None):

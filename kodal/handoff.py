@@ -103,8 +103,8 @@ def deck():
               f"xfirst {ports('kodal_dff_1', first)} kodal_dff_1",
               f"xsecond {ports('kodal_dff_1', second)} kodal_dff_1",
               f"CQ2 q2 0 {LOAD_FF:g}f", f"CQ2_N q2_n 0 {LOAD_FF:g}f", "",
-              "* Let the truncation error set the step, with a charge tolerance fine enough for femtofarads. Against a",
-              "* run at a 2 ps step every crossing that the post-script reads lay within 1.3 ps at tt, ss and ff.",
+              "* Let the truncation error set the step, with a charge tolerance fine enough for femtofarads.",
+              "* doc/handoff.rst compares the crossings with a run at a 2 ps step.",
               ".option chgtol=1e-16 trtol=2", f".tran 10p {stop:g}n 0 {MAX_STEP_PS:g}p", "",
               "* Write the waves that the post-script reads", ".control", "set filetype=ascii", "run",
               f"write {RAW_FILE} {' '.join(f'v({node})' for node in NODES)}", ".endc", ".end", ""]

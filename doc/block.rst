@@ -34,10 +34,10 @@ dual-rail pipeline of three ranks.
      - ports ``out0`` to ``out3`` with their ``_n`` complements
 
 Each launch flip-flop drives one input pair, whose pin may take at most half the least ``max_capacitance`` of a
-flip-flop output in the Liberty file (4 fF of 8 fF today), which leaves the other half to the wire. Every gate
-thus sees independent inputs. In a routed run where each launch flip-flop fed two or three gates across the
-block, the wires took up to 7 fF more, and launch1/Q_N carried 11.9 fF against its 8 fF limit. Every kodal output drives a kodal input or a top-level port, because the
-floorplan step removes instances whose outputs drive nothing (R2). SET_B of every kodal_dffs_1 comes from port
+flip-flop output in the Liberty file, which leaves the other half to the wire. Every gate thus sees independent
+inputs. An earlier netlist, in which each launch flip-flop fed two or three gates across the block, took its wires
+past that limit. Every kodal output drives a kodal input or a top-level port, because the floorplan step removes
+instances whose outputs drive nothing (R2). SET_B of every kodal_dffs_1 comes from port
 ``set_b`` through the kit cell sky130_fd_sc_hd__buf_2, which shares the rows with the kodal cells. CLK of
 every cell comes from port ``clk`` through the clock tree.
 
@@ -92,56 +92,16 @@ and GDS that ``[routed]`` in ``signoff/kodal.toml`` names.
 Results
 -------
 
-In the CI run of commit e3757a4 on eight cores, ``make block`` took 107 s of wall time and 187 s of processor
-time, from the netlist to the final GDS. The routed block
-passes the ``routed`` check: every row cell in use as now drawn, KLayout's deck, Magic's full rules and LVS. The
-table gives the figures of that run, and beside them those of ``make`` on commit 9c504fc, whose cells drive their
-outputs through sense stages, with kodal_dffs_1's set on the gates of its data devices.
+The routed block passes the ``routed`` check: every row cell in use as now drawn, KLayout's deck, Magic's full
+rules and LVS. ``make`` writes this table from the flow's metrics and the database report of the block that it
+routes, so it always gives the block of the committed views.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - commit e3757a4
-     - commit 9c504fc
-   * - die
-     - 68.54 by 76.16 um
-     - the same
-   * - core
-     - 57.50 by 65.28 um, twelve double rows
-     - the same
-   * - instances
-     - 18 kodal cells (7 kodal_dff_1, 7 kodal_dffs_1 and one of each gate), 72 taps with 144 fill cells beside
-       them, 1 buffer on SET_B, 4 clock buffers
-     - the same, and 2 antenna diodes, one on each rail of launch6's pair at gate2_aoi21_1
-   * - design area
-     - 1924 um2, 51% of the core
-     - 1919 um2, 51% of the core
-   * - wire length after detailed placement (half perimeter)
-     - 1118 um
-     - 1227 um
-   * - routed wire length
-     - 1444 um
-     - 1584 um
-   * - detailed routing violations
-     - 0
-     - 0
-   * - farthest point of a kodal cell from a tap centre in its row
-     - 13.8 um
-     - not read
-   * - greatest load on a launch flip-flop output, with the extracted wires
-     - 7.0 fF against 8 fF (launch8/Q_N)
-     - not read
-   * - setup slack at tt
-     - 1.12 ns at least
-     - 1.21 ns at least
-   * - hold slack at tt
-     - -0.047 ns at capture1/D
-     - 0.11 ns at capture0/D_N
+.. include:: generated/block.rst
 
 The hold slack is the capture race between a gate's return to zero and the capturing flip-flop. OpenSTA times it
-with the SDC's 0.1 ns clock uncertainty. With the sense stages the race closes: the gate's output at capture0
-falls 0.11 ns after the flip-flop's hold time with that uncertainty. The handoff bench measures the same race in
+with the SDC's 0.1 ns clock uncertainty. With the sense stages the race closes. In the block of commit 9c504fc the
+worst hold path ends at capture0/D_N, and in the CI run of commit e3757a4, with the output inverters, the hold slack
+was -0.047 ns at capture1/D. The handoff bench measures the same race in
 ngspice (doc/handoff.rst).
 
 Antennas
@@ -207,15 +167,14 @@ Power grid
    ``pdngen`` takes each met1 followpin's net from its row's orientation. A double row is one row to it, so it
    lays VPWR where a kodal cell has VGND. ``rows_off.tcl`` removes the double rows before ``pdngen`` and
    ``rows_on.tcl`` restores them, so the single rows alone set the rails. ``check_rails`` compares the rail at
-   every instance's edges, and at a kodal cell's middle, with the supply that belongs there. The same flow
-   without the two hooks gave 40 such faults, for example VPWR at y = 21.76 um on the top edge of capture0
-   (R1).
+   every instance's edges, and at a kodal cell's middle, with the supply that belongs there. Without the two
+   hooks the flow lays such faults on the kodal cells (R1).
 
 Straps over kodal cells
    The platform lays met4 straps every 27.14 um wherever they fall. Each strap drops a via stack onto every
-   rail it crosses, with met2 and met3 pads 1.6 um wide. On a kodal cell's middle rail such a pad came within
-   0.065 um of the met2 that crosses from the cell's lower row to its upper one, and the ``routed`` check's DRC
-   found it (met2.2). ``pdn.tcl`` centres the met4 straps on the tap columns, VSS and VDD in turn, and
+   rail it crosses, with met2 and met3 pads 1.6 um wide. On a kodal cell's middle rail such a pad came closer to
+   the met2 that crosses from the cell's lower row to its upper one than met2.2 allows, and the ``routed``
+   check's DRC found it. ``pdn.tcl`` centres the met4 straps on the tap columns, VSS and VDD in turn, and
    ``tapcell.tcl`` flanks each tap with fill cells, so that the pads land on the tap and the fills alone. Three
    earlier tries failed in the ``routed`` check. Straps 0.8 um off the tap columns, from an offset that
    ``pdngen`` takes to the strap's centre, met the met2 of the kodal cells beside them. Placement blockages
@@ -228,7 +187,8 @@ Taps
    the platform's ``tapcell.tcl``, whose taps are staggered between rows, stopped in detailed placement
    (DPL-0036), because no gap of a double row was wide enough for a kodal flip-flop. ``tapcell.tcl`` of the
    block puts a tap in every single row at the same x, 60 sites apart, which leaves gaps of 27.14 um. The
-   widest cell, kodal_dffs_1 (23.00 um), fits, and no point of a gap lies more than 13.8 um from a tap centre.
+   widest cell, kodal_dffs_1 (22.54 um), fits. In the block of commit 9c504fc ``check_taps`` found no point of
+   a kodal cell farther than 13.8 um from a tap centre.
    The same columns serve the round register, whose bit rows are at least 44 um wide (R16). ``check_taps``
    measures, for each kodal cell and each of its two rows, the farthest point from a tap centre, against 15 um.
    Magic's full rules in the ``routed`` check judge the real distances.
@@ -259,7 +219,8 @@ What routing asked of the cells
 
 The router reaches a li1 pin only through an mcon, and each kodal cell runs its own met1 tracks over most of its
 li1. In the first run, OpenROAD's pin access found no place for the mcon's pad (DRT-0073). Run again with each
-failing pin left unconnected in turn, it named 25 pins of the six cells, every CLK among them. The cells now give each pin a place for the router's via, and
+failing pin left unconnected in turn, it named pins of all six cells, every CLK among them. The cells now give
+each pin a place for the router's via, and
 ``tests/test_pin_access.py`` runs the router's pin access on every cell in four orientations at three offsets.
 ``tests/cases/pin_access/kodal_probe_1.lef`` holds a pin under an obstruction, which the same test must name.
 

@@ -15,8 +15,8 @@ TOP = "kodal_block"
 SET_BUFFER = ("sky130_fd_sc_hd__buf_2", "A", "X")
 SUPPLY_USES = {"POWER", "GROUND"}
 
-# Share of a flip-flop output's max_capacitance that a gate pin may take; the wire takes the rest. In a routed
-# run where each launch flip-flop fed two or three pins, the wires took up to 7 fF more and passed the limit.
+# Share of a flip-flop output's max_capacitance that a gate pin may take; the wire takes the rest. Where each
+# launch flip-flop fed two or three pins across the block, the wires passed the limit.
 LOAD_SHARE = 0.5
 
 

@@ -108,8 +108,7 @@ Antennas
 ~~~~~~~~
 
 With the sense stages and kodal_dffs_1's gating, global routing took the pair from launch6 to B1 and B1_N of
-gate2_aoi21_1 over met4, past the side-area antenna ratio of 400 of those pins' single 0.063 um2 gates (543 in
-the check). The platform's repair stopped the flow there (ODB-0373), because it cannot add a diode to the kept
+gate2_aoi21_1 over met4, past the side-area antenna ratio of 400 of those pins' single 0.063 um2 gates. The platform's repair stopped the flow there (ODB-0373), because it cannot add a diode to the kept
 kodal nets, and a diode on one rail alone would load it more than its complement. The flow therefore skips the
 platform's repair after global routing and runs ``flow/block/antennas.tcl`` instead. The hook reads the
 violating nets from ``check_antennas``, adds the complement of every kodal input on them, gives each of those

@@ -23,8 +23,8 @@ Findings R1 to R12
      - A PRE_PDN hook removes the kodal_dbl rows and a POST_PDN hook restores them.
      - ``flow/block/rows_off.tcl`` and ``rows_on.tcl`` in the block's flow, and ``check_rails`` in
        ``tests/test_block.py``, which compares the rail at every instance's edges and every kodal cell's middle
-       with the supply that belongs there on each ``make block``. The same flow without the hooks gave 40 faults
-       (doc/block.rst). The ``routed`` check's LVS of the routed block.
+       with the supply that belongs there on each ``make block`` (doc/block.rst). The ``routed`` check's LVS of the
+       routed block.
    * - R2
      - The floorplan step removes unused instances, so the routed check misses row cells.
      - Blocks the mission
@@ -54,12 +54,12 @@ Findings R1 to R12
      - C1 sized at ss leaves the output stage short of 0.9 VDD at ff.
      - Breaks a requirement
      - Every cell is sized on its extracted netlist at tt, ss and ff. C1 of kodal_nand2_1 is two fingers of
-       0.62 um at L = 1.9 um (L = 1.8 um gave 99 mV at ff with the output inverters of commit 2ce3d96). Each gate
+       0.62 um at L = 1.9 um. Each gate
        output and each flip-flop's Q and Q_N now come from a sense stage, whose standard-threshold pfet pulls up
        with nothing to fight it once the rail has fallen by about a threshold, so the stage switches on a small
        swing and C1 stays small. The margin is taken by trials on a copy of the stage as drawn (doc/balance.rst).
-       In the run of commit 9c504fc kodal_nand2_1's margins are 472, 458 and 476 mV at tt, ss and ff,
-       kodal_aoi21_1's 542, 502 and 561 mV, kodal_dff_1's least 116 mV (stage 1's inverter at ss) and
+       In the two-core CI run of commit 9c504fc kodal_nand2_1's margins were 471.8, 457.6 and 475.9 mV at tt, ss
+       and ff, kodal_aoi21_1's 541.7, 501.7 and 561.4 mV, kodal_dff_1's least 115.9 mV (stage 1's inverter at ss) and
        kodal_dffs_1's least 312 mV.
      - The locked row ``nand2_1_swing_margin`` and the other cells' at every corner, printed by the balance bench,
        and the ``logic`` check at ff.
@@ -84,8 +84,8 @@ Findings R1 to R12
        sample.
      - The locked rows ``handoff_errors`` (tt, ss, ff) and ``handoff_margin`` (30 mismatch samples at each of tt,
        ss and ff), and the row ``handoff_errors_mismatch`` of ``signoff/kodal.toml``, from
-       ``benches/handoff.sp``. In the run of commit 9c504fc every capture is right in every sample, and the least
-       margins are 126.2, 282.7 and 51.2 ps (doc/handoff.rst). The register's own path comes with the slice.
+       ``benches/handoff.sp``. In the two-core CI run of commit 9c504fc every capture was right in every sample, and
+       the least margins were 126.2, 282.7 and 51.2 ps (doc/handoff.rst). The register's own path comes with the slice.
    * - R10
      - On its own site, ``signoff`` lays no kit tap and no kit neighbour.
      - Breaks a requirement
@@ -168,8 +168,8 @@ One reviewer read the changed plan after the first three cells and reported five
      - A clocked sense stage drives every gate output and the flip-flops' Q and Q_N (doc/plan_changes.rst). The
        variants that were run, with their speed at ss against NED and swing margin, are in doc/balance.rst. A
        kodal_dff_1 to kodal_aoi21_1 to kodal_nand2_1 to kodal_dff_1 path, which stands in for the register's until
-       kodal_aoi22_1 exists, captures right at ss at 5 ns with 50% duty in 30 of 30 mismatch samples, so the duty
-       cycle was left at 50%.
+       kodal_aoi22_1 exists, captured right at ss at 5 ns with 50% duty in 30 of 30 mismatch samples on the extracted
+       cells of commit 9c504fc, so the duty cycle was left at 50%.
      - The handoff bench with the register's own path once the slice exists, and the pending row
        ``plan:speed:ss_200mhz`` until the register's own path is measured at 200 MHz at ss.
 
@@ -201,18 +201,18 @@ A second reading of the plan gave six cases. Each line says what was run and wha
        ``review:case3:round_function``.
    * - 4
      - N2 turns on one inverter delay before N1 turns off, while the inputs may still be valid.
-     - Wrong for kodal_nand2_1 as sized. A schematic run with inputs released 0.25 ns after CLK falls showed the
-       overlap moves the discharged rail by at most 10 mV and the cycle energy by at most 0.1 fJ of about 50 fJ at
-       tt, ss and ff. Driving N2 from a NOR of CLK and CLKD removed the overlap but cost about 10 fJ a cycle, so
-       N2 stays on CLKB. The balance bench releases its inputs 0.25 ns after CLK falls, so the overlap is part of
-       every cycle that it measures.
+     - Wrong for kodal_nand2_1 as sized. A schematic run, whose deck and figures were not kept, showed that the
+       overlap moves the discharged rail and the cycle energy only slightly at tt, ss and ff, and that driving N2
+       from a NOR of CLK and CLKD removed the overlap at a higher energy for each cycle, so N2 stays on CLKB. The
+       balance bench releases its inputs 0.5 ns after CLK falls, so the overlap is part of every cycle that it
+       measures, and the NED and NSD rows pass with it.
    * - 5
      - Unequal pin capacitance of X and X_N lets the driving cell's energy reveal the data.
      - Measured, not yet equal. The balance bench adds VDD times the charge that each rising input source delivers
        to its cycle's energy, and the NED and NSD rows of the gates pass with it. Each pin of a pair drives the same
        number of equal gates in every gate. In the mirrored trees a pair's poly lines differ in length, and the tt
-       Liberty gives A and A_N of kodal_nand2_1 1.51 and 1.81 fF, and A1 and A1_N of kodal_aoi21_1 1.51 and
-       1.93 fF. The layout balance test lists these pairs as misses, and ``plan:layout:input_pairs`` stands on
+       Liberty gives the two pins of A in kodal_nand2_1 and of A1 in kodal_aoi21_1 unequal capacitance (doc/balance.rst,
+       Pairs in extraction). The layout balance test lists these pairs as misses, and ``plan:layout:input_pairs`` stands on
        ``signoff/pending``.
    * - 6
      - No row checks that the register runs at 200 MHz at ss.

@@ -71,14 +71,13 @@ previous vector, so the energy would depend on the transition and not only on th
 N2 stays on CLKB as the plan draws it. A NOR of CLK and CLKD on N2 was tried and dropped, for the reason given under
 case 4 in doc/design_review.rst.
 
-The gate's precharge pfets P1 and P2 are 0.55 um long. With minimum-length pfets the gate's outputs fell about
-290 ps after CLK at ff, while a flip-flop's stage 1 latched about 260 ps after it, which left too little of the
-capture race for mismatch.
+The gate's precharge pfets P1 and P2 are 0.55 um long. With minimum-length pfets the gate's outputs fell at ff
+only a little after a flip-flop's stage 1 latched, which left too little of the capture race for mismatch.
 
-At 0.5 um, the length before the gate generator, kodal_nand2_1's mirrored layout let its outputs fall about 30 ps
-earlier at ss, and in mismatch sample 24 of the handoff bench the first flip-flop then stored a value so weak that
-the second one latched it 569 ps after it had collapsed. At 0.55 um the least margin of the 90 samples is 80.7 ps in
-the CI run of commit 2ce3d96 (doc/handoff.rst).
+At 0.5 um, the length before the gate generator, kodal_nand2_1's mirrored layout let its outputs fall earlier at
+ss. In mismatch sample 24 of the handoff bench in the CI run of commit ce61568, the first flip-flop then stored a
+value so weak that the second one latched it 569 ps after it had collapsed. At 0.55 um the least margin of the 90
+samples was 80.7 ps in the CI run of commit 2ce3d96.
 
 Sense stages
 ~~~~~~~~~~~~
@@ -113,15 +112,14 @@ stage instead.
 Y_N has the same three devices, PYN, NYN and FYN. While the gate evaluates, the foot is off, so nothing fights the
 pfet, and the output rises as soon as the rail has fallen by about the pfet's threshold. The inverter's nfet stayed
 on through the whole evaluation, because the discharged rail ends above the nfet's threshold, and the high-threshold
-pfet had to overcome it. At ss that left the rail to fall to 0.78 V, near the end of its swing, before the output
-rose. The pull-up is a standard-threshold pfet, whose threshold is about 0.2 V lower than the high-threshold pfet's.
+pfet had to overcome it. At ss that left the rail to fall near the end of its swing before the output rose. The pull-up is a standard-threshold pfet, whose threshold is about 0.2 V lower than the high-threshold pfet's.
 The rail nfet and the foot stand in series without a contact between them, and the foot's pad sits over VGND.
 
 The output that stays low is held only by its own charge while the gate evaluates, as a domino node is. A keeper
 from the other output would have needed a wire across the cell, since the two stages lie at its two ends, and the
-variants with keepers were no faster. In the flip-flop driven path of doc/balance.rst the low output of
-kodal_nand2_1, which a flip-flop's stage 1 disturbs when it precharges, rose to at most 0.165 V at ff (8.5% of the
-supply), and that of kodal_aoi21_1 to 0.034 V.
+variants with keepers were no faster. In a run of the stand-in path of doc/balance.rst at ff on the extracted
+cells of commit 9c504fc, the low output of kodal_nand2_1, which a flip-flop's stage 1 disturbs when it precharges,
+rose to at most 0.159 V (8.2% of the supply), and that of kodal_aoi21_1 to 0.034 V.
 
 The plan's template puts every pfet under hvtp. The sense stages' pfets lie in notches of hvtp instead, which keep
 hvtp's spacing to their gates and leave hvtp at both sides of the cell at the kit's heights, so that kodal cells
@@ -141,7 +139,7 @@ Every tree is the gate's decision tree (the real tree) with its mirror image. Th
 over the mirror nodes with TA and TB exchanged, and its branches at TS are dummies with their gate on VGND. In
 every vector each inner node and its mirror join opposite rails, so a vector discharges one rail, TS and one node
 of each pair. kodal_aoi21_1 has inner nodes TM1 and TM2 with mirrors TD1 and TD2, twelve branches and four node
-pfets, 31 devices in all.
+pfets, 33 devices in all.
 
 .. list-table::
    :header-rows: 1
@@ -177,15 +175,14 @@ pfets, 31 devices in all.
 
 kodal_nand2_1 keeps its devices, nets and sizes. Its layout now comes from the same generator as the other gates,
 which draws the real tree as one chain and the mirror as a second chain reversed, so that the tree, the latch
-above it and an output inverter at each end are mirror images about the cell's centre. In extraction TM and TD are
-3.4% apart, where the cell's own placement module had them 6.8% apart, and TA and TB 0.2%. The inputs with two gates are joined
+above it and a sense stage at each end are mirror images about the cell's centre, and doc/balance.rst gives the
+extracted pairs. The inputs with two gates are joined
 by poly lines over the p band above the tree, which holds no device, or by a poly bar between the two chains. An
 input's two gates then lie either side of the centre line, so the two pins of a pair have poly of unequal length,
 and that stands on ``signoff/pending``.
 
 kodal_aoi21_1 discharges two inner nodes with its rail where kodal_nand2_1 discharges one, so its C1 is 3.1 um
-long instead of 1.9 um. On the extracted cell a C1 of 2.5 um kept the swing margin above 127 mV but gave NED 0.037
-at ff.
+long instead of 1.9 um. On the extracted cell with output inverters, a shorter C1 left NED too high at ff.
 
 Flip-flop
 ---------
@@ -194,7 +191,7 @@ Stage 2 of kodal_dff_1 and kodal_dffs_1 precharges through two series pfets per 
 (0.42 um wide, 0.3 um long). Stage 2 still evaluates from the CLK rise, but its outputs fall two inverter delays
 after the CLK fall, as a gate's do. With stage 2 precharged on CLK alone, as the plan draws it, a flip-flop that
 drives another one directly lost its data: at schematic level the second flip-flop captured 00 in every cycle at
-tt, ss and ff. The letter's flip-flop has 30 transistors, and kodal_dff_1 has 32.
+tt, ss and ff. The letter's flip-flop has 30 transistors, and kodal_dff_1 has 34.
 
 The sampling stage (stage 1) is larger than a gate's: a clock inverter of 0.65 and 0.84 um, data devices of
 0.65 um, a foot of 1.2 um and a current source 2.6 um long. On the extracted cell the smaller stage latched too
@@ -202,11 +199,11 @@ late for a gate's output at ff.
 
 Q and Q_N come from sense stages, as a gate's outputs do, with their feet on CLKB. QC and QD keep skewed inverters
 (nfet 0.42 um wide and 0.55 um long, high-threshold pfet of 1.26 um). With sense stages there too, a swap of D late
-in the low phase, after stage 1 had latched, pulled the held rail of kodal_dffs_1 down to 0.84 V at ff, QC rose
-beside QD, and the characteriser found no hold for D within 3 ns. The inverter switches only near the end of the
+in the low phase, after stage 1 had latched, pulled the held rail of kodal_dffs_1 down far enough at ff for QC to
+rise beside QD, and the characteriser found no hold for D. The inverter switches only near the end of the
 rail's swing and ignores that dip, and in the flip-flop driven path the two choices gave the same speed at ss. The
-nfet was 0.6 um long before. At that length the stage trials put kodal_dff_1's swing margin at ss at 98.7 mV,
-because the inverter's output settles slowly there. At 0.45 um the margin was 145 mV but the late swap upset
+nfet was 0.6 um long before. At that length the stage trials put kodal_dff_1's swing margin at ss under its
+limit, because the inverter's output settles slowly there. At 0.45 um the margin passed but the late swap upset
 kodal_dffs_1 at ff again, since the shorter gate leaves less capacitance on the rail, and 0.55 um keeps both.
 
 The plan puts the set devices of kodal_dffs_1 on a rail of stage 1 and mirrors them with dummies on the other. The
@@ -231,12 +228,10 @@ describes the model.
 Characterisation
 ----------------
 
-The plan holds every transient to a 10 ps maximum step and loads the models in about 9 s a session. The
-characteriser instead takes signoff's own tolerances (gear integration, ``reltol = 1e-3``, ``chgtol = 1e-16`` and
-``trtol = 0.15``) with a 0.25 ns maximum step, so that the truncation error sets the step at the edges. Against runs
-at a fixed 2 ps step, delays moved by at most 0.5 ps and slews by at most 2.3 ps. Constraint searches take
-``trtol = 1``, which found the same limits as 0.15 in a third less time. Each session includes the files of the
-corner's model section as ``signoff`` does, which loads in a few tenths of a second, where ``.lib`` took 7 to 9 s.
+The plan holds every transient to a 10 ps maximum step and loads the models through ``.lib``. The characteriser
+instead takes signoff's own tolerances (gear integration, ``reltol = 1e-3``, ``chgtol = 1e-16`` and
+``trtol = 0.15``) with a 0.25 ns maximum step, so that the truncation error sets the step at the edges. Constraint searches take ``trtol = 1``. Each session
+includes the files of the corner's model section one by one as ``signoff`` does.
 
 Every charge comes from a capacitor that integrates the source's current, so that energies and capacitances no
 longer depend on the step. A delay table runs every side state at five probe points and elsewhere only the states
@@ -251,9 +246,9 @@ The swing margin's switching level is found by trials on a copy of the sense sta
 stage's pull-down is open while it evaluates, so its DC curve compares leakage only and gives 0.9 VDD up to a rail
 near VDD. Each trial holds the copy's rail at VDD with the foot closed, drops it to a level as the foot opens, and
 reads the output as late in the phase as the bench reads the discharged rail. On a plain inverter the trials and a
-DC sweep agree within 0.1 mV (``tests/test_balance.py``). For a stage that settles slowly, such as the old output
-inverter at ss, the trials give a level up to 28 mV lower than the DC sweep, because the output must also reach
-0.9 VDD within the phase.
+DC sweep agreed within 0.1 mV in the run of the slow tests on commit 092bfab. For a stage that settles slowly, such
+as the old output inverter at ss, the trials give a lower level than the DC sweep, because the output must also
+reach 0.9 VDD within the phase.
 
 The plan's single deck with every cell in one transient is split into one deck for each cell, which the command
 ``python3 -m kodal.balance run`` runs side by side under ``signoff``, since the figures of all cells must come from
@@ -284,37 +279,16 @@ The plan names two hazards of the unchanged sky130hd platform for the routed flo
 
 The cells changed so that the router reaches every pin. Each input pin rises above row 0's top track, which is
 kept free at the pin's via, so TA and TB of the gates run on tracks 2 and 0 where they ran on 2 and 4. The rails'
-extracted capacitances drifted apart by 2.1% in kodal_nand2_1 and 3.7% in kodal_aoi21_1, which the layout balance
-test lists as misses and doc/balance.rst measures.
+extracted capacitances drifted apart, which the layout balance test lists as misses and doc/balance.rst measures.
 
 Build and CI
 ------------
 
-The plan's budget table is corrected with the stage times that CI measured for three cells, kodal_nand2_1,
-kodal_dff_1 and kodal_dffs_1, on a clean clone pinned to two cores, recorded in doc/characterisation.rst with the
-forecast for the core library.
-
-.. list-table::
-   :header-rows: 1
-
-   * - stage
-     - plan, core-minutes
-     - measured for three cells, core-minutes
-   * - build and extraction
-     - 4
-     - 0.3
-   * - characterisation at three corners
-     - 40
-     - 15.1
-   * - unit tests
-     -
-     - 2.4
-   * - ``signoff run``: checks, benches and faults
-     - 90
-     - 17.1
-   * - whole CI run
-     - about 150
-     - 35.0, in 19.5 minutes on two cores
+The plan's budget gave 4 core-minutes to build and extraction, 40 to characterisation at three corners, 90 to
+``signoff run`` with its checks, benches and faults, and about 150 to the whole CI run. doc/characterisation.rst
+records what CI measured on a clean clone pinned to two cores instead, in tables that ``make`` writes from the
+recorded run. In the two-core CI run of commit 6ac2619, with the three cells kodal_nand2_1, kodal_dff_1 and
+kodal_dffs_1, the whole run took 19.5 minutes.
 
 The forecast for the eleven core cells with the routed block, the slice and the twins is about 134 core-minutes
 (doc/characterisation.rst, from the two-core run of commit 9c504fc), over the 120 of an hour on two cores, and

@@ -138,8 +138,7 @@ def complemented(tree):
 
 
 # An AOI21 discharges two inner nodes with its rail, where a NAND2 discharges one, so its C1 is longer to keep
-# the discharged rail low. On the extracted cell L = 2.5 um kept a 127 mV swing margin but gave NED 0.037 at ff,
-# and 3.1 um gives 0.027 and at least 213 mV.
+# the discharged rail low. doc/balance.rst gives its NED and swing margin.
 AOI21_DRIVE = {"current_source_length": 3.1}
 
 GATES = {

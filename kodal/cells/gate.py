@@ -24,8 +24,7 @@ PIN_ROWS = (1.53, 1.87, 1.19, 2.21)
 ACCESS_REACH = 0.7
 
 # Track order that each kind of row 0 net tries first, TS's via stacks among them. The top track is broken by the
-# input pins' vias, so TA and TB take tracks 2 and 0, which of the free pairs left them closest in extraction
-# (2.1% in kodal_nand2_1, against 5.8% on tracks 0 and 3 and 8.6% on tracks 0 and 2).
+# input pins' vias, so TA and TB take tracks 2 and 0, which of the free pairs left them closest in extraction.
 PREFERRED = {"input": (2, 3, 1, 4, 0), "rail": (0, 3, 2, 1, 4), "node": (0, 3, 1, 4, 2), "foot": (0, 1, 3, 4, 2)}
 
 # Most placements that the track search may try

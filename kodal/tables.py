@@ -146,6 +146,61 @@ def input_pair_table(libraries):
     return list_table(["cell", "pair", "true pin", "complement", "apart"], rows, [22, 18, 20, 20, 20])
 
 
+# Cells against the kit
+
+# Kit cell nearest to each kodal cell in function and drive
+KIT_CELLS = {
+    "kodal_nand2_1": "sky130_fd_sc_hd__nand2_1",
+    "kodal_nor2_1": "sky130_fd_sc_hd__nor2_1",
+    "kodal_aoi21_1": "sky130_fd_sc_hd__a21oi_1",
+    "kodal_oai21_1": "sky130_fd_sc_hd__o21ai_1",
+    "kodal_dff_1": "sky130_fd_sc_hd__dfxtp_1",
+    "kodal_dffs_1": "sky130_fd_sc_hd__dfstp_1",
+}
+
+
+def macro_size(text, name):
+    """(width, height) in um of one MACRO of a LEF text."""
+    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro[1], re.M) if macro else None
+    if size is None:
+        raise TableError(f"the LEF has no SIZE of {name}")
+    return float(size[1]), float(size[2])
+
+
+def device_count(text, name):
+    """Devices of one subcircuit of a CDL text."""
+    body = re.search(rf"^\.subckt {re.escape(name)}\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        raise TableError(f"the CDL has no subcircuit {name}")
+    count = sum(1 for line in body[1].splitlines() if line.strip() and line[0] in "XxMm")
+    if not count:
+        raise TableError(f"the subcircuit {name} holds no device")
+    return count
+
+
+def cell_table(lef, cdl, kit_lef):
+    """Each cell's size, area and devices against its nearest kit cell."""
+    kit = Path(kit_lef)
+    if not kit.is_file():
+        raise TableError(f"{kit} does not exist")
+    kit_text = kit.read_text()
+    rows = []
+    for name, kit_name in KIT_CELLS.items():
+        paths = (Path(lef) / f"{name}.lef", Path(cdl) / f"{name}.cdl")
+        for path in paths:
+            if not path.is_file():
+                raise TableError(f"{path} does not exist")
+        width, height = macro_size(paths[0].read_text(), name)
+        devices = device_count(paths[1].read_text(), name)
+        kit_width, kit_height = macro_size(kit_text, kit_name)
+        area, kit_area = width * height, kit_width * kit_height
+        rows.append([name, f"{width:.2f} by {height:.2f} um", f"{area:.2f} um2", f"{devices}", f"{area / devices:.2f} um2",
+                     kit_name, f"{kit_area:.2f} um2", f"{area / kit_area:.1f}"])
+    return list_table(["cell", "size", "area", "devices", "area per device", "nearest kit cell", "its area",
+                       "area ratio"], rows, [16, 14, 10, 8, 10, 22, 10, 10])
+
+
 # Extracted pairs
 
 # Zero-bias junction capacitance of the tt models, cjs in fF/um2 and cjsws in fF/um
@@ -472,6 +527,10 @@ def ci_table(make):
     return write
 
 
+def library_table(args):
+    return page(f"{args.lef}/*.lef, {args.cdl}/*.cdl and the kit's LEF", cell_table(args.lef, args.cdl, args.kit_lef))
+
+
 def extracted_table(args):
     return page(f"{args.extracted}/*.spice", pair_table(args.extracted))
 
@@ -481,6 +540,7 @@ def routed_table(args):
 
 
 TABLES = {
+    "cells": library_table,
     "flip_flops": liberty_table(flip_flop_table),
     "input_pairs": liberty_table(input_pair_table),
     "pairs": extracted_table,
@@ -499,6 +559,10 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     write = commands.add_parser("write", help="write build/doc/NAME.rst")
     write.add_argument("--lib", type=Path, default=Path("build/lib"))
+    write.add_argument("--lef", type=Path, default=Path("build/lef"))
+    write.add_argument("--cdl", type=Path, default=Path("build/cdl"))
+    write.add_argument("--kit-lef", type=Path,
+                       default=Path("/opt/orfs/flow/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef"))
     write.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     write.add_argument("--flow", type=Path, default=Path("build/flow"))
     write.add_argument("--block", type=Path, default=Path("build/block"))

@@ -493,8 +493,8 @@ def integ_deck(sequence, measured, netlist_path):
               f"cy y 0 {balance.LOAD_FF:g}f", f"cy_n y_n 0 {balance.LOAD_FF:g}f", ""]
     lines += [f".tran 1p {start(len(sequence)) + 0.5:g}n 0 {SECOND_RUN_STEP_PS:g}p", ""]
 
-    # Count a rising input's charge from its rise to CLK's fall, as the bench does. CLK's fall pulls some 2 fJ
-    # worth back through the input gates before the release, and the falling input takes back nearly all the rest.
+    # Count a rising input's charge from its rise to CLK's fall, as the bench does. CLK's fall pulls some charge
+    # back through the input gates before the release, and the falling input takes back nearly all the rest.
     lines.append("* Supply charge over each measured cycle, and the charge each rising input delivers")
     for cycle in measured:
         lines.append(f".meas tran supply{cycle} integ i(vsupply) from={start(cycle):g}n to={start(cycle + 1):g}n")

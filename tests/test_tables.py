@@ -76,6 +76,35 @@ def test_garbled_library_fails(tmp_path):
         tables.libraries(tmp_path)
 
 
+# Cells against the kit
+
+VIEWS = CASES / "views"
+
+
+def test_cell_area_devices_and_ratio_by_hand():
+    """11.04 by 5.44 um is 60.06 um2 over 4 devices, 15.01 um2 each, 16.0 times the kit's 1.38 by 2.72 um."""
+    width, height = tables.macro_size((VIEWS / "kodal_nand2_1.lef").read_text(), "kodal_nand2_1")
+    assert (width, height) == (11.04, 5.44)
+    assert tables.device_count((VIEWS / "kodal_nand2_1.cdl").read_text(), "kodal_nand2_1") == 4
+    kit = tables.macro_size((VIEWS / "kit.lef").read_text(), "sky130_fd_sc_hd__nand2_1")
+    assert width * height / (kit[0] * kit[1]) == pytest.approx(16.0, abs=0.05)
+
+
+def test_macro_without_size_fails():
+    with pytest.raises(tables.TableError, match="no SIZE of sky130_fd_sc_hd__nor2_1"):
+        tables.macro_size((VIEWS / "kit.lef").read_text(), "sky130_fd_sc_hd__nor2_1")
+
+
+def test_subcircuit_without_devices_fails():
+    with pytest.raises(tables.TableError, match="holds no device"):
+        tables.device_count(".subckt kodal_nand2_1 A Y\n* nothing\n.ends\n", "kodal_nand2_1")
+
+
+def test_missing_kit_lef_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="does not exist"):
+        tables.cell_table(VIEWS, VIEWS, tmp_path / "nokit.lef")
+
+
 # Extracted pairs
 
 def test_node_capacitance_adds_wiring_and_junctions():

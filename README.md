@@ -8,26 +8,24 @@ and characterises them with ngspice on the netlist that sign-off extracts.
 
 ## Cells
 
-| cell | Y or Q | Y_N or Q_N | area | nearest kit cell |
-| --- | --- | --- | --- | --- |
-| kodal_nand2_1 | !(A & B) | A & B | 57.56 um2 (10.58 by 5.44 um) | sky130_fd_sc_hd__nand2_1, 3.75 um2 |
-| kodal_nor2_1 | !(A \| B) | A \| B | 57.56 um2 (10.58 by 5.44 um) | sky130_fd_sc_hd__nor2_1, 3.75 um2 |
-| kodal_aoi21_1 | !(A1 & A2 \| B1) | A1 & A2 \| B1 | 72.57 um2 (13.34 by 5.44 um) | sky130_fd_sc_hd__a21oi_1, 5.00 um2 |
-| kodal_oai21_1 | !((A1 \| A2) & B1) | (A1 \| A2) & B1 | 72.57 um2 (13.34 by 5.44 um) | sky130_fd_sc_hd__o21ai_1, 5.00 um2 |
-| kodal_dff_1 | Q = D sampled at the CLK fall, shown while CLK is high | Q_N | 92.59 um2 (17.02 by 5.44 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
-| kodal_dffs_1 | as kodal_dff_1, set to 1 while SET_B is low at the CLK fall | Q_N | 122.62 um2 (22.54 by 5.44 um) | sky130_fd_sc_hd__dfstp_1, 26.28 um2 |
+| cell | Y or Q | Y_N or Q_N | nearest kit cell |
+| --- | --- | --- | --- |
+| kodal_nand2_1 | !(A & B) | A & B | sky130_fd_sc_hd__nand2_1 |
+| kodal_nor2_1 | !(A \| B) | A \| B | sky130_fd_sc_hd__nor2_1 |
+| kodal_aoi21_1 | !(A1 & A2 \| B1) | A1 & A2 \| B1 | sky130_fd_sc_hd__a21oi_1 |
+| kodal_oai21_1 | !((A1 \| A2) & B1) | (A1 \| A2) & B1 | sky130_fd_sc_hd__o21ai_1 |
+| kodal_dff_1 | Q = D sampled at the CLK fall, shown while CLK is high | Q_N | sky130_fd_sc_hd__dfxtp_1 |
+| kodal_dffs_1 | as kodal_dff_1, set to 1 while SET_B is low at the CLK fall | Q_N | sky130_fd_sc_hd__dfstp_1 |
 
 Every data input X comes with its complement X_N, while SET_B of kodal_dffs_1 is a plain static input. Ports are listed in the same order in every view: inputs with their
 complements, CLK, VGND, VNB, VPB, VPWR, then outputs. The cells are double height (5.44 um) on their own site,
 `kodal_dbl`, and abut sky130_fd_sc_hd cells and the kit's tap and fill cells in either row.
 
-kodal_nand2_1 and kodal_nor2_1 are 15 times the area of the kit's nand2_1 and nor2_1, kodal_aoi21_1 and
-kodal_oai21_1 are 14.5 times the kit's a21oi_1 and o21ai_1, and the flip-flops are 4.6 and 4.7 times the kit's. A
-kodal cell carries both rails of its function, its own clock buffer, a latch and a current source in each stage,
-and a clocked sense stage on each output, and its tree has mirrored nodes and dummy devices so that every input
-vector discharges the same capacitance. The areas are the LEF sizes that `signoff` reports as `CELL.area_um2`. Per
-device, kodal_nand2_1 and kodal_nor2_1 take 2.13 um2 (27 devices) and kodal_aoi21_1 and kodal_oai21_1 take
-2.20 um2 (33 devices).
+doc/cells.rst gives each cell's size, area and device count from its LEF and schematic beside the area of the
+nearest kit cell. A kodal cell is several times larger than its kit counterpart, because it carries both rails of
+its function, its own clock buffer, a latch and a current source in each stage, and a clocked sense stage on each
+output, and its tree has mirrored nodes and dummy devices so that every input vector discharges the same
+capacitance.
 
 The gates are one family. Each is described once in `kodal/gates.py` by its pin pairs, its balanced tree and its
 output drive, and its schematic, layout, Liberty function, Verilog model and balance bench follow from that

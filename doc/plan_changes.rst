@@ -214,7 +214,7 @@ gating paths hold the same devices. The set devices on the rails needed a shared
 devices, since gating each data device on its own tied two inner nodes to the tail, and at ff their charge used
 up the current source before RA fell far enough. With MS and its node in the path, and the rails drawn across the
 set tree, the extracted stage 1 did not latch at ss before the bench released D. Transmission gates on D and D_N
-met the rows too but loaded each data pin with 5 fF (doc/balance.rst).
+met the rows too but loaded each data pin with about 5 fF in the cell of commit 31cd001 (doc/balance.rst).
 
 Timing model
 ------------

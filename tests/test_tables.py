@@ -247,7 +247,7 @@ def test_missing_record_fails(tmp_path):
 # Recorded CI runs
 
 def ci_found():
-    text = tables.record_ci((CASES / "ci.log").read_text(), "a run of the case")
+    text = tables.record_ci((CASES / "ci_log.txt").read_text(), "a run of the case")
     return tables.ci_entries(text.splitlines()[1:])
 
 
@@ -286,7 +286,7 @@ def test_garbled_ci_record_fails():
 
 
 def test_ci_record_without_a_stage_fails():
-    lines = [line for line in tables.record_ci((CASES / "ci.log").read_text(), "a run").splitlines()[1:]
+    lines = [line for line in tables.record_ci((CASES / "ci_log.txt").read_text(), "a run").splitlines()[1:]
              if "signoff took" not in line]
     with pytest.raises(tables.TableError, match="no timed step signoff"):
         tables.ci_stage_table(tables.ci_entries(lines))

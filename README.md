@@ -50,8 +50,15 @@ schematics, layouts, LEF, extracted netlists, Liberty files at tt, ss and ff, an
 It also places the block of every row cell with OpenROAD-flow-scripts (`make block`, doc/block.rst), which
 needs `$FLOW_HOME` (default `/opt/orfs/flow`) and OpenROAD on PATH.
 `make check` installs the package too, so either command works on a fresh machine. `make views` copies the built
-views over the committed ones in `cdl/`, `lef/`, `lib/` and `verilog/`, which sign-off requires to equal the
-rebuilt ones.
+views over the committed ones in `cdl/`, `lef/`, `lib/` and `verilog/`, and the documents' tables over those in
+`doc/generated/`, which sign-off requires to equal the rebuilt ones.
+
+`make` writes each table of the documents that restates a view, the routed block or a run. Tables of a
+`signoff run` or a CI run come from records in `reports/`, each of which names its run in its first line. After a
+run that you want the documents to show, record it and run `make views`.
+
+    python3 -m kodal.tables record-spec --run "the CI run of commit 1234567"
+    python3 -m kodal.tables record-ci ci.log --run "the two-core CI run of commit 1234567"
 
 ## Sign-off
 
@@ -63,6 +70,7 @@ release is cut while that list holds a row.
 
 | document | contents |
 | --- | --- |
+| doc/cells.rst | each cell's size, area and devices against the nearest kit cell |
 | doc/characterisation.rst | how the Liberty and Verilog views are made, and the CI stage times |
 | doc/balance.rst | the balance bench, its method and its results at tt, ss and ff |
 | doc/handoff.rst | the capture race between a gate and a flip-flop, and between two flip-flops |

@@ -81,7 +81,7 @@ def test_garbled_library_fails(tmp_path):
 VIEWS = CASES / "views"
 
 
-def test_cell_area_devices_and_ratio_by_hand():
+def test_cell_area_devices_and_ratio():
     """11.04 by 5.44 um is 60.06 um2 over 4 devices, 15.01 um2 each, 16.0 times the kit's 1.38 by 2.72 um."""
     width, height = tables.macro_size((VIEWS / "kodal_nand2_1.lef").read_text(), "kodal_nand2_1")
     assert (width, height) == (11.04, 5.44)
@@ -252,7 +252,7 @@ def ci_found():
 
 
 def test_ci_stages_add_user_and_system_time():
-    """Worked by hand from the case log: tt characterisation 110 + 10 s, signoff 700 + 20 s, the whole run
+    """Expected from the case log: tt characterisation 110 + 10 s, signoff 700 + 20 s, the whole run
     20 minutes and 30 s of processor time over 720.5 s of wall time."""
     rows = {row[0]: row[1:] for row in cells_of(tables.ci_stage_table(ci_found()))[1:]}
     print(rows)

@@ -8,7 +8,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import gates, liberty
+from . import gates, liberty, verilog
 
 CORNERS = ("tt", "ss", "ff")
 FLOW_LOGS = Path("logs/sky130hd/kodal_block/base")
@@ -85,7 +85,7 @@ def constraint(cell, pins, timing_type):
                 table = timing.first(kind)
                 if table is None:
                     raise TableError(f"{cell.name} {name} {timing_type} has no {kind}")
-                entries += [value for row in liberty.read_table(table)[2] for value in row]
+                entries.append(verilog.greatest(liberty.read_table(table)[2]))
     if not entries:
         raise TableError(f"{cell.name} has no {timing_type} table on {', '.join(pins)}")
     return max(entries)
@@ -97,8 +97,7 @@ def middle_entry(cell, output, kind):
     if len(arcs) != 1 or arcs[0].first(kind) is None:
         raise TableError(f"{cell.name} has no single {kind} table from CLK to {output}")
     slews, loads, rows = liberty.read_table(arcs[0].first(kind))
-    row, column = len(slews) // 2, len(loads) // 2
-    return rows[row][column], slews[row], loads[column]
+    return verilog.middle(rows), slews[len(slews) // 2], loads[len(loads) // 2]
 
 
 def flip_flop_table(libraries):

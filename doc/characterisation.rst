@@ -282,9 +282,9 @@ How each figure is measured
    * - figure
      - how it is measured
    * - delay
-     - the longest over the side states that run at the point, because a delay must hold for the slowest state
-       that the arc allows; every side state runs at the five probe points, and elsewhere the states that were
-       slowest at one of them
+     - the longest over the side states that run at the point, each from the running state below, because a delay
+       must hold for the slowest state that the arc allows; every side state runs at the five probe points, and
+       elsewhere the states that were slowest at one of them
    * - slew
      - the slew of that same slowest state
    * - rise_power, fall_power
@@ -304,6 +304,19 @@ How each figure is measured
    * - flip-flop hold
      - earliest time after the CLK fall at which the input can switch, with the flip-flop showing the old value at
        the next CLK rise
+
+A gate's delay, energy and hold runs start from the state of a running gate. Before its own edges, each run puts
+the gate through one clock cycle. CLK is high for 2.5 ns and then low for 4 ns, and the inputs hold a valid vector
+until 0.3 ns before the start of the run's first CLK edge, when they take the run's own levels. In that cycle each
+pair that the run starts null holds its true pin high.
+
+The cycle is there because TS, the tail node of the tree, has no precharge. While the gate precharges, valid inputs
+join TS to a precharged rail, and TS charges towards VDD less an nfet threshold. At the next CLK rise N1 joins TS to
+C1, which spends part of its charge there before a late input arrives, so the rail falls more slowly. A run from a
+DC operating point starts with TS empty, which a running gate never is, and its input arcs came out up to a third
+too fast. Inputs held through the whole low phase give TS the most charge that a clock of 200 MHz or slower allows.
+A longer low phase adds a little more. In a probe on the extracted kodal_nand2_1 of commit ead8854, whose deck was
+not kept, a 20 ns period made the arc from B 1.5% slower than a 5 ns period at tt and 3.1% slower at ss.
 
 For a hold, the gate has evaluated the old value before the CLK fall, and it works when its
 high output falls through half the supply no earlier than it does with no swap, less 5 ps or 5% of that precharge
@@ -440,13 +453,41 @@ flip-flop's model also holds a register IQ that takes the next state at ``negedg
 A gate has no ``$setup`` entry, since its Liberty has no setup arc. ``tests/test_verilog.py`` checks that each of
 these equals its entry, and that a gate's model holds only ``$hold`` checks.
 
+Checking the tables on a running gate
+-------------------------------------
+
+The ``running`` bench of ``signoff/kodal.toml`` (``kodal/running.py``) measures every arc of each gate that
+raises an output as the gate runs in a block, and compares it with its entry in ``lib/kodal_CORNER.lib``. One deck
+for each gate holds an instance for each arc and side state, all on one clock of 5 ns with 50% duty and 0.12 ns
+edges. In the first cycle each instance holds a valid vector until 2 ns after the CLK fall. Its own levels then
+come, and a late input rises 1 ns after the next CLK rise. Each output carries 3 fF, so the entry read is the one at
+0.12 ns and 0.003 pF. The slowest side state of each arc counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``CELL_PIN_OUTPUT_ps``
+     - the arc's delay in the running gate, in ps
+   * - ``CELL_PIN_OUTPUT_error``
+     - how far that delay lies from the table entry beyond 2 ps, as a share of the entry
+   * - ``CELL_arcs_error``
+     - the largest error over the cell's arcs
+
+The rows ``running_CELL_arcs`` hold the largest error of each gate to 5%, at tt, ss and ff, and
+``running_nand2_1_b_y_n`` holds the arc from B to Y_N of kodal_nand2_1 on its own. ``tests/test_running.py``
+checks the error just inside and just past 5% and at the 2 ps allowance, the choice of the slowest state and of the
+worst arc in either order, the previous vector of each run, and that a missing cell, arc, table point or library,
+a garbled library and a missing corner each stop the bench.
+
 Tests
 -----
 
 ``tests/test_characterise.py`` checks the reading of ngspice output, the choice of the slowest side state and the
 bisection with a stub simulator, for the gate and for the flip-flop. The tests marked ``slow`` run ngspice on decks
-of their own. They compare CLK to Y, and CLK to Q at the rise and at the fall, at a middle table point with the
-Liberty value within 10%. The others check that the gate keeps its value with A swapping just after its stated hold
+of their own. They compare CLK to Y after a 5 ns clock cycle at a middle table point with the Liberty value within
+5%, and CLK to Q at the rise and at the fall within 10%. The others check that the gate keeps its value with A swapping just after its stated hold
 and loses it just before, and that kodal_dff_1 stores D switching just before its stated setup and not just after
 it. Without ngspice they check that a gate's Liberty carries only hold_falling arcs and a flip-flop's setup_falling
 and hold_falling, that a gate's constraint session runs the hold search alone, and that a setup search of a gate is

@@ -256,3 +256,15 @@ the cells. doc/block.rst describes each one and its handling.
    * - Two gates meeting bottom to bottom bring their foot met2 0.06 um apart
      - The foot met2 keeps 0.07 um from the cell's edge.
      - The ``routed`` check's DRC, where double rows of both orientations meet.
+
+Faults found in the built cells
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Fault
+     - Outcome
+   * - Gate arcs were timed from a DC point where TS is empty, and running input arcs were up to a third slower.
+     - Fixed. Gate runs start after a clock cycle, and the running rows hold each arc within 5%.

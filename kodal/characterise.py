@@ -51,6 +51,13 @@ CLOCK_WAIT = 2.0
 # Hold CLK low this long in a flip-flop's runs, longer than a 200 MHz low phase, so that a slow stage 1 at ss has
 # settled when the CLK rise shows its value.
 LOW_PHASE = 4.0
+
+# A gate's delay, energy and hold runs start after one clock cycle, high for half a 200 MHz period and low for
+# LOW_PHASE, in which the inputs hold a valid vector until the run's own levels come SWITCH_LEAD ns before its first
+# CLK edge. TS has no precharge, so it keeps what the tree gave it in the low phase, and that charge slows the next
+# evaluation. A DC operating point leaves TS empty, a state that a running gate never reaches.
+PREVIOUS_HIGH = 2.5
+SWITCH_LEAD = 0.3
 BISECTION_STEPS = 6
 BRACKET = 0.5
 WIDER_BRACKET = 1.5
@@ -569,6 +576,28 @@ def waves_at(logic, levels, clock=0):
     return {pin: Wave(level) for pin, level in levels.items()} | {"CLK": Wave(clock)}
 
 
+def previous_levels(logic, levels):
+    """A valid vector for the cycle before a gate's run: the run's levels with the true pin of each null pair high."""
+    found = dict(levels)
+    for true, complement in logic.pairs:
+        if not found[true] and not found[complement]:
+            found[true] = 1
+    return found
+
+
+def running_start():
+    """When a gate's run may place its first CLK rise, after the cycle before it, in ns."""
+    return 0.2 + ramp(QUICK_SLEW) + PREVIOUS_HIGH + LOW_PHASE
+
+
+def running_waves(logic, levels, previous, first_rise, first_slew):
+    """A gate's waves from the levels, after a cycle that holds the previous vector and ends at the first CLK rise."""
+    fall = first_rise - LOW_PHASE
+    switch = first_rise - ramp(first_slew) - SWITCH_LEAD
+    waves = {pin: Wave(previous[pin], [(switch, QUICK_SLEW)] if previous[pin] != level else []) for pin, level in levels.items()}
+    return waves | {"CLK": Wave(0, [(fall - PREVIOUS_HIGH, QUICK_SLEW), (fall, QUICK_SLEW)])}
+
+
 def clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd):
     """Delay, slew and supply charge of an output's rise at one CLK edge and its fall at the next."""
     measures = delay_measures("rise", edge_time, output, 1, rise_window[0], vdd)
@@ -642,15 +671,16 @@ def clock_group(session, logic, corner):
     for output in logic.outputs:
         def run(levels, row, column):
             slew, load = SLEWS[row], LOADS[column]
-            edge_time, wait = 0.2 + ramp(slew), settle(slew, load)
+            edge_time, wait = running_start() + ramp(slew), settle(slew, load)
             fall_time = edge_time + wait + ramp(slew)
             rise_window = (edge_time - ramp(slew), fall_time - ramp(slew))
             fall_window = (fall_time - ramp(slew), fall_time + wait)
-            waves = waves_at(logic, levels)
-            waves["CLK"].edges = [(edge_time, slew), (fall_time, slew)]
+            waves = running_waves(logic, levels, previous_levels(logic, levels), edge_time, slew)
+            waves["CLK"].edges += [(edge_time, slew), (fall_time, slew)]
             label = f"CLK to {output} from {state_text(levels)} at slew {slew:g} ns, load {load:g} pF"
             measures = clock_measures(output, edge_time, fall_time, rise_window, fall_window, vdd)
-            return clock_edges(session.run(Trial(waves, load, fall_window[1], measures, label)), rise_window, fall_window, vdd, load)
+            values = session.run(Trial(waves, load, fall_window[1], measures, label, clocked=True))
+            return clock_edges(values, rise_window, fall_window, vdd, load)
 
         store_clock_tables(results, output, clock_tables(*side_state_runs(logic.clock_states(output), ("rise", "fall"), run)))
     return results
@@ -698,15 +728,15 @@ def input_group(session, logic, corner, pin):
 
         def run(levels, row, column):
             slew, load = SLEWS[row], LOADS[column]
-            clock_time = 0.2 + ramp(QUICK_SLEW)
+            clock_time = running_start() + ramp(QUICK_SLEW)
             edge_time = clock_time + CLOCK_WAIT + ramp(slew)
-            waves = waves_at(logic, levels)
-            waves["CLK"].edges = [(clock_time, QUICK_SLEW)]
-            waves[pin].edges = [(edge_time, slew)]
+            waves = running_waves(logic, levels, previous_levels(logic, levels | {pin: 1}), clock_time, QUICK_SLEW)
+            waves["CLK"].edges.append((clock_time, QUICK_SLEW))
+            waves[pin].edges.append((edge_time, slew))
             start = edge_time - ramp(slew)
             label = f"{pin} to {output} from {state_text(levels)} CLK=1 at slew {slew:g} ns, load {load:g} pF"
             measures = delay_measures("rise", edge_time, output, 1, start, vdd)
-            values = session.run(Trial(waves, load, edge_time + settle(slew, load), measures, label))
+            values = session.run(Trial(waves, load, edge_time + settle(slew, load), measures, label, clocked=True))
             return {"rise": (values["rise_delay"] * 1e9, values["rise_slew"] * 1e9)}
 
         found, _ = side_state_runs(states, ("rise",), run)
@@ -732,21 +762,21 @@ def precharge_race(session, logic, corner, pin, levels, rising, clock_slew, pin_
     offset ns after the clock's fall; offset None swaps nothing."""
     vdd, load = corner.vdd, LOADS[0]
     old, _ = swapped(logic, pin, levels, rising)
-    rise_time = 0.3 + ramp(QUICK_SLEW)
+    rise_time = running_start() + ramp(QUICK_SLEW)
     clock_time = rise_time + settle(QUICK_SLEW, load) + WIDER_BRACKET + ramp(max(clock_slew, pin_slew))
     stop = clock_time + WIDER_BRACKET + ramp(max(clock_slew, pin_slew)) + settle(clock_slew, load)
-    waves = waves_at(logic, old)
-    waves["CLK"].edges = [(rise_time, QUICK_SLEW), (clock_time, clock_slew)]
+    waves = running_waves(logic, old, old, rise_time, QUICK_SLEW)
+    waves["CLK"].edges += [(rise_time, QUICK_SLEW), (clock_time, clock_slew)]
     if offset is not None:
         for name in logic.moving(pin):
-            waves[name].edges = [(clock_time + offset, pin_slew)]
+            waves[name].edges.append((clock_time + offset, pin_slew))
     high = [output for output in logic.outputs if logic.value(output, old)]
     low = [output for output in logic.outputs if not logic.value(output, old)]
     after = rise_time + settle(QUICK_SLEW, load)
     measures = [f"{output}_fall when v({output})={DELAY_THRESHOLD * vdd:.6g} td={after:.6g}n fall=1" for output in high]
     measures += [f"{output}_most max v({output}) from={after:.6g}n to={stop:.6g}n" for output in low]
     label = f"{pin} swapping {offset} ns after CLK falls from {state_text(old)}"
-    values = session.run(Trial(waves, load, stop, measures, label))
+    values = session.run(Trial(waves, load, stop, measures, label, clocked=True))
     falls = [values[f"{output}_fall"] * 1e9 - clock_time for output in high]
     return min(falls), all(values[f"{output}_most"] < 0.5 * vdd for output in low)
 

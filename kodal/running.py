@@ -61,23 +61,14 @@ def arc_name(name, arc):
     return f"{short(name)}_{pin.lower()}_{output.lower()}"
 
 
-def previous_levels(logic, levels):
-    """A valid vector for the cycle before: the run's levels with the true pin of each null pair high."""
-    found = dict(levels)
-    for true, complement in logic.pairs:
-        if not found[true] and not found[complement]:
-            found[true] = 1
-    return found
-
-
 def plan(logic):
     """Every arc that raises an output, with each input state under which it does."""
     found = []
     for output in logic.outputs:
-        found += [Run(("CLK", output), levels, previous_levels(logic, levels)) for levels in logic.clock_states(output)]
+        found += [Run(("CLK", output), levels, characterise.previous_levels(logic, levels)) for levels in logic.clock_states(output)]
     for pin in logic.inputs:
         for output in logic.outputs:
-            found += [Run((pin, output), levels, previous_levels(logic, levels | {pin: 1})) for levels in logic.input_states(pin, output)]
+            found += [Run((pin, output), levels, characterise.previous_levels(logic, levels | {pin: 1})) for levels in logic.input_states(pin, output)]
     if not found:
         raise RunningError(f"{logic.name} has no arc that raises an output")
     return found

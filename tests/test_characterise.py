@@ -531,20 +531,25 @@ def test_clock_to_y_delay_matches_a_second_run(tmp_path):
     stated = table_entry("Y", "CLK", "combinational", "cell_rise", 2, 2)
     slew, load = characterise.SLEWS[2], characterise.LOADS[2]
     full = slew / 0.6
-    clock = f"0 0 1n 0 {1 + full:.6g}n 1.8 20n 1.8"
-    # Raise Y from each state, the one with A null among them
+
+    # Run one 5 ns cycle first, so that TS holds what a running gate's does
+    clock = ramp_wave(0, [1.0, 3.5, 6.0], full)
+
+    # Raise Y from each state, the one with A null among them, which holds A high in the cycle before
     states = {"p": (1, 0, 0, 1), "q": (0, 1, 1, 0), "r": (0, 1, 0, 1), "s": (0, 0, 0, 1)}
     lines = ["vvdd vdd 0 1.8"]
     for name, bits in states.items():
         levels = {pin: 1.8 * bit for pin, bit in zip(("A", "A_N", "B", "B_N"), bits)}
-        lines += instance(name, levels, clock, f"{load}p")
-    lines += [".control", "tran 1p 6n 0 5p"]
-    lines += [f"meas tran delay_{name} trig v(clk_{name}) val=0.9 rise=1 targ v(y_{name}) val=0.9 rise=1" for name in states]
+        if name == "s":
+            levels["A"] = ramp_wave(1, [5.5], 0.05 / 0.6)
+        lines += instance(name, levels, f"{clock[4:-1]}", f"{load}p")
+    lines += [".control", "tran 1p 8n 0 5p"]
+    lines += [f"meas tran delay_{name} trig v(clk_{name}) val=0.9 td=5.5n rise=1 targ v(y_{name}) val=0.9 td=5.5n rise=1" for name in states]
     lines += ["quit", ".endc"]
     values = simulate(tmp_path, "\n".join(lines))
     slowest = max(values[f"delay_{name}"] for name in states) * 1e9
-    print(f"CLK to Y at slew {slew} ns and load {load} pF: Liberty {stated:.4f} ns, second run {slowest:.4f} ns")
-    assert stated == pytest.approx(slowest, rel=0.1)
+    print(f"CLK to Y at slew {slew} ns and load {load} pF after a clock cycle: Liberty {stated:.4f} ns, second run {slowest:.4f} ns")
+    assert stated == pytest.approx(slowest, rel=0.05)
 
 
 @pytest.mark.slow

@@ -39,6 +39,9 @@ DECKS = Path("benches/balance")
 # Cells of the bench, each in a deck of its own
 BENCH_CELLS = ("kodal_nand2_1", "kodal_nor2_1", "kodal_aoi21_1", "kodal_oai21_1", "kodal_dff_1", "kodal_dffs_1")
 
+# A flip-flop's D pair comes from a cell of the family, as in a block, and each driver gives one copy of the bench
+DRIVERS = {"dff": "kodal_dff_1", "gate": "kodal_nand2_1"}
+
 
 class BalanceError(Exception):
     """A bench run that cannot give a trustworthy figure."""
@@ -52,15 +55,25 @@ class Schedule:
     pairs: tuple
     vectors: tuple
     sequence: tuple
+    driver: str = ""
 
     @property
     def figure(self):
-        return self.cell.removeprefix("kodal_")
+        name = self.cell.removeprefix("kodal_")
+        return f"{name}_from_{self.driver}" if self.driver else name
 
     @property
     def supply(self):
         """The source that feeds the cell."""
         return f"V{self.figure.upper()}"
+
+    @property
+    def instance(self):
+        return f"x{self.figure}"
+
+    def node(self, net):
+        """A net of this copy of the bench, kept apart from the other copy's."""
+        return f"{net}_from_{self.driver}" if self.driver else net
 
     @property
     def transitions(self):
@@ -125,17 +138,26 @@ def discharged_rails(cell, plan, at):
     return [(rail.lower(), high_end)]
 
 
-def schedule(name):
+def schedule(name, driver=""):
     cell = netlist.cell(name)
+    if driver and driver not in DRIVERS:
+        raise BalanceError(f"{driver} is no driver of the bench; it has {', '.join(DRIVERS)}")
     pairs = tuple((pin, f"{pin}_N") for pin in cell.inputs if f"{pin}_N" in cell.inputs)
     vectors = tuple(itertools.product((0, 1), repeat=len(pairs)))
     cyclic = [vectors[at] for at in de_bruijn(len(vectors))]
     # Warm up on the last vectors of the order, so that the first measured transition has its true predecessor
     sequence = tuple(cyclic[-WARM_UP:] + cyclic)
-    found = Schedule(name, pairs, vectors, sequence)
+    found = Schedule(name, pairs, vectors, sequence, driver)
     if len(found.transitions) != len(vectors) ** 2 or len(set(found.transitions)) != len(vectors) ** 2:
         raise BalanceError(f"{name}: the schedule has {len(set(found.transitions))} distinct transitions, not {len(vectors) ** 2}")
     return found
+
+
+def plans(name):
+    """The copies of a cell's bench: a gate's one, driven by ideal sources, and a flip-flop's one for each driver."""
+    if is_flip_flop(netlist.cell(name)):
+        return [schedule(name, driver) for driver in DRIVERS]
+    return [schedule(name)]
 
 
 def input_waves(plan):
@@ -180,25 +202,63 @@ def find(name, node, time):
     return f"meas tran {name} find v({node}) at={time:.6g}n"
 
 
-def cell_lines(name):
-    """Sources, instance, loads and charge integrators of the cell, and its measures."""
-    plan, cell = schedule(name), netlist.cell(name)
+def driver_lines(plan, cell):
+    """The driver of a flip-flop's D pair on its own supply, with a zero-volt source into each pin of the pair.
+
+    A kodal_dff_1 driver shows in each cycle what its D held at the CLK fall before, so its D takes the next vector
+    while CLK is high. A kodal_nand2_1 driver holds A high and takes the return-to-zero waves on its B pair, so Y_N
+    follows B onto D and Y onto D_N.
+    """
+    true, false = plan.pairs[0]
+    supply, drive = f"driver_supply_from_{plan.driver}", {true: plan.node("driven"), false: plan.node("driven_n")}
+    lines = [f"VDRIVER_FROM_{plan.driver.upper()} {supply} 0 {{vdd}}"]
+    if plan.driver == "dff":
+        level = plan.sequence[0][0]
+        points = [(0.0, level)]
+        for at in range(1, len(plan.sequence)):
+            if plan.sequence[at][0] != level:
+                moment = plan.cycle_start(at - 1) + INPUT_RISE
+                points += [(moment, level), (moment + INPUT_EDGE, 1 - level)]
+                level = 1 - level
+        for pin, flip in ((true, False), (false, True)):
+            wave = " ".join(f"{moment:.6g}n {'{vdd}' if bit != flip else '0'}" for moment, bit in points)
+            lines.append(f"VDRIVER_{pin}_FROM_DFF {plan.node('driver_' + pin.lower())} 0 PWL({wave})")
+        ports = {"D": plan.node("driver_d"), "D_N": plan.node("driver_d_n"), "Q": drive[true], "Q_N": drive[false]}
+    else:
+        waves = input_waves(plan)
+        for pin, source in (("B", true), ("B_N", false)):
+            lines.append(f"VDRIVER_{pin}_FROM_GATE {plan.node('driver_' + pin.lower())} 0 PWL({' '.join(waves[source])})")
+        ports = {"A": supply, "A_N": "vgnd", "B": plan.node("driver_b"), "B_N": plan.node("driver_b_n"), "Y_N": drive[true], "Y": drive[false]}
+    ports |= {"CLK": "clk", "VGND": "vgnd", "VNB": "vgnd", "VPB": supply, "VPWR": supply}
+    model = DRIVERS[plan.driver]
+    lines.append(f"xdriver_from_{plan.driver} {' '.join(ports[port] for port in netlist.cell(model).ports)} {model}")
+    return lines, {true: f"V{true}_FROM_{plan.driver.upper()}", false: f"V{false}_FROM_{plan.driver.upper()}"}, drive
+
+
+def cell_lines(plan):
+    """Sources, instance, loads and charge integrators of one copy of a cell's bench, and its measures."""
+    name, cell = plan.cell, netlist.cell(plan.cell)
     prefix = plan.figure
-    nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "CLK": "clk"}
-    nodes |= {pin: pin.lower() for pin in [*cell.inputs, *cell.outputs]}
-    nodes |= {pin: "vpwr" for pin in cell.inputs if not any(pin in pair for pair in plan.pairs)}
+    nodes = {"VGND": "vgnd", "VNB": "vgnd", "VPB": plan.node("vpwr"), "VPWR": plan.node("vpwr"), "CLK": "clk"}
+    nodes |= {pin: plan.node(pin.lower()) for pin in [*cell.inputs, *cell.outputs]}
+    nodes |= {pin: plan.node("vpwr") for pin in cell.inputs if not any(pin in pair for pair in plan.pairs)}
     supply = plan.supply
-    lines = [f"{supply} vpwr 0 {{vdd}}"]
+    lines = [f"{supply} {plan.node('vpwr')} 0 {{vdd}}"]
     sources = {}
-    for pin, points in input_waves(plan).items():
-        sources[pin] = f"V{pin}"
-        lines.append(f"V{pin} {nodes[pin]} 0 PWL({' '.join(points)})")
-    lines.append(f"x{prefix} {' '.join(nodes[port] for port in cell.ports)} {name}")
-    lines += [f"C{pin} {nodes[pin]} 0 {LOAD_FF:g}f" for pin in cell.outputs]
-    lines += ["", "* Charge drawn from the supply and delivered by each input, integrated by the simulator"]
+    if plan.driver:
+        driving, sources, drive = driver_lines(plan, cell)
+        lines += driving
+        lines += [f"{sources[pin]} {nodes[pin]} {drive[pin]} 0" for pin in sources]
+    else:
+        for pin, points in input_waves(plan).items():
+            sources[pin] = f"V{pin}"
+            lines.append(f"V{pin} {nodes[pin]} 0 PWL({' '.join(points)})")
+    lines.append(f"{plan.instance} {' '.join(nodes[port] for port in cell.ports)} {name}")
+    lines += [f"C{pin}{'_FROM_' + plan.driver.upper() if plan.driver else ''} {nodes[pin]} 0 {LOAD_FF:g}f" for pin in cell.outputs]
+    lines += ["", "* Charge drawn from the supply and delivered into each input pin, integrated by the simulator"]
     lines += [line for source in [supply, *sources.values()] for line in runs.charge_lines(source)]
 
-    measures = ["* Supply charge at each cycle's rising edge"]
+    measures = [f"* Supply charge of {prefix} at each cycle's rising edge"]
     for at in range(WARM_UP, len(plan.sequence) + 1):
         measures.append(find(f"{prefix}_charge_at{at}", runs.charge_node(supply), plan.cycle_start(at)))
     measures.append("* Input charge, evaluation current and discharged rails of each measured cycle")
@@ -212,7 +272,7 @@ def cell_lines(name):
         for end, time in (("from", start + PERIOD / 4), ("to", start + PERIOD / 2 - SETTLED)):
             measures.append(find(f"{prefix}_evaluation{number}_{end}", runs.charge_node(supply), time))
         for place, (rail, time) in enumerate(discharged_rails(cell, plan, at)):
-            measures.append(f"meas tran {prefix}_rail{number}_{place} find v(x{prefix}.{rail}) at={time:.6g}n")
+            measures.append(f"meas tran {prefix}_rail{number}_{place} find v({plan.instance}.{rail}) at={time:.6g}n")
             rails.append((f"{prefix}_rail{number}_{place}", place))
     return lines, measures + margin_lines(prefix, rails), plan.stop
 
@@ -275,27 +335,36 @@ def stage_search(tag=""):
 
 
 def deck(name):
-    """The ngspice deck of one cell's bench, without models or the cell's netlist, which the run includes."""
-    plan = schedule(name)
-    own, measures, stop = cell_lines(name)
+    """The ngspice deck of one cell's bench, without models or the cells' netlists, which the run includes."""
+    copies = plans(name)
+    plan = copies[0]
     lines = [f"* kodal balance bench of {name}, generated by kodal.balance", ""]
     lines += ["* Ground, and a 5 ns clock", "VGND vgnd 0 0",
               f"VCLK clk 0 PULSE(0 {{vdd}} {FIRST_EDGE:g}n {CLOCK_EDGE:g}n {CLOCK_EDGE:g}n {PERIOD / 2 - CLOCK_EDGE:g}n {PERIOD:g}n)", ""]
-    lines += [f"* The cell on its supply, with return-to-zero inputs through all {len(plan.transitions)} transitions between two",
-              f"* vectors, and {LOAD_FF:g} fF on each output rail"]
-    lines += own + [""]
+    measures = []
+    for copy in copies:
+        own, copy_measures, stop = cell_lines(copy)
+        if copy.driver:
+            lines += [f"* The cell on its supply, its D pair driven by {DRIVERS[copy.driver]} on another supply through all",
+                      f"* {len(copy.transitions)} transitions between two vectors, and {LOAD_FF:g} fF on each output rail"]
+        else:
+            lines += [f"* The cell on its supply, with return-to-zero inputs through all {len(copy.transitions)} transitions between two",
+                      f"* vectors, and {LOAD_FF:g} fF on each output rail"]
+        lines += own + [""]
+        measures += copy_measures
     cell = netlist.cell(name)
     outputs = bench_stages(cell)
     lines += ["* Output stages as drawn, for the level at which each switches"]
     lines += [line for place, output in enumerate(outputs) for line in stage_lines(name, output, stage_tag(place))] + [""]
     lines += [f"* Hold the step to {MAX_STEP_PS:g} ps. tests/test_balance.py compares the cycle energies with a run at 2 ps.",
-              f".tran 1p {stop:g}n 0 {MAX_STEP_PS:g}p", ".control", ""]
+              f".tran 1p {plan.stop:g}n 0 {MAX_STEP_PS:g}p", ".control", ""]
     lines += ["* Highest rail level at which each output stage still gives 0.9 VDD. A sense stage's pull-down is open while",
               "* it evaluates, so a DC sweep would only compare leakage: each trial holds the rail at VDD with the foot",
               "* closed, drops it to the level as the foot opens, and reads the output as late as the bench reads the rail."]
     lines += [line for place in range(len(outputs)) for line in stage_search(stage_tag(place))] + [""]
-    lines += ["* Keep the supply current for the second integration", "set filetype=ascii", "run",
-              f"write {RAW_FILE} i({plan.supply.lower()})", ""]
+    currents = " ".join(f"i({copy.supply.lower()})" for copy in copies)
+    lines += ["* Keep the supply currents for the second integration", "set filetype=ascii", "run",
+              f"write {RAW_FILE} {currents}", ""]
     lines += measures + [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -396,15 +465,41 @@ def integration_error(raw, values, plan):
     return worst
 
 
-def figures(text, raw, name, vdd):
-    """{figure name: value} of one cell's run, its integration error among them."""
-    plan = schedule(name)
+def copy_figures(text, raw, plan, vdd):
+    """{figure name: value} of one copy of a cell's bench, its integration error among them."""
     values = measures(text, plan)
     energies = cycle_energies(values, plan, vdd)
     evaluation = max(-values[f"evaluation{number}"] for number in range(len(energies)))
     return {f"{plan.figure}_ned": ned(energies), f"{plan.figure}_nsd": nsd(energies), f"{plan.figure}_energy_fj": sum(energies) / len(energies),
             f"{plan.figure}_evaluation_current_ua": evaluation * 1e6, **printed(text, plan, ("highest_rail", "swing_margin_mv")),
             "integration_error_pct": integration_error(raw, values, plan)}
+
+
+# How the cell's own figure takes those of its copies: the worse spread, rail and margin, and the mean energy
+COMBINED = {"ned": max, "nsd": max, "energy_fj": lambda values: sum(values) / len(values), "evaluation_current_ua": max,
+            "highest_rail": max, "swing_margin_mv": min}
+
+
+def figures(text, raw, name, vdd):
+    """{figure name: value} of one cell's run. A flip-flop gives each copy's figures and, under its own name, the
+    worse of them."""
+    found, worst, copies = {}, 0.0, plans(name)
+    for plan in copies:
+        own = copy_figures(text, raw, plan, vdd)
+        worst = max(worst, own.pop("integration_error_pct"))
+        found |= own
+    if copies[0].driver:
+        found |= combined(name, found, [plan.figure for plan in copies])
+    return found | {"integration_error_pct": worst}
+
+
+def combined(name, found, prefixes):
+    """The cell's own figures from those of its copies."""
+    short = name.removeprefix("kodal_")
+    missing = [f"{prefix}_{key}" for prefix in prefixes for key in COMBINED if f"{prefix}_{key}" not in found]
+    if missing:
+        raise BalanceError(f"{name}: the copies gave no {missing[0]}")
+    return {f"{short}_{key}": combine([found[f"{prefix}_{key}"] for prefix in prefixes]) for key, combine in COMBINED.items()}
 
 
 def printed(text, plan, names):

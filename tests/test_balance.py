@@ -713,3 +713,75 @@ def test_margin_is_the_least_over_the_stages_in_either_order(tmp_path, switches,
     print(f"switches {switches}, rails {rails}: {found}")
     assert found["cell_swing_margin_mv"] == pytest.approx(margin)
     assert found["cell_highest_rail"] == pytest.approx(highest)
+
+
+# Flip-flops driven by cells of the family
+
+@pytest.mark.parametrize("name", ["kodal_dff_1", "kodal_dffs_1"])
+def test_flip_flop_bench_has_a_copy_for_each_driver(name):
+    print(f"balance: {name} runs once from each driver, each copy and driver on a supply of its own")
+    copies = balance.plans(name)
+    assert [plan.driver for plan in copies] == list(balance.DRIVERS)
+    deck = balance.deck(name)
+    for plan in copies:
+        assert f"\n{plan.supply} vpwr_from_{plan.driver} 0 {{vdd}}" in deck
+        assert f"\nVDRIVER_FROM_{plan.driver.upper()} driver_supply_from_{plan.driver} 0 {{vdd}}" in deck
+        assert f"\nVD_FROM_{plan.driver.upper()} d_from_{plan.driver} driven_from_{plan.driver} 0\n" in deck
+        assert f"\nVD_N_FROM_{plan.driver.upper()} d_n_from_{plan.driver} driven_n_from_{plan.driver} 0\n" in deck
+        driver = next(line for line in deck.splitlines() if line.startswith(f"xdriver_from_{plan.driver} "))
+        assert driver.split()[-1] == balance.DRIVERS[plan.driver]
+        assert f"vpwr_from_{plan.driver}" not in driver
+
+
+def test_gate_bench_has_one_copy_from_ideal_sources():
+    copies = balance.plans("kodal_nand2_1")
+    assert [plan.driver for plan in copies] == [""]
+    assert "xdriver" not in balance.deck("kodal_nand2_1")
+
+
+def test_unknown_driver_is_refused():
+    with pytest.raises(balance.BalanceError, match="no driver"):
+        balance.schedule("kodal_dff_1", "nokit")
+
+
+def test_flip_flop_driver_takes_the_next_vector_while_clock_is_high():
+    print("balance: the driving flip-flop's D changes 0.1 ns after the CLK rise of the cycle before the one it shows")
+    plan = balance.schedule("kodal_dff_1", "dff")
+    line = next(line for line in balance.deck("kodal_dff_1").splitlines() if line.startswith("VDRIVER_D_FROM_DFF "))
+    points = line.split("PWL(")[1].rstrip(")").split()
+    times = [float(points[at].rstrip("n")) for at in range(2, len(points), 2)]
+    changes = [at for at in range(1, len(plan.sequence)) if plan.sequence[at] != plan.sequence[at - 1]]
+    expected = []
+    for at in changes:
+        moment = plan.cycle_start(at - 1) + balance.INPUT_RISE
+        expected += [moment, moment + balance.INPUT_EDGE]
+    assert times == pytest.approx(expected)
+    assert points[1] == ("{vdd}" if plan.sequence[0][0] else "0")
+
+
+def test_gate_driver_holds_a_high_and_takes_the_pair_on_b():
+    deck = balance.deck("kodal_dff_1")
+    driver = next(line for line in deck.splitlines() if line.startswith("xdriver_from_gate ")).split()
+    ports = dict(zip(netlist.cell("kodal_nand2_1").ports, driver[1:-1]))
+    assert ports["A"] == ports["VPWR"] == "driver_supply_from_gate" and ports["A_N"] == "vgnd"
+    assert (ports["Y_N"], ports["Y"]) == ("driven_from_gate", "driven_n_from_gate")
+
+
+FIGURES = {"ned": 0.03, "nsd": 0.012, "energy_fj": 120.0, "evaluation_current_ua": 50.0, "highest_rail": 0.6, "swing_margin_mv": 300.0}
+
+
+@pytest.mark.parametrize("order", [("from_dff", "from_gate"), ("from_gate", "from_dff")])
+def test_combined_figures_take_the_worse_copy_in_either_order(order):
+    print(f"balance: the cell's figures take the worse copy, copies in the order {order}")
+    worse = {"ned": 0.04, "nsd": 0.0151, "energy_fj": 122.0, "evaluation_current_ua": 55.0, "highest_rail": 0.7, "swing_margin_mv": 99.0}
+    found = {f"dff_1_{order[0]}_{key}": value for key, value in FIGURES.items()}
+    found |= {f"dff_1_{order[1]}_{key}": value for key, value in worse.items()}
+    result = balance.combined("kodal_dff_1", found, [f"dff_1_{prefix}" for prefix in order])
+    assert result == {"dff_1_ned": 0.04, "dff_1_nsd": 0.0151, "dff_1_energy_fj": 121.0, "dff_1_evaluation_current_ua": 55.0,
+                      "dff_1_highest_rail": 0.7, "dff_1_swing_margin_mv": 99.0}
+
+
+def test_combined_figures_refuse_a_missing_copy_figure():
+    found = {f"dff_1_from_dff_{key}": value for key, value in FIGURES.items()}
+    with pytest.raises(balance.BalanceError, match="gave no dff_1_from_gate_ned"):
+        balance.combined("kodal_dff_1", found, ["dff_1_from_dff", "dff_1_from_gate"])

@@ -28,10 +28,10 @@ XMQD TB QD TS VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XN1 TS CLK TX VNB sky130_fd_pr__nfet_01v8 w=0.740 l=0.150
 XC1 TX VPWR TX VNB sky130_fd_pr__nfet_01v8 w=1.240 l=1.900
 XN2 TX CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XPY Q TA VPWR VPB sky130_fd_pr__pfet_01v8 w=1.260 l=0.150
+XPY Q TA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
 XNY Q TA SY VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XFY SY CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
-XPYN Q_N TB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.260 l=0.150
+XPYN Q_N TB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.260 l=0.150
 XNYN Q_N TB SYN VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 XFYN SYN CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.150
 .ends kodal_dff_1

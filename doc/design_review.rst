@@ -54,8 +54,8 @@ Findings R1 to R12
      - C1 sized at ss leaves the output stage short of 0.9 VDD at ff.
      - Breaks a requirement
      - Every cell is sized on its extracted netlist at tt, ss and ff. C1 of kodal_nand2_1 is two fingers of
-       0.62 um at L = 1.9 um. Each gate
-       output and each flip-flop's Q and Q_N now come from a sense stage, whose standard-threshold pfet pulls up
+       0.62 um at L = 2.47 um. Each gate
+       output and each flip-flop's Q and Q_N now come from a sense stage, whose high-threshold pfet pulls up
        with nothing to fight it once the rail has fallen by about a threshold, so the stage switches on a small
        swing and C1 stays small. The margin is taken by trials on a copy of the stage as drawn (doc/balance.rst).
        In the two-core CI run of commit 9c504fc kodal_nand2_1's margins were 471.8, 457.6 and 475.9 mV at tt, ss
@@ -268,3 +268,8 @@ Faults found in the built cells
      - Outcome
    * - Gate arcs were timed from a DC point where TS is empty, and running input arcs were up to a third slower.
      - Fixed. Gate runs start after a clock cycle, and the running rows hold each arc within 5%.
+   * - The balance bench drove a flip-flop's D pair from ideal sources released early, which cut stage 1's sampling
+       short at ss.
+     - Fixed. A kodal_dff_1 and a kodal_nand2_1 each drive a copy of the flip-flop, and rows hold each copy.
+   * - The sense stages pulled up through standard-threshold pfets, which the plan does not allow.
+     - Fixed. They pull up through high-threshold pfets, with a longer C1 in the gates to keep their speed at ss.

@@ -97,7 +97,7 @@ stage instead.
      - Y
      - the rail of Y
      - VPWR
-     - pull-up, ``sky130_fd_pr__pfet_01v8``, two fingers of 0.63 um
+     - pull-up, ``sky130_fd_pr__pfet_01v8_hvt``, two fingers of 0.63 um
    * - NY
      - Y
      - the rail of Y
@@ -112,8 +112,8 @@ stage instead.
 Y_N has the same three devices, PYN, NYN and FYN. While the gate evaluates, the foot is off, so nothing fights the
 pfet, and the output rises as soon as the rail has fallen by about the pfet's threshold. The inverter's nfet stayed
 on through the whole evaluation, because the discharged rail ends above the nfet's threshold, and the high-threshold
-pfet had to overcome it. At ss that left the rail to fall near the end of its swing before the output rose. The pull-up is a standard-threshold pfet, whose threshold is about 0.2 V lower than the high-threshold pfet's.
-The rail nfet and the foot stand in series without a contact between them, and the foot's pad sits over VGND.
+pfet had to overcome it. At ss that left the rail to fall near the end of its swing before the output rose. The
+pull-up is a high-threshold pfet, as every pfet of the cells is. The rail nfet and the foot stand in series without a contact between them, and the foot's pad sits over VGND.
 
 The output that stays low is held only by its own charge while the gate evaluates, as a domino node is. A keeper
 from the other output would have needed a wire across the cell, since the two stages lie at its two ends, and the
@@ -121,10 +121,9 @@ variants with keepers were no faster. In a run of the stand-in path of doc/balan
 cells of commit 9c504fc, the low output of kodal_nand2_1, which a flip-flop's stage 1 disturbs when it precharges,
 rose to at most 0.159 V (8.2% of the supply), and that of kodal_aoi21_1 to 0.034 V.
 
-The plan's template puts every pfet under hvtp. The sense stages' pfets lie in notches of hvtp instead, which keep
-hvtp's spacing to their gates and leave hvtp at both sides of the cell at the kit's heights, so that kodal cells
-still abut the kit's cells and each other in any orientation. CLKB reaches both feet on met2 along the top of row 1,
-as far from the cell's top as the foot run of TS is from its bottom. The cells keep their widths.
+The sense stages' pfets lie under hvtp with the others, as the plan's template asks. CLKB reaches both feet on met2
+along the top of row 1, as far from the cell's top as the foot run of TS is from its bottom. The cells keep their
+widths.
 
 Gate family
 -----------
@@ -181,8 +180,10 @@ by poly lines over the p band above the tree, which holds no device, or by a pol
 input's two gates then lie either side of the centre line, so the two pins of a pair have poly of unequal length,
 and that stands on ``signoff/pending``.
 
-kodal_aoi21_1 discharges two inner nodes with its rail where kodal_nand2_1 discharges one, so its C1 is 3.1 um
-long instead of 1.9 um. On the extracted cell with output inverters, a shorter C1 left NED too high at ff.
+C1 is two fingers of 0.62 um, 2.47 um long in kodal_nand2_1 and kodal_nor2_1 and 4.03 um long in kodal_aoi21_1
+and kodal_oai21_1, against 1.9 um in the flip-flops' stage 2. A longer C1 keeps TX low for longer, so the rail falls
+fast enough for the high-threshold pull-up of the sense stage to switch early at ss. kodal_aoi21_1 discharges two
+inner nodes with its rail where kodal_nand2_1 discharges one, so its C1 is the longer of the two.
 
 Flip-flop
 ---------

@@ -137,14 +137,16 @@ def complemented(tree):
     return names
 
 
-# An AOI21 discharges two inner nodes with its rail, where a NAND2 discharges one, so its C1 is longer to keep
-# the discharged rail low. doc/balance.rst gives its NED and swing margin.
-AOI21_DRIVE = {"current_source_length": 3.1}
+# C1 is longer in a gate than in a flip-flop's stage 2, so that the rail falls far enough for the high-threshold
+# pull-up of its sense stage early in the evaluation at ss. An AOI21 discharges two inner nodes with its rail, where a
+# NAND2 discharges one, so its C1 is longer still. doc/balance.rst gives their NED and swing margin.
+NAND2_DRIVE = {"current_source_length": 2.47}
+AOI21_DRIVE = {"current_source_length": 4.03}
 
 GATES = {
-    "kodal_nand2_1": Gate("kodal_nand2_1", NAND2, ("A", "B"),
+    "kodal_nand2_1": Gate("kodal_nand2_1", NAND2, ("A", "B"), drive=NAND2_DRIVE,
                           about="dual-rail NAND2 and AND2 in dynamic current mode logic"),
-    "kodal_nor2_1": Gate("kodal_nor2_1", NAND2, ("A", "B"), complemented(NAND2),
+    "kodal_nor2_1": Gate("kodal_nor2_1", NAND2, ("A", "B"), complemented(NAND2), drive=NAND2_DRIVE,
                          about="dual-rail NOR2 and OR2 in dynamic current mode logic"),
     "kodal_aoi21_1": Gate("kodal_aoi21_1", AOI21, ("A1", "A2", "B1"), drive=AOI21_DRIVE,
                           about="dual-rail AOI21 and AO21 in dynamic current mode logic"),

@@ -10,9 +10,7 @@ from . import gates, rules
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
-# Sense stages pull their outputs up through standard-threshold pfets, which the layout leaves outside hvtp
-PFET_SENSE = "sky130_fd_pr__pfet_01v8"
-MODELS = {NFET: "nfet", PFET: "pfet", PFET_SENSE: "pfet"}
+MODELS = {NFET: "nfet", PFET: "pfet"}
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -156,15 +154,15 @@ SIZES = {
 def sense_stage(sizes, output, rail, clock, prefix=None):
     """The clocked sense stage that drives one output from one rail.
 
-    A standard-threshold pfet on the rail pulls the output up as soon as the rail has fallen by about a threshold,
-    with nothing to fight it, because the pull-down runs through a foot that the clock opens only in precharge.
+    A pfet on the rail pulls the output up as soon as the rail has fallen by about a threshold, with nothing to
+    fight it, because the pull-down runs through a foot that the clock opens only in precharge.
     The output is then low through the rail's nfet and the foot until the rail is high again. While the stage
     evaluates, the output that stays low is held only by its own charge.
     """
     prefix = prefix or output.replace("_", "")
     node = f"S{prefix}"
     return [
-        Device(f"P{prefix}", PFET_SENSE, output, rail, "VPWR", sizes["sense_p"]),
+        Device(f"P{prefix}", PFET, output, rail, "VPWR", sizes["sense_p"]),
         Device(f"N{prefix}", NFET, output, rail, node, sizes["sense_n"]),
         Device(f"F{prefix}", NFET, node, clock, "VGND", sizes["sense_foot"]),
     ]

@@ -214,10 +214,12 @@ def poly_contact(x, y, across=None, along_x=True, sideways=False):
 
 
 def mcon_pad(x, y):
-    """mcon at (x, y) with a met1 pad long in x."""
+    """mcon at (x, y) with a met1 pad long in x, and li1 under the mcon, which the li1 that it lands on may leave
+    short by a few nm where a device beside it moves."""
     shapes = Shapes()
     size = value("mcon_size")
     shapes.square("mcon", x, y, size)
+    shapes.square("li1", x, y, size)
     side = value("met1_mcon_enclosure")
     end = value("met1_mcon_enclosure_end")
     shapes.box("met1", x - size / 2 - end, y - size / 2 - side, x + size / 2 + end, y + size / 2 + side)

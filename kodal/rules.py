@@ -73,10 +73,7 @@ RULES = {
     "implant_diff_enclosure": Rule(0.125, 0.125, "nsd.5a", "nsdm or psdm around diffusion"),
     "implant_width": Rule(0.38, 0.38, "nsd.1", "nsdm or psdm width"),
     "hvtp_pfet_enclosure": Rule(0.18, 0.18, "hvtp.3", "hvtp around a high-threshold pfet gate"),
-    "hvtp_pfet_space": Rule(0.18, 0.18, "hvtp.4", "hvtp to a standard-threshold pfet gate"),
     "hvtp_width": Rule(0.38, 0.38, "hvtp.1", "hvtp width"),
-    "hvtp_space": Rule(0.38, 0.38, "hvtp.2", "hvtp spacing, also across a hole"),
-    "pfet_threshold_space": Rule(0.36, 0.36, "hvtp.4", "high-threshold pfet to standard-threshold pfet, as Magic checks it"),
     "tap_licon_enclosure": Rule(0.12, 0.12, "licon.7", "isolated tap around a contact"),
 }
 

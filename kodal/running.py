@@ -75,10 +75,11 @@ def plan(logic):
 
 
 def times():
-    """(previous rise, previous fall, switch, measured rise, arrival, stop) in ns."""
+    """(previous rise, previous fall, switch, measured rise, arrival, stop) in ns. The run stops where CLK falls
+    through half the supply, so that an output that has not risen by then fails its measure."""
     fall = FIRST_RISE + PERIOD / 2
     rise = FIRST_RISE + PERIOD
-    return FIRST_RISE, fall, fall + HELD, rise, rise + ARRIVAL, rise + PERIOD / 2 - characterise.ramp(SLEW)
+    return FIRST_RISE, fall, fall + HELD, rise, rise + ARRIVAL, rise + PERIOD / 2
 
 
 def pwl(points, vdd):

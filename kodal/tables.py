@@ -206,7 +206,6 @@ def cell_table(lef, cdl, kit_lef):
 JUNCTION = {
     "sky130_fd_pr__nfet_01v8": (1.339749237, 0.0367354204),
     "sky130_fd_pr__pfet_01v8_hvt": (0.7432633326, 0.095078641),
-    "sky130_fd_pr__pfet_01v8": (0.7380194454, 0.09888892),
 }
 
 

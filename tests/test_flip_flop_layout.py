@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from kodal import layout, lef, netlist, template
-from kodal.cells import CELLS, dff_1
-from kodal.pcells import fingers, units
+from kodal.cells import CELLS
+from kodal.pcells import units
 from kodal.rules import value
 
 FLIP_FLOPS = ["kodal_dff_1", "kodal_dffs_1"]
@@ -46,18 +46,12 @@ def test_width_is_whole_sites(written, name):
 
 
 @pytest.mark.parametrize("name", FLIP_FLOPS)
-def test_sense_pfets_lie_outside_hvtp(name):
+def test_every_pfet_lies_inside_hvtp(name):
     shapes = CELLS[name]().shapes()
     gates = (shapes.region("poly") & shapes.region("diff") & shapes.region("nwell")).merged()
     hvtp = shapes.region("hvtp").merged()
     margin = units(value("hvtp_pfet_enclosure"))
-    standard = [gate for gate in gates.each() if (db.Region(gate) & hvtp).is_empty()]
-    high = [gate for gate in gates.each() if not (db.Region(gate) & hvtp).is_empty()]
-    cell = netlist.cell(name)
-    expected = sum(fingers(device.width, dff_1.P_MOST)[0] for device in cell.devices if device.model == netlist.PFET_SENSE)
-    print(f"{name}: {len(standard)} standard-threshold and {len(high)} high-threshold pfet gates")
-    assert len(standard) == expected
-    for gate in standard:
-        assert (db.Region(gate).sized(units(value("hvtp_pfet_space")) - 1) & hvtp).is_empty(), f"hvtp near {gate}"
-    for gate in high:
+    print(f"{name}: {gates.count()} pfet gates")
+    assert gates.count() > 0
+    for gate in gates.each():
         assert (db.Region(gate).sized(margin) - hvtp).is_empty(), f"{gate} is less than {value('hvtp_pfet_enclosure'):g} um inside hvtp"

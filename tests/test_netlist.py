@@ -76,7 +76,7 @@ def test_failed_write_leaves_nothing(tmp_path, monkeypatch):
 NAND2_DEVICES = {
     "P1": ("pfet", "TA", "CLKD", "VPWR", 0.42, 0.55), "P2": ("pfet", "TB", "CLKD", "VPWR", 0.42, 0.55),
     "P3": ("pfet", "TA", "TB", "VPWR", 0.42, 0.15), "P4": ("pfet", "TB", "TA", "VPWR", 0.42, 0.15),
-    "N1": ("nfet", "TS", "CLKD", "TX", 0.74, 0.15), "C1": ("nfet", "TX", "VPWR", "TX", 1.24, 1.9),
+    "N1": ("nfet", "TS", "CLKD", "TX", 0.74, 0.15), "C1": ("nfet", "TX", "VPWR", "TX", 1.24, 2.47),
     "N2": ("nfet", "TX", "CLKB", "VGND", 0.42, 0.15), "NCB": ("nfet", "CLKB", "CLK", "VGND", 0.42, 0.15),
     "PCB": ("pfet", "CLKB", "CLK", "VPWR", 0.42, 0.15), "NCD": ("nfet", "CLKD", "CLKB", "VGND", 0.42, 0.15),
     "PCD": ("pfet", "CLKD", "CLKB", "VPWR", 0.84, 0.15),
@@ -116,7 +116,7 @@ def test_output_stages_follow_the_gate(name, rails):
     assert [cell.device(device).gate for device in ("NY", "PY", "NYN", "PYN")] == [rails[0], rails[0], rails[1], rails[1]]
     assert [cell.device(device).drain for device in ("NY", "PY", "NYN", "PYN")] == ["Y", "Y", "Y_N", "Y_N"]
     assert [(cell.device(device).drain, cell.device(device).gate) for device in ("FY", "FYN")] == [("SY", "CLKB"), ("SYN", "CLKB")]
-    assert {cell.device(device).model for device in ("PY", "PYN")} == {netlist.PFET_SENSE}
+    assert {cell.device(device).model for device in ("PY", "PYN")} == {netlist.PFET}
 
 
 @pytest.mark.parametrize("name", ["kodal_dff_1", "kodal_dffs_1"])

@@ -57,3 +57,10 @@ def test_well_tie_holds_contacts_inside_its_implant():
     tie = pcells.well_tie(0.0, 0.0, 1.0, "psdm")
     assert licons(tie) == 2
     assert (tie.region("tap") - tie.region("psdm")).is_empty()
+
+
+def test_mcon_pad_stands_on_its_own_li1():
+    shapes = pcells.mcon_pad(1.0, 2.0)
+    assert not shapes.region("mcon").is_empty()
+    assert (shapes.region("mcon") - shapes.region("li1")).is_empty()
+    assert (shapes.region("mcon") - shapes.region("met1")).is_empty()

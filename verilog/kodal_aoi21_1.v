@@ -23,27 +23,27 @@ module kodal_aoi21_1 (
     assign Y_N = CLK & (B1 | (A1 & A2 & B1_N));
 
     specify
-        (CLK => Y) = (0.7870, 0.7424);
-        (A1 => Y) = 0.5180;
-        (A1_N => Y) = 0.3525;
-        (A2_N => Y) = 0.4386;
-        (B1_N => Y) = 0.5514;
-        (CLK => Y_N) = (0.7682, 1.0719);
-        (A1 => Y_N) = 0.4937;
-        (A2 => Y_N) = 0.4136;
-        (B1 => Y_N) = 0.2489;
-        (B1_N => Y_N) = 0.5338;
-        $hold(negedge CLK, posedge A1, 0.3594);
-        $hold(negedge CLK, negedge A1, 0.4844);
-        $hold(negedge CLK, posedge A1_N, 0.4844);
-        $hold(negedge CLK, negedge A1_N, 0.3594);
-        $hold(negedge CLK, posedge A2, 0.4531);
-        $hold(negedge CLK, negedge A2, 0.4531);
-        $hold(negedge CLK, posedge A2_N, 0.4531);
-        $hold(negedge CLK, negedge A2_N, 0.4531);
+        (CLK => Y) = (0.7942, 0.7518);
+        (A1 => Y) = 0.5201;
+        (A1_N => Y) = 0.4079;
+        (A2_N => Y) = 0.4458;
+        (B1_N => Y) = 0.5551;
+        (CLK => Y_N) = (0.7774, 1.1080);
+        (A1 => Y_N) = 0.4986;
+        (A2 => Y_N) = 0.4239;
+        (B1 => Y_N) = 0.3207;
+        (B1_N => Y_N) = 0.5396;
+        $hold(negedge CLK, posedge A1, 0.3906);
+        $hold(negedge CLK, negedge A1, 0.5000);
+        $hold(negedge CLK, posedge A1_N, 0.5000);
+        $hold(negedge CLK, negedge A1_N, 0.3906);
+        $hold(negedge CLK, posedge A2, 0.4688);
+        $hold(negedge CLK, negedge A2, 0.4688);
+        $hold(negedge CLK, posedge A2_N, 0.4688);
+        $hold(negedge CLK, negedge A2_N, 0.4688);
         $hold(negedge CLK, posedge B1, -1.5000);
-        $hold(negedge CLK, negedge B1, 0.6719);
-        $hold(negedge CLK, posedge B1_N, 0.6719);
+        $hold(negedge CLK, negedge B1, 0.6875);
+        $hold(negedge CLK, posedge B1_N, 0.6875);
         $hold(negedge CLK, negedge B1_N, -1.5000);
     endspecify
 

@@ -24,8 +24,8 @@ module kodal_dff_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.2250, 0.7990);
-        (CLK => Q_N) = (0.2415, 0.8327);
+        (CLK => Q) = (0.2688, 0.7811);
+        (CLK => Q_N) = (0.2904, 0.8123);
         $setup(posedge D, negedge CLK, -0.3438);
         $setup(negedge D, negedge CLK, -0.3438);
         $hold(negedge CLK, posedge D, 0.6250);

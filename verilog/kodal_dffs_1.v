@@ -25,17 +25,17 @@ module kodal_dffs_1 (
     assign Q_N = CLK & ~IQ;
 
     specify
-        (CLK => Q) = (0.2252, 0.8012);
-        (CLK => Q_N) = (0.2414, 0.8346);
+        (CLK => Q) = (0.2691, 0.7832);
+        (CLK => Q_N) = (0.2903, 0.8143);
         $setup(posedge D, negedge CLK, -0.0938);
-        $setup(negedge D, negedge CLK, -0.0781);
+        $setup(negedge D, negedge CLK, -0.0938);
         $hold(negedge CLK, posedge D, 0.3281);
         $hold(negedge CLK, negedge D, 0.3281);
-        $setup(posedge D_N, negedge CLK, -0.0781);
+        $setup(posedge D_N, negedge CLK, -0.0938);
         $setup(negedge D_N, negedge CLK, -0.0938);
         $hold(negedge CLK, posedge D_N, 0.3281);
         $hold(negedge CLK, negedge D_N, 0.3281);
-        $setup(posedge SET_B, negedge CLK, -0.2656);
+        $setup(posedge SET_B, negedge CLK, -0.2812);
         $setup(negedge SET_B, negedge CLK, -0.0625);
         $hold(negedge CLK, posedge SET_B, 0.4375);
         $hold(negedge CLK, negedge SET_B, 0.3125);

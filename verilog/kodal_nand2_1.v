@@ -21,21 +21,21 @@ module kodal_nand2_1 (
     assign Y_N = CLK & A & B;
 
     specify
-        (CLK => Y) = (0.6252, 0.9182);
-        (A_N => Y) = 0.3991;
-        (B => Y) = 0.4310;
-        (B_N => Y) = 0.2641;
-        (CLK => Y_N) = (0.6204, 0.6459);
-        (A => Y_N) = 0.3885;
-        (B => Y_N) = 0.4274;
-        $hold(negedge CLK, posedge A, 0.4375);
-        $hold(negedge CLK, negedge A, 0.4219);
-        $hold(negedge CLK, posedge A_N, 0.4219);
-        $hold(negedge CLK, negedge A_N, 0.4375);
-        $hold(negedge CLK, posedge B, 0.5625);
+        (CLK => Y) = (0.6437, 0.9732);
+        (A_N => Y) = 0.4061;
+        (B => Y) = 0.4397;
+        (B_N => Y) = 0.3178;
+        (CLK => Y_N) = (0.6385, 0.6697);
+        (A => Y_N) = 0.3958;
+        (B => Y_N) = 0.4355;
+        $hold(negedge CLK, posedge A, 0.4531);
+        $hold(negedge CLK, negedge A, 0.4531);
+        $hold(negedge CLK, posedge A_N, 0.4531);
+        $hold(negedge CLK, negedge A_N, 0.4531);
+        $hold(negedge CLK, posedge B, 0.6094);
         $hold(negedge CLK, negedge B, -1.5000);
         $hold(negedge CLK, posedge B_N, -1.5000);
-        $hold(negedge CLK, negedge B_N, 0.5625);
+        $hold(negedge CLK, negedge B_N, 0.6094);
     endspecify
 
 endmodule

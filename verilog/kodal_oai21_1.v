@@ -23,28 +23,28 @@ module kodal_oai21_1 (
     assign Y_N = CLK & ((A1 & B1) | (A1_N & A2 & B1));
 
     specify
-        (CLK => Y) = (0.7682, 1.0718);
-        (A1_N => Y) = 0.4937;
-        (A2_N => Y) = 0.4136;
-        (B1 => Y) = 0.5338;
-        (B1_N => Y) = 0.2489;
-        (CLK => Y_N) = (0.7870, 0.7424);
-        (A1 => Y_N) = 0.3525;
-        (A1_N => Y_N) = 0.5180;
-        (A2 => Y_N) = 0.4386;
-        (B1 => Y_N) = 0.5514;
-        $hold(negedge CLK, posedge A1, 0.4844);
-        $hold(negedge CLK, negedge A1, 0.3594);
-        $hold(negedge CLK, posedge A1_N, 0.3594);
-        $hold(negedge CLK, negedge A1_N, 0.4844);
-        $hold(negedge CLK, posedge A2, 0.4531);
-        $hold(negedge CLK, negedge A2, 0.4531);
-        $hold(negedge CLK, posedge A2_N, 0.4531);
-        $hold(negedge CLK, negedge A2_N, 0.4531);
-        $hold(negedge CLK, posedge B1, 0.6719);
+        (CLK => Y) = (0.7774, 1.1079);
+        (A1_N => Y) = 0.4986;
+        (A2_N => Y) = 0.4239;
+        (B1 => Y) = 0.5396;
+        (B1_N => Y) = 0.3207;
+        (CLK => Y_N) = (0.7942, 0.7518);
+        (A1 => Y_N) = 0.4079;
+        (A1_N => Y_N) = 0.5201;
+        (A2 => Y_N) = 0.4458;
+        (B1 => Y_N) = 0.5551;
+        $hold(negedge CLK, posedge A1, 0.5000);
+        $hold(negedge CLK, negedge A1, 0.3906);
+        $hold(negedge CLK, posedge A1_N, 0.3906);
+        $hold(negedge CLK, negedge A1_N, 0.5000);
+        $hold(negedge CLK, posedge A2, 0.4688);
+        $hold(negedge CLK, negedge A2, 0.4688);
+        $hold(negedge CLK, posedge A2_N, 0.4688);
+        $hold(negedge CLK, negedge A2_N, 0.4688);
+        $hold(negedge CLK, posedge B1, 0.6875);
         $hold(negedge CLK, negedge B1, -1.5000);
         $hold(negedge CLK, posedge B1_N, -1.5000);
-        $hold(negedge CLK, negedge B1_N, 0.6719);
+        $hold(negedge CLK, negedge B1_N, 0.6875);
     endspecify
 
 endmodule

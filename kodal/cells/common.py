@@ -197,24 +197,6 @@ def raised_pads(canvas, row, chain):
     return pad_low, pad_high
 
 
-def sense_hole(canvas, row, chain, top):
-    """Open hvtp over a sense stage's standard-threshold pfets, whose gates the chain gives, up to their diffusion's
-    top, as a notch from the band's lower edge.
-
-    The notch keeps hvtp's spacing to the gates on every side and is at least as wide as hvtp's spacing rule.
-    Returns its left and right edges, which high-threshold pfet gates must keep hvtp's enclosure from.
-    """
-    space = value("hvtp_pfet_space")
-    left = min(centre - length / 2 for centre, length in chain.gates) - space
-    right = max(centre + length / 2 for centre, length in chain.gates) + space
-    short = value("hvtp_space") - (right - left)
-    if short > 0:
-        left, right = left - short / 2, right + short / 2
-    left, right = math.floor(left * 200 + 1e-6) / 200, math.ceil(right * 200 - 1e-6) / 200
-    canvas.hole("hvtp", row, left, template.HVTP_BOTTOM - 0.1, right, top + space)
-    return left, right
-
-
 def clock_buffer(canvas, row, cell, n_widths, p_widths, drain_top, origin=MARGIN):
     """The clock buffer's devices from origin, at the row's left side unless told otherwise: CLKD NCD VGND NCB CLKB,
     with PCD and PCB on the same poly, the sources on the rails and each drain column joined n to p up to drain_top.

@@ -10,7 +10,7 @@ from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
 from .common import (ACCESS_ROW, COLUMN, FOOT_RUN, LATCH_BOTTOM, MARGIN, PAD_HIGH, PAD_LOW, PITCH, clock_buffer,
                      clock_pin, column, foot_device, gap_pad, gate_poly, one_finger, raised_pads, reserve_access,
-                     sense_hole, separation, source_chain, tie_source, track_clearance, two_fingers)
+                     separation, source_chain, tie_source, track_clearance, two_fingers)
 
 NAME = "kodal_dff_1"
 
@@ -441,7 +441,6 @@ def draw_outputs(canvas, stage, origin, tracks, outer):
     pfets = (left_chain, right_chain)
     for chain in pfets:
         canvas.add(row, chain.shapes)
-        sense_hole(canvas, row, chain, chain.top)
     right_drain = right_chain.contacts[1]
     ground = (left_drain + right_drain) / 2
     n_gates = (n_gate, 2 * ground - n_gate)

@@ -12,7 +12,7 @@ from ..rules import value
 from ..template import GATE_CONTACT_Y, LI1_FLOOR, NDIFF_BOTTOM, NDIFF_TOP, PDIFF_BOTTOM, PDIFF_TOP, TRACKS
 from .common import (ACCESS_HALF, ACCESS_ROW, COLUMN, FOOT_RUN, LATCH_BOTTOM, MARGIN, PAD_LOW, PITCH, clock_buffer,
                      column, foot_device, gap_pad, gate_poly, one_finger, raised_pads, reachable, reserve_access,
-                     sense_hole, separation, source_chain, tie_source, track_clearance, two_fingers)
+                     separation, source_chain, tie_source, track_clearance, two_fingers)
 
 HALF_LI1 = value("li_width") / 2
 PAD_TOP = GATE_CONTACT_Y + 0.165
@@ -336,16 +336,13 @@ def stage_plan(cell):
 def stage_reach(cell):
     """Room that a sense stage takes beside the tree's outer contact, up to the cell's side.
 
-    The foot's pad keeps half the npc spacing from the side, and the outer pfet finger keeps hvtp's spacing from
-    its gate and a strip of hvtp as wide as the rule at the side, where the kit's cells abut.
+    The diffusion keeps half its spacing from the side, and the foot's pad half the npc spacing.
     """
     plan = stage_plan(cell)
-    _, pfet, _ = stage_devices(cell, "TA")
     end = value("licon_size") / 2 + value("licon_diff_enclosure_end")
     diffusion = max(plan.pfet_contacts[-1], plan.nfet_contacts[-1]) + end + value("diff_space") / 2
-    implant = plan.fingers[-1] + pfet.length / 2 + value("hvtp_pfet_space") + value("hvtp_width")
     npc = plan.pad + value("licon_size") / 2 + value("npc_enclosure") + value("npc_space") / 2
-    return COLUMN + max(diffusion, implant, npc)
+    return COLUMN + max(diffusion, npc)
 
 
 @dataclasses.dataclass
@@ -376,7 +373,6 @@ def draw_stage(canvas, cell, gate, rail, side, anchor, n_most, p_most):
                          nfet.width, NDIFF_BOTTOM, LI1_FLOOR)
     canvas.add(row, pfets.shapes)
     canvas.add(row, nfets.shapes)
-    sense_hole(canvas, row, pfets, pfets.top)
 
     # Rail poly: the inner finger down to its pad in the gap, a low bar to the rail nfet, the outer finger joined
     # over the p diffusion

@@ -31,6 +31,10 @@ cell that you list. ``kodal.verilog`` then writes one Verilog model for each cel
 
 The committed views in ``lib/`` and ``verilog/`` are copies of these files, made by ``make views``.
 
+kodal_ss.lib holds the slow process at 100 C. At 1.6 V the SKY130 devices are slower cold than hot, so
+kodal_ss.lib does not bound the timing at 1.6 V below 100 C, and no library of kodal covers that range. The
+stand-in path of doc/balance.rst captures right at a 5 ns period at ss and 100 C and goes wrong at ss and -40 C.
+
 The simulated netlist is the one that ``signoff extract`` writes to ``build/extracted/CELL.spice``, so the tables
 carry the wiring capacitance that ``signoff`` simulates. The device models are sections tt, ss and ff of
 ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, the same ones that ``signoff`` loads.

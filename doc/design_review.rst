@@ -168,8 +168,8 @@ One reviewer read the changed plan after the first three cells and reported five
      - A clocked sense stage drives every gate output and the flip-flops' Q and Q_N (doc/plan_changes.rst). The
        variants that were run, with their speed at ss against NED and swing margin, are in doc/balance.rst. A
        kodal_dff_1 to kodal_aoi21_1 to kodal_nand2_1 to kodal_dff_1 path, which stands in for the register's until
-       kodal_aoi22_1 exists, captured right at ss at 5 ns with 50% duty in 30 of 30 mismatch samples on the extracted
-       cells of commit 9c504fc, so the duty cycle was left at 50%.
+       kodal_aoi22_1 exists, captured right at ss and 100 C at 5 ns with 50% duty in 30 of 30 mismatch samples on the
+       extracted cells of commit 5bca8dd, so the duty cycle was left at 50%. At ss and -40 C it goes wrong at 5 ns.
      - The handoff bench with the register's own path once the slice exists, and the pending row
        ``plan:speed:ss_200mhz`` until the register's own path is measured at 200 MHz at ss.
 

@@ -7,7 +7,6 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -546,23 +545,8 @@ def run_cell(name, conditions, root=Path(".")):
         raise BalanceError(f"{source} does not exist; write it with python3 -m kodal.balance deck")
     title, _, body = source.read_text().partition("\n")
     folder = conditions.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
     (folder / RAW_FILE).unlink(missing_ok=True)
-    (folder / "run.sp").write_text("\n".join([title, f'.include "{conditions.header.resolve()}"', f'.include "{conditions.cells.resolve()}"', body]))
-
-    # Hold ngspice to one thread, whatever start-up file it reads
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    where = f"{name}: see {folder / 'run.log'}"
-    if done.returncode != 0:
-        raise BalanceError(f"ngspice exited with {done.returncode}; {where}")
-    if trouble := runs.trouble(text):
-        raise BalanceError(f"ngspice: {trouble}; {where}")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    if temperatures != {conditions.temperature}:
-        raise BalanceError(f"the run was at {sorted(temperatures) or 'no'} C, not {conditions.temperature:g} C; {where}")
+    text, where = runs.run_deck(folder, title, [conditions.header, conditions.cells], body, name, BalanceError, conditions.temperature)
     try:
         return figures(text, read_raw(folder / RAW_FILE), name, conditions.vdd)
     except BalanceError as error:

@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import dataclasses
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -180,21 +179,9 @@ def run_cell(name, conditions, library):
     """Figures of one gate, run with the corner's models in a folder of its own."""
     logic = characterise.cell_logic(netlist.cell(name))
     runs_of = plan(logic)
-    folder = conditions.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    body = deck(name, conditions.vdd, runs_of)
-    title, _, rest = body.partition("\n")
-    (folder / "run.sp").write_text("\n".join([title, f'.include "{conditions.header.resolve()}"', f'.include "{conditions.cells.resolve()}"',
-                                              f".temp {conditions.temperature:g}", rest]))
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    where = f"{name}: see {folder / 'run.log'}"
-    if done.returncode != 0:
-        raise RunningError(f"ngspice exited with {done.returncode}; {where}")
-    if trouble := runs.trouble(text):
-        raise RunningError(f"ngspice: {trouble}; {where}")
+    title, _, body = deck(name, conditions.vdd, runs_of).partition("\n")
+    text, where = runs.run_deck(conditions.folder / name, title, [conditions.header, conditions.cells],
+                                f".temp {conditions.temperature:g}\n{body}", name, RunningError, conditions.temperature)
     try:
         values = characterise.measured(text, [f"delay_{at}" for at in range(len(runs_of))])
     except characterise.CharacteriseError as problem:

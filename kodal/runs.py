@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,31 @@ def trouble(text):
     """The first line of an ngspice log that makes the run worthless, or None."""
     found = TROUBLE.search(text)
     return text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())].strip() if found else None
+
+
+def run_deck(folder, title, includes, body, name, error, temperature=None):
+    """ngspice's log of a deck run in batch mode in its folder, behind the given includes, refusing a run that
+    exits with an error, prints a line that makes it worthless or runs at another temperature than the one given.
+    Returns (log, where), where names the log for a message."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join([title, *(f'.include "{Path(path).resolve()}"' for path in includes), body]))
+
+    # Hold ngspice to one thread, whatever start-up file it reads
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    where = f"{name}: see {folder / 'run.log'}"
+    if done.returncode != 0:
+        raise error(f"ngspice exited with {done.returncode}; {where}")
+    if found := trouble(text):
+        raise error(f"ngspice: {found}; {where}")
+    if temperature is not None:
+        temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+        if temperatures != {temperature}:
+            raise error(f"the run was at {sorted(temperatures) or 'no'} C, not {temperature:g} C; {where}")
+    return text, where
 
 
 def run_conditions(folder, vdd, error):

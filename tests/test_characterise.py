@@ -656,3 +656,27 @@ def test_flip_flop_setup_matches_a_second_run(tmp_path):
     assert stores("reference")
     assert stores("early")
     assert not stores("late")
+
+
+# Cycle before a gate's run
+
+def test_previous_vector_fills_each_null_pair_with_its_true_pin():
+    logic = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
+    levels = {"A": 0, "A_N": 0, "B": 0, "B_N": 1}
+    assert characterise.previous_levels(logic, levels) == {"A": 1, "A_N": 0, "B": 0, "B_N": 1}
+    assert levels == {"A": 0, "A_N": 0, "B": 0, "B_N": 1}
+
+
+def test_running_waves_put_a_clock_cycle_before_the_first_rise():
+    print("characterise: a gate's run starts after CLK high for 2.5 ns and low for 4 ns, the inputs switching 0.3 ns before its edge")
+    logic = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
+    levels = {"A": 1, "A_N": 0, "B": 0, "B_N": 0}
+    first, slew = characterise.running_start() + characterise.ramp(0.12), 0.12
+    waves = characterise.running_waves(logic, levels, characterise.previous_levels(logic, levels | {"B": 1}), first, slew)
+    fall = first - characterise.LOW_PHASE
+    assert waves["CLK"].level == 0
+    assert [moment for moment, _ in waves["CLK"].edges] == pytest.approx([fall - characterise.PREVIOUS_HIGH, fall])
+    assert waves["CLK"].edges[0][0] - characterise.ramp(characterise.QUICK_SLEW) / 2 >= 0.2
+    assert waves["B"].level == 1 and waves["B"].edges == [(first - characterise.ramp(slew) - characterise.SWITCH_LEAD, characterise.QUICK_SLEW)]
+    assert waves["A"].level == 1 and waves["A"].edges == []
+    assert waves["B_N"].level == 0 and waves["B_N"].edges == []

@@ -533,7 +533,8 @@ The checks of ``signoff run`` run side by side, so their times add up to more th
 
 The faults check runs the spec benches a second time on a clean copy, so the handoff and balance benches run twice
 in every CI run. In the two-core CI run of commit 379cf11, before the sense stages, characterisation took 978 s and
-the whole run 2215 s. The sense stages settle sooner after each edge, so characterisation needs fewer time points.
+the whole run 2215 s. The sense stages settle sooner after each edge, so characterisation needs fewer time points. Every run of a gate
+simulates one clock cycle before its own edges (see How each figure is measured), which adds to a gate's cost.
 
 Cost of a cell
 --------------
@@ -567,8 +568,7 @@ Targets
    * - target
      - status
    * - characterisation at most 1.0 core-minute for each cell and corner
-     - Met by kodal_nand2_1, kodal_nor2_1 and kodal_dff_1 and missed by the other cells in the recorded run (see
-       Cost of a cell). The miss is on ``signoff/pending`` as ``plan:budget:characterisation``.
+     - Met by kodal_dff_1 and missed by the other cells in the recorded run (see Cost of a cell). The miss is on ``signoff/pending`` as ``plan:budget:characterisation``.
    * - a balance cycle at least ten times cheaper than the 3.3 core-seconds of the single deck at a fixed 2 ps step
      - Met, with 0.20 to 0.32 core-seconds a cycle on commit 6ac2619.
    * - the same 30 mismatch samples of the handoff bench, no longer and no finer than needed
@@ -595,7 +595,7 @@ change of tolerance, so a run cannot be coarse before the measured edge and fine
 Forecast for the core library
 -----------------------------
 
-The forecast scales the costs of the recorded two-core run of commit 9c504fc in the tables above. The costs of the
+The forecast scales the costs of the recorded two-core run of commit 3b50a8e in the tables above. The costs of the
 cells not built yet are estimates from their pins and side states, and the routed block, slice and twins come from
 the flow's own figures on this kind of machine, so the table is a guide and not a measurement.
 
@@ -606,13 +606,13 @@ the flow's own figures on this kind of machine, so the table is a guide and not 
      - basis
      - core-minutes
    * - characterisation of eleven cells at three corners
-     - the recorded cost of each built cell; estimates of 1.9 for kodal_nand3_1, 0.75 for kodal_nand2_2, 3.5 for
+     - the recorded cost of each built cell; estimates of 2.7 for kodal_nand3_1, 1.05 for kodal_nand2_2, 5.6 for
        each four-input gate and 0.5 for kodal_rx_1, all for each corner
-     - 53
+     - 75
    * - ``signoff run`` of eleven cells
      - the recorded stage of six cells with the routed block, with arcs and logic grown by the input pins, and the
        balance bench, run twice, by the four-input gates' 258 cycles
-     - 48
+     - 51
    * - routed block, slice and both twins with their checks
      - the recorded block of six cells and its ``routed`` check, with the two twins' OpenROAD-flow-scripts runs and
        checks, the slice's checks and study runs estimated
@@ -622,7 +622,7 @@ the flow's own figures on this kind of machine, so the table is a guide and not 
      - 8
    * - whole core library
      -
-     - about 134
+     - about 159
 
 That is over the 120 core-minutes of an hour on two cores, and stands on ``signoff/pending`` as
 ``plan:budget:core_library``. The three-input gates' input and constraint groups and the flip-flops' clock groups

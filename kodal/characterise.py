@@ -585,6 +585,11 @@ def previous_levels(logic, levels):
     return found
 
 
+def arriving(logic, pin, levels):
+    """The other pins that are high in the levels, which may rise in the same evaluation as the pin."""
+    return tuple(name for name in logic.inputs if levels[name] and name not in logic.moving(pin))
+
+
 def running_start():
     """When a gate's run may place its first CLK rise, after the cycle before it, in ns."""
     return 0.2 + ramp(QUICK_SLEW) + PREVIOUS_HIGH + LOW_PHASE

@@ -36,11 +36,14 @@ class RunningError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Run:
-    """One instance of the bench: an arc, the inputs that it starts from and the cycle before it."""
+    """One instance of the bench: an arc, the inputs that it starts from and the cycle before it. The pins in
+    together stay low through the CLK rise and rise with the measured pin, as the pairs of a gate that one clock's
+    flip-flops drive do."""
 
     arc: tuple
     levels: dict
     previous: dict
+    together: tuple = ()
 
     @property
     def pin(self):
@@ -61,13 +64,18 @@ def arc_name(name, arc):
 
 
 def plan(logic):
-    """Every arc that raises an output, with each input state under which it does."""
+    """Every arc that raises an output, with each input state under which it does. An input arc runs once with the
+    other pairs valid before the CLK rise, and again with them rising together with the measured pin."""
     found = []
     for output in logic.outputs:
         found += [Run(("CLK", output), levels, characterise.previous_levels(logic, levels)) for levels in logic.clock_states(output)]
     for pin in logic.inputs:
         for output in logic.outputs:
-            found += [Run((pin, output), levels, characterise.previous_levels(logic, levels | {pin: 1})) for levels in logic.input_states(pin, output)]
+            for levels in logic.input_states(pin, output):
+                previous = characterise.previous_levels(logic, levels | {pin: 1})
+                found.append(Run((pin, output), levels, previous))
+                if together := characterise.arriving(logic, pin, levels):
+                    found.append(Run((pin, output), levels, previous, together))
     if not found:
         raise RunningError(f"{logic.name} has no arc that raises an output")
     return found
@@ -108,9 +116,8 @@ def deck(name, vdd, runs_of):
     measures = []
     for at, run in enumerate(runs_of):
         for pin in logic.inputs:
-            edges = [(switch, SWITCH_SLEW, run.levels[pin])]
-            if pin == run.pin:
-                edges.append((arrival, SLEW, 1))
+            late = pin == run.pin or pin in run.together
+            edges = [(switch, SWITCH_SLEW, 0 if late else run.levels[pin])] + ([(arrival, SLEW, 1)] if late else [])
             lines.append(f"v{at}_{pin.lower()} i{at}_{pin.lower()} 0 {pwl(steps(run.previous[pin], edges), vdd)}")
         nodes = []
         for port in ports:
@@ -163,14 +170,20 @@ def slowest(runs_of, delays):
 
 
 def figures(name, runs_of, delays, library):
-    """Each arc's delay and error, and the cell's greatest error."""
+    """Each arc's delay and error, over all its runs and over those in which the other pairs rise together with
+    the measured pin, and the cell's greatest error."""
     found, worst = {}, None
+    together = [(run, delay) for run, delay in zip(runs_of, delays) if run.together]
     for arc, delay in slowest(runs_of, delays).items():
         share = error(delay, table_entry(library, name, arc))
         key = arc_name(name, arc)
         found[f"{key}_ps"] = delay * 1e3
         found[f"{key}_error"] = share
         worst = share if worst is None else max(worst, share)
+    for arc, delay in slowest(*zip(*together)).items() if together else ():
+        key = arc_name(name, arc)
+        found[f"{key}_together_ps"] = delay * 1e3
+        found[f"{key}_together_error"] = error(delay, table_entry(library, name, arc))
     found[f"{short(name)}_arcs_error"] = worst
     return found
 

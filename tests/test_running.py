@@ -132,3 +132,30 @@ def test_main_needs_the_corner(monkeypatch, capsys):
 def test_run_refuses_a_missing_library(tmp_path):
     with pytest.raises(running.RunningError, match="does not exist"):
         running.run(["kodal_nand2_1"], None, "nokit", 1, tmp_path)
+
+
+def test_plan_runs_each_input_arc_again_with_the_other_pairs_rising_together():
+    runs = [run for run in running.plan(nand2_logic()) if run.arc == LATE_ARC]
+    print(f"running: B to Y_N runs {[run.together for run in runs]}")
+    assert [run.together for run in runs] == [(), ("A",)]
+    assert all(run.levels == {"A": 1, "A_N": 0, "B": 0, "B_N": 0} for run in runs)
+
+
+def test_deck_raises_a_together_pin_with_the_measured_pin():
+    print("running: A falls to null with the previous vector and rises with B at 7.0 ns")
+    run = next(run for run in running.plan(nand2_logic()) if run.arc == LATE_ARC and run.together)
+    text = running.deck("kodal_nand2_1", 1.8, [run])
+    line = next(line for line in text.splitlines() if line.startswith("v0_a "))
+    assert line.split("pwl(")[1].startswith("0.0000n 1.8000 5.4583n 1.8000 5.5417n 0.0000 6.9000n 0.0000 7.1000n 1.8000")
+    assert next(line for line in text.splitlines() if line.startswith("v0_a_n ")).endswith("pwl(0.0000n 0.0000)")
+
+
+@pytest.mark.parametrize("delays", [(0.40, 0.45), (0.45, 0.40)])
+def test_figures_report_the_together_runs_apart(library, delays):
+    print(f"running: B to Y_N from {delays}, the second run with A rising together")
+    runs = [running.Run(LATE_ARC, {}, {}), running.Run(LATE_ARC, {}, {}, ("A",)), running.Run(CLOCK_ARC, {}, {})]
+    found = running.figures("kodal_nand2_1", runs, (*delays, 0.60), library)
+    assert found["nand2_1_b_y_n_ps"] == pytest.approx(max(delays) * 1e3)
+    assert found["nand2_1_b_y_n_together_ps"] == pytest.approx(delays[1] * 1e3)
+    assert found["nand2_1_b_y_n_together_error"] == running.error(delays[1], 0.4)
+    assert "nand2_1_clk_y_together_error" not in found

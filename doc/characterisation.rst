@@ -287,8 +287,9 @@ How each figure is measured
      - how it is measured
    * - delay
      - the longest over the side states that run at the point, each from the running state below, because a delay
-       must hold for the slowest state that the arc allows; every side state runs at the five probe points, and
-       elsewhere the states that were slowest at one of them
+       must hold for the slowest state that the arc allows; an input arc runs each side state twice, with the other
+       valid pairs there before the CLK rise and with them rising together with the pin; every side state runs at
+       the five probe points, and elsewhere the states that were slowest at one of them
    * - slew
      - the slew of that same slowest state
    * - rise_power, fall_power
@@ -321,6 +322,18 @@ DC operating point starts with TS empty, which a running gate never is, and its 
 too fast. Inputs held through the whole low phase give TS the most charge that a clock of 200 MHz or slower allows.
 A longer low phase adds a little more. In a probe on the extracted kodal_nand2_1 of commit ead8854, whose deck was
 not kept, a 20 ns period made the arc from B 1.5% slower than a 5 ns period at tt and 3.1% slower at ss.
+
+An input arc also runs with the other valid pairs low through the CLK rise, rising together with the measured pin
+at the same moment and slew. In a block every pair of a gate comes from flip-flops or gates on the same clock, so
+it arrives during the evaluation. The tree then starts the evaluation with those pairs null, and the arc is slower
+than with them valid early. It is slowest when they arrive together with the pin, since all pairs then make one
+event. The table keeps the slower of the two runs. An arc from A of kodal_nand2_1, or from A1 or A2 of
+kodal_aoi21_1, therefore carries the delay of all pairs arriving at once. It overstates the arc where the B pair
+came earlier, but static timing adds each arc to its own pin's arrival and cannot tell the two cases apart.
+
+``signoff``'s ``arcs`` check times each input arc from a DC operating point with the other pairs valid before the
+CLK rise, so it finds many input arcs off their tables. Those items stand on ``signoff/pending`` with a reason that
+starts with 'tool:', and the ``running`` bench below stands in for them.
 
 For a hold, the gate has evaluated the old value before the CLK fall, and it works when its
 high output falls through half the supply no earlier than it does with no swap, less 5 ps or 5% of that precharge
@@ -464,8 +477,10 @@ The ``running`` bench of ``signoff/kodal.toml`` (``kodal/running.py``) measures 
 raises an output as the gate runs in a block, and compares it with its entry in ``lib/kodal_CORNER.lib``. One deck
 for each gate holds an instance for each arc and side state, all on one clock of 5 ns with 50% duty and 0.12 ns
 edges. In the first cycle each instance holds a valid vector until 2 ns after the CLK fall. Its own levels then
-come, and a late input rises 1 ns after the next CLK rise. Each output carries 3 fF, so the entry read is the one at
-0.12 ns and 0.003 pF. The slowest side state of each arc counts.
+come, and a late input rises 1 ns after the next CLK rise. Each input arc runs twice for each side state, once
+with the other valid pairs there before the CLK rise and once with them low through the CLK rise and rising
+together with the late input. Each output carries 3 fF, so the entry read is the one at 0.12 ns and 0.003 pF. The
+slowest run of each arc counts.
 
 .. list-table::
    :header-rows: 1
@@ -476,14 +491,81 @@ come, and a late input rises 1 ns after the next CLK rise. Each output carries 3
      - the arc's delay in the running gate, in ps
    * - ``CELL_PIN_OUTPUT_error``
      - how far that delay lies from the table entry beyond 2 ps, as a share of the entry
+   * - ``CELL_PIN_OUTPUT_together_ps``, ``CELL_PIN_OUTPUT_together_error``
+     - the same over the runs with the other pairs rising together with the pin
    * - ``CELL_arcs_error``
      - the largest error over the cell's arcs
 
-The rows ``running_CELL_arcs`` hold the largest error of each gate to 5%, at tt, ss and ff, and
-``running_nand2_1_b_y_n`` holds the arc from B to Y_N of kodal_nand2_1 on its own. ``tests/test_running.py``
-checks the error just inside and just past 5% and at the 2 ps allowance, the choice of the slowest state and of the
-worst arc in either order, the previous vector of each run, and that a missing cell, arc, table point or library,
-a garbled library and a missing corner each stop the bench.
+The rows ``running_CELL_arcs`` hold the largest error of each gate to 5%, at tt, ss and ff. Three rows hold single
+arcs. ``running_nand2_1_b_y_n`` holds the arc from B to Y_N of kodal_nand2_1, and
+``running_nand2_1_b_y_n_together`` and ``running_aoi21_1_b1_n_y_together`` hold that arc and the arc from B1_N to Y
+of kodal_aoi21_1 with the other pairs rising together. ``tests/test_running.py`` checks the error just inside and
+just past 5% and at the 2 ps allowance, the choice of the slowest state and of the worst arc in either order, the
+previous vector of each run, the second run of each input arc and its waves, and that a missing cell, arc, table
+point or library, a garbled library and a missing corner each stop the bench.
+
+Checking static timing on a path
+--------------------------------
+
+The ``path`` bench (``kodal/path.py``) asks whether a period that OpenSTA meets on the committed Liberty is one at
+which the cells work. It times the stand-in path of the round register, a kodal_aoi21_1 and a kodal_nand2_1
+between flip-flops, as shown below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - inputs
+     - outputs
+   * - ``launch_a1``, ``launch_a2``, ``launch_b1``, ``launch_a``
+     - kodal_dff_1
+     - D pairs from ideal sources
+     - A1, A2, B1 and A pairs
+   * - ``first``
+     - kodal_aoi21_1
+     - A1, A2 and B1 pairs
+     - Y to ``y1``, Y_N to ``y1_n``
+   * - ``second``
+     - kodal_nand2_1
+     - A pair, B from ``y1``, B_N from ``y1_n``
+     - Y to ``y2``, Y_N to ``y2_n``
+   * - ``capture``
+     - kodal_dff_1
+     - D from ``y2_n``, D_N from ``y2``
+     - Q and Q_N, 3 fF each
+
+OpenSTA reads ``lib/kodal_CORNER.lib`` and times the setup of D and D_N to the CLK fall at a 5 ns period, with a
+clock transition of 0.12 ns. The path starts at a CLK rise and closes at the next CLK fall, so the shortest period
+that it meets is 5 ns less twice the smaller slack, rounded up to 10 ps. A second OpenSTA run checks that it meets
+that period. ngspice then runs the extracted path on an ideal clock of that period with 50% duty and 0.12 ns
+edges. The launching pairs switch 0.3 ns after a CLK rise, so the next fall samples them. After a warm-up vector
+every one of the 16 launch vectors runs twice, once right after its complement. A capture is right when the right
+rail of ``y2_n`` and ``y2`` rose within a period of the launch, and the capturing flip-flop then shows the
+launched value above half the supply with its other output below it, 0.15 ns before the CLK fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``period_ns``
+     - the shortest period that OpenSTA meets
+   * - ``sta_arrival_ns``
+     - OpenSTA's later arrival at D or D_N after the CLK rise
+   * - ``arrival_ns``
+     - the latest rise of the capturing pair after its launching CLK rise in ngspice
+   * - ``wrong_captures``
+     - the captures that were not right
+
+The row ``path_wrong_captures`` allows no wrong capture at ss, and ``path_wrong_captures_fast`` allows none at tt
+and ff. The Liberty bounds a period only through the capturing flip-flop's setup, and gives CLK no minimum pulse
+width. At ff the setup alone lets OpenSTA meet a period whose phases are too short for the cells, so the path
+captures wrong values there and ``path_wrong_captures_fast`` stands on ``signoff/pending``. ``tests/test_path.py`` checks the expected value, the launch order,
+the reading of OpenSTA's report with a slack of either sign, the shortest period at and just past a step, the tighter
+pin in either order, the judging of a capture at half the supply and of a rail that rose late or never, the latest
+arrival in either order, and that a missing pin, a garbled report or library, a missing OpenSTA, a missing library
+and a missing corner each stop the bench.
 
 Tests
 -----
@@ -498,14 +580,15 @@ and hold_falling, that a gate's constraint session runs the hold search alone, a
 refused.
 
 With a stub simulator they also check the guided search (a limit inside the narrow bracket in four runs, one just
-past either end after one move, and a far one through the full search to the plain bisection's value), the order
-of the guesses, the shared runs with nothing switching, and the pruning of side states: two states that are
-slowest on different edges are both kept in either order, a state a hair under the 1 ps tie adds nothing and one
-just over it is kept, and the energy is the kept states' mean. A state that is slowest only between the probe
-points is not run there, and a test that asks for its delay stands as a listed miss. Two slow tests compare a
-guided search with a plain bisection of the same arc in ngspice, for kodal_nand2_1's hold of A and kodal_dff_1's
-setup of D. ``tests/test_models.py`` checks that the written-out model section simulates exactly as the ``.lib``
-call at tt, ss and ff, and that a missing library, section or file stops the run.
+past either end after one move, and a far one through the full search to the plain bisection's value), the order of
+the guesses, the shared runs with nothing switching, and the pruning of side states: two states that are slowest on
+different edges are both kept in either order, a state a hair under the 1 ps tie adds nothing and one just over it
+is kept, and the energy is the kept states' mean. An input arc's second run holds the other valid pair low through
+the CLK rise and raises it with the pin, and the table keeps the slower run in either order. A state that is slowest
+only between the probe points is not run there, and a test that asks for its delay stands as a listed miss. Two slow
+tests compare a guided search with a plain bisection of the same arc in ngspice, for kodal_nand2_1's hold of A and
+kodal_dff_1's setup of D. ``tests/test_models.py`` checks that the written-out model section simulates exactly as
+the ``.lib`` call at tt, ss and ff, and that a missing library, section or file stops the run.
 
 The tests read the committed views in ``lib/`` and ``verilog/``. To test views that you have just built elsewhere,
 set ``KODAL_VIEWS`` to the folder that holds their ``lib/`` and ``verilog/``. A cell that the views do not hold yet

@@ -273,3 +273,6 @@ Faults found in the built cells
      - Fixed. A kodal_dff_1 and a kodal_nand2_1 each drive a copy of the flip-flop, and rows hold each copy.
    * - The sense stages pulled up through standard-threshold pfets, which the plan does not allow.
      - Fixed. They pull up through high-threshold pfets, with a longer C1 in the gates to keep their speed at ss.
+   * - Input arcs assumed the other pairs valid before the CLK rise, so OpenSTA met the stand-in path at ss
+       where it failed.
+     - Fixed. Tables keep the slower of that and all pairs arriving together, as the path bench checks.

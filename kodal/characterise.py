@@ -723,28 +723,42 @@ def flip_flop_clock_group(session, logic, corner, output):
     return results
 
 
+def input_cases(logic, pin, output):
+    """(levels, pins that rise together with the pin) of each run of an input arc. Every state runs with the other
+    pairs valid before the CLK rise, and, where another pair is valid, again with those pairs rising together with
+    the pin, as the pairs of a gate that one clock's flip-flops drive do. The slower of the two is the arc's."""
+    found = []
+    for levels in logic.input_states(pin, output):
+        found.append((levels, ()))
+        if together := arriving(logic, pin, levels):
+            found.append((levels, together))
+    return found
+
+
 def input_group(session, logic, corner, pin):
     """Delays and slews from one data input, which can only make an output rise."""
     vdd, results = corner.vdd, {"timing": {}}
     for output in logic.outputs:
-        states = logic.input_states(pin, output)
-        if not states:
+        cases = input_cases(logic, pin, output)
+        if not cases:
             continue
 
-        def run(levels, row, column):
-            slew, load = SLEWS[row], LOADS[column]
+        def run(case, row, column):
+            (levels, together), slew, load = case, SLEWS[row], LOADS[column]
             clock_time = running_start() + ramp(QUICK_SLEW)
             edge_time = clock_time + CLOCK_WAIT + ramp(slew)
-            waves = running_waves(logic, levels, previous_levels(logic, levels | {pin: 1}), clock_time, QUICK_SLEW)
+            waves = running_waves(logic, levels | dict.fromkeys(together, 0), previous_levels(logic, levels | {pin: 1}), clock_time, QUICK_SLEW)
             waves["CLK"].edges.append((clock_time, QUICK_SLEW))
-            waves[pin].edges.append((edge_time, slew))
+            for name in (pin, *together):
+                waves[name].edges.append((edge_time, slew))
             start = edge_time - ramp(slew)
-            label = f"{pin} to {output} from {state_text(levels)} CLK=1 at slew {slew:g} ns, load {load:g} pF"
+            rising = f" with {', '.join(together)} rising together" if together else ""
+            label = f"{pin} to {output} from {state_text(levels)}{rising} CLK=1 at slew {slew:g} ns, load {load:g} pF"
             measures = delay_measures("rise", edge_time, output, 1, start, vdd)
             values = session.run(Trial(waves, load, edge_time + settle(slew, load), measures, label, clocked=True))
             return {"rise": (values["rise_delay"] * 1e9, values["rise_slew"] * 1e9)}
 
-        found, _ = side_state_runs(states, ("rise",), run)
+        found, _ = side_state_runs(cases, ("rise",), run)
         table = [[None] * len(LOADS) for _ in SLEWS]
         for (row, column), results_at in found.items():
             table[row][column] = slowest(result["rise"] for result in results_at.values())
@@ -1046,7 +1060,7 @@ def tasks(cells, corner, netlists, build):
             return Task(name, corner, group, pin, str(netlists[name]), str(folder / f"{group}{'_' + pin if pin else ''}"))
 
         found += [task("clock", output) for output in cell.outputs] if cell.sequential else [task("clock")]
-        found += [task("input", pin) for pin in cell.inputs if any(cell.input_states(pin, output) for output in cell.outputs)]
+        found += [task("input", pin) for pin in cell.inputs if any(input_cases(cell, pin, output) for output in cell.outputs)]
         found += [task("constraints", pin) for pin in [pin for pin, _ in cell.pairs] + cell.singles]
         found.append(task("pins"))
     return found

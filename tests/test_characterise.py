@@ -680,3 +680,45 @@ def test_running_waves_put_a_clock_cycle_before_the_first_rise():
     assert waves["B"].level == 1 and waves["B"].edges == [(first - characterise.ramp(slew) - characterise.SWITCH_LEAD, characterise.QUICK_SLEW)]
     assert waves["A"].level == 1 and waves["A"].edges == []
     assert waves["B_N"].level == 0 and waves["B_N"].edges == []
+
+
+# Input arcs with the other pairs arriving
+
+def test_input_cases_add_a_run_with_the_valid_pairs_rising_together():
+    logic = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
+    cases = characterise.input_cases(logic, "B_N", "Y")
+    print(f"characterise: B_N to Y runs {cases}")
+    assert [together for _, together in cases] == [(), ("A",), (), ("A_N",), ()]
+    assert characterise.input_cases(logic, "A", "Y") == []
+
+
+class RecordingSession:
+    """Gives each input run a delay by whether its other pairs rise together with the pin."""
+
+    def __init__(self, early, together):
+        self.delays, self.trials = {False: early, True: together}, []
+
+    def run(self, trial):
+        self.trials.append(trial)
+        return {"rise_delay": self.delays["rising together" in trial.label] * 1e-9, "rise_slew": 0.1e-9}
+
+
+@pytest.mark.parametrize("early, together", [(0.40, 0.45), (0.45, 0.40)])
+def test_input_group_keeps_the_slower_arrival(early, together):
+    print(f"characterise: B to Y_N takes the slower of {early} ns with A valid early and {together} ns with A rising together")
+    logic = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
+    session = RecordingSession(early, together)
+    tables = characterise.input_group(session, logic, characterise.CORNERS["tt"], "B")["timing"]["Y_N", "B", "rise"]
+    assert [value for row in tables["delay"] for value in row] == pytest.approx([max(early, together)] * 25)
+
+
+def test_input_run_holds_the_other_pair_low_until_the_pin_rises():
+    logic = characterise.cell_logic(netlist.cell("kodal_nand2_1"))
+    session = RecordingSession(0.4, 0.45)
+    characterise.input_group(session, logic, characterise.CORNERS["tt"], "B")
+    trial = next(trial for trial in session.trials if "rising together" in trial.label and "Y_N" in trial.label)
+    clock_rise = trial.waves["CLK"].edges[-1][0]
+    (switch, _), (rise, slew) = trial.waves["A"].edges
+    assert trial.waves["A"].level == 1 and switch < clock_rise < rise
+    assert trial.waves["B"].edges[-1] == (rise, slew)
+    assert trial.waves["A_N"].edges == [] and trial.waves["A_N"].level == 0

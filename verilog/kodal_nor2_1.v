@@ -22,12 +22,12 @@ module kodal_nor2_1 (
 
     specify
         (CLK => Y) = (0.6385, 0.6697);
-        (A_N => Y) = 0.3958;
-        (B_N => Y) = 0.4355;
+        (A_N => Y) = 0.4590;
+        (B_N => Y) = 0.4590;
         (CLK => Y_N) = (0.6437, 0.9732);
-        (A => Y_N) = 0.4061;
-        (B => Y_N) = 0.3178;
-        (B_N => Y_N) = 0.4397;
+        (A => Y_N) = 0.4680;
+        (B => Y_N) = 0.3336;
+        (B_N => Y_N) = 0.4680;
         $hold(negedge CLK, posedge A, 0.4531);
         $hold(negedge CLK, negedge A, 0.4531);
         $hold(negedge CLK, posedge A_N, 0.4531);

@@ -71,7 +71,7 @@ release is cut while that list holds a row.
 | document | contents |
 | --- | --- |
 | doc/cells.rst | each cell's size, area and devices against the nearest kit cell |
-| doc/characterisation.rst | how the Liberty and Verilog views are made, the running bench that checks the gates' arcs, and the CI stage times |
+| doc/characterisation.rst | how the Liberty and Verilog views are made, the running bench that checks the gates' arcs, the path bench that checks static timing, and the CI stage times |
 | doc/balance.rst | the balance bench, its method and its results at tt, ss and ff |
 | doc/handoff.rst | the capture race between a gate and a flip-flop, and between two flip-flops |
 | doc/block.rst | the block of every row cell in OpenROAD-flow-scripts, its flow settings and what stops its routing |

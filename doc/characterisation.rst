@@ -560,12 +560,13 @@ launched value above half the supply with its other output below it, 0.15 ns bef
 
 The row ``path_wrong_captures`` allows no wrong capture at ss, and ``path_wrong_captures_fast`` allows none at tt
 and ff. The Liberty bounds a period only through the capturing flip-flop's setup, and gives CLK no minimum pulse
-width. At ff the setup alone lets OpenSTA meet a period whose phases are too short for the cells, so the path
-captures wrong values there and ``path_wrong_captures_fast`` stands on ``signoff/pending``. ``tests/test_path.py`` checks the expected value, the launch order,
-the reading of OpenSTA's report with a slack of either sign, the shortest period at and just past a step, the tighter
-pin in either order, the judging of a capture at half the supply and of a rail that rose late or never, the latest
-arrival in either order, and that a missing pin, a garbled report or library, a missing OpenSTA, a missing library
-and a missing corner each stop the bench.
+width. At ff the setup alone lets OpenSTA meet a period at which the path captures wrong values, so
+``path_wrong_captures_fast`` stands on ``signoff/pending``. ``tests/test_path.py`` checks the expected value, the
+launch order, the reading of OpenSTA's report with a slack of either sign, the shortest period at and just past a
+step, the tighter pin in either order, that OpenSTA meets the shortest period on kodal_ss.lib and misses it 10 ps
+shorter, the judging of a capture at half the supply and of a rail that rose late or never, the latest arrival in
+either order, and that a missing pin, a garbled report or library, a missing OpenSTA, a missing library and a
+missing corner each stop the bench.
 
 Tests
 -----

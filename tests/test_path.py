@@ -184,3 +184,13 @@ def test_main_needs_the_corner(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert path.main([]) == 1
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_least_period_is_where_opensta_stops_meeting_the_path(tmp_path):
+    library = ROOT / "lib" / "kodal_ss.lib"
+    period = path.least_period(path.static_timing(library, tmp_path, path.REFERENCE_PERIOD), path.REFERENCE_PERIOD)
+    met = path.tightest(path.static_timing(library, tmp_path, period)).slack
+    short = path.tightest(path.static_timing(library, tmp_path, period - path.PERIOD_STEP)).slack
+    print(f"path: OpenSTA's slack on kodal_ss.lib is {met:+.4f} ns at {period:.2f} ns and {short:+.4f} ns 10 ps shorter")
+    assert 0 <= met < path.PERIOD_STEP / 2
+    assert short < 0

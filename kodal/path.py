@@ -14,7 +14,6 @@ from . import balance, characterise, netlist, runs
 
 # Four flip-flops launch A1, A2 and B1 of kodal_aoi21_1 and A of kodal_nand2_1, whose pair Y_N, Y a flip-flop captures
 LAUNCHES = ("a1", "a2", "b1", "a")
-CELLS = ("kodal_dff_1", "kodal_aoi21_1", "kodal_nand2_1")
 
 # Clock and loads of the path, ns and pF
 CLOCK_SLEW = 0.12
@@ -123,7 +122,7 @@ def read_checks(text):
         if not ENDPOINT.search(block) or not (pin and arrival and slack):
             raise PathError("OpenSTA's report holds a path that is no setup check of capture/D or capture/D_N against the CLK fall")
         value = float(slack[1])
-        if (value < 0) != (slack[2] == "VIOLATED"):
+        if (value < 0 and slack[2] == "MET") or (value > 0 and slack[2] == "VIOLATED"):
             raise PathError(f"OpenSTA's check at capture/{pin[2]} gives a slack of {value:g} ns and calls it {slack[2]}")
         found[pin[2]] = Check(pin[2], float(arrival[1]), value)
     missing = [pin for pin in ("D", "D_N") if pin not in found]

@@ -21,7 +21,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kodal_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard kodal/*.py kodal/cells/*.py)
-TABLES := $(addprefix build/doc/,cells.rst flip_flops.rst input_pairs.rst pairs.rst block.rst balance.rst handoff.rst ci_stages.rst \
+TABLES := $(addprefix build/doc/,cells.rst flip_flops.rst input_pairs.rst pairs.rst block.rst balance.rst handoff.rst path.rst ci_stages.rst \
 	signoff_checks.rst cell_costs.rst group_costs.rst)
 
 # Routed block: OpenROAD-flow-scripts on sky130hd (doc/block.rst)
@@ -89,7 +89,7 @@ build/doc/flip_flops.rst build/doc/input_pairs.rst: $(LIBS)
 build/doc/cells.rst: $(LEF) $(CDL)
 build/doc/pairs.rst: $(EXTRACTED)
 build/doc/block.rst: build/block/report.txt
-build/doc/balance.rst build/doc/handoff.rst: reports/spec_figures.txt
+build/doc/balance.rst build/doc/handoff.rst build/doc/path.rst: reports/spec_figures.txt
 build/doc/ci_stages.rst build/doc/signoff_checks.rst build/doc/cell_costs.rst build/doc/group_costs.rst: reports/ci_two_cores.txt
 
 build/doc/%.rst: kodal/tables.py | $(INSTALLED)

@@ -558,6 +558,11 @@ launched value above half the supply with its other output below it, 0.15 ns bef
    * - ``wrong_captures``
      - the captures that were not right
 
+The next table restates what the bench printed in the two-core CI run of commit 86bd6ad. ``make`` writes it from the
+record of that run in ``reports/spec_figures.txt``, as doc/balance.rst describes.
+
+.. include:: generated/path.rst
+
 The row ``path_wrong_captures`` allows no wrong capture at ss, and ``path_wrong_captures_fast`` allows none at tt
 and ff. The Liberty bounds a period only through the capturing flip-flop's setup, and gives CLK no minimum pulse
 width. At ff the setup alone lets OpenSTA meet a period at which the path captures wrong values, so
@@ -618,7 +623,8 @@ The checks of ``signoff run`` run side by side, so their times add up to more th
 The faults check runs the spec benches a second time on a clean copy, so the handoff and balance benches run twice
 in every CI run. In the two-core CI run of commit 379cf11, before the sense stages, characterisation took 978 s and
 the whole run 2215 s. The sense stages settle sooner after each edge, so characterisation needs fewer time points. Every run of a gate
-simulates one clock cycle before its own edges (see How each figure is measured), which adds to a gate's cost.
+simulates one clock cycle before its own edges (see How each figure is measured), which adds to a gate's cost,
+and each input arc runs its side states a second time with the other pairs rising together with the pin.
 
 Cost of a cell
 --------------
@@ -679,7 +685,7 @@ change of tolerance, so a run cannot be coarse before the measured edge and fine
 Forecast for the core library
 -----------------------------
 
-The forecast scales the costs of the recorded two-core run of commit 3b50a8e in the tables above. The costs of the
+The forecast scales the costs of the recorded two-core run of commit 86bd6ad in the tables above. The costs of the
 cells not built yet are estimates from their pins and side states, and the routed block, slice and twins come from
 the flow's own figures on this kind of machine, so the table is a guide and not a measurement.
 
@@ -690,13 +696,14 @@ the flow's own figures on this kind of machine, so the table is a guide and not 
      - basis
      - core-minutes
    * - characterisation of eleven cells at three corners
-     - the recorded cost of each built cell; estimates of 2.7 for kodal_nand3_1, 1.05 for kodal_nand2_2, 5.6 for
+     - the recorded cost of each built cell; estimates of 3.1 for kodal_nand3_1, 1.35 for kodal_nand2_2, 6.5 for
        each four-input gate and 0.5 for kodal_rx_1, all for each corner
-     - 75
+     - 87
    * - ``signoff run`` of eleven cells
-     - the recorded stage of six cells with the routed block, with arcs and logic grown by the input pins, and the
-       balance bench, run twice, by the four-input gates' 258 cycles
-     - 51
+     - the recorded stage of six cells with the routed block, with arcs and logic grown by the input pins, the
+       balance bench, run twice, by the four-input gates' 258 cycles, the running bench by the new gates' arcs, and
+       the path bench as recorded
+     - 69
    * - routed block, slice and both twins with their checks
      - the recorded block of six cells and its ``routed`` check, with the two twins' OpenROAD-flow-scripts runs and
        checks, the slice's checks and study runs estimated
@@ -706,7 +713,7 @@ the flow's own figures on this kind of machine, so the table is a guide and not 
      - 8
    * - whole core library
      -
-     - about 159
+     - about 189
 
 That is over the 120 core-minutes of an hour on two cores, and stands on ``signoff/pending`` as
 ``plan:budget:core_library``. The three-input gates' input and constraint groups and the flip-flops' clock groups

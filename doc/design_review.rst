@@ -58,7 +58,7 @@ Findings R1 to R12
        output and each flip-flop's Q and Q_N now come from a sense stage, whose high-threshold pfet pulls up
        with nothing to fight it once the rail has fallen by about a threshold, so the stage switches on a small
        swing and C1 stays small. The margin is taken by trials on a copy of the stage as drawn (doc/balance.rst).
-       In the two-core CI run of commit 3b50a8e kodal_nand2_1's margins were 390.5, 328.7 and 434.5 mV at tt, ss
+       In the two-core CI run of commit 86bd6ad kodal_nand2_1's margins were 390.5, 328.7 and 434.5 mV at tt, ss
        and ff, kodal_aoi21_1's 454.9, 375.2 and 512.1 mV, and the least of kodal_dff_1 and of kodal_dffs_1 269.5 and
        269.4 mV, both at ss.
      - The locked row ``nand2_1_swing_margin`` and the other cells' at every corner, printed by the balance bench,
@@ -84,7 +84,7 @@ Findings R1 to R12
        sample.
      - The locked rows ``handoff_errors`` (tt, ss, ff) and ``handoff_margin`` (30 mismatch samples at each of tt,
        ss and ff), and the row ``handoff_errors_mismatch`` of ``signoff/kodal.toml``, from
-       ``benches/handoff.sp``. In the two-core CI run of commit 3b50a8e every capture was right in every sample, and
+       ``benches/handoff.sp``. In the two-core CI run of commit 86bd6ad every capture was right in every sample, and
        the least margins were 95.9, 224.9 and 43.2 ps (doc/handoff.rst). The register's own path comes with the slice.
    * - R10
      - On its own site, ``signoff`` lays no kit tap and no kit neighbour.

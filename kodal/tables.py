@@ -398,6 +398,15 @@ def handoff_table(found):
                        "least margin of the samples", "median of the samples"], rows)
 
 
+def path_table(found):
+    rows = []
+    for corner in CORNERS:
+        rows.append([corner, f"{figure(found, ('path', corner, 'period_ns')):.2f} ns", f"{figure(found, ('path', corner, 'sta_arrival_ns')):.3f} ns",
+                     f"{figure(found, ('path', corner, 'arrival_ns')):.3f} ns", f"{figure(found, ('path', corner, 'wrong_captures')):.0f} of 32"])
+    return list_table(["corner", "shortest period that OpenSTA meets", "OpenSTA's arrival at the capturing pair",
+                       "latest arrival in ngspice", "wrong captures"], rows)
+
+
 # CI runs
 
 CI_LINES = {
@@ -545,6 +554,7 @@ TABLES = {
     "block": routed_table,
     "balance": spec_table(balance_table),
     "handoff": spec_table(handoff_table),
+    "path": spec_table(path_table),
     "ci_stages": ci_table(ci_stage_table),
     "signoff_checks": ci_table(signoff_check_table),
     "cell_costs": ci_table(cell_cost_table),

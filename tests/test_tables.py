@@ -219,6 +219,23 @@ def test_handoff_without_samples_fails():
         tables.handoff_table(found)
 
 
+def test_path_table_gives_each_corner():
+    found = {}
+    for at, corner in enumerate(tables.CORNERS):
+        found |= {("path", corner, "period_ns"): 3.81 - at, ("path", corner, "sta_arrival_ns"): 2.5337,
+                  ("path", corner, "arrival_ns"): 2.43399, ("path", corner, "wrong_captures"): float(at)}
+    rows = cells_of(tables.path_table(found))
+    print(f"tables: path rows {rows[1:]}")
+    assert rows[1] == ["tt", "3.81 ns", "2.534 ns", "2.434 ns", "0 of 32"]
+    assert rows[3][0] == "ff" and rows[3][4] == "2 of 32"
+
+
+def test_path_table_without_a_figure_fails():
+    found = {("path", corner, name): 1.0 for corner in tables.CORNERS for name in ("period_ns", "sta_arrival_ns", "arrival_ns")}
+    with pytest.raises(tables.TableError, match="no path tt wrong_captures"):
+        tables.path_table(found)
+
+
 def test_balance_without_a_figure_fails():
     with pytest.raises(tables.TableError, match="no balance tt nand2_1_ned"):
         tables.balance_table({})

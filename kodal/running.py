@@ -71,11 +71,8 @@ def plan(logic):
         found += [Run(("CLK", output), levels, characterise.previous_levels(logic, levels)) for levels in logic.clock_states(output)]
     for pin in logic.inputs:
         for output in logic.outputs:
-            for levels in logic.input_states(pin, output):
-                previous = characterise.previous_levels(logic, levels | {pin: 1})
-                found.append(Run((pin, output), levels, previous))
-                if together := characterise.arriving(logic, pin, levels):
-                    found.append(Run((pin, output), levels, previous, together))
+            found += [Run((pin, output), levels, characterise.previous_levels(logic, levels | {pin: 1}), together)
+                      for levels, together in characterise.input_cases(logic, pin, output)]
     if not found:
         raise RunningError(f"{logic.name} has no arc that raises an output")
     return found

@@ -584,9 +584,7 @@ def main(argv=None):
     except (BalanceError, netlist.NetlistError, gates.GateError, OSError) as error:
         print(f"balance: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runs.print_figures(found)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -266,16 +265,12 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="project folder that holds lib/")
     args = parser.parse_args(argv)
     try:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise PathError("SIGNOFF_CORNER not set; run the bench with signoff run or signoff sim")
+        corner = runs.signoff_corner(PathError)
         found = run(balance.Conditions.from_environment(), corner, Path(args.root))
     except (PathError, balance.BalanceError, netlist.NetlistError, OSError) as problem:
         print(f"path: {problem}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runs.print_figures(found)
 
 
 if __name__ == "__main__":

@@ -228,16 +228,12 @@ def main(argv=None):
     try:
         if strangers:
             raise RunningError(f"{', '.join(strangers)} is no gate of kodal")
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise RunningError("SIGNOFF_CORNER not set; run the bench with signoff run or signoff sim")
+        corner = runs.signoff_corner(RunningError)
         found = run(args.cells, balance.Conditions.from_environment(), corner, max(1, args.jobs), Path(args.root))
     except (RunningError, balance.BalanceError, liberty.LibertyError, netlist.NetlistError, gates.GateError, OSError) as problem:
         print(f"running: {problem}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return runs.print_figures(found)
 
 
 if __name__ == "__main__":

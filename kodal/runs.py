@@ -74,6 +74,24 @@ def run_conditions(folder, vdd, error):
     return folder, vdd
 
 
+def signoff_corner(error):
+    """The corner that signoff runs a bench command at.
+
+    error is the exception class that the calling bench raises.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise error("SIGNOFF_CORNER not set; run the bench with signoff run or signoff sim")
+    return corner
+
+
+def print_figures(found):
+    """Print each figure as signoff reads it, and give the command's exit status."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def read_raw(path, error):
     """(time, {vector name: values}) of an ASCII ngspice raw file.
 

@@ -785,3 +785,16 @@ def test_combined_figures_refuse_a_missing_copy_figure():
     found = {f"dff_1_from_dff_{key}": value for key, value in FIGURES.items()}
     with pytest.raises(balance.BalanceError, match="gave no dff_1_from_gate_ned"):
         balance.combined("kodal_dff_1", found, ["dff_1_from_dff", "dff_1_from_gate"])
+
+
+def test_bench_commands_print_figures_as_signoff_reads_them(capsys):
+    assert runs.print_figures({"nand2_1_ned": 0.0123456789, "wrong_captures": 0}) == 0
+    assert capsys.readouterr().out == "nand2_1_ned = 0.0123457\nwrong_captures = 0\n"
+
+
+def test_bench_commands_need_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert runs.signoff_corner(balance.BalanceError) == "ss"
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(balance.BalanceError, match="SIGNOFF_CORNER not set"):
+        runs.signoff_corner(balance.BalanceError)

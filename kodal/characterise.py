@@ -265,9 +265,14 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)|meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!)", re.I)
 
 
+def failed_measures(text):
+    """Names of the measures that ngspice reports as failed, in lower case."""
+    return {(match[1] or match[2]).lower() for match in map(FAILED.match, text.splitlines()) if match}
+
+
 def measured(text, names):
     """{name: value} of the named figures in ngspice's output, all of which must be there and finite."""
-    failed = {(match[1] or match[2]).lower() for match in map(FAILED.match, text.splitlines()) if match}
+    failed = failed_measures(text)
     found = {}
     for line in text.splitlines():
         if FAILED.match(line):

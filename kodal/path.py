@@ -224,7 +224,7 @@ def judged(values, arrivals, vectors, vdd, period):
 
 def arrival_times(text, count):
     """{vector index: arrival in ns, or None where its measure failed because the rail never rose}."""
-    failed = {(match[1] or match[2]).lower() for match in map(characterise.FAILED.match, text.splitlines()) if match}
+    failed = characterise.failed_measures(text)
     names = [f"arrival_{at}" for at in range(1, count) if f"arrival_{at}" not in failed]
     values = characterise.measured(text, names)
     return {at: values[f"arrival_{at}"] * 1e9 if f"arrival_{at}" in values else None for at in range(1, count)}

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import gates, liberty, verilog
+from . import path as path_bench
 
 CORNERS = ("tt", "ss", "ff")
 FLOW_LOGS = Path("logs/sky130hd/kodal_block/base")
@@ -399,10 +400,11 @@ def handoff_table(found):
 
 
 def path_table(found):
+    judged = len(path_bench.sequence()) - 1
     rows = []
     for corner in CORNERS:
         rows.append([corner, f"{figure(found, ('path', corner, 'period_ns')):.2f} ns", f"{figure(found, ('path', corner, 'sta_arrival_ns')):.3f} ns",
-                     f"{figure(found, ('path', corner, 'arrival_ns')):.3f} ns", f"{figure(found, ('path', corner, 'wrong_captures')):.0f} of 32"])
+                     f"{figure(found, ('path', corner, 'arrival_ns')):.3f} ns", f"{figure(found, ('path', corner, 'wrong_captures')):.0f} of {judged}"])
     return list_table(["corner", "shortest period that OpenSTA meets", "OpenSTA's arrival at the capturing pair",
                        "latest arrival in ngspice", "wrong captures"], rows)
 

@@ -31,7 +31,7 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/kodal_block/base
 BLOCK_SOURCES := $(wildcard flow/block/*)
 KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all block check test signoff views clean
+.PHONY: all block check test implants signoff views clean
 
 all: $(INSTALLED) $(CDL) $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) block $(TABLES)
 
@@ -106,11 +106,16 @@ views: all
 test: $(INSTALLED)
 	$(TIMED) $(PYTHON) -m pytest -q
 
+# Implant enclosure (n/psd.5a, 5b and 9), which the kit's KLayout deck leaves out, on the cells and the routed block
+implants: all
+	$(PYTHON) -m kodal.implants $(GDS) $(BLOCK_RESULTS)/6_final.gds
+
 signoff: all
 	$(TIMED) $(SIGNOFF) run $(CONFIG)
 
 check: all
 	$(MAKE) test
+	$(MAKE) implants
 	$(MAKE) signoff
 
 clean:

@@ -112,6 +112,10 @@ def foot_device(canvas, row, device, source_end):
     shapes = canvas.rows[row]
     shapes.box("diff", left, bottom, right, top)
 
+    # Raise the n band over the foot, whose drain row ends nearer the band's edge than the implant's enclosure
+    enclosure = value("implant_diff_enclosure")
+    shapes.box("nsdm", left - enclosure, template.NSDM_BOTTOM, right + enclosure, top + enclosure)
+
     # Contact rows: the tail below the gate joins the source's last contact, the drain above
     reach = value("li_licon_enclosure")
     for y in (source_y, drain_y):

@@ -43,7 +43,7 @@ Icarus Verilog) and OpenROAD-flow-scripts, the SKY130 kit under `$PDK_ROOT`, Pyt
 command `signoff`, which the project needs and does not ship.
 
     make            # builds the library into build/
-    make check      # unit tests, then signoff run signoff/kodal.toml
+    make check      # unit tests, the implant check, then signoff run signoff/kodal.toml
 
 `make` first installs the Python package with its test extra (`pip install -e ".[test]"`), and then writes the
 schematics, layouts, LEF, extracted netlists, Liberty files at tt, ss and ff, and Verilog models into `build/`.
@@ -65,6 +65,10 @@ run that you want the documents to show, record it and run `make views`.
 `make check` ends with `signoff run signoff/kodal.toml`. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, with its reason, and no
 release is cut while that list holds a row.
+
+Before sign-off, `make check` runs `make implants`, which measures how far nsdm and psdm reach past diffusion and
+tap in every cell and in the routed block. The kit's KLayout deck has no such rule, and doc/cells.rst gives the
+rules that the check takes from the kit.
 
 ## Documents
 

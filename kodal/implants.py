@@ -18,7 +18,6 @@ RULES = {
     ("psdm", "tap"): "psd.5b",
 }
 NAMES = {"diff": "diffusion", "tap": "tap"}
-OPPOSITE = {"nsdm": "psdm", "psdm": "nsdm"}
 
 
 class CheckError(Exception):
@@ -65,15 +64,21 @@ def flat(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def place(box):
+    """Centre of a box in um."""
+    centre = box.center()
+    return round(centre.x / 1000, 4), round(centre.y / 1000, 4)
+
+
 def misses(layout, cell):
-    """Every n/psd.5a and n/psd.5b marker of a cell, flattened, with butting edges let off as n/psd.6 allows."""
+    """Every n/psd.5a, 5b and 9 marker of a cell, flattened, with butting edges let off as n/psd.6 allows."""
     regions = {name: flat(layout, cell, name) for name in ("diff", "tap", "nsdm", "psdm")}
-    if (regions["diff"] + regions["tap"]).is_empty():
+    both = regions["diff"] + regions["tap"]
+    if both.is_empty():
         raise CheckError(f"{cell.name}: no diffusion or tap to check")
     least = round(value("implant_diff_enclosure") * 1000)
 
     # Find the butting edges between the two dopings
-    both = regions["diff"] + regions["tap"]
     doped = {implant: (both & regions[implant]).merged() for implant in ("nsdm", "psdm")}
     butting = doped["nsdm"].edges() & doped["psdm"].edges()
 
@@ -81,8 +86,8 @@ def misses(layout, cell):
     found = []
     outside = (both - regions["nsdm"] - regions["psdm"]).merged()
     if not outside.is_empty():
-        places = [(round(piece.bbox().center().x / 1000, 4), round(piece.bbox().center().y / 1000, 4)) for piece in outside.each()]
-        found.append(Miss("n/psd.9", "diffusion or tap outside nsdm and psdm", sorted(places)))
+        places = sorted(place(piece.bbox()) for piece in outside.each())
+        found.append(Miss("n/psd.9", "diffusion or tap outside nsdm and psdm", places))
 
     for (implant, layer), rule in RULES.items():
         enclosed = regions[layer] & regions[implant]
@@ -92,10 +97,8 @@ def misses(layout, cell):
         # Measure the implant around each doped piece, then drop edges that butt the other doping
         places = []
         for pair in regions[implant].enclosing_check(enclosed, least).each():
-            if (db.Edges([pair.second]) - butting).is_empty():
-                continue
-            centre = pair.bbox().center()
-            places.append((round(centre.x / 1000, 4), round(centre.y / 1000, 4)))
+            if not (db.Edges([pair.second]) - butting).is_empty():
+                places.append(place(pair.bbox()))
         if places:
             message = f"min. enclosure of {NAMES[layer]} by {implant}: {least / 1000:g} um"
             found.append(Miss(rule, message, sorted(places)))

@@ -32,10 +32,10 @@ n/psd.6   an edge where n and p doping butt            0 um
 n/psd.9   diffusion or tap that neither implant covers none
 ========= ============================================ =========
 
-Each cell's nsdm band ends 1.015 um from its rail, as in the kit's cells, and an nfet of the band's full height
-stays 0.13 um inside it. The foot nfet of each stage is drawn with its gate along x, and its drain row ends
-0.895 um from the rail. The cell therefore raises the band to 1.02 um over each foot and nowhere else, so the
-band still meets the kit's cells at their height.
+Each cell's nsdm band ends 1.015 um from its ground rail, as in the kit's cells, and every other nfet diffusion
+ends at 0.885 um or lower, at least 0.13 um inside it. The foot nfet of each stage is drawn with its gate along
+x, and its diffusion ends at 0.895 um. The cell therefore raises the band to 1.02 um over each foot and nowhere
+else, so the band still meets the kit's cells at their height.
 
 A junction between two cells can only add implant, and no diffusion lies closer than 0.135 um to a cell's side,
 so a cell that passes alone also passes in a row. The routed block holds the real junctions between the kodal

@@ -685,7 +685,7 @@ change of tolerance, so a run cannot be coarse before the measured edge and fine
 Forecast for the core library
 -----------------------------
 
-The forecast scales the costs of the recorded two-core run of commit 86bd6ad in the tables above. The costs of the
+The forecast scales the costs of the recorded two-core run of commit 6bf5a57 in the tables above. The costs of the
 cells not built yet are estimates from their pins and side states, and the routed block, slice and twins come from
 the flow's own figures on this kind of machine, so the table is a guide and not a measurement.
 
@@ -698,7 +698,7 @@ the flow's own figures on this kind of machine, so the table is a guide and not 
    * - characterisation of eleven cells at three corners
      - the recorded cost of each built cell; estimates of 3.1 for kodal_nand3_1, 1.35 for kodal_nand2_2, 6.5 for
        each four-input gate and 0.5 for kodal_rx_1, all for each corner
-     - 87
+     - 86
    * - ``signoff run`` of eleven cells
      - the recorded stage of six cells with the routed block, with arcs and logic grown by the input pins, the
        balance bench, run twice, by the four-input gates' 258 cycles, the running bench by the new gates' arcs, and
@@ -713,7 +713,7 @@ the flow's own figures on this kind of machine, so the table is a guide and not 
      - 8
    * - whole core library
      -
-     - about 189
+     - about 188
 
 That is over the 120 core-minutes of an hour on two cores, and stands on ``signoff/pending`` as
 ``plan:budget:core_library``. The three-input gates' input and constraint groups and the flip-flops' clock groups

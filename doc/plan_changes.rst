@@ -291,6 +291,6 @@ records what CI measured on a clean clone pinned to two cores instead, in tables
 recorded run. In the two-core CI run of commit 6ac2619, with the three cells kodal_nand2_1, kodal_dff_1 and
 kodal_dffs_1, the whole run took 19.5 minutes.
 
-The forecast for the eleven core cells with the routed block, the slice and the twins is about 189 core-minutes
-(doc/characterisation.rst, from the two-core run of commit 86bd6ad), over the 120 of an hour on two cores, and
+The forecast for the eleven core cells with the routed block, the slice and the twins is about 188 core-minutes
+(doc/characterisation.rst, from the two-core run of commit 6bf5a57), over the 120 of an hour on two cores, and
 characterisation is still the largest part of it.
